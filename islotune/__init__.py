@@ -1,0 +1,1 @@
+"""Sizing, layout and extraction of the DACEA position read-out on SKY130."""

@@ -1,0 +1,5 @@
+import sys
+
+from islotune.cli import main
+
+sys.exit(main())

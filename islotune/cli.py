@@ -1,0 +1,110 @@
+"""Command line: islotune size | build CHIP.toml."""
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from islotune import chip as chipfile
+from islotune import render, sizing
+
+ROOT = render.ROOT
+
+
+def _progress(message):
+    print(f"islotune: {message}", flush=True)
+
+
+def _print_steps(steps):
+    rows = [("reset switches M2, M3", f"W {steps['reset']['w']:g} um, L {steps['reset']['l']:g} um, "
+                                     f"{steps['reset']['nf']} fingers"),
+            ("recharge switch M1", f"W {steps['recharge']['w']:g} um each half"),
+            ("hold M4, M5 and C_H", f"W {steps['hold']['w']:g} um, C_H {1e15 * steps['hold']['c_hold']:.0f} fF"),
+            ("follower current", f"{1e6 * steps['follower']['current']:.2f} uA"),
+            ("bias resistor", f"{steps['bias']['resistance'] / 1e3:.0f} kohm in {steps['bias']['segments']} segments"),
+            ("quiescent current", f"{steps['predictions']['quiescent_ua']:.1f} uA predicted")]
+    for name, value in rows:
+        print(f"  {name:24s} {value}")
+
+
+def _sizing_record(chip, steps, table):
+    return {"chip": chip.__dict__, "steps": steps, "devices": table,
+            "constants": "islotune/sizing.py, from tests/cases/device_constants.sp"}
+
+
+def _stage(chip, staging, with_layout):
+    steps = sizing.size(chip)
+    table = sizing.device_table(chip, steps)
+    _print_steps(steps)
+    (staging / "sizing.json").write_text(json.dumps(_sizing_record(chip, steps, table), indent=1, default=float) + "\n")
+    if with_layout is None:
+        return
+    top = render.top_name(chip)
+    (staging / f"{top}.spice").write_text(render.netlist(chip, steps, table))
+    benches = staging / "benches"
+    benches.mkdir()
+    for name in render.BENCHES:
+        (benches / f"{name}.sp").write_text(render.bench(name, chip, steps, table))
+    _progress(f"netlist and {len(render.BENCHES)} benches rendered")
+    if with_layout:
+        from islotune import layout
+        started = time.monotonic()
+        _progress("Magic draws the layout")
+        layout.build(chip, steps, table, staging)
+        _progress(f"layout written in {time.monotonic() - started:.0f} s")
+
+
+def run(chip_path, with_layout):
+    """Build into a staging folder, then swap it for build/CHIP, so a failure leaves the last build as it was."""
+    chip = chipfile.load(chip_path)
+    build = ROOT / "build"
+    target = build / chip.name
+    staging = build / f".staging-{chip.name}"
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    try:
+        _stage(chip, staging, with_layout)
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+    if with_layout is None:
+        target.mkdir(parents=True, exist_ok=True)
+        shutil.move(str(staging / "sizing.json"), target / "sizing.json")
+        shutil.rmtree(staging)
+    else:
+        old = build / f".old-{chip.name}"
+        if old.exists():
+            shutil.rmtree(old)
+        if target.exists():
+            target.rename(old)
+        staging.rename(target)
+        shutil.rmtree(old, ignore_errors=True)
+    _progress(f"build/{chip.name} written")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="islotune")
+    parser.add_argument("command", choices=["size", "build"])
+    parser.add_argument("chip", help="chip parameter file, such as chips/ref.toml")
+    parser.add_argument("--no-layout", action="store_true", help="build: netlist and benches only")
+    args = parser.parse_args(argv)
+    with_layout = None if args.command == "size" else not args.no_layout
+    try:
+        run(args.chip, with_layout)
+    except chipfile.ChipError as error:
+        print(f"islotune: {args.chip}: {error}", file=sys.stderr)
+        return 2
+    except sizing.SizingError as error:
+        print(f"islotune: {args.chip}: {error}", file=sys.stderr)
+        return 3
+    except RuntimeError as error:
+        print(f"islotune: {args.chip}: {error}", file=sys.stderr)
+        return 4
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
