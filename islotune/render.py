@@ -6,7 +6,7 @@ import jinja2
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-BENCHES = ("quiescent", "reset", "injection", "pedestal", "droop")
+BENCHES = ("quiescent", "reset", "pedestal", "droop")
 
 
 def environment():
