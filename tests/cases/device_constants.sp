@@ -1,5 +1,6 @@
 * device constants for the first sizing
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
+* CORNER, TEMP and PDK_ROOT are replaced before the run
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .option temp=TEMP
 * nfet on-resistance, gate at 5 V, 50 mV across
 XMN dn gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5

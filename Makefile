@@ -1,0 +1,36 @@
+CHIP ?= ref
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all build netlist size test signoff check clean
+
+all: build
+
+size:
+	$(PYTHON) -m islotune size chips/$(CHIP).toml
+
+netlist:
+	$(PYTHON) -m islotune build chips/$(CHIP).toml --no-layout
+
+build:
+	$(PYTHON) -m islotune build chips/$(CHIP).toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	$(SIGNOFF) run signoff/dacea.toml -D variant=$(CHIP)
+
+# THE PROJECT'S TEST COMMAND
+# Each stage prints its time, so that CI's budget can be read per stage.
+check:
+	@start=$$(date +%s); $(MAKE) --no-print-directory build; \
+	echo "stage build $(CHIP): $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"
+	@echo "open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/dacea.toml -D variant=$(CHIP) || status=$$?; \
+	echo "stage signoff $(CHIP): $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+# islotune
+
+islotune sizes, lays out and extracts the DACEA position read-out on SKY130 from a chip's parameter file. The block is the pulse-driven capacitive divider of "Pulse-Drive and Capacitance Measurement Circuit for MEMS Electrostatic Actuators" (sections 2.1 and 2.2): a series capacitor C_S above the actuator C(t), switches M1 to M5 run from Reset, Disconnect and Hold, and two PMOS source followers that hold V_A and V_B. The position is read as VOUTP minus VOUTN.
+
+## Set-up on a fresh machine
+
+Build and sign off the reference chip:
+
+    python3 -m pip install -e ".[test]" && make signoff CHIP=ref
+
+Pass the tests (this is the project's test command, which CI runs through `.ci/run`; it builds the chip from source, runs pytest and then `signoff run` whole):
+
+    python3 -m pip install -e ".[test]" && make check CHIP=ref
+
+## Tools
+
+The machine's own tools are used where they lie: ngspice 45, Magic 8.3 with the kit's device generators, netgen, KLayout and `signoff`, with the sky130A kit in `$PDK_ROOT`. `signoff` is a tool that this project needs. It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, fault, chip and view that is not built or not met yet, with its reason.
+
+The Python packages are numpy, scipy, jinja2 and spicelib, with pytest for the tests. Every one of them is served by PyPI, so none is replaced.
+
+## Use
+
+    python3 -m islotune size chips/ref.toml     # sizing steps into build/ref/sizing.json
+    python3 -m islotune build chips/ref.toml    # netlist, benches and layout into build/ref/
+    make signoff CHIP=ref                       # signoff run signoff/dacea.toml -D variant=ref
+
+A chip file that fails its checks stops the command with one line that names the key, and nothing is written to `build/`. A sizing step that cannot be met stops with the step and its numbers. In both cases an earlier build of that chip stays as it was, because every build is made in a staging folder and swapped in only when it is whole.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `islotune/` | chip file checks, equations (1) and (2), sizing steps, rendering, layout, command line |
+| `templates/` | the block netlist, the Magic script and the benches, as Jinja2 templates |
+| `chips/` | chip parameter files (`ref.toml` is the reference chip) |
+| `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
+| `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults |
+| `docs/` | design notes and the review table |
