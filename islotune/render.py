@@ -8,6 +8,16 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 BENCHES = ("quiescent", "reset", "pedestal", "droop")
 
+# BENCH TIMING, ns
+EDGE = 1.0
+STEP = 1.0
+LEAD = 100.0
+WARM_UP_SPACING = 2000.0
+HOLD = 20000.0
+QUIESCENT_WINDOW = 500.0
+# ngspice's step limit without a given tmax, once nostepsizelimit is set: the run's length over 50
+TSTOP_SHARE = 50.0
+
 
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -57,6 +67,38 @@ def magic_script(chip, steps, table, plan):
     return environment().get_template("dacea.tcl.j2").render(values)
 
 
+def _pulse(start, phases, held=0.0):
+    """Edge starts of one pulse in ns, in the order of the phase table; held lengthens the reset phase."""
+    gap = phases["t_gap"]
+    r_fall = start + gap + phases["t_reset"] + held
+    h_fall = r_fall + gap + phases["t_recharge"]
+    return {"h_rise": start, "d_rise": start, "r_rise": start + gap, "r_fall": r_fall,
+            "d_fall": r_fall + gap, "h_fall": h_fall, "end": h_fall + gap}
+
+
 def bench_timing(chip, steps):
-    """Control edges of the benches in ns: two warm-up pulses 2 us apart, then the measured pulse."""
-    raise NotImplementedError
+    """Control edges of the benches in ns: two warm-up pulses 2 us apart, then the measured pulse.
+
+    The measured pulse comes one chip period after the second warm-up pulse, so that it starts from a
+    track at the chip's rate. Each edge starts at its time and lasts EDGE. The droop bench lengthens
+    the reset phase of its measured pulse by HOLD and takes the droop over the HOLD that follows the
+    normal end of the reset phase.
+    """
+    phases = steps["phases"]
+    starts = [LEAD, LEAD + WARM_UP_SPACING, LEAD + WARM_UP_SPACING + chip.period]
+    pulses = [_pulse(start, phases) for start in starts]
+    measured = pulses[-1]
+    held = pulses[:-1] + [_pulse(measured["h_rise"], phases, HOLD)]
+    held_end = held[-1]["end"]
+    hold_step = held_end / TSTOP_SHARE
+    droop = (measured["r_fall"], measured["r_fall"] + HOLD)
+    return {
+        "edge": EDGE, "step": STEP, "pulses": pulses, "measured": measured, "end": measured["end"],
+        "points": round(measured["end"] / STEP),
+        "quiescent": (measured["h_rise"] - QUIESCENT_WINDOW, measured["h_rise"]),
+        "residual_at": measured["r_fall"] - 1.0,
+        "injection": (measured["r_fall"], measured["d_fall"]),
+        "pedestal": (measured["h_rise"], measured["r_fall"] - 1.0),
+        "held": held, "held_end": held_end, "droop": droop, "hold_step": hold_step,
+        "held_points": round(droop[0] / STEP) + round((held_end - droop[0]) / hold_step),
+    }

@@ -1,0 +1,24 @@
+{%- macro ns(value) %}{{ '%g' % value }}n{% endmacro -%}
+
+{%- macro pf(value) %}{{ '%g' % value }}p{% endmacro -%}
+
+{%- macro pwl(pulses, rise, fall) -%}
+PWL(0 0{% for pulse in pulses %} {{ ns(pulse[rise]) }} 0 {{ ns(pulse[rise] + t.edge) }} {vdd} {{ ns(pulse[fall]) }} {vdd} {{ ns(pulse[fall] + t.edge) }} 0{% endfor %})
+{%- endmacro -%}
+
+{%- macro block(actuator, pulses) -%}
+* BLOCK AND DIVIDER
+.param actuator={{ pf(actuator) }}
+xdut VBUF VIN 0 R D H VA VB VOUTP VOUTN {{ top }}
+cs VA VB {{ pf(chip.cs) }}
+cact VB 0 {actuator}
+
+* SUPPLIES
+vbuf VBUF 0 {vdd}
+vin VIN 0 {{ '%g' % chip.vin }}
+
+* CONTROLS
+vh H 0 {{ pwl(pulses, "h_rise", "h_fall") }}
+vd D 0 {{ pwl(pulses, "d_rise", "d_fall") }}
+vr R 0 {{ pwl(pulses, "r_rise", "r_fall") }}
+{%- endmacro -%}

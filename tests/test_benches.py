@@ -1,0 +1,187 @@
+import re
+
+import pytest
+
+from islotune import chip as chipfile
+from islotune import render, sizing
+
+ORDER = ("h_rise", "r_rise", "r_fall", "d_fall", "h_fall", "end")
+SECOND_CHIP = {"name": "cs47", "vin": 3.3, "cs": 47.0, "actuator_min": 1.0, "actuator_max": 2.0,
+               "pulse": 250.0, "rate": 50.0}
+SUFFIXES = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return chipfile.load(render.ROOT / "chips" / "ref.toml")
+
+
+@pytest.fixture(scope="module")
+def decks(reference):
+    steps = sizing.size(reference)
+    table = sizing.device_table(reference, steps)
+    return {name: render.bench(name, reference, steps, table) for name in render.BENCHES}
+
+
+def _number(word):
+    match = re.fullmatch(r"([-+0-9.e]+)([unp]?)", word)
+    return float(match[1]) * SUFFIXES[match[2]]
+
+
+def _ns(word):
+    return 1e9 * _number(word)
+
+
+def _pf(word):
+    return 1e12 * _number(word)
+
+
+def _edges(deck, source):
+    """Start times in ns of the rising and the falling edges of a control source's PWL."""
+    line = re.search(rf"(?im)^{source} +\S+ +0 +PWL\((.*)\)", deck)[1].split()
+    points = [(_ns(time), value != "0") for time, value in zip(line[::2], line[1::2])]
+    rises = [time for (time, low), (_, high) in zip(points, points[1:]) if not low and high]
+    falls = [time for (time, high), (_, low) in zip(points, points[1:]) if high and not low]
+    return rises, falls
+
+
+def _control(deck):
+    return re.search(r"(?ms)^\.control$(.*?)^\.endc$", deck)[1]
+
+
+def _measure_times(deck):
+    return [_ns(word) for word in re.findall(r"(?m)^meas .*?\b(?:at|from|to)=(\S+)", _control(deck))]
+
+
+# TIMING OF THE PHASE TABLE
+@pytest.mark.parametrize("second", [False, True], ids=["ref", "cs47"])
+def test_bench_timing_keeps_the_phase_table_inside_the_pulse(reference, second):
+    chip = chipfile.parse(SECOND_CHIP) if second else reference
+    phases = sizing.phase_budget(chip)
+    timing = render.bench_timing(chip, {"phases": phases})
+    for pulse in timing["pulses"]:
+        assert pulse["h_rise"] == pulse["d_rise"]
+        assert [pulse[name] for name in ORDER] == sorted(pulse[name] for name in ORDER)
+        assert pulse["r_rise"] - pulse["h_rise"] == pytest.approx(phases["t_gap"])
+        assert pulse["r_fall"] - pulse["r_rise"] == pytest.approx(phases["t_reset"])
+        assert pulse["d_fall"] - pulse["r_fall"] == pytest.approx(phases["t_gap"])
+        assert pulse["h_fall"] - pulse["d_fall"] == pytest.approx(phases["t_recharge"])
+        assert pulse["end"] - pulse["h_rise"] == pytest.approx(chip.pulse)
+        assert pulse["h_fall"] + timing["edge"] <= pulse["end"]
+
+
+def test_bench_timing_follows_a_chosen_split(reference):
+    phases = {"t_gap": 5.0, "t_reset": 150.0, "t_recharge": 85.0}
+    measured = render.bench_timing(reference, {"phases": phases})["measured"]
+    assert measured["r_fall"] - measured["r_rise"] == pytest.approx(150.0)
+    assert measured["h_fall"] - measured["d_fall"] == pytest.approx(85.0)
+
+
+def test_warm_up_pulses_come_2_us_apart_and_the_measured_one_a_period_later(reference):
+    timing = render.bench_timing(reference, {"phases": sizing.phase_budget(reference)})
+    starts = [pulse["h_rise"] for pulse in timing["pulses"]]
+    assert starts[1] - starts[0] == pytest.approx(2000.0)
+    assert starts[2] - starts[1] == pytest.approx(reference.period)
+    assert timing["measured"] is timing["pulses"][-1]
+    assert starts[0] > 0.0
+
+
+def test_droop_hold_lengthens_only_the_reset_phase_of_the_measured_pulse(reference):
+    timing = render.bench_timing(reference, {"phases": sizing.phase_budget(reference)})
+    held, measured = timing["held"][-1], timing["measured"]
+    assert timing["held"][:2] == timing["pulses"][:2]
+    assert held["r_fall"] - measured["r_fall"] == pytest.approx(render.HOLD)
+    assert timing["droop"][1] - timing["droop"][0] == pytest.approx(render.HOLD)
+    assert held["r_rise"] < timing["droop"][0] and timing["droop"][1] <= held["r_fall"]
+
+
+# RENDERED DECKS
+@pytest.mark.parametrize("name", render.BENCHES)
+def test_every_bench_measures_after_two_warm_up_pulses(decks, reference, name):
+    deck = decks[name]
+    h_rises, h_falls = _edges(deck, "vh")
+    d_rises, d_falls = _edges(deck, "vd")
+    r_rises, r_falls = _edges(deck, "vr")
+    assert len(h_rises) == len(d_rises) == len(r_rises) == 3
+    assert h_rises == d_rises
+    for index in range(3):
+        assert h_rises[index] < r_rises[index] < r_falls[index] < d_falls[index] < h_falls[index]
+    assert h_rises[1] - h_rises[0] == pytest.approx(2000.0)
+    assert h_rises[2] - h_rises[1] == pytest.approx(reference.period)
+
+    times = _measure_times(deck)
+    assert times and min(times) > h_falls[1]
+    stop = max(_ns(line.split()[2]) for line in re.findall(r"(?m)^tran .*", _control(deck)))
+    assert max(times) <= stop
+
+
+@pytest.mark.parametrize("name", ["reset", "pedestal", "droop"])
+def test_pulse_figures_are_taken_in_the_third_pulse(decks, name):
+    h_rises, h_falls = _edges(decks[name], "vh")
+    assert all(h_rises[2] <= time <= h_falls[2] for time in _measure_times(decks[name]))
+
+
+def test_reset_residual_is_read_1_ns_before_r_falls(decks):
+    _, r_falls = _edges(decks["reset"], "vr")
+    found = re.search(r"(?m)^meas tran \w+ find v\(VB\) at=(\S+)", decks["reset"])
+    assert _ns(found[1]) == pytest.approx(r_falls[2] - 1.0)
+
+
+def test_reset_runs_actuator_max_for_the_residual_and_actuator_min_for_the_injection(decks, reference):
+    deck = decks["reset"]
+    assert _pf(re.search(r"(?m)^\.param actuator=(\S+)$", deck)[1]) == pytest.approx(reference.actuator_max)
+    assert re.search(r"(?m)^c\w* +VB +0 +\{actuator\}$", deck)
+    lines = _control(deck).strip().split("\n")
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 2
+    residual = lines.index("print vb_residual_mv")
+    injection = lines.index("print vb_injection_mv")
+    altered = [index for index, line in enumerate(lines) if line.startswith("alterparam actuator=")]
+    assert runs[0] < residual < altered[0] < runs[1] < injection
+    assert len(altered) == 1
+    assert _pf(lines[altered[0]].split("=")[1]) == pytest.approx(reference.actuator_min)
+    assert lines[altered[0] + 1] == "reset"
+
+
+@pytest.mark.parametrize("name", ["pedestal", "droop"])
+def test_hold_benches_run_at_actuator_max(decks, reference, name):
+    value = re.search(r"(?m)^\.param actuator=(\S+)$", decks[name])[1]
+    assert _pf(value) == pytest.approx(reference.actuator_max)
+
+
+@pytest.mark.parametrize("name", render.BENCHES)
+def test_every_bench_states_its_time_step_and_point_count(decks, name):
+    comments = [line for line in decks[name].split("\n") if line.startswith("*")]
+    stated = [re.search(r"time step at most ([0-9.]+) ns\b.*\babout (\d+) points", line) for line in comments]
+    stated = [match for match in stated if match]
+    assert len(stated) == 1
+    assert float(stated[0][1]) <= 1.0 and int(stated[0][2]) > 0
+    for line in re.findall(r"(?m)^tran .*", _control(decks[name])):
+        assert _ns(line.split()[1]) <= 1.0
+
+
+@pytest.mark.parametrize("name", render.BENCHES)
+def test_every_bench_leaves_models_cells_and_initial_conditions_to_signoff(decks, reference, name):
+    deck = decks[name]
+    assert not deck.startswith(".") and deck.split("\n")[0].startswith("*")
+    assert not re.search(r"(?im)^\.(include|inc|lib|subckt|ic|nodeset|temp|option)\b", deck)
+    assert "num_threads" not in deck
+    assert re.search(rf"(?m)^x\w* +VBUF +VIN +0 +R +D +H +VA +VB +VOUTP +VOUTN +dacea_{reference.name}$", deck)
+    assert re.search(r"(?m)^v\w* +VBUF +0 +\{vdd\}$", deck)
+
+
+def test_droop_lifts_the_step_limit_only_in_the_hold(decks):
+    lines = _control(decks["droop"]).strip().split("\n")
+    commands = [line for line in lines if line and not line.startswith("*")]
+    stop = next(line for line in commands if line.startswith("stop when time = "))
+    tran = next(line for line in commands if line.startswith("tran "))
+    assert len(tran.split()) == 3
+    assert commands.index(stop) < commands.index(tran) < commands.index("set nostepsizelimit") < commands.index("resume")
+    start = next(line for line in commands if line.startswith("meas tran voutp_start"))
+    assert _ns(stop.split("=")[-1].strip()) == pytest.approx(_ns(start.split("at=")[1]))
+
+
+@pytest.mark.parametrize("name", ["quiescent", "reset", "pedestal"])
+def test_short_benches_give_a_1_ns_tmax(decks, name):
+    for line in re.findall(r"(?m)^tran .*", _control(decks[name])):
+        assert _ns(line.split()[4]) == pytest.approx(1.0)
