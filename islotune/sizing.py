@@ -128,21 +128,24 @@ def recharge_switch(chip, phases, c_va=0.3e-12):
 def hold(chip, phases, width=1.0, length=0.5):
     """Step 5: C_H >= m I_leak 20 us / 2 mV, and (dQ/dV)(V_A - V_B)max / (C_H + C_gate) <= 5 mV / m.
 
-    dQ/dV is half the channel capacitance W L Cox of M4 or M5. The switch must also settle the
-    gate, R_on (C_H + C_gate) <= t_p / 10.
+    dQ/dV is half the channel capacitance W L Cox of M4 or M5. Each branch's own step,
+    W L Cox (V_B - V_th) / 2 / (C_H + C_gate), is also held to 5 mV, because the follower drags its
+    bootstrapped gate after a larger step for longer than the reset phase, which the droop row sees.
+    The switch must also settle the gate, R_on (C_H + C_gate) <= t_p / 10.
     """
     c_droop = equations.hold_capacitance(I_LEAK, HOLD_TIME, DROOP_MAX, MARGIN)
     dq_dv = 0.5 * width * length * COX
     swing = equations.divider_difference(chip.vin, chip.cs, chip.actuator_max)
     c_pedestal = MARGIN * dq_dv * swing / PEDESTAL_MAX - C_GATE_BOOTSTRAPPED
-    c_hold = max(c_droop, c_pedestal)
+    v_ov = chip.vin * chip.cs / (chip.cs + chip.actuator_max) - VTH_P_BODY
+    c_single = dq_dv * v_ov / PEDESTAL_MAX - C_GATE_BOOTSTRAPPED
+    c_hold = max(c_droop, c_pedestal, c_single)
     side = math.ceil(10.0 * equations.mim_side(c_hold, MIM_DENSITY, MIM_EDGE)) / 10.0
     c_hold = MIM_DENSITY * (side + MIM_EDGE) ** 2
     node = c_hold + C_GATE_BOOTSTRAPPED
     r_on = PFET_RON_W / width
     if r_on * node > 0.1 * chip.pulse * 1e-9:
         raise SizingError(5, f"R_on {r_on:.0f} ohm on {1e15 * node:.0f} fF exceeds a tenth of the pulse")
-    v_ov = chip.vin * chip.cs / (chip.cs + chip.actuator_max) - VTH_P_BODY
     single = 0.5 * width * length * COX * v_ov / node
     return {"w": width, "l": length, "nf": 1, "c_hold_side": side, "c_hold": c_hold,
             "droop_mv": 1e3 * equations.droop(I_LEAK, node, HOLD_TIME),
