@@ -1,0 +1,702 @@
+"""Placement and wiring of the DACEA block, drawn by Magic with the kit's device generators."""
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from islotune import render
+
+MAGIC_TIMEOUT = 600  # s
+GRID = 0.005
+
+# KIT GENERATOR GEOMETRY
+COLUMN_EXTRA = 0.29           # contact column pitch is L plus this
+GATE_CONTACT = {False: 0.275, True: 0.32}   # gate edge to poly contact centre, nfet and pfet
+POLY_CONTACT_HALF = 0.165
+OUTLINE_SLACK = 0.05          # npc beyond the poly contact
+GUARD_GROWTH = 1.05           # guard ring centreline beyond the device core, both sides together
+CAP_SHIFT = 0.73              # MIM plate centre from the cell origin, away from the contact strip
+CAP_BOTTOM_HALF = 0.93        # bottom plate half width beyond w / 2, strip included
+CAP_BOTTOM_GROWTH = 0.2
+CAP_TOP_INSET = 0.195
+CAP_STRIP = (0.43, 0.91)      # contact strip from w / 2
+CAP_STRIP_GROWTH = 0.14
+RES_SPACING = 0.48
+RES_PAD = (-0.055, 2.05)      # end pad m1 from l / 2
+RES_RING_X = 1.25
+RES_RING_Y = 2.705
+
+# WIRING
+GAP = 1.2                     # between device outlines in a row
+RING_MARGIN = 1.0             # device outline to ring centreline
+EXIT = 0.8                    # gate exit beyond the outer contact column
+EXIT_OUTLINE = 0.835          # outline growth on the exit side
+OUTER_RING = 1.7              # follower p-tap ring beyond its n-tap ring
+TAP = 0.29
+WELL_OVER_TAP = 0.33
+CHANNEL_MARGIN = 1.0
+TRACK = 0.4
+TRACK_GAP = 0.6
+STUB = 0.3
+BRIDGE = 0.8                  # landings of one net closer than this share an m2 bridge
+DROP = 1.0                    # m4 drop from a MIM top plate
+FEED = 1.0                    # feedthrough clearance beside the hold capacitors
+SPINE = 1.5                   # VSS spine beyond the leftmost ring
+PIN_REACH = 1.0
+VIA3_CLEARANCE = 0.6          # via3 patches keep off the via2 of stubs
+
+# KIT CURRENT DENSITY, mA per um at 90 C
+DENSITY = {"m3": 6.8, "m4": 6.8}
+
+# RULES HELD BY THE PLAN CHECK
+# Via entries hold between the boxes that the *_draw procs paint, each a cut with its enclosure.
+SPACING = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "via1": 0.06, "via2": 0.12, "via3": 0.08}
+
+PORTS = ("VBUF", "VIN", "VSS", "R", "D", "H", "VA", "VB", "VOUTP", "VOUTN")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(x1, y1, x2, y2):
+    return tuple(snap(v) for v in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+@dataclass
+class Mos:
+    name: str
+    pfet: bool
+    finger: float
+    length: float
+    fingers: int
+    x: float = 0.0
+    y: float = 0.0
+    guard: bool = False
+    bulk: str = ""            # net of the guard ring
+    exit: str = "left"        # side of the gate exit
+    gate_row: str = "top"
+    columns: dict = field(default_factory=dict)   # column index to (net, direction)
+
+    @property
+    def pitch(self):
+        return self.length + COLUMN_EXTRA
+
+    @property
+    def half_width(self):
+        return (self.fingers * self.pitch + COLUMN_EXTRA) / 2
+
+    @property
+    def half_height(self):
+        return self.finger / 2 + GATE_CONTACT[self.pfet] + POLY_CONTACT_HALF + OUTLINE_SLACK
+
+    @property
+    def ring_half(self):
+        core_y = self.finger + 2 * (GATE_CONTACT[self.pfet] + POLY_CONTACT_HALF)
+        return ((self.fingers * self.pitch + COLUMN_EXTRA + GUARD_GROWTH) / 2, (core_y + GUARD_GROWTH) / 2)
+
+    def outline(self):
+        """Left, right and half height, the gate exit included."""
+        left = self.x - self.half_width - (EXIT_OUTLINE if self.exit == "left" else 0.0)
+        right = self.x + self.half_width + (EXIT_OUTLINE if self.exit == "right" else 0.0)
+        return left, right, self.half_height
+
+    def column(self, index):
+        return self.x + (index - self.fingers / 2) * self.pitch
+
+    def finger_x(self, index):
+        return self.x + (index - (self.fingers - 1) / 2) * self.pitch
+
+    def gate_y(self, row=None):
+        offset = self.finger / 2 + GATE_CONTACT[self.pfet]
+        return self.y + (offset if (row or self.gate_row) == "top" else -offset)
+
+    def exit_x(self):
+        if self.exit == "left":
+            return self.column(0) - EXIT
+        return self.column(self.fingers) + EXIT
+
+    def column_end(self, direction):
+        return self.y + (self.finger / 2 if direction == "up" else -self.finger / 2)
+
+
+class Plan:
+    """Shapes of the top cell, with a net on every routing shape for the spacing check."""
+
+    def __init__(self):
+        self.devices = []
+        self.paint = []
+        self.vias = []
+        self.labels = []
+        self.shapes = []      # (layer, net, box)
+
+    def rect(self, layer, net, x1, y1, x2, y2, draw=True):
+        shape = box(x1, y1, x2, y2)
+        if draw:
+            self.paint.append({"layer": layer, "box": shape})
+        self.shapes.append((layer, net, shape))
+        return shape
+
+    def via(self, kind, net, x, y, width=None):
+        """A via of the kit's *_draw procs, centred at x, y, with the metal each proc adds."""
+        size = {"via1": 0.26, "via2": 0.28, "via3": 0.32}[kind]
+        half_w = max(size, width or size) / 2
+        half_h = size / 2
+        self.vias.append({"kind": kind, "box": box(x - half_w, y - half_h, x + half_w, y + half_h)})
+        self.shapes.append((kind, net, box(x - half_w, y - half_h, x + half_w, y + half_h)))
+        if kind == "via1":
+            self.rect("m1", net, x - half_w - 0.05, y - half_h, x + half_w + 0.05, y + half_h, draw=False)
+            self.rect("m2", net, x - half_w, y - half_h - 0.05, x + half_w, y + half_h + 0.05, draw=False)
+        elif kind == "via2":
+            self.rect("m2", net, x - half_w, y - half_h - 0.05, x + half_w, y + half_h + 0.05, draw=False)
+            self.rect("m3", net, x - half_w - 0.05, y - half_h - 0.025, x + half_w + 0.05, y + half_h + 0.025,
+                      draw=False)
+        elif kind == "via3":
+            self.rect("m3", net, x - half_w - 0.05, y - half_h, x + half_w + 0.05, y + half_h, draw=False)
+            self.rect("m4", net, x - half_w - 0.005, y - half_h - 0.005, x + half_w + 0.005, y + half_h + 0.005,
+                      draw=False)
+
+    def stub(self, net, x, y1, y2):
+        """An m2 stub from y1 to y2, its ends on vias."""
+        self.rect("m2", net, x - STUB / 2, y1, x + STUB / 2, y2)
+
+    def label(self, net, layer, x1, y1, x2, y2):
+        self.labels.append({"net": net, "layer": layer, "box": box(x1, y1, x2, y2)})
+
+    def check(self):
+        """Raise on two shapes closer than the layer's spacing, unless they are of one net and touch."""
+        by_layer = {}
+        for layer, net, shape in self.shapes:
+            by_layer.setdefault(layer, []).append((net, shape))
+        for layer, shapes in by_layer.items():
+            space = SPACING[layer] - 1e-6
+            for index, (net, first) in enumerate(shapes):
+                ax1, ay1, ax2, ay2 = first
+                for other, second in shapes[index + 1:]:
+                    bx1, by1, bx2, by2 = second
+                    if not (ax1 - space < bx2 and bx1 - space < ax2 and ay1 - space < by2 and by1 - space < ay2):
+                        continue
+                    if other == net:
+                        gap = between(first, second)
+                        if gap is None or any(c[0] <= gap[0] and c[1] <= gap[1] and c[2] >= gap[2] and c[3] >= gap[3]
+                                              for name, c in shapes if name == net):
+                            continue
+                    raise RuntimeError(f"layout plan: {layer} of {net} at {first} is too close to {other} at {second}")
+
+
+def between(first, second):
+    """The gap between two boxes, or None where they touch."""
+    ax1, ay1, ax2, ay2 = first
+    bx1, by1, bx2, by2 = second
+    if ax1 <= bx2 and bx1 <= ax2 and ay1 <= by2 and by1 <= ay2:
+        return None
+    xs = sorted((max(ax1, bx1), min(ax2, bx2)))
+    ys = sorted((max(ay1, by1), min(ay2, by2)))
+    return xs[0], ys[0], xs[1], ys[1]
+
+
+class Channel:
+    """Horizontal m3 tracks between two rows; nets in one group share a height and split the width."""
+
+    def __init__(self, groups, widths):
+        self.groups = groups
+        self.widths = widths
+        self.y = {}
+        self.reach = {}
+        self.landings = {}
+
+    def place(self, bottom):
+        for group in self.groups:
+            width = max(self.widths.get(net, TRACK) for net in group)
+            for net in group:
+                self.y[net] = snap(bottom + width / 2)
+            bottom += width + TRACK_GAP
+        return bottom - TRACK_GAP
+
+    def width(self, net):
+        return self.widths.get(net, TRACK)
+
+    def touch(self, net, x):
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+
+def from_table(name, spec, **placement):
+    return Mos(name=name, pfet=spec["model"].startswith("pfet"), finger=round(spec["w"] / spec["nf"], 3),
+               length=spec["l"], fingers=spec["nf"], **placement)
+
+
+def wide_track(current_ma, layers=("m3", "m4")):
+    """Width of a stacked trunk that carries current_ma at the kit's density."""
+    return max(TRACK, snap(current_ma / sum(DENSITY[layer] for layer in layers) + GRID))
+
+
+def compute(chip, steps, table):
+    """Placement and wiring of the block; the returned dict is what the Magic template reads."""
+    devices = table["devices"]
+    caps = table["caps"]
+    resistor = table["resistors"]["RB"]
+    plan = Plan()
+
+    def mos(name, even, odd, **placement):
+        """A device whose contact columns alternate between two terminals, counted from its outer side."""
+        device = from_table(name, devices[name], **placement)
+        for index in range(device.fingers + 1):
+            outer = device.fingers - index if device.exit == "right" else index
+            device.columns[index] = even if outer % 2 == 0 else odd
+        return device
+
+    # TERMINALS
+    m1p = mos("M1P", ("VIN", "down"), ("VA", "down"), exit="left", gate_row="bottom")
+    inverter_p = mos("MIP", ("DB", "down"), ("VBUF", "ring"), exit="left", gate_row="bottom")
+    m4 = mos("M4", ("VA", "down"), ("GA", "up"), exit="left", gate_row="bottom")
+    m5 = mos("M5", ("VB", "down"), ("GB", "up"), exit="right", gate_row="bottom")
+    m8 = mos("M8", ("VBUF", "ring"), ("VOUTP", "up"), exit="left", gate_row="top")
+    m9 = mos("M9", ("VBUF", "ring"), ("VOUTN", "up"), exit="right", gate_row="top")
+    mb = mos("MB", ("VBUF", "ring"), ("PBIAS", "up"), exit="none", gate_row="top")
+    m1n = mos("M1N", ("VIN", "up"), ("VA", "up"), exit="left", gate_row="top")
+    inverter_n = mos("MIN", ("DB", "up"), ("VSS", "ring"), exit="left", gate_row="top")
+    m2 = mos("M2", ("VA", "up"), ("VSS", "ring"), exit="left", gate_row="bottom")
+    m3 = mos("M3", ("VB", "up"), ("VSS", "ring"), exit="right", gate_row="bottom")
+    m6 = mos("M6", ("VOUTP", "up"), ("VSS", "up"), exit="left", gate_row="bottom", guard=True, bulk="VOUTP")
+    m7 = mos("M7", ("VOUTN", "up"), ("VSS", "up"), exit="right", gate_row="bottom", guard=True, bulk="VOUTN")
+    gates = {"M1P": "D", "MIP": "D", "M4": "H", "M5": "H", "M8": "PBIAS", "M9": "PBIAS", "MB": "PBIAS",
+             "M1N": "DB", "MIN": "D", "M2": "R", "M3": "R", "M6": "GA", "M7": "GB"}
+
+    # ROWS N AND P
+    mb.x = 0.0
+    m8.x = -(mb.half_width + GAP + m8.half_width)
+    m9.x = -m8.x
+    m4.x = m8.x - m8.half_width - EXIT_OUTLINE - GAP - m4.half_width
+    m5.x = -m4.x
+    m2.x = min(m4.x, -(m2.half_width + GAP / 2))
+    m3.x = -m2.x
+
+    # M1N and MIN stand under their pfets, so that stubs that meet in channel NP share a net.
+    inverter_half = max(inverter_p.half_width, inverter_n.half_width)
+    inverter_p.x = inverter_n.x = min(m4.x - m4.half_width, m2.x - m2.half_width) - EXIT_OUTLINE - GAP \
+        - inverter_half
+    switch_half = max(m1p.half_width, m1n.half_width)
+    m1p.x = m1n.x = inverter_p.x - inverter_half - EXIT_OUTLINE - GAP - switch_half
+    row_p = [m1p, inverter_p, m4, m8, mb, m9, m5]
+    row_n = [m1n, inverter_n, m2, m3]
+
+    # ROW F, FOLLOWERS AND HOLD CAPACITORS
+    hold = caps["CHA"]
+    hold_half = hold["w"] / 2 + CAP_BOTTOM_HALF
+    cha_x = -(FEED + hold_half)
+    follower_ring = m6.ring_half
+    block_half = (follower_ring[0] + OUTER_RING + 0.2,
+                  max(follower_ring[1] + OUTER_RING, hold["l"] / 2 + CAP_BOTTOM_GROWTH) + 0.2)
+
+    # The VOUTP feedthrough steps left off the stubs that rise from row P to the GA track above it.
+    feed_x = cha_x - hold_half - FEED
+    rising = [device.column(index) for device in row_p for index, (net, direction) in device.columns.items()
+              if net == "GA" and direction == "up"]
+    while any(abs(feed_x - x) < STUB + SPACING["m2"] + 0.1 for x in rising):
+        feed_x -= 0.5
+    m6.x = feed_x - FEED - block_half[0]
+    m7.x = -m6.x
+
+    # ROW C, LOADS AND BIAS RESISTOR
+    load = caps["CLP"]
+    load_half = load["w"] / 2 + CAP_BOTTOM_HALF
+    segments = len(resistor["segments"])
+    res_pitch = resistor["w"] + RES_SPACING
+    res_ring = (((segments - 1) * res_pitch + resistor["w"] + RES_RING_X) / 2, resistor["l"] / 2 + RES_RING_Y)
+    clp_x = -(res_ring[0] + 0.2 + GAP + load_half)
+
+    # CURRENTS OF THE WIDE NETS
+    reset_ma = 1e3 * chip.vin / steps["reset"]["r_on"]
+    recharge_ma = 1e3 * chip.vin / steps["recharge"]["r_on"]
+    widths = {"VA": wide_track(reset_ma), "VB": wide_track(reset_ma), "VIN": wide_track(recharge_ma)}
+
+    # HEIGHTS
+    r_track = 0.0
+    ring_n_bottom = r_track + TRACK / 2 + CHANNEL_MARGIN
+    half_n = max(device.half_height for device in row_n)
+    y_n = ring_n_bottom + RING_MARGIN + half_n
+    for device in row_n:
+        device.y = y_n
+    ring_n_top = y_n + half_n + RING_MARGIN
+    # DB runs under D, because the gate exits of M1N and M1P share an x and reach their tracks from both sides.
+    channel_np = Channel([["VA", "VB"], ["VIN"], ["DB"], ["D"], ["H"]], widths)
+    top = channel_np.place(ring_n_top + CHANNEL_MARGIN)
+    ring_p_bottom = top + CHANNEL_MARGIN + 0.5
+    half_p = max(device.half_height for device in row_p)
+    y_p = ring_p_bottom + RING_MARGIN + half_p
+    for device in row_p:
+        device.y = y_p
+    ring_p_top = y_p + half_p + RING_MARGIN
+    channel_pf = Channel([["PBIAS"], ["VOUTP", "VOUTN"], ["GA", "GB"]], {})
+    top = channel_pf.place(ring_p_top + CHANNEL_MARGIN + 0.5)
+    y_f = top + CHANNEL_MARGIN + block_half[1]
+    m6.y = m7.y = y_f
+    channel_fc = Channel([["PBIAS"], ["VOUTP", "VOUTN"], ["VSS"]], {})
+    top = channel_fc.place(y_f + block_half[1] + CHANNEL_MARGIN)
+    row_c = top + CHANNEL_MARGIN
+    y_load = row_c + load["l"] / 2 + CAP_BOTTOM_GROWTH
+    y_res = row_c + 0.3 + res_ring[1]
+
+    # DEVICES
+    for device in row_n + row_p + [m6, m7]:
+        extra = {"guard": 1, "viagt": 100} if device.guard else {"guard": 0}
+        plan.devices.append({"name": device.name, "kind": "mos", "x": snap(device.x), "y": snap(device.y),
+                             "orient": "0", "extra": extra})
+    cap_places = {"CHA": (cha_x, y_f, "0"), "CHB": (-cha_x, y_f, "h"),
+                  "CLP": (clp_x, y_load, "0"), "CLN": (-clp_x, y_load, "h")}
+    for name, (x, y, orient) in cap_places.items():
+        plan.devices.append({"name": name, "kind": "cap", "x": snap(x), "y": snap(y), "orient": orient,
+                             "extra": {}})
+    plan.devices.append({"name": "RB", "kind": "res", "x": 0.0, "y": snap(y_res), "orient": "0",
+                         "extra": {"guard": 1, "hv_guard": 1, "viagt": 100, "viagb": 100}})
+
+    # RINGS
+    def outline_box(row):
+        left = min(device.outline()[0] for device in row) - RING_MARGIN
+        right = max(device.outline()[1] for device in row) + RING_MARGIN
+        return left, right
+
+    n_left, n_right = outline_box(row_n)
+    p_left, p_right = outline_box(row_p)
+    ring_boxes = [("VSS", "p", (n_left, ring_n_bottom, n_right, ring_n_top)),
+                  ("VBUF", "n", (p_left, ring_p_bottom, p_right, ring_p_top))]
+    for device in (m6, m7):
+        half = (follower_ring[0] + OUTER_RING, follower_ring[1] + OUTER_RING)
+        ring_boxes.append(("VSS", "p",
+                           (device.x - half[0], device.y - half[1], device.x + half[0], device.y + half[1])))
+    for net, kind, ring in ring_boxes:
+        tap_ring(plan, net, kind, *ring)
+    ring_n = ring_boxes[0][2]
+    ring_p = ring_boxes[1][2]
+    outer = {"M6": ring_boxes[2][2], "M7": ring_boxes[3][2]}
+
+    # DEVICE METAL
+    for device in row_n + row_p + [m6, m7]:
+        gate = gates[device.name]
+        for index in range(device.fingers + 1):
+            net = device.columns[index][0]
+            x = device.column(index)
+            plan.rect("m1", net, x - 0.115, device.y - device.finger / 2, x + 0.115, device.y + device.finger / 2,
+                      draw=False)
+        for row in ("top", "bottom"):
+            for index in range(device.fingers):
+                x = device.finger_x(index)
+                half = device.length / 2 - 0.02
+                plan.rect("m1", gate, x - half, device.gate_y(row) - 0.115, x + half, device.gate_y(row) + 0.115,
+                          draw=False)
+        if device.guard:
+            ring_x, ring_y = device.ring_half
+            plan.rect("m1", device.bulk, device.x - ring_x + 0.085, device.y + ring_y - 0.115,
+                      device.x + ring_x - 0.085, device.y + ring_y + 0.115, draw=False)
+
+    # GATE STRAPS
+    for device in row_n + row_p + [m6, m7]:
+        gate = gates[device.name]
+        y = device.gate_y()
+        half = device.length / 2 - 0.02
+        left = device.finger_x(0) - half
+        right = device.finger_x(device.fingers - 1) + half
+        if device.exit != "none":
+            left = min(left, device.exit_x() - 0.18)
+            right = max(right, device.exit_x() + 0.18)
+        plan.rect("m1", gate, left, y - 0.115, right, y + 0.115)
+
+    # CHANNEL STUBS
+    def column_via(device, index, direction):
+        x = device.column(index)
+        end = device.column_end(direction)
+        y = end - 0.13 if direction == "up" else end + 0.13
+        plan.via("via1", device.columns[index][0], x, y)
+        return x, y
+
+    def to_track(net, x, y, channel):
+        plan.stub(net, x, y, channel.y[net])
+        land(net, x, channel)
+
+    def land(net, x, channel):
+        channel.touch(net, x)
+        channel.landings.setdefault(net, []).append(x)
+
+    channel_below = {}
+    channel_above = {}
+    for device in row_n:
+        channel_above[device.name] = channel_np
+    for device in row_p:
+        channel_below[device.name] = channel_np
+        channel_above[device.name] = channel_pf
+    channel_below["M6"] = channel_below["M7"] = channel_pf
+    channel_above["M6"] = channel_above["M7"] = channel_fc
+
+    ring_rows = {**{device.name: ring_n for device in row_n}, **{device.name: ring_p for device in row_p}}
+    for device in row_n + row_p + [m6, m7]:
+        for index, (net, direction) in device.columns.items():
+            x, y = column_via(device, index, direction)
+            if direction == "ring":
+                ring_y = ring_rows[device.name][1]
+                plan.stub(net, x, y, ring_y)
+                plan.via("via1", net, x, ring_y)
+            elif direction == "up":
+                to_track(net, x, y, channel_above[device.name])
+            else:
+                to_track(net, x, y, channel_below[device.name])
+        gate = gates[device.name]
+        if device.exit == "none":
+            continue
+        x, y = device.exit_x(), device.gate_y()
+        plan.via("via1", gate, x, y)
+        if gate == "R":
+            plan.stub(gate, x, y, r_track)
+            plan.via("via2", gate, x, r_track)
+        elif device.gate_row == "top":
+            to_track(gate, x, y, channel_above[device.name])
+        else:
+            to_track(gate, x, y, channel_below[device.name])
+
+    # DIODE OF MB
+    for index, (net, direction) in mb.columns.items():
+        if net == "PBIAS":
+            plan.via("via1", net, mb.column(index), mb.gate_y())
+
+    # FOLLOWER RINGS
+    for device in (m6, m7):
+        ring_top = device.y + device.ring_half[1]
+        for index, (net, direction) in device.columns.items():
+            x = device.column(index)
+            if net == "VSS":
+                plan.via("via1", net, x, outer[device.name][3])
+            else:
+                plan.via("via1", net, x, ring_top)
+
+    # FEEDTHROUGHS ACROSS ROW F
+    for net, x in (("VOUTP", feed_x), ("VOUTN", -feed_x), ("PBIAS", 0.0)):
+        plan.stub(net, x, channel_pf.y[net], channel_fc.y[net])
+        land(net, x, channel_pf)
+        land(net, x, channel_fc)
+
+    # HOLD CAPACITORS
+    for name, net, sign in (("CHA", "GA", 1), ("CHB", "GB", -1)):
+        x, y, _ = cap_places[name]
+        w, l = caps[name]["w"], caps[name]["l"]
+        plate_x = x - sign * CAP_SHIFT
+        cap_shapes(plan, net, x, y, w, l, sign)
+        target = channel_pf.y[net]
+        plan.rect("m4", net, plate_x - DROP / 2, target - 0.2, plate_x + DROP / 2, y - l / 2 + CAP_TOP_INSET + 0.5)
+        plan.via("via3", net, plate_x, target, width=DROP - 0.2)
+        channel_pf.touch(net, plate_x)
+        strip = sorted(x + sign * offset for offset in (w / 2 + CAP_STRIP[0], w / 2 + CAP_STRIP[1]))
+        vss = channel_fc.y["VSS"]
+        plan.rect("m4", "VSS", strip[0], y + l / 2, strip[1], vss + 0.2)
+        plan.via("via3", "VSS", (strip[0] + strip[1]) / 2, vss)
+        channel_fc.touch("VSS", (strip[0] + strip[1]) / 2)
+
+    # LOAD CAPACITORS
+    for name, net, sign in (("CLP", "VOUTP", 1), ("CLN", "VOUTN", -1)):
+        x, y, _ = cap_places[name]
+        w, l = caps[name]["w"], caps[name]["l"]
+        plate_x = x - sign * CAP_SHIFT
+        cap_shapes(plan, net, x, y, w, l, sign)
+        target = channel_fc.y[net]
+        plan.rect("m4", net, plate_x - DROP / 2, target - 0.2, plate_x + DROP / 2, y - l / 2 + CAP_TOP_INSET + 0.5)
+        plan.via("via3", net, plate_x, target, width=DROP - 0.2)
+        channel_fc.touch(net, plate_x)
+        vss = channel_fc.y["VSS"]
+        half = w / 2 + CAP_BOTTOM_HALF
+        plan.rect("m3", "VSS", x - half, vss, x + half, y - l / 2 - CAP_BOTTOM_GROWTH + 0.1)
+        channel_fc.touch("VSS", x - half)
+        channel_fc.touch("VSS", x + half)
+
+    # BIAS RESISTOR
+    pad_x = [(index - (segments - 1) / 2) * res_pitch for index in range(segments)]
+    pad_half = resistor["w"] / 2 - 0.05
+
+    def pad(index, end):
+        low, high = RES_PAD
+        if end == "top":
+            return y_res + resistor["l"] / 2 + low, y_res + resistor["l"] / 2 + high
+        return y_res - resistor["l"] / 2 - high, y_res - resistor["l"] / 2 - low
+
+    nets = ["PBIAS"] + [segment["b"] for segment in resistor["segments"]]
+    for index in range(segments):
+        for end in ("top", "bottom"):
+            low, high = pad(index, end)
+            net = nets[index] if end == "bottom" else nets[index + 1]
+            if index % 2 == 1:
+                net = nets[index + 1] if end == "bottom" else nets[index]
+            plan.rect("m1", net, pad_x[index] - pad_half, low, pad_x[index] + pad_half, high, draw=False)
+    for index in range(segments - 1):
+        end = "top" if index % 2 == 0 else "bottom"
+        low, high = pad(index, end)
+        middle = (low + high) / 2
+        plan.rect("m1", nets[index + 1], pad_x[index], middle - 0.15, pad_x[index + 1], middle + 0.15)
+    free_end = "top" if (segments - 1) % 2 == 0 else "bottom"
+    low, high = pad(segments - 1, free_end)
+    ring_y = y_res + (res_ring[1] if free_end == "top" else -res_ring[1])
+    plan.rect("m1", "VSS", pad_x[-1] - pad_half, min(low, ring_y), pad_x[-1] + pad_half, max(high, ring_y))
+    for y in (y_res - res_ring[1], y_res + res_ring[1]):
+        plan.rect("m1", "VSS", -res_ring[0] + 0.085, y - 0.115, res_ring[0] - 0.085, y + 0.115, draw=False)
+    low, high = pad(0, "bottom")
+    plan.via("via1", "PBIAS", pad_x[0], low + 0.2)
+    to_track("PBIAS", pad_x[0], low + 0.2, channel_fc)
+    ring_bottom = y_res - res_ring[1]
+    for x in (-res_ring[0] + 0.25, res_ring[0] - 0.25):
+        plan.via("via1", "VSS", x, ring_bottom)
+        to_track("VSS", x, ring_bottom, channel_fc)
+
+    # VSS SPINE
+    spine_x = min(ring_n[0], ring_p[0] - 0.5, outer["M6"][0]) - SPINE
+    ring_n_middle = (ring_n[1] + ring_n[3]) / 2
+    plan.rect("m2", "VSS", spine_x - STUB / 2, ring_n_middle - STUB / 2, ring_n[0], ring_n_middle + STUB / 2)
+    plan.via("via1", "VSS", ring_n[0], ring_n_middle)
+    to_track("VSS", spine_x, ring_n_middle, channel_fc)
+
+    # PIN REACH
+    left_edge = spine_x - PIN_REACH
+    for net in ("VA", "VIN", "D", "H"):
+        channel_np.touch(net, left_edge)
+    channel_np.touch("VB", -left_edge)
+
+    # LANDINGS
+    # Stubs of one net that land close together share one via2 and an m2 bridge, since two
+    # via2 there would break the via spacing.
+    for channel in (channel_np, channel_pf, channel_fc):
+        for net, xs in channel.landings.items():
+            y = channel.y[net]
+            xs = sorted(set(xs))
+            cluster = [xs[0]]
+            for x in xs[1:] + [None]:
+                if x is not None and x - cluster[-1] < BRIDGE:
+                    cluster.append(x)
+                    continue
+                plan.via("via2", net, cluster[0], y)
+                if len(cluster) > 1:
+                    plan.rect("m2", net, cluster[0] - STUB / 2, y - 0.2, cluster[-1] + STUB / 2, y + 0.2)
+                cluster = [x]
+
+    # TRACKS
+    track_shapes(plan, channel_np, stacked=("VA", "VB", "VIN"))
+    track_shapes(plan, channel_pf)
+    track_shapes(plan, channel_fc)
+    r_reach = (m2.exit_x(), m3.exit_x())
+    plan.rect("m3", "R", r_reach[0] - 0.2, r_track - TRACK / 2, r_reach[1] + 0.2, r_track + TRACK / 2)
+
+    # LABELS
+    for net in ("VA", "VIN", "D", "H"):
+        y, half = channel_np.y[net], channel_np.width(net) / 2
+        plan.label(net, "m3", left_edge, y - half, left_edge + 0.6, y + half)
+    y, half = channel_np.y["VB"], channel_np.width("VB") / 2
+    plan.label("VB", "m3", -left_edge - 0.6, y - half, -left_edge, y + half)
+    plan.label("R", "m3", r_reach[0] - 0.2, r_track - TRACK / 2, r_reach[0] + 0.4, r_track + TRACK / 2)
+    plan.label("VSS", "m2", spine_x - STUB / 2, ring_n_middle, spine_x + STUB / 2, ring_n_middle + 0.6)
+    plan.label("VBUF", "m1", ring_p[0] - 0.115, ring_p[1] + 0.5, ring_p[0] + 0.115, ring_p[1] + 1.1)
+    for net in ("VOUTP", "VOUTN"):
+        low, high = channel_fc.reach[net]
+        y = channel_fc.y[net]
+        x = low if net == "VOUTP" else high - 0.6
+        plan.label(net, "m3", x, y - TRACK / 2, x + 0.6, y + TRACK / 2)
+
+    plan.check()
+    return finish(plan)
+
+
+def tap_ring(plan, net, kind, x1, y1, x2, y2):
+    """A closed tap ring on the centreline box, with li and m1 over contacts on every side.
+
+    The tap is as wide as the generators' guard rings, so that the thick-oxide marker that Magic
+    grows around a lone ring stays above its minimum width.
+    """
+    tap, contact = ("mvpsd", "mvpsc") if kind == "p" else ("mvnsd", "mvnsc")
+    if kind == "n":
+        reach = TAP / 2 + WELL_OVER_TAP
+        plan.paint.append({"layer": "nwell", "box": box(x1 - reach, y1 - reach, x2 + reach, y2 + reach)})
+    for ax, ay, bx, by in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
+        if ay == by:
+            contact_box = box(ax + 0.3, ay - 0.085, bx - 0.3, ay + 0.085)
+        else:
+            contact_box = box(ax - 0.085, ay + 0.3, ax + 0.085, by - 0.3)
+        plan.paint.append({"layer": tap, "box": box(ax - TAP / 2, ay - TAP / 2, bx + TAP / 2, by + TAP / 2)})
+        plan.paint.append({"layer": "li", "box": box(ax - 0.085, ay - 0.085, bx + 0.085, by + 0.085)})
+        plan.paint.append({"layer": contact, "box": contact_box})
+        plan.vias.append({"kind": "mcon", "box": contact_box})
+        plan.rect("m1", net, ax - 0.115, ay - 0.115, bx + 0.115, by + 0.115)
+
+
+def cap_shapes(plan, net, x, y, w, l, sign):
+    """The m3 and m4 of a MIM cell, for the spacing check."""
+    half = w / 2 + CAP_BOTTOM_HALF
+    plan.rect("m3", "VSS", x - half, y - l / 2 - CAP_BOTTOM_GROWTH, x + half, y + l / 2 + CAP_BOTTOM_GROWTH,
+              draw=False)
+    plate_x = x - sign * CAP_SHIFT
+    inset = w / 2 - CAP_TOP_INSET
+    plan.rect("m4", net, plate_x - inset, y - l / 2 + CAP_TOP_INSET, plate_x + inset, y + l / 2 - CAP_TOP_INSET,
+              draw=False)
+    strip = sorted(x + sign * offset for offset in (w / 2 + CAP_STRIP[0], w / 2 + CAP_STRIP[1]))
+    plan.rect("m4", "VSS", strip[0], y - l / 2 - CAP_STRIP_GROWTH, strip[1], y + l / 2 + CAP_STRIP_GROWTH,
+              draw=False)
+
+
+def track_shapes(plan, channel, stacked=()):
+    for net, (low, high) in channel.reach.items():
+        y, half = channel.y[net], channel.width(net) / 2
+        plan.rect("m3", net, low - 0.2, y - half, high + 0.2, y + half)
+        if net not in stacked:
+            continue
+        plan.rect("m4", net, low - 0.2, y - half, high + 0.2, y + half)
+
+        # Via3 patches fill the gaps between the stubs, so that no via3 stacks on a via2.
+        stubs = sorted(x for layer, other, (x1, y1, x2, y2) in plan.shapes
+                       if layer == "m2" and other == net and y1 <= y <= y2 and x2 - x1 < 0.5
+                       for x in [(x1 + x2) / 2])
+        edges = [low - 0.2] + [x for stub in stubs for x in (stub - VIA3_CLEARANCE, stub + VIA3_CLEARANCE)] \
+            + [high + 0.2]
+        for start, end in zip(edges[::2], edges[1::2]):
+            start, end = start + 0.1, end - 0.1
+            inset = max(0.16, half - 0.1)
+            if end - start >= 0.5:
+                plan.vias.append({"kind": "via3", "box": box(start, y - inset, end, y + inset)})
+
+
+def finish(plan):
+    """The template's view of the plan, with the bounding box."""
+    boxes = [shape for _, _, shape in plan.shapes] + [item["box"] for item in plan.paint]
+    xs = [value for shape in boxes for value in (shape[0], shape[2])]
+    ys = [value for shape in boxes for value in (shape[1], shape[3])]
+    width, height = max(xs) - min(xs), max(ys) - min(ys)
+    return {"devices": plan.devices, "paint": plan.paint, "vias": plan.vias,
+            "labels": plan.labels, "width": snap(width), "height": snap(height), "area": round(width * height, 1)}
+
+
+def magic_command(script):
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
+
+
+def build(chip, steps, table, outdir):
+    """Render the Magic script for the chip, run Magic in outdir and leave outdir/dacea_NAME.gds."""
+    outdir = Path(outdir)
+    top = render.top_name(chip)
+    plan = compute(chip, steps, table)
+    script = outdir / f"{top}.tcl"
+    gds = outdir / f"{top}.gds"
+    script.write_text(render.magic_script(chip, steps, table, plan))
+    if gds.exists():
+        gds.unlink()
+    if shutil.which("magic") is None:
+        raise RuntimeError("layout: magic is not on PATH")
+    log = outdir / f"{top}.magic.log"
+    try:
+        with log.open("w") as stream:
+            result = subprocess.run(magic_command(script.name), cwd=outdir, stdout=stream, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=MAGIC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"layout: magic did not finish {script.name} within {MAGIC_TIMEOUT} s") from None
+    if result.returncode != 0:
+        raise RuntimeError(f"layout: magic exited with {result.returncode} on {script.name}, see {log.name}")
+    if not gds.exists():
+        problems = [line for line in log.read_text(errors="replace").splitlines() if line.startswith(f"{top}: ")]
+        reason = f" ({problems[-1]})" if problems else ""
+        raise RuntimeError(f"layout: magic wrote no {gds.name}{reason}, see {log.name}")
+    print(f"islotune: layout {plan['width']:g} x {plan['height']:g} um, {plan['area']:g} um2", flush=True)
+    return plan
