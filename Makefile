@@ -24,10 +24,10 @@ signoff: build
 # THE PROJECT'S TEST COMMAND
 # Each stage prints its time, so that CI's budget can be read per stage.
 check:
-	@start=$$(date +%s); $(MAKE) --no-print-directory build; \
-	echo "stage build $(CHIP): $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(PYTHON) -m pytest -q; \
-	echo "stage pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory build || status=$$?; \
+	echo "stage build $(CHIP): $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q || status=$$?; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@echo "open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/dacea.toml -D variant=$(CHIP) || status=$$?; \
 	echo "stage signoff $(CHIP): $$(( $$(date +%s) - start )) s"; exit $$status
