@@ -30,7 +30,10 @@ check:
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@echo "open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/dacea.toml -D variant=$(CHIP) || status=$$?; \
-	echo "stage signoff $(CHIP): $$(( $$(date +%s) - start )) s"; exit $$status
+	echo "stage signoff $(CHIP): $$(( $$(date +%s) - start )) s"; \
+	table=build/signoff/dacea-$(CHIP)/spec/table.md; \
+	if [ -f $$table ]; then echo "figures of the spec rows (signoff's $$table):"; cat $$table; \
+	else echo "signoff wrote no $$table"; status=1; fi; exit $$status
 
 clean:
 	rm -rf build

@@ -15,3 +15,18 @@ We keep one row for each finding of the design review of the plan. A finding is 
 | 9 | Ring check could pass a deleted ring | open | issue "Layout for the rows" (rings.py and the ring-deletion fault) |
 | 10 | Equation fault could run the original module | open | issue "Sizing steps..." (the static bench's post script and the exchange fault) |
 | 11 | CI could overrun at a fine time step | partly closed | every bench states its time step and point count (tests/test_benches.py) and CI prints each stage's time; the budget for both chips and all faults is open until the second chip and the faults are in |
+
+## Figures of the last sign-off run
+
+From `.ci/run` on a clean clone of main on 2026-12-23 (signoff 1.6c, `signoff run signoff/dacea.toml -D variant=ref`, extracted netlist with parasitics = "c", five corners). The verdict was SIGNOFF OPEN: drc, lvs, pex and lock passed, and spec stayed open on the three rows whose benches are not built.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| reset, vb_residual_mv at actuator_max | 0.193 mV | ss, 125 C | at most 1 mV |
+| droop | 0.211 mV | ss, 125 C | at most 2 mV |
+| pedestal at actuator_max | 0.290 mV | ff, 125 C | at most 5 mV |
+| pedestal over 40 mismatch samples | 0.313 mV | tt, sample 16 | at most 5 mV |
+| quiescent | 29.5 uA | ff, -40 C | at most 100 uA |
+| area (stretch) | 5790.4 um2 | bounding box | at most 15000 um2 |
+| gain_error, nonlinearity, settling | not measured | | benches not built (signoff/pending) |
+| offset (stretch) | not measured | | bench not built (signoff/pending) |
