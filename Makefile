@@ -2,12 +2,15 @@ CHIP ?= ref
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all build netlist size test signoff check clean
+.PHONY: all build netlist size tables test signoff check clean
 
 all: build
 
 size:
 	$(PYTHON) -m islotune size chips/$(CHIP).toml
+
+tables:
+	$(PYTHON) -m islotune.devices
 
 netlist:
 	$(PYTHON) -m islotune build chips/$(CHIP).toml --no-layout
