@@ -2,7 +2,7 @@ CHIP ?= ref
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all build netlist size tables test signoff check clean
+.PHONY: all build netlist size tables test signoff mc check clean
 
 all: build
 
@@ -23,6 +23,10 @@ test:
 
 signoff: build
 	$(SIGNOFF) run signoff/dacea.toml -D variant=$(CHIP)
+
+# 300 mismatch samples of the pedestal and offset rows at tt, outside CI
+mc: build
+	$(SIGNOFF) sim signoff/dacea.toml pedestal offset --corner tt --samples 300 -D variant=$(CHIP) --out build/signoff/mc-$(CHIP)
 
 # THE PROJECT'S TEST COMMAND
 # Each stage prints its time, so that CI's budget can be read per stage.

@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from islotune import chip as chipfile
@@ -185,3 +186,161 @@ def test_droop_lifts_the_step_limit_only_in_the_hold(decks):
 def test_short_benches_give_a_1_ns_tmax(decks, name):
     for line in re.findall(r"(?m)^tran .*", _control(decks[name])):
         assert _ns(line.split()[4]) == pytest.approx(1.0)
+
+
+# STATIC, SETTLE AND OFFSET BENCHES
+TRACKED = ("static", "settle", "offset")
+
+
+def _commands(deck):
+    return [line for line in _control(deck).strip().split("\n") if line and not line.startswith("*")]
+
+
+def _runs(deck):
+    """Each tran of a deck as its stop and its segments (start, end, fine) from its stops and step-limit toggles."""
+    runs, stops, fine = [], [], None
+    for line in _commands(deck):
+        if line.startswith("stop when time = "):
+            stops.append(_ns(line.split("= ")[1]))
+        elif line in ("set nostepsizelimit", "unset nostepsizelimit"):
+            fine = line.startswith("unset")
+        elif line.startswith("tran "):
+            assert len(line.split()) == 3 and fine is not None
+            runs.append({"stop": _ns(line.split()[2]), "stops": stops, "starts": [0.0], "fine": [fine]})
+            stops = []
+        elif line == "resume":
+            run = runs[-1]
+            run["starts"].append(run["stops"][len(run["starts"]) - 1])
+            run["fine"].append(fine)
+    for run in runs:
+        assert len(run["starts"]) == len(run["stops"]) + 1
+        ends = run["starts"][1:] + [run["stop"]]
+        run["segments"] = list(zip(run["starts"], ends, run["fine"]))
+    return runs
+
+
+def _pwl_times(deck, source):
+    line = re.search(rf"(?im)^{source} +\S+ +0 +PWL\((.*)\)", deck)[1].split()
+    return [_ns(word) for word in line[::2]], line[1::2]
+
+
+def _fine_over(run, start, end):
+    return any(fine and low <= start and end <= high for low, high, fine in run["segments"])
+
+
+@pytest.mark.parametrize("second", [False, True], ids=["ref", "cs47"])
+def test_sampling_instant_and_actuator_switch_of_the_timing(reference, second):
+    chip = chipfile.parse(SECOND_CHIP) if second else reference
+    timing = render.bench_timing(chip, {"phases": sizing.phase_budget(chip)})
+    measured = timing["measured"]
+    assert timing["sample_at"] == pytest.approx(measured["h_rise"] + chip.period - 10.0)
+    assert measured["r_rise"] + timing["edge"] <= timing["switch_at"]
+    assert timing["switch_at"] + timing["edge"] <= measured["r_fall"]
+    for name, stop in (("tracked", timing["sample_at"]), ("late", measured["h_rise"])):
+        segments = timing[name]["segments"]
+        assert segments[0]["start"] == 0.0 and segments[-1]["end"] == stop
+        assert all(one["end"] == two["start"] and one["fine"] != two["fine"] for one, two in zip(segments, segments[1:]))
+
+
+@pytest.mark.parametrize("name", TRACKED)
+def test_new_benches_step_1_ns_around_every_pulse_and_coarse_in_the_tracks(decks, reference, name):
+    deck = decks[name]
+    h_rises, h_falls = _edges(deck, "vh")
+    stated = int(re.search(r"(?m)^\* time step at most 1 ns\b.*\babout (\d+) points", deck)[1])
+    for run in _runs(deck):
+        assert [segment[0] for segment in run["segments"]] == sorted(segment[0] for segment in run["segments"])
+        for h_rise, h_fall in zip(h_rises, h_falls):
+            if h_rise < run["stop"]:
+                assert _fine_over(run, h_rise - 1.0, min(run["stop"], h_fall + 1.5 * reference.pulse))
+        coarse = [end - start for start, end, fine in run["segments"] if not fine]
+        fine = [end - start for start, end, fine in run["segments"] if fine]
+        assert sum(coarse) > 0.8 * run["stop"]
+        counted = sum(fine) / 1.0 + sum(coarse) / (run["stop"] / 50.0)
+        assert stated == pytest.approx(counted, rel=0.02)
+
+
+@pytest.mark.parametrize("name, runs", [("static", 8), ("settle", 2), ("offset", 1)])
+def test_every_run_of_the_new_benches_starts_over_with_both_warm_up_pulses(decks, name, runs):
+    deck = decks[name]
+    h_rises, h_falls = _edges(deck, "vh")
+    found = _runs(deck)
+    assert len(found) == runs
+    commands = _commands(deck)
+    trans = [index for index, line in enumerate(commands) if line.startswith("tran ")]
+    for number, index in enumerate(trans):
+        earlier = commands[trans[number - 1] if number else 0:index]
+        if number:
+            assert "reset" in earlier
+            assert earlier.index("reset") > max(i for i, line in enumerate(earlier) if line.startswith("alterparam "))
+    for run in found:
+        assert run["stop"] >= h_rises[2] > h_falls[1]
+
+
+def test_static_bench_samples_10_ns_before_the_next_pulse(decks, reference):
+    deck = decks["static"]
+    h_rises, _ = _edges(deck, "vh")
+    instant = h_rises[2] + reference.period - 10.0
+    times = _measure_times(deck)
+    assert len(times) == 16 and all(time == pytest.approx(instant) for time in times)
+    assert all(run["stop"] == pytest.approx(instant) for run in _runs(deck))
+    assert len(re.findall(r"(?m)^meas tran out\d+ find out at=", deck)) == 8
+    assert re.search(r"(?m)^let out = v\(VOUTP\) - v\(VOUTN\)$", deck)
+    assert re.search(r"(?m)^let divider = v\(VA\) - v\(VB\)$", deck)
+
+
+def test_static_bench_steps_c_over_8_values_from_actuator_min_to_actuator_max(decks, reference):
+    deck = decks["static"]
+    values = [_pf(line.split("=")[1]) for line in _commands(deck) if line.startswith("alterparam actuator=")]
+    assert values == pytest.approx(list(np.linspace(reference.actuator_min, reference.actuator_max, 8)), rel=1e-9)
+    assert re.search(r"(?m)^c\w* +VB +0 +\{actuator\}$", deck)
+    lines = re.findall(r'(?m)^echo "point (\S+) \$&out\d+ \$&divider\d+" >> static\.txt$', deck)
+    written = [float(word) * 1e12 for word in lines]
+    assert written == pytest.approx(values, rel=1e-9)
+    assert re.search(rf'(?m)^echo "vin {reference.vin:g}" > static\.txt$', deck)
+    assert re.search(r'(?m)^echo "cs (\S+)" >> static\.txt$', deck)[1] == f"{1e-12 * reference.cs:.9g}"
+    assert 'echo "count 8" >> static.txt' in deck
+
+
+def test_settle_switch_moves_the_actuator_inside_the_measured_reset(decks, reference):
+    deck = decks["settle"]
+    r_rises, r_falls = _edges(deck, "vr")
+    for source, levels in (("vjoin", ["{before}", "{before}", "{after}"]),
+                           ("vshort", ["{1-before}", "{1-before}", "{1-after}"])):
+        times, values = _pwl_times(deck, source)
+        assert values == levels and times[0] == 0.0
+        assert r_rises[2] + 1.0 <= times[1] and times[2] <= r_falls[2] and times[2] - times[1] == pytest.approx(1.0)
+    assert re.search(r"(?m)^\.param before=0 after=1$", deck)
+    step = re.search(r"(?m)^cstep +STEP +0 +(\S+)$", deck)[1]
+    assert _pf(step) == pytest.approx(reference.actuator_max - reference.actuator_min)
+    assert _pf(re.search(r"(?m)^\.param actuator=(\S+)$", deck)[1]) == pytest.approx(reference.actuator_min)
+    assert re.search(r"(?m)^s\w+ +VB +STEP +JOIN +0 +\w+$", deck)
+    assert re.search(r"(?m)^s\w+ +STEP +0 +SHORT +0 +\w+$", deck)
+    commands = _commands(deck)
+    trans = [index for index, line in enumerate(commands) if line.startswith("tran ")]
+    between = commands[trans[0]:trans[1]]
+    assert "alterparam before=1" in between and "alterparam after=0" in between
+
+
+def test_settle_bench_writes_h_fall_and_the_static_sampling_instant(decks, reference):
+    deck = decks["settle"]
+    h_rises, h_falls = _edges(deck, "vh")
+    echoed = dict(re.findall(r'(?m)^echo "(\w+) (\S+)" >>? settle\.txt$', deck))
+    assert float(echoed["h_fall"]) * 1e9 == pytest.approx(h_falls[2])
+    assert float(echoed["sample_at"]) * 1e9 == pytest.approx(h_rises[2] + reference.period - 10.0)
+    assert float(echoed["actuator_min"]) * 1e12 == pytest.approx(reference.actuator_min)
+    assert float(echoed["actuator_max"]) * 1e12 == pytest.approx(reference.actuator_max)
+    assert all(run["stop"] == pytest.approx(h_rises[2] + reference.period - 10.0) for run in _runs(deck))
+    assert re.findall(r"(?m)^wrdata (\S+) out$", deck) == ["settle_up.txt", "settle_down.txt"]
+
+
+def test_offset_is_averaged_late_in_the_track_at_mid_range(decks, reference):
+    deck = decks["offset"]
+    h_rises, h_falls = _edges(deck, "vh")
+    assert _pf(re.search(r"(?m)^\.param actuator=(\S+)$", deck)[1]) == pytest.approx(reference.actuator_mid)
+    windows = re.findall(r"(?m)^meas tran \w+ avg \w+ from=(\S+) to=(\S+)$", deck)
+    assert len(windows) == 2
+    for start, end in windows:
+        assert _ns(end) == pytest.approx(h_rises[2])
+        assert _ns(start) > h_falls[1] + 0.9 * (h_rises[2] - h_falls[1])
+    assert "alterparam" not in deck
+    assert re.search(r"(?m)^let offset_mv = 1e3 \* \(out_late - divider_late\)$", deck)

@@ -1,0 +1,205 @@
+"""Post scripts of the static and settle benches: read what the deck wrote and print figures."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from islotune import equations
+
+MIN_POINTS = 3
+SETTLE_BAND = 0.01          # of full scale
+STATIC_FILE = "static.txt"
+SETTLE_FILE = "settle.txt"
+SETTLE_WAVES = {"up": "settle_up.txt", "down": "settle_down.txt"}
+STATIC_KEYS = {"vin": 1, "cs": 1, "count": 1}
+SETTLE_KEYS = {"vin": 1, "cs": 1, "actuator_min": 1, "actuator_max": 1, "h_fall": 1, "sample_at": 1}
+
+
+class DataError(Exception):
+    """A data file that cannot be used. The message names the file, and the line where there is one."""
+
+
+# READING
+def _lines(path):
+    """The non-blank lines of a file as (line number, words)."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DataError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DataError(f"{path}: cannot be read ({error})") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise DataError(f"{path}: empty")
+    return lines
+
+
+def _number(path, line, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise DataError(f"{path}:{line}: {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DataError(f"{path}:{line}: {word} is not a finite number")
+    return value
+
+
+def _keyed(path, keys, repeated=None):
+    """Values of the single keys, and the rows of the repeated key, each as a tuple of numbers."""
+    values, rows = {}, []
+    for line, words in _lines(path):
+        key, rest = words[0], words[1:]
+        if key == repeated:
+            if len(rest) != 3:
+                raise DataError(f"{path}:{line}: {key} takes 3 numbers, found {len(rest)}")
+            rows.append((line, tuple(_number(path, line, word) for word in rest)))
+        elif key in keys:
+            if key in values:
+                raise DataError(f"{path}:{line}: {key} is given twice")
+            if len(rest) != keys[key]:
+                raise DataError(f"{path}:{line}: {key} takes {keys[key]} number, found {len(rest)}")
+            values[key] = _number(path, line, rest[0])
+        else:
+            raise DataError(f"{path}:{line}: unknown entry {key!r}")
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise DataError(f"{path}: no {missing[0]} line")
+    return values, rows
+
+
+def read_static(path):
+    """vin, cs, and the arrays C, VOUTP - VOUTN and VA - VB, in SI units."""
+    values, rows = _keyed(path, STATIC_KEYS, repeated="point")
+    count = values["count"]
+    if count != int(count) or count < MIN_POINTS:
+        raise DataError(f"{path}: count {count:g} is not a whole number of at least {MIN_POINTS} points")
+    if len(rows) != count:
+        raise DataError(f"{path}: {len(rows)} point lines for a count of {count:g}")
+    for (_, previous), (line, row) in zip(rows, rows[1:]):
+        if row[0] <= previous[0]:
+            raise DataError(f"{path}:{line}: C {row[0]:g} does not rise from {previous[0]:g}")
+    if values["vin"] <= 0.0 or values["cs"] <= 0.0 or rows[0][1][0] < 0.0:
+        raise DataError(f"{path}: vin and cs must be positive, and C not negative")
+    table = np.array([row for _, row in rows])
+    return values["vin"], values["cs"], table[:, 0], table[:, 1], table[:, 2]
+
+
+def read_wave(path):
+    """Time and VOUTP - VOUTN from a wrdata file with a 'time out' header."""
+    lines = _lines(path)
+    line, header = lines[0]
+    if header != ["time", "out"]:
+        raise DataError(f"{path}:{line}: header {' '.join(header)!r}, expected 'time out'")
+    rows = []
+    for line, words in lines[1:]:
+        if len(words) != 2:
+            raise DataError(f"{path}:{line}: expected time and value, found {len(words)} words")
+        rows.append(tuple(_number(path, line, word) for word in words))
+        if len(rows) > 1 and rows[-1][0] < rows[-2][0]:
+            raise DataError(f"{path}:{line}: time {rows[-1][0]:g} goes back from {rows[-2][0]:g}")
+    if len(rows) < MIN_POINTS:
+        raise DataError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1]
+
+
+# FIGURES
+def static_figures(vin, cs, c, out, divider):
+    """Gain error against equation (1) after offset removal, nonlinearity against C, and both intercepts."""
+    expected = equations.divider_difference(vin, cs, c)
+    slope, intercept = np.polyfit(expected, out, 1)
+    _, divider_intercept = np.polyfit(expected, divider, 1)
+    line = np.polyval(np.polyfit(c, out, 1), c)
+    span = out[-1] - out[0]
+    if span == 0.0:
+        raise DataError("the output does not change over the actuator range")
+    return {"gain_error_pct": 100.0 * (slope - 1.0),
+            "nonlinearity_pct": 100.0 * np.max(np.abs(out - line)) / abs(span),
+            "offset_intercept_mv": 1e3 * intercept,
+            "divider_intercept_mv": 1e3 * divider_intercept}
+
+
+def settle_time(time, out, start, final_at, band):
+    """Time in s from start until out last comes back within band of its value at final_at.
+
+    The output may enter the band and leave it again, so the crossing after its last exit counts.
+    """
+    if time[0] > start or time[-1] < final_at or final_at <= start:
+        raise DataError(f"the wave covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {final_at:g} s")
+    final = np.interp(final_at, time, out)
+    inside = (time > start) & (time < final_at)
+    times = np.concatenate(([start], time[inside], [final_at]))
+    error = np.concatenate(([np.interp(start, time, out)], out[inside], [final])) - final
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    edge = math.copysign(band, error[last])
+    share = (error[last] - edge) / (error[last] - error[last + 1])
+    return times[last] + share * (times[last + 1] - times[last]) - start
+
+
+# COMMANDS
+def static(folder):
+    path = folder / STATIC_FILE
+    vin, cs, c, out, divider = read_static(path)
+    try:
+        return static_figures(vin, cs, c, out, divider)
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
+
+
+def settle(folder):
+    path = folder / SETTLE_FILE
+    values, _ = _keyed(path, SETTLE_KEYS)
+    full_scale = equations.full_scale(values["vin"], values["cs"], values["actuator_min"], values["actuator_max"])
+    band = SETTLE_BAND * full_scale
+    if not full_scale > 0.0:
+        raise DataError(f"{path}: full scale {full_scale:g} V is not positive")
+    figures = {}
+    for direction, name in SETTLE_WAVES.items():
+        wave = folder / name
+        time, out = read_wave(wave)
+        try:
+            seconds = settle_time(time, out, values["h_fall"], values["sample_at"], band)
+        except DataError as error:
+            raise DataError(f"{wave}: {error}") from None
+        figures[f"settle_{direction}_ns"] = 1e9 * seconds
+    figures["settle_ns"] = max(figures.values())
+    return figures
+
+
+def check_equations(root):
+    """The equations must be the project's own copy under root, so that a fault planted in a copy runs."""
+    module = Path(equations.__file__).resolve()
+    if not module.is_relative_to(Path(root).resolve()):
+        raise DataError(f"islotune.equations was imported from {module}, not from under {Path(root).resolve()}; "
+                        "run from the project root with PYTHONPATH=.")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m islotune.measure")
+    parser.add_argument("bench", choices=["static", "settle"])
+    parser.add_argument("--dir", help="run folder of the deck (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("islotune.measure: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        check_equations(Path.cwd())
+        figures = {"static": static, "settle": settle}[args.bench](Path(folder))
+    except DataError as error:
+        print(f"islotune.measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

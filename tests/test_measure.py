@@ -1,0 +1,196 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from islotune import measure, render
+
+ROOT = render.ROOT
+CASES = ROOT / "tests" / "cases"
+
+# 1% of the reference full scale, 3.3 V (4 / 104 - 0.5 / 100.5)
+BAND_MV = 0.01 * 1e3 * 3.3 * (4.0 / 104.0 - 0.5 / 100.5)
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+
+def _run(capsys, bench, folder):
+    status = measure.main([bench, "--dir", str(folder)])
+    printed = capsys.readouterr()
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", printed.out)}
+    return status, figures, printed
+
+
+def _copy(case, tmp_path):
+    folder = tmp_path / case
+    shutil.copytree(CASES / case, folder)
+    return folder
+
+
+# STATIC FIGURES
+def test_case_files_follow_the_formulas_the_tests_state():
+    c = 0.5e-12 * np.arange(1, 9)
+    line = measure.read_static(CASES / "static_line" / "static.txt")
+    assert np.allclose(line[2], c, rtol=0, atol=1e-20)
+    assert np.allclose(line[3], 0.98 * 3.3 * c / (100e-12 + c) + 1.2e-3, rtol=0, atol=1e-10)
+    assert np.allclose(line[4], 3.3 * c / (100e-12 + c) + 1.5e-3, rtol=0, atol=1e-10)
+    for case, bow in (("static_bow", 1.0e-4), ("static_bow_over", 1.53e-4), ("static_bow_under", 1.47e-4)):
+        _, _, _, out, divider = measure.read_static(CASES / case / "static.txt")
+        index = np.arange(8)
+        assert np.allclose(out, 0.02 + 0.015 * index + bow * (index - 3.5) ** 2, rtol=0, atol=1e-12)
+        assert np.allclose(divider - out, 0.5e-3, rtol=0, atol=1e-12)
+
+
+def test_straight_line_of_slope_0_98_gives_minus_2_percent(capsys):
+    status, figures, _ = _run(capsys, "static", CASES / "static_line")
+    assert status == 0
+    assert figures["gain_error_pct"] == pytest.approx(-2.00, abs=1e-4)
+    assert figures["offset_intercept_mv"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["divider_intercept_mv"] == pytest.approx(1.5, abs=1e-4)
+
+
+def test_bow_gives_its_nonlinearity(capsys):
+    # The line through a symmetric bow d (i - 3.5)^2 over i = 0..7 is flat at its mean 42 d / 8 = 5.25 d,
+    # so the ends miss it by 12.25 d - 5.25 d = 7 d, on a span of 7 * 15 mV.
+    status, figures, _ = _run(capsys, "static", CASES / "static_bow")
+    assert status == 0
+    assert figures["nonlinearity_pct"] == pytest.approx(100.0 * 7 * 1e-4 / (7 * 0.015), rel=1e-5)
+
+
+@pytest.mark.parametrize("case, bow, above", [("static_bow_over", 1.53e-4, True), ("static_bow_under", 1.47e-4, False)])
+def test_nonlinearity_just_past_and_just_under_1_percent(capsys, case, bow, above):
+    status, figures, _ = _run(capsys, "static", CASES / case)
+    assert status == 0
+    assert figures["nonlinearity_pct"] == pytest.approx(100.0 * 7 * bow / (7 * 0.015), rel=1e-5)
+    assert (figures["nonlinearity_pct"] > 1.0) == above
+
+
+def test_gain_error_is_taken_against_equation_1_not_against_c(capsys):
+    # Against C the straight line of the case would show the curvature of equation (1), 0.49%.
+    _, figures, _ = _run(capsys, "static", CASES / "static_line")
+    assert figures["nonlinearity_pct"] == pytest.approx(0.49, abs=0.005)
+
+
+# SETTLING
+def test_settling_counts_the_last_exit_from_the_band(capsys):
+    # Out of the band at 180 ns by 2 mV, back at the final value at 200 ns, linear in between.
+    status, figures, _ = _run(capsys, "settle", CASES / "settle_up_late")
+    assert status == 0
+    late = 180.0 + 20.0 * (2.0 - BAND_MV) / 2.0
+    first_entry = 50.0 + 50.0 * (5.0 - BAND_MV) / (5.0 - 0.5)
+    assert figures["settle_up_ns"] == pytest.approx(late, rel=1e-5)
+    assert abs(figures["settle_up_ns"] - first_entry) > 50.0
+
+
+@pytest.mark.parametrize("case, worse", [("settle_up_late", "up"), ("settle_down_late", "down")])
+def test_settling_prints_the_worse_direction_in_either_order(capsys, case, worse):
+    status, figures, _ = _run(capsys, "settle", CASES / case)
+    better = {"up": "down", "down": "up"}[worse]
+    assert status == 0
+    assert figures[f"settle_{worse}_ns"] == pytest.approx(180.0 + 20.0 * (2.0 - BAND_MV) / 2.0, rel=1e-5)
+    assert figures[f"settle_{better}_ns"] == pytest.approx(40.0 + 20.0 * (2.0 - BAND_MV) / 1.5, rel=1e-5)
+    assert figures["settle_ns"] == figures[f"settle_{worse}_ns"]
+
+
+def test_settling_inside_the_band_from_the_start_is_zero():
+    time = np.array([0.0, 1e-6, 2e-6])
+    assert measure.settle_time(time, np.array([1.0, 1.0, 1.0]), 0.5e-6, 2e-6, 1e-3) == 0.0
+
+
+def test_settling_needs_a_wave_from_h_fall_to_the_sampling_instant():
+    time = np.array([0.0, 1e-6, 2e-6])
+    with pytest.raises(measure.DataError):
+        measure.settle_time(time, np.zeros(3), 0.5e-6, 3e-6, 1e-3)
+
+
+# BROKEN INPUTS
+def _broken_static(tmp_path, edit):
+    folder = _copy("static_line", tmp_path)
+    path = folder / "static.txt"
+    path.write_text(edit(path.read_text()))
+    return folder
+
+
+STATIC_BREAKS = {
+    "garbled": (lambda text: text.replace("0.04899310345", "0.0489x9310345"), "static.txt:6"),
+    "nan": (lambda text: text.replace("0.06461176471", "nan"), "static.txt:7"),
+    "too_few": (lambda text: "vin 3.3\ncs 1e-10\ncount 2\npoint 5e-13 0.017 0.018\npoint 1e-12 0.033 0.034\n",
+                "count 2"),
+    "short_of_count": (lambda text: text.rsplit("point", 1)[0], "7 point lines"),
+    "falling_c": (lambda text: text.replace("point 2e-12", "point 1.2e-12"), "static.txt:7"),
+    "no_vin": (lambda text: text.replace("vin 3.3\n", ""), "no vin"),
+    "empty": (lambda text: "", "empty"),
+    "missing_column": (lambda text: text.replace(" 0.1284230769", ""), "static.txt:11"),
+}
+
+
+@pytest.mark.parametrize("name", STATIC_BREAKS)
+def test_broken_static_data_fails_naming_the_file(capsys, tmp_path, name):
+    edit, words = STATIC_BREAKS[name]
+    status, figures, printed = _run(capsys, "static", _broken_static(tmp_path, edit))
+    assert status != 0
+    assert not figures and not printed.out
+    assert "static.txt" in printed.err and words in printed.err
+
+
+def test_missing_static_file_fails(capsys, tmp_path):
+    status, figures, printed = _run(capsys, "static", tmp_path)
+    assert status != 0 and not figures
+    assert f"{tmp_path / 'static.txt'}: missing" in printed.err
+
+
+@pytest.mark.parametrize("name, edit, words", [
+    ("settle_down.txt", lambda text: "", "empty"),
+    ("settle_up.txt", lambda text: text.replace("time", "tim"), "settle_up.txt:1"),
+    ("settle_up.txt", lambda text: text.replace("0.0995", "nan", 1), "settle_up.txt:5"),
+    ("settle.txt", lambda text: text.replace("h_fall 1e-06", "h_fall"), "settle.txt:5"),
+    ("settle.txt", lambda text: text.replace("sample_at 3e-06", "sample_at 9e-06"), "settle_up.txt"),
+], ids=["empty_wave", "garbled_header", "nan", "garbled_key", "short_wave"])
+def test_broken_settle_data_fails_naming_the_file(capsys, tmp_path, name, edit, words):
+    folder = _copy("settle_up_late", tmp_path)
+    path = folder / name
+    path.write_text(edit(path.read_text()))
+    status, figures, printed = _run(capsys, "settle", folder)
+    assert status != 0 and not figures and not printed.out
+    assert words in printed.err
+
+
+def test_missing_settle_wave_fails(capsys, tmp_path):
+    folder = _copy("settle_up_late", tmp_path)
+    (folder / "settle_down.txt").unlink()
+    status, figures, printed = _run(capsys, "settle", folder)
+    assert status != 0 and not figures
+    assert "settle_down.txt: missing" in printed.err
+
+
+def test_no_run_folder_fails(capsys):
+    assert measure.main(["static"]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# HOW SIGNOFF RUNS IT
+def _module(arguments, cwd, folder):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "islotune.measure", *arguments], cwd=cwd, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_post_line_runs_from_the_project_root():
+    done = _module(["static"], ROOT, CASES / "static_line")
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"(?m)^gain_error_pct = -2\b", done.stdout)
+
+
+def test_equations_imported_from_outside_the_working_folder_fail(tmp_path):
+    done = _module(["static"], tmp_path, CASES / "static_line")
+    assert done.returncode != 0
+    assert not done.stdout
+    assert "islotune.equations was imported from" in done.stderr
