@@ -18,20 +18,28 @@ def _progress(message):
 
 
 def _print_steps(steps):
-    rows = [("reset switches M2, M3", f"W {steps['reset']['w']:g} um, L {steps['reset']['l']:g} um, "
-                                     f"{steps['reset']['nf']} fingers"),
-            ("recharge switch M1", f"W {steps['recharge']['w']:g} um each half"),
-            ("hold M4, M5 and C_H", f"W {steps['hold']['w']:g} um, C_H {1e15 * steps['hold']['c_hold']:.0f} fF"),
-            ("follower current", f"{1e6 * steps['follower']['current']:.2f} uA"),
-            ("bias resistor", f"{steps['bias']['resistance'] / 1e3:.0f} kohm in {steps['bias']['segments']} segments"),
-            ("quiescent current", f"{steps['predictions']['quiescent_ua']:.1f} uA predicted")]
+    reset, hold, follower, bias = steps["reset"], steps["hold"], steps["follower"], steps["bias"]
+    predicted = steps["predictions"]
+    rows = [("2, 3 reset switches M2, M3", f"W {reset['m2']['w']:g} and {reset['m3']['w']:g} um, L {reset['l']:g} um, "
+                                           f"drift {reset['drift_mv']:.3f} mV"),
+            ("4 recharge switch M1", f"W {steps['recharge']['w']:g} um each half"),
+            ("5 hold M4, M5 and C_H", f"W {hold['w']:g} um, C_H {1e15 * hold['c_hold']:.0f} fF, "
+                                      f"sized by {hold['sized_by']}"),
+            ("6 follower M6, M7", f"W {follower['w']:g} um, {1e6 * follower['current']:.2f} uA, "
+                                  f"headroom {follower['headroom_v']:.2f} V at {follower['headroom_corner']}"),
+            ("7 bias resistor", f"{bias['resistance'] / 1e3:.0f} kohm in {bias['segments']} segments"),
+            ("8 predicted settling", f"{predicted['settle_ns']:.0f} ns, {predicted['settle_tenth_ns']:.0f} ns "
+                                     f"at a tenth of the bias"),
+            ("8 predicted pedestal", f"{predicted['pedestal_mv']:.3f} mV, droop {predicted['droop_mv']:.3f} mV"),
+            ("8 predicted quiescent", f"{predicted['quiescent_ua']:.1f} uA")]
     for name, value in rows:
-        print(f"  {name:24s} {value}")
+        print(f"  {name:28s} {value}")
 
 
 def _sizing_record(chip, steps, table):
-    return {"chip": chip.__dict__, "steps": steps, "devices": table,
-            "constants": "islotune/sizing.py, from tests/cases/device_constants.sp"}
+    return {"generated": "by islotune size; do not edit", "chip": chip.__dict__,
+            "tables": "islotune/tables/g5v0d10v5.json", "steps": sizing.record(chip, steps),
+            "devices": table}
 
 
 def _stage(chip, staging, with_layout):

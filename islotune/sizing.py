@@ -1,58 +1,60 @@
 """Sizing steps of the DACEA read-out.
 
-The device constants below are single ngspice operating points of g5v0d10v5 devices with
-libs.tech/combined/sky130.lib.spice, taken at the five sign-off corners (tt 27 C, ss and ff at
--40 C and 125 C) by the deck tests/cases/device_constants.sp and its channel-length sweep. Each
-step takes the worst corner of its constant. The measured device tables replace them later.
+Every device constant comes from the device tables that islotune/devices.py measures with ngspice
+at the five sign-off corners (islotune/tables/g5v0d10v5.json, made by `make tables`). Each step
+takes the worst corner of what it needs and records that corner.
 """
 
+import inspect
 import math
 
-from islotune import equations
+import numpy as np
+
+from islotune import devices, equations
 
 # SAFETY MARGIN OF EVERY STEP
 MARGIN = 3.0
 
-# SWITCH CONSTANTS
-# nfet on-resistance times width, gate at 5 V, 50 mV across, worst of five corners (ss 125 C),
-# and off current per um at 3.17 V across, ff 125 C, both against channel length
-NFET_RON_W = {0.5: 2347.0, 0.6: 2714.0, 0.8: 3555.0, 1.0: 4320.0, 1.5: 6438.0, 2.0: 8554.0}   # ohm um
-NFET_IOFF = {0.5: 3.02e-10, 0.6: 1.65e-10, 0.8: 6.04e-11, 1.0: 3.60e-11, 1.5: 2.15e-11, 2.0: 1.30e-11}  # A/um
-# transmission gate halves at 3.3 V, gate drive 5 V, L = 0.5, worst corner
-TG_NFET_RON_W = 12713.0   # ohm um, ss 125 C
-TG_PFET_RON_W = 10983.0   # ohm um, ss 125 C
-# pfet hold switch at 3.17 V with its gate at 0 V and bulk at VBUF, L = 0.5, ss 125 C
-PFET_RON_W = 11655.0      # ohm um
-# gate oxide of g5v0d10v5 devices, toxe = 11.6 nm
-COX = 2.98e-15            # F/um2
-VTH_N = 0.8               # V, nfet threshold with source at 0 V
-VTH_P_BODY = 1.3          # V, pfet threshold with source at 3.2 V and bulk at 5 V
-# hold-node leakage: junction leakage of an off 1/0.5 pfet plus ngspice's gmin across it,
-# 1.71 pA at every corner, so the simulator floor dominates the model's junction current
-I_LEAK = 1.71e-12         # A
-C_GATE_BOOTSTRAPPED = 8.5e-15  # F, follower gate node without a hold capacitor
-
-# FOLLOWER AND MIRROR CONSTANTS
-FOLLOWER_VSG_MAX = 1.211  # V, pfet 40/1 at 5 uA, ss -40 C
-MIRROR_VSG = 1.139        # V, pfet 20/2 at 4 uA, tt 27 C
-MIRROR_VSG_SPREAD = (0.943, 1.288)  # V, ff 125 C and ss -40 C
-MIRROR_VDSAT = 0.15       # V, weak to moderate inversion
-FOLLOWER_GM_OVER_I = 15.0 # 1/V, moderate inversion
-WIRE_LOAD = 0.2e-12       # F, output wiring and drains, first estimate
-
-# PASSIVES
-MIM_DENSITY = 2.0e-15     # F/um2, cap_mim_m3_1
-MIM_EDGE = 0.15           # um, added to each drawn side
-RES_PER_UM = 1005.0       # ohm per um of res_high_po_0p35, 100 um measured at tt
-RES_SEGMENT_MAX = 25.0    # um, longest straight segment of the bias resistor
-
-# DRAWING LIMITS
-FINGER_MAX = 10.0         # um
+# LIMITS THE STEPS SIZE FOR
 T_GAP = 5.0               # ns
+RESET_MAX = 1e-3          # V
 DROOP_MAX = 2e-3          # V
 HOLD_TIME = 20e-6         # s
 PEDESTAL_MAX = 5e-3       # V
-RESET_MAX = 1e-3          # V
+SETTLE_ACCURACY = 0.01    # of full scale
+DRIFT_SHARE = 0.25        # of the 1% settling band, left to track drift
+
+# DRAWING RULES OF THE G5V0D10V5 DEVICES
+FINGER_MAX = 10.0         # um
+WIDTH_MIN = 0.42          # um
+LENGTH_MIN = 0.5          # um
+DIFFUSION = 0.29          # um, drain or source diffusion beyond the gate in the kit's generator
+MIM_EDGE = 0.15           # um, added to each drawn side by the cap_mim_m3_1 model
+RES_WIDTH = 0.35          # um, res_high_po_0p35
+RES_SEGMENT_MAX = 25.0    # um, longest straight resistor segment of the layout
+
+# SIMULATOR FLOOR
+# ngspice puts gmin across every junction, so a hold node at 3.3 V in a well at 5 V leaks
+# 1.7 pA through it whatever the model says.
+GMIN = 1e-12              # S
+
+# DESIGN CHOICES
+RESET_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)  # um, tried in order
+RESET_RATIOS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0)       # W2 / W3, tried in order at each length
+HOLD_WIDTHS = (0.42, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)  # um, tried in order
+FOLLOWER_L = 1.0          # um
+FOLLOWER_VSD = 4.0        # V, source to drain of a follower with its output near 4.4 V
+SOURCE_VSD = 0.5          # V, source to drain of M8 and M9 at the top of the output range
+SOURCE_L = 2.0            # um, long for output resistance and matching of M8, M9 and MB
+FOLLOWER_GM_OVER_I = 12.0 # 1/V, moderate inversion at the hot corners, where weak inversion gives only 15
+MIRROR_RATIO = 4          # bias branch current over one follower's
+DENSITIES = np.logspace(-8, -6, 41)  # A, drain current per square scanned for the followers and sources
+WIRE_LOAD = 0.2e-12       # F, output wiring and drains besides the load
+VA_PARASITIC = 0.3e-12    # F, VA wiring, M1, M2 and M4 junctions, an upper estimate
+# Gate node of a 40/1 follower without a hold capacitor, from the design review's schematic runs;
+# the follower bootstraps its own gate, so the node is far smaller than W L C_ox.
+GATE_NODE_40_1 = 8.5e-15  # F
+INVERTER_DELAY_SHARE = 0.2  # of t_gap, for the D inverter driving the M1 nfet gate
 
 
 class SizingError(ValueError):
@@ -65,9 +67,43 @@ class SizingError(ValueError):
 
 def _fingers(width, finger_max=FINGER_MAX):
     """Split a width into equal fingers of at most finger_max, each on a 0.01 um grid."""
+    width = max(width, WIDTH_MIN)
     count = max(1, math.ceil(width / finger_max - 1e-9))
     finger = math.ceil(100.0 * width / count - 1e-9) / 100.0
     return {"w": round(finger * count, 2), "nf": count, "finger": finger}
+
+
+def _diffusion(width, nf):
+    """Area in um2 and sidewall (pd less the gate edge) in um of a device's drain, as the kit's generator draws it."""
+    strips = math.ceil((nf + 1) / 2)
+    finger = width / nf
+    return finger * DIFFUSION * strips, (finger + 2.0 * DIFFUSION) * strips
+
+
+def _junction_leak(tables, kind, corner, reverse, area, perimeter):
+    junction = tables.junction(kind, corner, reverse)
+    return junction["leak_area"] * area + junction["leak_perimeter"] * perimeter
+
+
+def _junction_cap(tables, kind, corner, reverse, area, perimeter):
+    junction = tables.junction(kind, corner, reverse)
+    return junction["cap_area"] * area + junction["cap_perimeter"] * perimeter
+
+
+def _mim(capacitance, tables):
+    """Side of a square cap_mim_m3_1 of at least capacitance at typical, on a 0.1 um grid."""
+    area, perimeter = tables.mim_density("tt")
+    side = 0.1
+    while area * side * side + 4.0 * perimeter * side < capacitance:
+        side += 0.1
+    side = round(side, 1)
+    return side, area * side * side + 4.0 * perimeter * side
+
+
+def _worst(tables, function, pick=max):
+    values = {corner: function(corner) for corner in tables.corners}
+    corner = pick(values, key=values.get)
+    return values[corner], corner
 
 
 def phase_budget(chip, t_gap=T_GAP):
@@ -78,145 +114,298 @@ def phase_budget(chip, t_gap=T_GAP):
     return {"t_gap": t_gap, "t_reset": share, "t_recharge": share}
 
 
-def reset_switches(chip, phases, length=0.5):
-    """Step 2: 2 R_on C_S ln(m V_IN C_max / (2 (C_S + C_max) 1 mV)) <= t_reset, with M2 = M3.
+def reset_switches(chip, phases, tables, length=LENGTH_MIN, ratio=1.0):
+    """Step 2: (R_on2 + R_on3) C_S ln(m V_IN C_max / (2 (C_S + C_max) 1 mV)) <= t_reset, with M2 = k M3.
 
-    Also predicts the residual at the slowest corner and the injection offset q3 / (C_S + C_min + C_P),
-    with q3 half the channel charge W L Cox (V_R - V_th).
+    The residual decays in the slow mode, time constant (R_on2 + R_on3) C_S, from the charge that
+    grounding VA shares over both branches. R_on W is taken at the slowest corner with the gate at
+    VBUF, so W3 = R_on W (1 + 1/k) / R_sum. The step predicts the residual there, and the injection
+    offset q3 / (C_S + C_min + C_P) that half of M3's channel charge leaves on VB after R falls.
     """
     v_start = equations.reset_start(chip.vin, chip.cs, chip.actuator_max)
     log_term = math.log(MARGIN * v_start / RESET_MAX)
-    r_on_max = phases["t_reset"] * 1e-9 / (2.0 * chip.cs * 1e-12 * log_term)
-    size = _fingers(NFET_RON_W[length] / r_on_max)
-    r_on = NFET_RON_W[length] / size["w"]
-    residual = v_start * math.exp(-phases["t_reset"] * 1e-9 / (2.0 * r_on * chip.cs * 1e-12))
-    q3 = 0.5 * size["w"] * length * COX * (chip.vbuf - VTH_N)
-    offset = q3 / ((chip.cs + chip.actuator_min) * 1e-12)
-    return {**size, "l": length, "r_on_max": r_on_max, "r_on": r_on,
-            "residual_mv": 1e3 * residual, "injection_offset_mv": 1e3 * offset}
+    r_sum_max = phases["t_reset"] * 1e-9 / (chip.cs * 1e-12 * log_term)
+    ron_w, slow = _worst(tables, lambda corner: tables.ron_w("nfet", corner, length, chip.vbuf))
+    m3 = _fingers(ron_w * (1.0 + 1.0 / ratio) / r_sum_max)
+    m2 = _fingers(ratio * m3["w"])
+    r_sum = ron_w / m2["w"] + ron_w / m3["w"]
+    residual = v_start * math.exp(-phases["t_reset"] * 1e-9 / (r_sum * chip.cs * 1e-12))
+
+    # The charge tables stop at L = 1 um; per um2 the channel charge no longer depends on L there.
+    charge, most = _worst(tables, lambda corner: tables.channel_charge("nfet", corner, min(length, 1.0), chip.vbuf))
+    q2, q3 = (0.5 * size["w"] * length * charge for size in (m2, m3))
+    area, sidewall = _diffusion(m3["w"], m3["nf"])
+    c_drain = _junction_cap(tables, "nfet", "tt", chip.vin, area, sidewall)
+    offset = q3 / ((chip.cs + chip.actuator_min) * 1e-12 + c_drain)
+    excursion = (q2 + q3) / ((chip.actuator_min * 1e-12) + VA_PARASITIC + c_drain)
+    return {"m2": {**m2, "l": length}, "m3": {**m3, "l": length}, "ratio": ratio, "l": length,
+            "ron_w": ron_w, "slow_corner": slow, "r_sum_max": r_sum_max, "r_sum": r_sum,
+            "r_on": ron_w / m2["w"], "residual_mv": 1e3 * residual, "q3": q3, "charge_corner": most,
+            "c_drain": c_drain, "injection_offset_mv": 1e3 * offset, "excursion_mv": 1e3 * excursion}
 
 
-def track_drift(chip, phases):
-    """Step 3: the shortest L with I_off (1/f_rate - t_p) / (C_S + C_min) <= 1/4 of 1% of full scale.
+def track_drift(chip, phases, tables):
+    """Step 3: the shortest L, then the least k = W2 / W3, with I_off (1/f_rate - t_p) / (C_S + C_min) <= 1/4 of 1% of full scale.
 
-    Step 2 is repeated at each length, because a longer channel needs a wider switch.
+    I_off is the off current of M3 with VB at V_IN, at the leakiest corner. Only M3 leaks from the
+    floating VB, so M2 may be wider than M3 at no cost in drift; the least such k keeps the channel
+    charge that R injects small. Step 2 is repeated at each length and ratio.
     """
-    budget = 0.25 * 0.01 * equations.full_scale(chip.vin, chip.cs, chip.actuator_min, chip.actuator_max)
+    budget = DRIFT_SHARE * SETTLE_ACCURACY * equations.full_scale(chip.vin, chip.cs, chip.actuator_min,
+                                                                  chip.actuator_max)
     float_time = (chip.period - chip.pulse) * 1e-9
     tried = []
-    for length in sorted(NFET_IOFF):
-        switch = reset_switches(chip, phases, length)
-        drift = NFET_IOFF[length] * switch["w"] * float_time / ((chip.cs + chip.actuator_min) * 1e-12)
-        tried.append(f"L {length:g}: {1e3 * drift:.3f} mV")
-        if drift <= budget:
-            return {**switch, "drift_mv": 1e3 * drift, "drift_budget_mv": 1e3 * budget}
+    for length in RESET_LENGTHS:
+        ioff, leaky = _worst(tables, lambda corner: tables.ioff("nfet", corner, length, chip.vin))
+        for ratio in RESET_RATIOS:
+            switch = reset_switches(chip, phases, tables, length, ratio)
+            drift = ioff * switch["m3"]["w"] * float_time / ((chip.cs + chip.actuator_min) * 1e-12)
+            if drift <= budget:
+                return {**switch, "ioff": ioff, "leaky_corner": leaky, "drift_mv": 1e3 * drift,
+                        "drift_budget_mv": 1e3 * budget}
+        tried.append(f"L {length:g} with k {ratio:g}: {1e3 * drift:.3f} mV")
     raise SizingError(3, f"no channel length keeps the track drift under {1e3 * budget:.3f} mV ({', '.join(tried)})")
 
 
-def recharge_switch(chip, phases, c_va=0.3e-12):
+def recharge_switch(chip, phases, tables):
     """Step 4: R_on (C_S C_max / (C_S + C_max) + C_VA) ln(m V_IN / 1 mV) <= t_recharge.
 
-    M1 is a transmission gate of equal nfet and pfet widths, so R_on W = 1 / (1/Rn + 1/Rp).
+    M1 is a transmission gate of equal nfet and pfet widths at V_IN, so R_on W = 1 / (1/R_n + 1/R_p),
+    with the nfet's gate drive VBUF - V_IN over a source at V_IN and the pfet's V_IN over a well at
+    VBUF. The D inverter then drives the M1 nfet gate within a fifth of t_gap at the slowest corner.
     """
-    c_series = chip.cs * chip.actuator_max / (chip.cs + chip.actuator_max) * 1e-12 + c_va
+    c_series = chip.cs * chip.actuator_max / (chip.cs + chip.actuator_max) * 1e-12 + VA_PARASITIC
     r_on_max = phases["t_recharge"] * 1e-9 / (c_series * math.log(MARGIN * chip.vin / RESET_MAX))
-    ron_w = 1.0 / (1.0 / TG_NFET_RON_W + 1.0 / TG_PFET_RON_W)
+
+    def gate(corner):
+        nfet = tables.ron_w("nfet", corner, LENGTH_MIN, chip.vbuf - chip.vin, chip.vin)
+        pfet = tables.ron_w("pfet", corner, LENGTH_MIN, chip.vin, chip.vbuf - chip.vin)
+        return 1.0 / (1.0 / nfet + 1.0 / pfet)
+
+    ron_w, slow = _worst(tables, gate)
     size = _fingers(ron_w / r_on_max)
-    return {**size, "l": 0.5, "r_on_max": r_on_max, "r_on": ron_w / size["w"]}
+
+    gate_cap = tables.gate_cap("nfet", "tt", LENGTH_MIN, chip.vbuf) * size["w"] * LENGTH_MIN
+    delay = INVERTER_DELAY_SHARE * phases["t_gap"] * 1e-9
+    inverter_n, _ = _worst(tables, lambda corner: tables.ron_w("nfet", corner, LENGTH_MIN, chip.vbuf))
+    inverter_p, _ = _worst(tables, lambda corner: tables.ron_w("pfet", corner, LENGTH_MIN, chip.vbuf))
+    inverter = {"n": _fingers(inverter_n * gate_cap * math.log(2.0) / delay),
+                "p": _fingers(inverter_p * gate_cap * math.log(2.0) / delay)}
+    return {**size, "l": LENGTH_MIN, "ron_w": ron_w, "slow_corner": slow, "r_on_max": r_on_max,
+            "r_on": ron_w / size["w"], "gate_cap": gate_cap, "inverter": inverter}
 
 
-def hold(chip, phases, width=1.0, length=0.5):
-    """Step 5: C_H >= m I_leak 20 us / 2 mV, and (dQ/dV)(V_A - V_B)max / (C_H + C_gate) <= 5 mV / m.
+def _gate_node(follower):
+    return GATE_NODE_40_1 * follower["w"] * follower["l"] / 40.0
 
-    dQ/dV is half the channel capacitance W L Cox of M4 or M5. Each branch's own step,
-    W L Cox (V_B - V_th) / 2 / (C_H + C_gate), is also held to 5 mV, because the follower drags its
-    bootstrapped gate after a larger step for longer than the reset phase, which the droop row sees.
-    The switch must also settle the gate, R_on (C_H + C_gate) <= t_p / 10.
+
+def hold(chip, phases, tables, follower):
+    """Step 5: C_H >= m I_leak 20 us / 2 mV, then (dQ_ch/dV)(V_A - V_B)max / (C_H + C_gate) <= 5 mV / m.
+
+    I_leak is the junction leakage of the switch's gate-side diffusion into the well at VBUF at the
+    leakiest corner, plus gmin across it. The differential pedestal is the difference of the half
+    channel charges of M4 at V_A and M5 at V_B. Each branch's own step is also held to 5 mV, because
+    the follower drags its bootstrapped gate after a larger step for longer than the reset phase, and
+    the droop row sees that. The switch must settle its gate, R_on (C_H + C_gate) <= t_p / 10. The
+    narrowest width of HOLD_WIDTHS that meets all of these is taken.
     """
-    c_droop = equations.hold_capacitance(I_LEAK, HOLD_TIME, DROOP_MAX, MARGIN)
-    dq_dv = 0.5 * width * length * COX
-    swing = equations.divider_difference(chip.vin, chip.cs, chip.actuator_max)
-    c_pedestal = MARGIN * dq_dv * swing / PEDESTAL_MAX - C_GATE_BOOTSTRAPPED
-    v_ov = chip.vin * chip.cs / (chip.cs + chip.actuator_max) - VTH_P_BODY
-    c_single = dq_dv * v_ov / PEDESTAL_MAX - C_GATE_BOOTSTRAPPED
-    c_hold = max(c_droop, c_pedestal, c_single)
-    side = math.ceil(10.0 * equations.mim_side(c_hold, MIM_DENSITY, MIM_EDGE)) / 10.0
-    c_hold = MIM_DENSITY * (side + MIM_EDGE) ** 2
-    node = c_hold + C_GATE_BOOTSTRAPPED
-    r_on = PFET_RON_W / width
-    if r_on * node > 0.1 * chip.pulse * 1e-9:
-        raise SizingError(5, f"R_on {r_on:.0f} ohm on {1e15 * node:.0f} fF exceeds a tenth of the pulse")
-    single = 0.5 * width * length * COX * v_ov / node
-    return {"w": width, "l": length, "nf": 1, "c_hold_side": side, "c_hold": c_hold,
-            "droop_mv": 1e3 * equations.droop(I_LEAK, node, HOLD_TIME),
-            "pedestal_mv": 1e3 * dq_dv * swing / node, "single_pedestal_mv": 1e3 * single,
-            "r_on": r_on}
+    v_a = chip.vin
+    v_b = chip.vin - equations.divider_difference(chip.vin, chip.cs, chip.actuator_max)
+    c_gate = _gate_node(follower)
+    tried = []
+    for width in HOLD_WIDTHS:
+        size = _fingers(width)
+        area, perimeter = _diffusion(size["w"], 1)
+        reverse = chip.vbuf - chip.vin
+        leak, leaky = _worst(tables, lambda corner: _junction_leak(tables, "pfet", corner, reverse, area, perimeter))
+        i_leak = leak + GMIN * reverse
+        c_droop = equations.hold_capacitance(i_leak, HOLD_TIME, DROOP_MAX, MARGIN)
+
+        def charges(corner):
+            q_a = tables.channel_charge("pfet", corner, LENGTH_MIN, v_a, chip.vbuf - v_a)
+            q_b = tables.channel_charge("pfet", corner, LENGTH_MIN, v_b, chip.vbuf - v_b)
+            return 0.5 * size["w"] * LENGTH_MIN * abs(q_a - q_b)
+
+        difference, pedestal_corner = _worst(tables, charges)
+        single, _ = _worst(tables, lambda corner: 0.5 * size["w"] * LENGTH_MIN
+                           * tables.channel_charge("pfet", corner, LENGTH_MIN, v_b, chip.vbuf - v_b))
+        c_pedestal = MARGIN * difference / PEDESTAL_MAX - c_gate
+        c_single = single / PEDESTAL_MAX - c_gate
+        side, c_hold = _mim(max(c_droop, c_pedestal, c_single), tables)
+        node = c_hold + c_gate
+        ron_w, slow = _worst(tables, lambda corner: tables.ron_w("pfet", corner, LENGTH_MIN, v_b, chip.vbuf - v_b))
+        r_on = ron_w / size["w"]
+        tried.append(f"W {size['w']:g}: {1e9 * r_on * node:.1f} ns")
+        if r_on * node <= 0.1 * chip.pulse * 1e-9:
+            return {**size, "l": LENGTH_MIN, "c_hold_side": side, "c_hold": c_hold, "c_gate": c_gate,
+                    "i_leak": i_leak, "leaky_corner": leaky, "r_on": r_on, "slow_corner": slow,
+                    "droop_mv": 1e3 * equations.droop(i_leak, node, HOLD_TIME),
+                    "pedestal_mv": 1e3 * difference / node, "pedestal_corner": pedestal_corner,
+                    "single_pedestal_mv": 1e3 * single / node,
+                    "sized_by": max((c_droop, "droop"), (c_pedestal, "pedestal"), (c_single, "single step"))[1]}
+    raise SizingError(5, f"no hold switch settles its gate within a tenth of the pulse ({', '.join(tried)})")
 
 
-def follower_bias(chip, follower_w=40.0, follower_l=1.0):
+def _follower_density(tables):
+    """Largest current per square whose gm/I holds FOLLOWER_GM_OVER_I at the worst corner."""
+    best = None
+    for density in DENSITIES:
+        gm_over_i, _ = _worst(tables, lambda corner: tables.pfet_dc(corner, FOLLOWER_L, density, FOLLOWER_VSD)["gm_over_i"],
+                              min)
+        if gm_over_i >= FOLLOWER_GM_OVER_I:
+            best = (density, gm_over_i)
+    if best is None:
+        raise SizingError(6, f"no follower current density reaches gm/I = {FOLLOWER_GM_OVER_I:g} /V")
+    return best
+
+
+def follower_bias(chip, tables):
     """Step 6: f_3dB >= m ln(100) / (2 pi t_p), and I = 2 pi f_3dB C_load / (gm/I).
 
-    Headroom: V_IN + |V_GS| + V_dsat(M8) <= V_BUF at the worst corner. Settling is predicted as
-    slew over full scale plus ln(100) single-pole time constants, and again at a tenth of the current.
+    gm/I is taken at the worst corner at the largest current density that still gives
+    FOLLOWER_GM_OVER_I, and W = I L / density. M8 and M9 take the largest density whose V_dsat is at
+    most a third of the headroom left at the worst corner. The headroom check
+    V_IN + |V_GS| + V_dsat(M8) <= V_BUF fails the step at any corner where it does not hold.
     """
     c_load = chip.load * 1e-12 + WIRE_LOAD
-    f3db = MARGIN * equations.settle_bandwidth(chip.pulse * 1e-9)
+    f3db = MARGIN * equations.settle_bandwidth(chip.pulse * 1e-9, SETTLE_ACCURACY)
     gm = 2.0 * math.pi * f3db * c_load
-    current = math.ceil(1e7 * gm / FOLLOWER_GM_OVER_I) / 1e7
-    need = chip.vin + FOLLOWER_VSG_MAX + MIRROR_VDSAT
-    if need > chip.vbuf:
-        raise SizingError(6, f"headroom V_IN + |V_GS| + V_dsat = {need:.3f} V exceeds vbuf {chip.vbuf:g} V")
-    span = equations.full_scale(chip.vin, chip.cs, chip.actuator_min, chip.actuator_max)
+    density, gm_over_i = _follower_density(tables)
+    current = math.ceil(1e8 * gm / gm_over_i) / 1e8
+    size = _fingers(current * FOLLOWER_L / density)
+    density = current * FOLLOWER_L / size["w"]
 
-    def settle(i):
-        return (span * c_load / i + c_load / (FOLLOWER_GM_OVER_I * i) * math.log(100.0)) * 1e9
+    # HEADROOM
+    v_out = {corner: chip.vin + tables.pfet_dc(corner, FOLLOWER_L, density, FOLLOWER_VSD)["vsg"]
+             for corner in tables.corners}
+    room = {corner: chip.vbuf - v_out[corner] for corner in tables.corners}
+    tight = min(room, key=room.get)
+    if room[tight] <= 0.0:
+        raise SizingError(6, f"headroom at {tight}: V_IN + |V_GS| = {v_out[tight]:.3f} V reaches vbuf {chip.vbuf:g} V")
+    source_density = None
+    for candidate in DENSITIES:
+        vdsat, _ = _worst(tables, lambda corner: tables.pfet_dc(corner, SOURCE_L, candidate, SOURCE_VSD)["vdsat"])
+        if vdsat <= room[tight] / MARGIN:
+            source_density = candidate
+    if source_density is None:
+        raise SizingError(6, f"headroom at {tight}: {room[tight]:.3f} V leaves no current source a third of it "
+                             f"for V_dsat")
+    for corner in tables.corners:
+        vdsat = tables.pfet_dc(corner, SOURCE_L, source_density, SOURCE_VSD)["vdsat"]
+        need = v_out[corner] + vdsat
+        if need > chip.vbuf:
+            raise SizingError(6, f"headroom at {corner}: V_IN + |V_GS| + V_dsat = {need:.3f} V exceeds vbuf "
+                                 f"{chip.vbuf:g} V")
+    source = _fingers(current * SOURCE_L / source_density)
+    load_side, _ = _mim(chip.load * 1e-12, tables)
+    return {**size, "l": FOLLOWER_L, "current": current, "gm_needed": gm, "f3db": f3db, "density": density,
+            "gm_over_i": gm_over_i, "c_load": c_load, "load_side": load_side,
+            "headroom_v": room[tight], "headroom_corner": tight,
+            "source": {**source, "l": SOURCE_L, "density": current * SOURCE_L / source["w"]}}
 
-    return {"w": follower_w, "l": follower_l, "nf": _fingers(follower_w)["nf"], "current": current,
-            "headroom_v": chip.vbuf - need, "settle_ns": settle(current), "settle_tenth_ns": settle(0.1 * current)}
 
+def bias_branch(chip, follower, tables, ratio=MIRROR_RATIO):
+    """Step 7: R = (V_BUF - |V_GS,MB|) / (k I) at typical, with MB k times M8 and M9.
 
-def bias_branch(chip, bias, ratio=4, source_w=20.0, source_l=2.0):
-    """Step 7: R = (V_BUF - |V_GS,MB|) / (k I), with MB k times M8 and M9."""
-    branch = ratio * bias["current"]
-    resistance = (chip.vbuf - MIRROR_VSG) / branch
-    length = resistance / RES_PER_UM
+    The corner spread of the follower current is reported from |V_GS,MB| and the resistor's sheet
+    value at each corner.
+    """
+    branch = ratio * follower["current"]
+    density = follower["source"]["density"]
+    vsg = tables.pfet_dc("tt", SOURCE_L, density, 1.0)["vsg"]
+    vsg = tables.pfet_dc("tt", SOURCE_L, density, vsg)["vsg"]
+    resistance = (chip.vbuf - vsg) / branch
+    per_um = tables.res_sheet("tt")
+    length = resistance / per_um
     count = math.ceil(length / RES_SEGMENT_MAX)
     segment = round(length / count, 2)
-    spread = [(chip.vbuf - vsg) / resistance / ratio for vsg in MIRROR_VSG_SPREAD]
-    source = _fingers(source_w)
-    diode = _fingers(ratio * source_w)
-    return {"ratio": ratio, "branch_current": branch, "resistance": resistance,
-            "segments": count, "segment_l": segment, "source": {**source, "l": source_l},
-            "diode": {**diode, "l": source_l}, "current_spread": spread}
+    spread = {}
+    for corner in tables.corners:
+        r_corner = resistance * tables.res_sheet(corner) / per_um
+        current = branch
+        for _ in range(3):
+            vsg_corner = tables.pfet_dc(corner, SOURCE_L, current * SOURCE_L / (ratio * follower["source"]["w"]), 1.0)["vsg"]
+            current = (chip.vbuf - vsg_corner) / r_corner
+        spread[corner] = current / ratio
+    diode = _fingers(ratio * follower["source"]["w"])
+    return {"ratio": ratio, "branch_current": branch, "vsg": vsg, "resistance": resistance,
+            "segments": count, "segment_l": segment, "diode": {**diode, "l": SOURCE_L},
+            "current_spread": spread}
 
 
-def predictions(chip, steps):
-    """Step 8: gain from equation (1), settling, pedestal, droop and quiescent current."""
+def _settle(span, c_load, current, gm):
+    """Slew of the full-scale step at the bias current, then ln(100) single-pole time constants, in ns."""
+    return 1e9 * (span * c_load / current + c_load / gm * math.log(1.0 / SETTLE_ACCURACY))
+
+
+def predictions(chip, steps, tables):
+    """Step 8: gain, settling, pedestal, droop, offset and quiescent current for the agreement tests.
+
+    The gain is the follower's gm / (gm + g_ds6 + g_ds8) at typical, applied to equation (1). The
+    settling is predicted at the least corner current, and again at a tenth of the current.
+    """
+    follower, bias, reset, hold_step = steps["follower"], steps["bias"], steps["reset"], steps["hold"]
     span = equations.full_scale(chip.vin, chip.cs, chip.actuator_min, chip.actuator_max)
-    bias = steps["bias"]
+    current = follower["current"]
+    dc = tables.pfet_dc("tt", FOLLOWER_L, follower["density"], FOLLOWER_VSD)
+    source = tables.pfet_dc("tt", SOURCE_L, follower["source"]["density"], SOURCE_VSD)
+    gm = dc["gm_over_i"] * current
+    gain = gm / (gm + (dc["gds_over_i"] + source["gds_over_i"]) * current)
+    least = min(bias["current_spread"].values())
+    gm_least = tables.pfet_dc("tt", FOLLOWER_L, follower["density"] * least / current, FOLLOWER_VSD)["gm_over_i"] * least
+    settle = _settle(span, follower["c_load"], least, gm_least)
+    tenth = 0.1 * least
+    gm_tenth = tables.pfet_dc("tt", FOLLOWER_L, follower["density"] * 0.1 * least / current, FOLLOWER_VSD)["gm_over_i"] * tenth
+    intercept = (chip.vin * reset["c_drain"] / (chip.cs * 1e-12)
+                 + reset["q3"] / ((chip.cs + chip.actuator_mid) * 1e-12))
     return {"full_scale_mv": 1e3 * span,
-            "gain": 1.0,
-            "reset_residual_mv": steps["reset"]["residual_mv"],
-            "injection_offset_mv": steps["reset"]["injection_offset_mv"],
-            "settle_ns": steps["follower"]["settle_ns"],
-            "settle_tenth_ns": steps["follower"]["settle_tenth_ns"],
-            "pedestal_mv": steps["hold"]["pedestal_mv"],
-            "droop_mv": steps["hold"]["droop_mv"],
-            "quiescent_ua": 1e6 * (bias["branch_current"] + 2.0 * steps["follower"]["current"])}
+            "gain": gain,
+            "gain_error_pct": 100.0 * (gain - 1.0),
+            "reset_residual_mv": reset["residual_mv"],
+            "drift_mv": reset["drift_mv"],
+            "injection_offset_mv": reset["injection_offset_mv"],
+            "intercept_mv": 1e3 * gain * intercept,
+            "settle_ns": settle,
+            "settle_tenth_ns": _settle(span, follower["c_load"], tenth, gm_tenth),
+            "pedestal_mv": hold_step["pedestal_mv"],
+            "single_pedestal_mv": hold_step["single_pedestal_mv"],
+            "droop_mv": hold_step["droop_mv"],
+            "quiescent_ua": 1e6 * (bias["branch_current"] + 2.0 * current)}
 
 
-def size(chip):
-    """Run every step and return the steps and the device table of the block."""
+STEPS = ((1, "phases", phase_budget), (2, "reset", reset_switches), (3, "reset", track_drift),
+         (4, "recharge", recharge_switch), (5, "hold", hold), (6, "follower", follower_bias),
+         (7, "bias", bias_branch), (8, "predictions", predictions))
+
+
+def size(chip, tables=None):
+    """Run every step and return the results by step name."""
+    tables = tables or devices.load()
     phases = phase_budget(chip)
-    reset = track_drift(chip, phases)
-    recharge = recharge_switch(chip, phases)
-    hold_step = hold(chip, phases)
-    follower = follower_bias(chip)
-    bias = bias_branch(chip, follower)
-    steps = {"phases": phases, "reset": reset, "recharge": recharge, "hold": hold_step,
-             "follower": follower, "bias": bias}
-    steps["predictions"] = predictions(chip, steps)
+    follower = follower_bias(chip, tables)
+    steps = {"phases": phases,
+             "reset": track_drift(chip, phases, tables),
+             "recharge": recharge_switch(chip, phases, tables),
+             "hold": hold(chip, phases, tables, follower),
+             "follower": follower}
+    steps["bias"] = bias_branch(chip, follower, tables)
+    steps["predictions"] = predictions(chip, steps, tables)
     return steps
+
+
+def record(chip, steps):
+    """Each step's number, equation, inputs and result, for build/CHIP/sizing.json."""
+    inputs = {"phases": ["pulse"], "reset": ["vin", "cs", "actuator_min", "actuator_max", "rate", "pulse", "vbuf"],
+              "recharge": ["vin", "cs", "actuator_max", "vbuf"], "hold": ["vin", "cs", "actuator_max", "vbuf", "pulse"],
+              "follower": ["pulse", "load", "vin", "vbuf"], "bias": ["vbuf"],
+              "predictions": ["vin", "cs", "actuator_min", "actuator_max"]}
+    entries = []
+    for number, name, function in STEPS:
+        entries.append({"step": number, "name": name, "function": function.__name__,
+                        "equation": inspect.getdoc(function).split("\n\n")[0],
+                        "inputs": {key: getattr(chip, key) for key in inputs[name]},
+                        "result": steps[name]})
+    return entries
 
 
 def device_table(chip, steps):
@@ -224,26 +413,26 @@ def device_table(chip, steps):
     reset, recharge, hold_step = steps["reset"], steps["recharge"], steps["hold"]
     follower, bias = steps["follower"], steps["bias"]
 
-    def mos(model, w, l, nf):
-        return {"model": model, "w": round(w, 2), "l": l, "nf": nf}
+    def mos(model, size, length):
+        return {"model": model, "w": round(size["w"], 2), "l": length, "nf": size["nf"]}
 
     nfet, pfet = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
-    devices = {
-        "M1N": mos(nfet, recharge["w"], recharge["l"], recharge["nf"]),
-        "M1P": mos(pfet, recharge["w"], recharge["l"], recharge["nf"]),
-        "MIN": mos(nfet, 1.0, 0.5, 1),
-        "MIP": mos(pfet, 2.0, 0.5, 1),
-        "M2": mos(nfet, reset["w"], reset["l"], reset["nf"]),
-        "M3": mos(nfet, reset["w"], reset["l"], reset["nf"]),
-        "M4": mos(pfet, hold_step["w"], hold_step["l"], 1),
-        "M5": mos(pfet, hold_step["w"], hold_step["l"], 1),
-        "M6": mos(pfet, follower["w"], follower["l"], follower["nf"]),
-        "M7": mos(pfet, follower["w"], follower["l"], follower["nf"]),
-        "M8": mos(pfet, bias["source"]["w"], bias["source"]["l"], bias["source"]["nf"]),
-        "M9": mos(pfet, bias["source"]["w"], bias["source"]["l"], bias["source"]["nf"]),
-        "MB": mos(pfet, bias["diode"]["w"], bias["diode"]["l"], bias["diode"]["nf"]),
+    devices_ = {
+        "M1N": mos(nfet, recharge, recharge["l"]),
+        "M1P": mos(pfet, recharge, recharge["l"]),
+        "MIN": mos(nfet, recharge["inverter"]["n"], LENGTH_MIN),
+        "MIP": mos(pfet, recharge["inverter"]["p"], LENGTH_MIN),
+        "M2": mos(nfet, reset["m2"], reset["l"]),
+        "M3": mos(nfet, reset["m3"], reset["l"]),
+        "M4": mos(pfet, hold_step, hold_step["l"]),
+        "M5": mos(pfet, hold_step, hold_step["l"]),
+        "M6": mos(pfet, follower, follower["l"]),
+        "M7": mos(pfet, follower, follower["l"]),
+        "M8": mos(pfet, follower["source"], follower["source"]["l"]),
+        "M9": mos(pfet, follower["source"], follower["source"]["l"]),
+        "MB": mos(pfet, bias["diode"], bias["diode"]["l"]),
     }
-    load_side = math.ceil(10.0 * equations.mim_side(chip.load * 1e-12, MIM_DENSITY, MIM_EDGE)) / 10.0
+    load_side = follower["load_side"]
     caps = {
         "CHA": {"w": hold_step["c_hold_side"], "l": hold_step["c_hold_side"]},
         "CHB": {"w": hold_step["c_hold_side"], "l": hold_step["c_hold_side"]},
@@ -252,6 +441,6 @@ def device_table(chip, steps):
     }
     count = bias["segments"]
     nodes = ["PBIAS"] + [f"RB_{index}" for index in range(1, count)] + ["VSS"]
-    resistors = {"RB": {"l": bias["segment_l"], "w": 0.35,
+    resistors = {"RB": {"l": bias["segment_l"], "w": RES_WIDTH,
                         "segments": [{"a": nodes[i], "b": nodes[i + 1]} for i in range(count)]}}
-    return {"devices": devices, "caps": caps, "resistors": resistors}
+    return {"devices": devices_, "caps": caps, "resistors": resistors}

@@ -1,0 +1,100 @@
+"""Sizing predictions against the benches, on the schematic at tt."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from islotune import chip as chipfile
+from islotune import devices, render, sizing
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+POST = {"static": "static", "settle": "settle"}
+
+
+def _figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def _simulate(folder, chip, steps, table, name):
+    """Run one rendered bench on the schematic at tt, then its post script; return every printed figure."""
+    folder.mkdir()
+    bench = render.bench(name, chip, steps, table)
+    title, body = bench.split("\n", 1)
+    deck = "\n".join([title, devices.header("tt"), render.netlist(chip, steps, table), body])
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder),
+                   "PYTHONPATH": str(render.ROOT)}
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         env=environment)
+    if run.returncode != 0 or "error" in run.stderr.lower():
+        raise AssertionError(f"ngspice failed on {name}:\n{run.stdout[-1500:]}\n{run.stderr[-1500:]}")
+    figures = _figures(run.stdout)
+    if name in POST:
+        post = subprocess.run([sys.executable, "-m", "islotune.measure", POST[name]], cwd=render.ROOT,
+                              capture_output=True, text=True, env=environment)
+        if post.returncode != 0:
+            raise AssertionError(f"measure {name} failed:\n{post.stderr}")
+        figures.update(_figures(post.stdout))
+    return figures
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
+    steps = sizing.size(chip)
+    table = sizing.device_table(chip, steps)
+    root = tmp_path_factory.mktemp("agreement")
+    names = ("static", "settle", "pedestal", "droop")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = pool.map(lambda name: _simulate(root / name, chip, steps, table, name), names)
+        figures = dict(zip(names, results))
+    return steps["predictions"], figures
+
+
+# GAIN
+def test_predicted_gain_within_two_percent_of_the_static_slope(bench):
+    predicted, figures = bench
+    slope = 1.0 + figures["static"]["gain_error_pct"] / 100.0
+    assert abs(predicted["gain"] - slope) <= 0.02, (predicted["gain"], slope)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the half-split injection model reads 2.6 times high")
+def test_predicted_intercept_within_a_factor_of_two_of_the_static_intercept(bench):
+    predicted, figures = bench
+    measured = figures["static"]["offset_intercept_mv"]
+    assert measured > 0.0
+    assert 0.5 <= predicted["intercept_mv"] / measured <= 2.0, (predicted["intercept_mv"], measured)
+
+
+# SETTLING
+def test_predicted_settling_within_a_factor_of_two_and_a_half_of_the_bench(bench):
+    predicted, figures = bench
+    measured = figures["settle"]["settle_ns"]
+    assert 1.0 / 2.5 <= predicted["settle_ns"] / measured <= 2.5, (predicted["settle_ns"], measured)
+
+
+def test_predicted_settling_at_a_tenth_of_the_bias_exceeds_the_pulse(bench):
+    predicted, _ = bench
+    assert predicted["settle_tenth_ns"] > 250.0
+
+
+# HOLD
+def test_predicted_pedestal_within_a_factor_of_three_of_the_bench(bench):
+    predicted, figures = bench
+    measured = figures["pedestal"]["pedestal_mv"]
+    assert 1.0 / 3.0 <= predicted["pedestal_mv"] / measured <= 3.0, (predicted["pedestal_mv"], measured)
+
+
+def test_predicted_droop_within_a_factor_of_three_of_the_bench(bench):
+    predicted, figures = bench
+    measured = figures["droop"]["droop_mv"]
+    assert 1.0 / 3.0 <= predicted["droop_mv"] / measured <= 3.0, (predicted["droop_mv"], measured)

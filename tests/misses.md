@@ -1,0 +1,7 @@
+# Listed misses
+
+Test cases that fail and are kept, each marked xfail(strict=True) so that CI still runs them and notices when one starts to pass.
+
+| Test | Why it fails |
+|---|---|
+| tests/test_agreement.py::test_predicted_intercept_within_a_factor_of_two_of_the_static_intercept | Sizing step 2 puts half of M3's gate charge on VB when R falls. At tt on the schematic the static bench's intercept is 0.78 mV against 2.04 mV predicted (2.6 times), and the reset bench's excursion is about 0.4 of the predicted one. With R's 1 ns edge much of the channel charge leaves through the source to VSS while the switch still conducts, which the half split does not model. |
