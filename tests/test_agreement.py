@@ -21,12 +21,17 @@ def _figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-def _simulate(folder, chip, steps, table, name):
-    """Run one rendered bench on the schematic at tt, then its post script; return every printed figure."""
+def _simulate(folder, chip, steps, table, name, corner="tt", extra=""):
+    """Run one rendered bench on the schematic, then its post script; return every printed figure.
+
+    extra holds control lines that run after the bench's own, before .endc.
+    """
     folder.mkdir()
     bench = render.bench(name, chip, steps, table)
+    if extra:
+        bench = bench.replace("\n.endc\n", f"\n{extra}\n.endc\n")
     title, body = bench.split("\n", 1)
-    deck = "\n".join([title, devices.header("tt"), render.netlist(chip, steps, table), body])
+    deck = "\n".join([title, devices.header(corner), render.netlist(chip, steps, table), body])
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder),
@@ -57,6 +62,14 @@ def bench(tmp_path_factory):
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = pool.map(lambda name: _simulate(root / name, chip, steps, table, name), names)
         figures = dict(zip(names, results))
+        # VB floats through the track before the measured pulse; read it 1 us into it and 10 ns before its end
+        timing = render.bench_timing(chip, steps)
+        track = (timing["pulses"][1]["end"] + 1000.0, timing["measured"]["h_rise"] - 10.0)
+        extra = "\n".join([f"meas tran vb_early find v(VB) at={track[0]:g}n",
+                           f"meas tran vb_late find v(VB) at={track[1]:g}n",
+                           f"let drift_mv = 1e3 * (vb_early - vb_late) * {(chip.period - chip.pulse) / (track[1] - track[0]):.9g}",
+                           "print drift_mv"])
+        figures["drift"] = _simulate(root / "drift", chip, steps, table, "quiescent", "ff_hot", extra)
     return steps["predictions"], figures
 
 
@@ -85,6 +98,14 @@ def test_predicted_settling_within_a_factor_of_two_and_a_half_of_the_bench(bench
 def test_predicted_settling_at_a_tenth_of_the_bias_exceeds_the_pulse(bench):
     predicted, _ = bench
     assert predicted["settle_tenth_ns"] > 250.0
+
+
+# TRACK DRIFT
+def test_predicted_drift_within_a_factor_of_three_of_the_bench_at_ff_hot(bench):
+    predicted, figures = bench
+    measured = figures["drift"]["drift_mv"]
+    assert measured > 0.0
+    assert 1.0 / 3.0 <= predicted["drift_mv"] / measured <= 3.0, (predicted["drift_mv"], measured)
 
 
 # HOLD

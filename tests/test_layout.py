@@ -43,7 +43,8 @@ def test_script_takes_its_sizes_from_the_table(reference):
     chip, steps, table = reference
     changed = copy.deepcopy(table)
     changed["devices"]["M2"].update(w=57.9, nf=6, l=1.5)
-    changed["devices"]["M6"].update(w=24.0, nf=3)
+    changed["devices"]["M6"].update(w=24.0, nf=3, l=1.0)
+    changed["devices"]["M7"].update(w=24.0, nf=3, l=1.0)
     changed["caps"]["CLP"].update(w=17.3, l=17.3)
     changed["caps"]["CLN"].update(w=17.3, l=17.3)
     text = script(chip, steps, changed)

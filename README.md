@@ -23,6 +23,10 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with pytest for the t
     python3 -m islotune size chips/ref.toml     # sizing steps into build/ref/sizing.json
     python3 -m islotune build chips/ref.toml    # netlist, benches and layout into build/ref/
     make signoff CHIP=ref                       # signoff run signoff/dacea.toml -D variant=ref
+    make tables                                 # remeasure the device tables (islotune/tables/)
+    make mc CHIP=ref                            # pedestal and offset over 300 mismatch samples, outside CI
+
+The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`.
 
 A chip file that fails its checks stops the command with one line that names the key, and nothing is written to `build/`. A sizing step that cannot be met stops with the step and its numbers. In both cases an earlier build of that chip stays as it was, because every build is made in a staging folder and swapped in only when it is whole.
 
@@ -30,9 +34,9 @@ A chip file that fails its checks stops the command with one line that names the
 
 | Path | Contents |
 |---|---|
-| `islotune/` | chip file checks, equations (1) and (2), sizing steps, rendering, layout, command line |
+| `islotune/` | chip file checks, equations (1) and (2), device tables, sizing steps, rendering, layout, bench post scripts, command line |
 | `templates/` | the block netlist, the Magic script and the benches, as Jinja2 templates |
 | `chips/` | chip parameter files (`ref.toml` is the reference chip) |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
-| `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults |
+| `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
 | `docs/` | design notes and the review table |

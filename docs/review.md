@@ -4,16 +4,16 @@ We keep one row for each finding of the design review of the plan. A finding is 
 
 | # | Finding | Status | Test or run |
 |---|---|---|---|
-| 1 | Hold droop with transmission-gate hold switches and no hold capacitor | partly closed | M4 and M5 are PMOS only and CHA, CHB are drawn (templates/dacea.spice.j2). The droop row runs on the extracted netlist at all five corners in `signoff run`. The sizing test of the predicted droop against the bench is open, closed by the issue "Sizing steps..." |
-| 2 | Differential pedestal over 5 mV at the top of the actuator range | partly closed | The pedestal bench runs at actuator_max, and the pedestal and pedestal_mismatch rows run in `signoff run`. The agreement test of the predicted pedestal is open, closed by the issue "Sizing steps..." |
+| 1 | Hold droop with transmission-gate hold switches and no hold capacitor | closed | M4 and M5 are PMOS only and CHA, CHB are drawn. Step 5 sizes C_H from the junction leakage of the device tables plus gmin. The droop row runs on the extracted netlist at all five corners in `signoff run`, and tests/test_agreement.py holds the predicted droop within a factor of 3 of the droop bench at tt |
+| 2 | Differential pedestal over 5 mV at the top of the actuator range | closed | The pedestal bench runs at actuator_max. The pedestal and pedestal_mismatch rows run in `signoff run`, tests/test_agreement.py holds the predicted pedestal within a factor of 3 of the bench at tt, and the m4_tenfold [[fault]] must fail spec:pedestal |
 | 3 | C_P from summed C elements misses the junction half | open | issue "Layout for the rows" (parasitics.py and its hand-sum test) |
-| 4 | VB drifts during the track from M3 leakage | open | step 3 sets the M2, M3 length from a single off-current constant; the settle row and the drift test come with the issue "Sizing steps..." |
+| 4 | VB drifts during the track from M3 leakage | closed for the reference chip | Step 3 takes the shortest M2, M3 length and then the least width ratio W2 / W3 that keep the drift under a quarter of the 1% band, from the off current of the device tables at ff 125 C. tests/test_agreement.py holds the predicted drift within a factor of 3 of VB in the quiescent bench at ff 125 C, and the settling row runs at all five corners. The second chip has no sign-off run yet (signoff/pending) |
 | 5 | VB has no DC path, so start-up states are wrong | closed | tests/test_benches.py holds every rendered transient bench to two warm-up pulses before the measured one; no bench sets .ic on VB |
-| 6 | Bias fault not caught at a 20 uA follower current | open | step 6 sizes about 4.5 uA and predicts settling at a tenth (test_sizing.py); the [[fault]] comes with the settle bench in the issue "Sizing steps..." |
+| 6 | Bias fault not caught at a 20 uA follower current | closed | Step 6 takes the least current that settles with a margin of 3 and predicts the settling at a tenth of it (tests/test_sizing.py, tests/test_agreement.py). The bias_tenth [[fault]] cuts each follower to a tenth of its current and must fail spec:settling |
 | 7 | Chip-file check accepts a file that equation (1) alone puts over 1% nonlinearity | closed | tests/test_chip.py: C_S = 40 pF fails naming cs and actuator_max, the reference passes, and cs = 98.45 pF, just past the bound, fails |
-| 8 | Reset injection when R falls | partly closed | the reset row reads VB 1 ns before R begins to fall, and the reset bench prints vb_injection_mv at every corner; the comparison of the predicted offset with the static bench's intercept is open, closed by the issue "Sizing steps..." |
+| 8 | Reset injection when R falls | partly closed | The reset row reads VB 1 ns before R begins to fall, and the reset bench prints vb_injection_mv at every corner. Step 2 predicts the offset that M3 leaves on VB. The comparison with the static bench's intercept fails (predicted 2.6 times the bench at tt) and is a listed miss in tests/misses.md |
 | 9 | Ring check could pass a deleted ring | open | issue "Layout for the rows" (rings.py and the ring-deletion fault) |
-| 10 | Equation fault could run the original module | open | issue "Sizing steps..." (the static bench's post script and the exchange fault) |
+| 10 | Equation fault could run the original module | closed | The static post script runs as `python3 -m islotune.measure` from the project root with the root on PYTHONPATH, and refuses to run an islotune.equations from outside that folder (tests/test_measure.py). The equation_exchange [[fault]] must fail spec:gain_error |
 | 11 | CI could overrun at a fine time step | partly closed | every bench states its time step and point count (tests/test_benches.py) and CI prints each stage's time; the budget for both chips and all faults is open until the second chip and the faults are in |
 
 ## Figures of the last sign-off run
