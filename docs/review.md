@@ -1,6 +1,6 @@
 # Review table
 
-We keep one row for each finding of the design review of the plan. A finding is closed only by the test or run named in its row; until then it is open, with the issue that closes it. Figures named here come from the CI run of the issue "Reference DACEA block" unless the row says otherwise.
+We keep one row for each finding of the design review of the plan. A finding is closed only by the test or run named in its row; until then it is open, with the issue that closes it. Figures named here come from the runs that docs/sizing.md names.
 
 | # | Finding | Status | Test or run |
 |---|---|---|---|
@@ -14,19 +14,8 @@ We keep one row for each finding of the design review of the plan. A finding is 
 | 8 | Reset injection when R falls | partly closed | The reset row reads VB 1 ns before R begins to fall, and the reset bench prints vb_injection_mv at every corner. Step 2 predicts the offset that M3 leaves on VB. The comparison with the static bench's intercept fails (predicted 2.6 times the bench at tt) and is a listed miss in tests/misses.md |
 | 9 | Ring check could pass a deleted ring | open | issue "Layout for the rows" (rings.py and the ring-deletion fault) |
 | 10 | Equation fault could run the original module | closed | The static post script runs as `python3 -m islotune.measure` from the project root with the root on PYTHONPATH, and refuses to run an islotune.equations from outside that folder (tests/test_measure.py). The equation_exchange [[fault]] must fail spec:gain_error |
-| 11 | CI could overrun at a fine time step | partly closed | every bench states its time step and point count (tests/test_benches.py) and CI prints each stage's time; the budget for both chips and all faults is open until the second chip and the faults are in |
+| 11 | CI could overrun at a fine time step | partly closed | Every bench states its time step and point count (tests/test_benches.py), the static, settle and offset benches step finely only around the pulses, and CI prints each stage's time. The reference chip with its three faults is timed on 2 cores in docs/sizing.md; the budget for both chips and all five faults is open until the second chip and the layout faults are in |
 
 ## Figures of the last sign-off run
 
-From `.ci/run` on a clean clone of main on 2026-12-23 (signoff 1.6c, `signoff run signoff/dacea.toml -D variant=ref`, extracted netlist with parasitics = "c", five corners). The verdict was SIGNOFF OPEN: drc, lvs, pex and lock passed, and spec stayed open on the three rows whose benches are not built.
-
-| Row | Worst | Where | Limit |
-|---|---|---|---|
-| reset, vb_residual_mv at actuator_max | 0.193 mV | ss, 125 C | at most 1 mV |
-| droop | 0.211 mV | ss, 125 C | at most 2 mV |
-| pedestal at actuator_max | 0.290 mV | ff, 125 C | at most 5 mV |
-| pedestal over 40 mismatch samples | 0.313 mV | tt, sample 16 | at most 5 mV |
-| quiescent | 29.5 uA | ff, -40 C | at most 100 uA |
-| area (stretch) | 5790.4 um2 | bounding box | at most 15000 um2 |
-| gain_error, nonlinearity, settling | not measured | | benches not built (signoff/pending) |
-| offset (stretch) | not measured | | bench not built (signoff/pending) |
+The figures of every row, from `.ci/run` on a clean clone of commit 28a6f37 on 2026-12-23 (SIGNOFF PASS, with drc, lvs, pex, spec, lock and the three faults passing), are in the table at the end of docs/sizing.md.
