@@ -53,3 +53,7 @@ The predicted settling at a tenth of the bias is 861 ns, above the 250 ns pulse,
 | pedestal over 40 samples | 0.350 mV | tt, sample 13 | at most 5 mV |
 | offset, 3 sigma over 40 samples (stretch) | -8.36 mV | tt | within 10 mV |
 | area (stretch) | 7748.9 um2 | bounding box | at most 15000 um2 |
+
+## Mismatch and run time
+
+`make mc` on the same design gave 0.461 mV for the largest pedestal over 300 samples (tt, sample 214) and -7.78 mV for the offset at 3 sigma over 300 samples. The whole `signoff run` with its three faults took 5 min 11 s with `-j 2` on this machine, while `make mc` ran beside it.
