@@ -88,34 +88,20 @@ def test_predicted_intercept_within_a_factor_of_two_of_the_static_intercept(benc
     assert 0.5 <= predicted["intercept_mv"] / measured <= 2.0, (predicted["intercept_mv"], measured)
 
 
-# SETTLING
-def test_predicted_settling_within_a_factor_of_two_and_a_half_of_the_bench(bench):
+# SETTLING, DRIFT AND HOLD
+@pytest.mark.parametrize("bench_name, figure, factor", [
+    ("settle", "settle_ns", 2.5),
+    ("drift", "drift_mv", 3.0),
+    ("pedestal", "pedestal_mv", 3.0),
+    ("droop", "droop_mv", 3.0),
+])
+def test_prediction_within_the_stated_factor_of_the_bench(bench, bench_name, figure, factor):
     predicted, figures = bench
-    measured = figures["settle"]["settle_ns"]
-    assert 1.0 / 2.5 <= predicted["settle_ns"] / measured <= 2.5, (predicted["settle_ns"], measured)
+    measured = figures[bench_name][figure]
+    assert measured > 0.0
+    assert 1.0 / factor <= predicted[figure] / measured <= factor, (predicted[figure], measured)
 
 
 def test_predicted_settling_at_a_tenth_of_the_bias_exceeds_the_pulse(bench):
     predicted, _ = bench
     assert predicted["settle_tenth_ns"] > 250.0
-
-
-# TRACK DRIFT
-def test_predicted_drift_within_a_factor_of_three_of_the_bench_at_ff_hot(bench):
-    predicted, figures = bench
-    measured = figures["drift"]["drift_mv"]
-    assert measured > 0.0
-    assert 1.0 / 3.0 <= predicted["drift_mv"] / measured <= 3.0, (predicted["drift_mv"], measured)
-
-
-# HOLD
-def test_predicted_pedestal_within_a_factor_of_three_of_the_bench(bench):
-    predicted, figures = bench
-    measured = figures["pedestal"]["pedestal_mv"]
-    assert 1.0 / 3.0 <= predicted["pedestal_mv"] / measured <= 3.0, (predicted["pedestal_mv"], measured)
-
-
-def test_predicted_droop_within_a_factor_of_three_of_the_bench(bench):
-    predicted, figures = bench
-    measured = figures["droop"]["droop_mv"]
-    assert 1.0 / 3.0 <= predicted["droop_mv"] / measured <= 3.0, (predicted["droop_mv"], measured)

@@ -26,7 +26,7 @@ The block in CI is the one that `islotune size chips/ref.toml` derives from the 
 
 ## Predictions against the benches
 
-tests/test_agreement.py runs the benches on the schematic (tt, except the drift at ff, 125 C) and holds each prediction within the stated factor. The figures below are from that test's run on commit 28a6f37.
+tests/test_agreement.py runs the benches on the schematic (tt, except the drift, which the quiescent bench reads at ff, 125 C) and holds each prediction within the stated factor. The figures below are from that test's run on commit 28a6f37.
 
 | Figure | Predicted | Bench | Held within |
 |---|---|---|---|
