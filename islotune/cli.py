@@ -64,8 +64,11 @@ def _stage(chip, staging, with_layout):
         _progress(f"layout written in {time.monotonic() - started:.0f} s")
 
 
-def run(chip_path, with_layout):
-    """Build into a staging folder, then swap it for build/CHIP, so a failure leaves the last build as it was."""
+def run(chip_path, with_layout, with_extraction=True):
+    """Build into a staging folder, then swap it for build/CHIP, so a failure leaves the last build as it was.
+
+    The extraction reads build/CHIP, so it runs after the swap, and a failure there puts the last build back.
+    """
     chip = chipfile.load(chip_path)
     build = ROOT / "build"
     target = build / chip.name
@@ -89,6 +92,16 @@ def run(chip_path, with_layout):
         if target.exists():
             target.rename(old)
         staging.rename(target)
+        if with_layout and with_extraction:
+            try:
+                _progress("signoff extract and the C_P run")
+                from islotune import parasitics
+                print(parasitics.report(chip, target, ROOT), flush=True)
+            except BaseException:
+                shutil.rmtree(target, ignore_errors=True)
+                if old.exists():
+                    old.rename(target)
+                raise
         shutil.rmtree(old, ignore_errors=True)
     _progress(f"build/{chip.name} written")
 
@@ -98,10 +111,12 @@ def main(argv=None):
     parser.add_argument("command", choices=["size", "build"])
     parser.add_argument("chip", help="chip parameter file, such as chips/ref.toml")
     parser.add_argument("--no-layout", action="store_true", help="build: netlist and benches only")
+    parser.add_argument("--no-extraction", action="store_true",
+                        help="build: leave out signoff extract and the C_P report, as for a layout that fails LVS")
     args = parser.parse_args(argv)
     with_layout = None if args.command == "size" else not args.no_layout
     try:
-        run(args.chip, with_layout)
+        run(args.chip, with_layout, not args.no_extraction)
     except chipfile.ChipError as error:
         print(f"islotune: {args.chip}: {error}", file=sys.stderr)
         return 2

@@ -150,10 +150,10 @@ def summary(chip, figures):
             f"  {'offset V_A C_P / C_S':28s} {figures['offset_mv']:.3f} mV at C_S {chip.cs:g} pF")
 
 
-def report(chip, folder):
+def report(chip, folder, root=None):
     """Extract the built layout of build folder, measure C_P at tt, and return the lines that the build prints."""
     started = time.monotonic()
-    figures = measure(chip, extract(chip, folder), "tt", Path(folder) / "parasitics")
+    figures = measure(chip, extract(chip, folder, root), "tt", Path(folder) / "parasitics")
     return summary(chip, figures) + f"\n  {'extraction and AC run':28s} {time.monotonic() - started:.1f} s"
 
 

@@ -178,3 +178,24 @@ def test_missing_device_tables_stop_the_build(tmp_path, monkeypatch, capsys):
     assert cli.main(["size", "chips/ref.toml"]) == 4
     assert "make tables" in capsys.readouterr().err
     assert not (tmp_path / "build" / "ref").exists()
+
+
+def test_failed_extraction_puts_the_earlier_build_back(tmp_path, monkeypatch, capsys):
+    from islotune import layout, parasitics
+
+    def no_layout(chip, steps, table, folder):
+        (folder / f"dacea_{chip.name}.gds").write_text("new layout\n")
+
+    def failing(chip, folder, root=None):
+        raise parasitics.ParasiticsError("signoff extract failed (exit 1)")
+
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(layout, "build", no_layout)
+    monkeypatch.setattr(parasitics, "report", failing)
+    earlier = tmp_path / "build" / "ref"
+    earlier.mkdir(parents=True)
+    (earlier / "sizing.json").write_text("earlier build\n")
+    assert cli.main(["build", "chips/ref.toml"]) == 4
+    assert "signoff extract failed" in capsys.readouterr().err
+    assert (earlier / "sizing.json").read_text() == "earlier build\n"
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["ref"]

@@ -6,7 +6,7 @@ We keep one row for each finding of the design review of the plan. A finding is 
 |---|---|---|---|
 | 1 | Hold droop with transmission-gate hold switches and no hold capacitor | closed | M4 and M5 are PMOS only and CHA, CHB are drawn. Step 5 sizes C_H from the junction leakage of the device tables plus gmin. The droop row runs on the extracted netlist at all five corners in `signoff run`, and tests/test_agreement.py holds the predicted droop within a factor of 3 of the droop bench at tt |
 | 2 | Differential pedestal over 5 mV at the top of the actuator range | closed | The pedestal bench runs at actuator_max. The pedestal and pedestal_mismatch rows run in `signoff run`, tests/test_agreement.py holds the predicted pedestal within a factor of 3 of the bench at tt, and the m4_tenfold [[fault]] must fail spec:pedestal |
-| 3 | C_P from summed C elements misses the junction half | open | issue "Layout for the rows" (parasitics.py and its hand-sum test) |
+| 3 | C_P from summed C elements misses the junction half | closed | islotune/parasitics.py measures C_P by an AC run at VB of the netlist that `signoff extract` writes, in the track state, with the VB to VA coupling apart, and `islotune build` prints it with its equation (2) offset (136.6 fF and 4.51 mV at tt for commit d92da48's layout). tests/test_parasitics.py holds it within 0.7 to 1.4 of a hand sum of the device junctions from the device tables, CHB and the C elements on VB and GB, and checks the junction of the tables against two drains that differ only in area or sidewall |
 | 4 | VB drifts during the track from M3 leakage | closed for the reference chip | Step 3 takes the shortest M2, M3 length and then the least width ratio W2 / W3 that keep the drift under a quarter of the 1% band, from the off current of the device tables at ff 125 C. tests/test_agreement.py holds the predicted drift within a factor of 3 of VB in the quiescent bench at ff 125 C, and the settling row runs at all five corners. The second chip has no sign-off run yet (signoff/pending) |
 | 5 | VB has no DC path, so start-up states are wrong | closed | tests/test_benches.py holds every rendered transient bench to two warm-up pulses before the measured one; no bench sets .ic on VB |
 | 6 | Bias fault not caught at a 20 uA follower current | closed | Step 6 takes the least current that settles with a margin of 3 and predicts the settling at a tenth of it (tests/test_sizing.py, tests/test_agreement.py). The bias_tenth [[fault]] cuts each follower to a tenth of its current and must fail spec:settling |
