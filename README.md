@@ -16,7 +16,7 @@ Pass the tests (this is the project's test command, which CI runs through `.ci/r
 
 The machine's own tools are used where they lie: ngspice 45, Magic 8.3 with the kit's device generators, netgen, KLayout and `signoff`, with the sky130A kit in `$PDK_ROOT`. `signoff` is a tool that this project needs. It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, fault, chip and view that is not built or not met yet, with its reason.
 
-The Python packages are numpy, scipy, jinja2 and spicelib, with pytest for the tests. Every one of them is served by PyPI, so none is replaced.
+The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the guard-ring check and pytest for the tests. Every one of them is served by PyPI, so none is replaced.
 
 ## Use
 

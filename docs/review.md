@@ -12,7 +12,7 @@ We keep one row for each finding of the design review of the plan. A finding is 
 | 6 | Bias fault not caught at a 20 uA follower current | closed | Step 6 takes the least current that settles with a margin of 3 and predicts the settling at a tenth of it (tests/test_sizing.py, tests/test_agreement.py). The bias_tenth [[fault]] cuts each follower to a tenth of its current and must fail spec:settling |
 | 7 | Chip-file check accepts a file that equation (1) alone puts over 1% nonlinearity | closed | tests/test_chip.py: C_S = 40 pF fails naming cs and actuator_max, the reference passes, and cs = 98.45 pF, just past the bound, fails |
 | 8 | Reset injection when R falls | partly closed | The reset row reads VB 1 ns before R begins to fall, and the reset bench prints vb_injection_mv at every corner. Step 2 predicts the offset that M3 leaves on VB. The comparison with the static bench's intercept fails (predicted 2.6 times the bench at tt) and is a listed miss in tests/misses.md |
-| 9 | Ring check could pass a deleted ring | open | issue "Layout for the rows" (rings.py and the ring-deletion fault) |
+| 9 | Ring check could pass a deleted ring | closed | islotune/rings.py finds the follower wells from the extracted PMOS devices of the GDS, not from the rings, requires exactly two, and checks a closed n-tap ring on each well's source net and a closed p-tap ring around that well alone. tests/test_rings.py holds drawn cases with a gap, a ring on the wrong net, a missing ring, a shared p-tap ring and a third well, and the real layout with a ring deleted. The ring_deleted [[fault]] must make the check print "VOUTN well: n-tap ring missing" |
 | 10 | Equation fault could run the original module | closed | The static post script runs as `python3 -m islotune.measure` from the project root with the root on PYTHONPATH, and refuses to run an islotune.equations from outside that folder (tests/test_measure.py). The equation_exchange [[fault]] must fail spec:gain_error |
 | 11 | CI could overrun at a fine time step | partly closed | Every bench states its time step and point count (tests/test_benches.py), the static, settle and offset benches step finely only around the pulses, and CI prints each stage's time. The reference chip with its three faults is timed on 2 cores in docs/sizing.md; the budget for both chips and all five faults is open until the second chip and the layout faults are in |
 
