@@ -1,11 +1,13 @@
 """Placement and wiring of the DACEA block, drawn by Magic with the kit's device generators."""
 
+import math
 import os
 import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from islotune import devices as device_tables
 from islotune import render
 
 MAGIC_TIMEOUT = 600  # s
@@ -40,6 +42,8 @@ CHANNEL_MARGIN = 1.0
 TRACK = 0.4
 TRACK_GAP = 0.6
 STUB = 0.3
+STRAP = 0.26                  # m2 over a contact column, as wide as its via1
+BUS_CLEARANCE = 0.35          # column end to a bus, so that the bus clears the other net's straps
 BRIDGE = 0.8                  # landings of one net closer than this share an m2 bridge
 DROP = 1.0                    # m4 drop from a MIM top plate
 FEED = 1.0                    # feedthrough clearance beside the hold capacitors
@@ -47,12 +51,20 @@ SPINE = 1.5                   # VSS spine beyond the leftmost ring
 PIN_REACH = 1.0
 VIA3_CLEARANCE = 0.6          # via3 patches keep off the via2 of stubs
 
-# KIT CURRENT DENSITY, mA per um at 90 C
-DENSITY = {"m3": 6.8, "m4": 6.8}
+# KIT CURRENT DENSITY
+# Average current per um of width at Tj = 90 C, DCCURRENTDENSITY of met3 and met4 in the kit's tech
+# LEF (libs.ref/sky130_fd_sc_hd/techlef). The kit states no figure at 125 C, so this one is used.
+DENSITY = {"m3": 6.8, "m4": 6.8}   # mA per um
 
 # RULES HELD BY THE PLAN CHECK
 # Via entries hold between the boxes that the *_draw procs paint, each a cut with its enclosure.
 SPACING = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "via1": 0.06, "via2": 0.12, "via3": 0.08}
+WIDE = 3.0                    # metal wider than this in both directions keeps WIDE_SPACING
+WIDE_SPACING = {"m1": 0.28, "m2": 0.28, "m3": 0.4, "m4": 0.4}
+
+VIA_SIZE = {"via1": 0.26, "via2": 0.28, "via3": 0.32}
+
+MIRRORED = (("GA", "GB"), ("VOUTP", "VOUTN"))   # nets of the two branches, drawn as mirror images about x = 0
 
 PORTS = ("VBUF", "VIN", "VSS", "R", "D", "H", "VA", "VB", "VOUTP", "VOUTN")
 
@@ -131,6 +143,10 @@ class Plan:
         self.vias = []
         self.labels = []
         self.shapes = []      # (layer, net, box)
+        self.tracks = {}
+        self.pairs = {}
+        self.buses = {}
+        self.unmirrored = {}
 
     def rect(self, layer, net, x1, y1, x2, y2, draw=True):
         shape = box(x1, y1, x2, y2)
@@ -141,22 +157,27 @@ class Plan:
 
     def via(self, kind, net, x, y, width=None):
         """A via of the kit's *_draw procs, centred at x, y, with the metal each proc adds."""
-        size = {"via1": 0.26, "via2": 0.28, "via3": 0.32}[kind]
+        size = VIA_SIZE[kind]
         half_w = max(size, width or size) / 2
         half_h = size / 2
-        self.vias.append({"kind": kind, "box": box(x - half_w, y - half_h, x + half_w, y + half_h)})
-        self.shapes.append((kind, net, box(x - half_w, y - half_h, x + half_w, y + half_h)))
+        self.via_box(kind, net, x - half_w, y - half_h, x + half_w, y + half_h)
+
+    def via_box(self, kind, net, x1, y1, x2, y2):
+        """An array of cuts that a *_draw proc fills into a box, with the metal the proc adds."""
+        x1, y1, x2, y2 = box(x1, y1, x2, y2)
+        if min(x2 - x1, y2 - y1) < VIA_SIZE[kind] - 1e-6:
+            raise RuntimeError(f"layout plan: {kind} of {net} at {(x1, y1, x2, y2)} is under {VIA_SIZE[kind]} um")
+        self.vias.append({"kind": kind, "box": (x1, y1, x2, y2)})
+        self.shapes.append((kind, net, (x1, y1, x2, y2)))
         if kind == "via1":
-            self.rect("m1", net, x - half_w - 0.05, y - half_h, x + half_w + 0.05, y + half_h, draw=False)
-            self.rect("m2", net, x - half_w, y - half_h - 0.05, x + half_w, y + half_h + 0.05, draw=False)
+            self.rect("m1", net, x1 - 0.05, y1, x2 + 0.05, y2, draw=False)
+            self.rect("m2", net, x1, y1 - 0.05, x2, y2 + 0.05, draw=False)
         elif kind == "via2":
-            self.rect("m2", net, x - half_w, y - half_h - 0.05, x + half_w, y + half_h + 0.05, draw=False)
-            self.rect("m3", net, x - half_w - 0.05, y - half_h - 0.025, x + half_w + 0.05, y + half_h + 0.025,
-                      draw=False)
+            self.rect("m2", net, x1, y1 - 0.05, x2, y2 + 0.05, draw=False)
+            self.rect("m3", net, x1 - 0.05, y1 - 0.025, x2 + 0.05, y2 + 0.025, draw=False)
         elif kind == "via3":
-            self.rect("m3", net, x - half_w - 0.05, y - half_h, x + half_w + 0.05, y + half_h, draw=False)
-            self.rect("m4", net, x - half_w - 0.005, y - half_h - 0.005, x + half_w + 0.005, y + half_h + 0.005,
-                      draw=False)
+            self.rect("m3", net, x1 - 0.05, y1, x2 + 0.05, y2, draw=False)
+            self.rect("m4", net, x1 - 0.005, y1 - 0.005, x2 + 0.005, y2 + 0.005, draw=False)
 
     def stub(self, net, x, y1, y2):
         """An m2 stub from y1 to y2, its ends on vias."""
@@ -171,11 +192,11 @@ class Plan:
         for layer, net, shape in self.shapes:
             by_layer.setdefault(layer, []).append((net, shape))
         for layer, shapes in by_layer.items():
-            space = SPACING[layer] - 1e-6
             for index, (net, first) in enumerate(shapes):
                 ax1, ay1, ax2, ay2 = first
                 for other, second in shapes[index + 1:]:
                     bx1, by1, bx2, by2 = second
+                    space = spacing(layer, first, second) - 1e-6
                     if not (ax1 - space < bx2 and bx1 - space < ax2 and ay1 - space < by2 and by1 - space < ay2):
                         continue
                     if other == net:
@@ -184,6 +205,28 @@ class Plan:
                                               for name, c in shapes if name == net):
                             continue
                     raise RuntimeError(f"layout plan: {layer} of {net} at {first} is too close to {other} at {second}")
+
+
+def spacing(layer, first, second):
+    """The layer's spacing between two shapes, the wide one where either is wider than WIDE both ways."""
+    if layer in WIDE_SPACING and any(min(x2 - x1, y2 - y1) > WIDE for x1, y1, x2, y2 in (first, second)):
+        return WIDE_SPACING[layer]
+    return SPACING[layer]
+
+
+def unmirrored(plan, first, second):
+    """Shapes of net first whose mirror image about x = 0 is no shape of net second, and the reverse."""
+    def shapes(net):
+        return {(layer, shape) for layer, name, shape in plan.shapes if name == net}
+
+    def image(layer, shape):
+        x1, y1, x2, y2 = shape
+        return layer, box(-x2, y1, -x1, y2)
+
+    ours, theirs = shapes(first), shapes(second)
+    odd = [(first, *item) for item in ours if image(*item) not in theirs]
+    odd += [(second, *item) for item in theirs if image(*item) not in ours]
+    return sorted(odd)
 
 
 def between(first, second):
@@ -206,6 +249,7 @@ class Channel:
         self.y = {}
         self.reach = {}
         self.landings = {}
+        self.buses = {}
 
     def place(self, bottom):
         for group in self.groups:
@@ -229,12 +273,45 @@ def from_table(name, spec, **placement):
 
 
 def wide_track(current_ma, layers=("m3", "m4")):
-    """Width of a stacked trunk that carries current_ma at the kit's density."""
-    return max(TRACK, snap(current_ma / sum(DENSITY[layer] for layer in layers) + GRID))
+    """Width of a stacked trunk that carries current_ma at the kit's density, on a grid of two steps.
+
+    Two steps keep both edges on the grid about a centreline that is on it.
+    """
+    if not math.isfinite(current_ma) or current_ma < 0.0:
+        raise ValueError(f"layout: a track current of {current_ma} mA")
+    step = 2 * GRID
+    width = math.ceil(round(current_ma / sum(DENSITY[layer] for layer in layers) / step, 6)) * step
+    return max(TRACK, round(width, 3))
 
 
-def compute(chip, steps, table):
-    """Placement and wiring of the block; the returned dict is what the Magic template reads."""
+def peak_currents(chip, table, tables):
+    """Peak current in mA of each wide net, with the corner of the least on-resistance.
+
+    VA and VB carry V_IN / R_on(M2) when the reset starts, and VIN carries V_IN / R_on(M1) when the
+    recharge starts with VA at 0 V, where the nfet half of M1 has VBUF on its gate and its source at 0 V.
+    VSS carries the reset current back from M2 to M3.
+    """
+    try:
+        reset, switch_n, switch_p = (table["devices"][name] for name in ("M2", "M1N", "M1P"))
+        vin, vbuf = chip.vin, chip.vbuf
+        per_corner = {}
+        for corner in tables.corners:
+            m2 = tables.ron_w("nfet", corner, reset["l"], vbuf) / reset["w"]
+            m1_n = tables.ron_w("nfet", corner, switch_n["l"], vbuf) / switch_n["w"]
+            m1_p = tables.ron_w("pfet", corner, switch_p["l"], vin, vbuf - vin) / switch_p["w"]
+            per_corner[corner] = {"reset": 1e3 * vin / m2, "recharge": 1e3 * vin * (1.0 / m1_n + 1.0 / m1_p)}
+    except (KeyError, TypeError) as error:
+        raise RuntimeError(f"layout: the device table holds no {error} for the peak currents") from None
+    currents = {}
+    for net, phase in (("VA", "reset"), ("VB", "reset"), ("VSS", "reset"), ("VIN", "recharge")):
+        corner = max(per_corner, key=lambda name: per_corner[name][phase])
+        currents[net] = (per_corner[corner][phase], corner)
+    return currents
+
+
+def draw(chip, steps, table, tables=None):
+    """The plan of the block, checked; tables are the device tables, read from the package by default."""
+    tables = tables if tables is not None else device_tables.load()
     devices = table["devices"]
     caps = table["caps"]
     resistor = table["resistors"]["RB"]
@@ -258,8 +335,8 @@ def compute(chip, steps, table):
     mb = mos("MB", ("VBUF", "ring"), ("PBIAS", "up"), exit="none", gate_row="top")
     m1n = mos("M1N", ("VIN", "up"), ("VA", "up"), exit="left", gate_row="top")
     inverter_n = mos("MIN", ("DB", "up"), ("VSS", "ring"), exit="left", gate_row="top")
-    m2 = mos("M2", ("VA", "up"), ("VSS", "ring"), exit="left", gate_row="bottom")
-    m3 = mos("M3", ("VB", "up"), ("VSS", "ring"), exit="right", gate_row="bottom")
+    m2 = mos("M2", ("VA", "up"), ("VSS", "down"), exit="left", gate_row="bottom")
+    m3 = mos("M3", ("VB", "up"), ("VSS", "down"), exit="right", gate_row="bottom")
     m6 = mos("M6", ("VOUTP", "up"), ("VSS", "up"), exit="left", gate_row="bottom", guard=True, bulk="VOUTP")
     m7 = mos("M7", ("VOUTN", "up"), ("VSS", "up"), exit="right", gate_row="bottom", guard=True, bulk="VOUTN")
     gates = {"M1P": "D", "MIP": "D", "M4": "H", "M5": "H", "M8": "PBIAS", "M9": "PBIAS", "MB": "PBIAS",
@@ -271,17 +348,20 @@ def compute(chip, steps, table):
     m9.x = -m8.x
     m4.x = m8.x - m8.half_width - EXIT_OUTLINE - GAP - m4.half_width
     m5.x = -m4.x
-    m2.x = min(m4.x, -(m2.half_width + GAP / 2))
-    m3.x = -m2.x
+    inverter_p.x = m4.x - m4.half_width - EXIT_OUTLINE - GAP - inverter_p.half_width
+    m1p.x = inverter_p.x - inverter_p.half_width - EXIT_OUTLINE - GAP - m1p.half_width
 
-    # M1N and MIN stand under their pfets, so that stubs that meet in channel NP share a net.
-    inverter_half = max(inverter_p.half_width, inverter_n.half_width)
-    inverter_p.x = inverter_n.x = min(m4.x - m4.half_width, m2.x - m2.half_width) - EXIT_OUTLINE - GAP \
-        - inverter_half
-    switch_half = max(m1p.half_width, m1n.half_width)
-    m1p.x = m1n.x = inverter_p.x - inverter_half - EXIT_OUTLINE - GAP - switch_half
+    # M2 and M3 close row N at both ends, under the VA and VB pins.
+    m2.x = m1p.outline()[0] + EXIT_OUTLINE + m2.half_width
+    m3.x = m5.outline()[1] - EXIT_OUTLINE - m3.half_width
+
+    # M1N and MIN stand clear of M4, whose stubs drop into channel NP; under M8 no stub does.
+    m1n.x = max(m2.outline()[1], m4.x + m4.half_width) + GAP + EXIT_OUTLINE + m1n.half_width
+    inverter_n.x = m1n.x + m1n.half_width + GAP + EXIT_OUTLINE + inverter_n.half_width
+    if inverter_n.x + inverter_n.half_width + GAP > m3.outline()[0]:
+        raise RuntimeError("layout: row N is too short for M2, M1N, MIN and M3 under row P")
     row_p = [m1p, inverter_p, m4, m8, mb, m9, m5]
-    row_n = [m1n, inverter_n, m2, m3]
+    row_n = [m2, m1n, inverter_n, m3]
 
     # ROW F, FOLLOWERS AND HOLD CAPACITORS
     hold = caps["CHA"]
@@ -309,20 +389,22 @@ def compute(chip, steps, table):
     clp_x = -(res_ring[0] + 0.2 + GAP + load_half)
 
     # CURRENTS OF THE WIDE NETS
-    reset_ma = 1e3 * chip.vin / steps["reset"]["r_on"]
-    recharge_ma = 1e3 * chip.vin / steps["recharge"]["r_on"]
-    widths = {"VA": wide_track(reset_ma), "VB": wide_track(reset_ma), "VIN": wide_track(recharge_ma)}
+    currents = peak_currents(chip, table, tables)
+    widths = {net: wide_track(current) for net, (current, _) in currents.items()}
 
     # HEIGHTS
-    r_track = 0.0
-    ring_n_bottom = r_track + TRACK / 2 + CHANNEL_MARGIN
+    # The VSS trunk under row N takes the reset current from M2 to M3, which would otherwise cross the ring.
+    channel_r = Channel([["R"], ["VSS"]], {"VSS": widths["VSS"]})
+    top = channel_r.place(-TRACK / 2)
+    r_track = channel_r.y["R"]
+    ring_n_bottom = top + CHANNEL_MARGIN
     half_n = max(device.half_height for device in row_n)
     y_n = ring_n_bottom + RING_MARGIN + half_n
     for device in row_n:
         device.y = y_n
     ring_n_top = y_n + half_n + RING_MARGIN
-    # DB runs under D, because the gate exits of M1N and M1P share an x and reach their tracks from both sides.
-    channel_np = Channel([["VA", "VB"], ["VIN"], ["DB"], ["D"], ["H"]], widths)
+    channel_np = Channel([["VA", "VB"], ["VIN"], ["DB"], ["D"], ["H"]],
+                         {net: widths[net] for net in ("VA", "VB", "VIN")})
     top = channel_np.place(ring_n_top + CHANNEL_MARGIN)
     ring_p_bottom = top + CHANNEL_MARGIN + 0.5
     half_p = max(device.half_height for device in row_p)
@@ -429,11 +511,54 @@ def compute(chip, steps, table):
         channel_above[device.name] = channel_pf
     channel_below["M6"] = channel_below["M7"] = channel_pf
     channel_above["M6"] = channel_above["M7"] = channel_fc
+    channel_below["M2"] = channel_below["M3"] = channel_r
+
+    # DRAIN AND SOURCE BUSES
+    # Via1 runs along every column of the switches, and M2 and M3 join their columns of one net in an
+    # m2 plate that reaches over the whole width of its track, on which a via2 array lands.
+    def strap(device, index):
+        x = device.column(index)
+        plan.via_box("via1", device.columns[index][0], x - STRAP / 2, device.y - device.finger / 2,
+                     x + STRAP / 2, device.y + device.finger / 2)
+
+    def bus(device, net, channel):
+        xs = [device.column(index) for index, (name, _) in device.columns.items() if name == net]
+        middle = (min(xs) + max(xs)) / 2
+        half_span = max((max(xs) - min(xs) + STRAP) / 2, VIA_SIZE["via2"] / 2 + 0.05)
+        left, right = middle - half_span, middle + half_span
+        y, half = channel.y[net], channel.width(net) / 2
+        sign = 1 if y > device.y else -1
+        near = device.y + sign * (device.finger / 2 + BUS_CLEARANCE)
+        for x in xs:
+            plan.rect("m2", net, x - STRAP / 2, device.y + sign * device.finger / 2, x + STRAP / 2, near)
+        plan.rect("m2", net, left, near, right, y + sign * half)
+        plan.via_box("via2", net, left + 0.05, y - half + 0.075, right - 0.05, y + half - 0.075)
+        channel.touch(net, left)
+        channel.touch(net, right)
+        channel.buses.setdefault(net, []).append((left, right))
+        return left, right
+
+    strapped = {"M1N", "M1P", "M2", "M3"}
+    buses = {}
+    for device in (m2, m3):
+        for net, direction in sorted(set(device.columns.values())):
+            channel = channel_above[device.name] if direction == "up" else channel_below[device.name]
+            buses[(device.name, net)] = bus(device, net, channel)
+    for left, right in (buses[("M2", "VSS")], buses[("M3", "VSS")]):
+        plan.via_box("via1", "VSS", left, ring_n[1] - 0.13, right, ring_n[1] + 0.13)
 
     ring_rows = {**{device.name: ring_n for device in row_n}, **{device.name: ring_p for device in row_p}}
     for device in row_n + row_p + [m6, m7]:
         for index, (net, direction) in device.columns.items():
-            x, y = column_via(device, index, direction)
+            if device.name in strapped:
+                strap(device, index)
+            if (device.name, net) in buses:
+                continue
+            if device.name in strapped:
+                x = device.column(index)
+                y = device.column_end(direction) + (-0.13 if direction == "up" else 0.13)
+            else:
+                x, y = column_via(device, index, direction)
             if direction == "ring":
                 ring_y = ring_rows[device.name][1]
                 plan.stub(net, x, y, ring_y)
@@ -551,31 +676,43 @@ def compute(chip, steps, table):
     plan.rect("m2", "VSS", spine_x - STUB / 2, ring_n_middle - STUB / 2, ring_n[0], ring_n_middle + STUB / 2)
     plan.via("via1", "VSS", ring_n[0], ring_n_middle)
     to_track("VSS", spine_x, ring_n_middle, channel_fc)
+    to_track("VSS", spine_x, ring_n_middle, channel_r)
 
     # PIN REACH
     left_edge = spine_x - PIN_REACH
-    for net in ("VA", "VIN", "D", "H"):
+    for net in ("VIN", "D", "H"):
         channel_np.touch(net, left_edge)
-    channel_np.touch("VB", -left_edge)
 
     # LANDINGS
     # Stubs of one net that land close together share one via2 and an m2 bridge, since two
-    # via2 there would break the via spacing.
-    for channel in (channel_np, channel_pf, channel_fc):
+    # via2 there would break the via spacing. The via2 takes the outer stub, so that the two branches
+    # stay mirrored.
+    for channel in (channel_r, channel_np, channel_pf, channel_fc):
         for net, xs in channel.landings.items():
             y = channel.y[net]
             xs = sorted(set(xs))
+
+            # A stub that lands on a bus or beside it is bridged to it on m2 and takes its via2.
+            for left, right in channel.buses.get(net, []):
+                near = [x for x in xs if left - BRIDGE < x < right + BRIDGE]
+                if near:
+                    plan.rect("m2", net, min(near + [left + STUB / 2]) - STUB / 2, y - 0.2,
+                              max(near + [right - STUB / 2]) + STUB / 2, y + 0.2)
+                xs = [x for x in xs if x not in near]
+            if not xs:
+                continue
             cluster = [xs[0]]
             for x in xs[1:] + [None]:
                 if x is not None and x - cluster[-1] < BRIDGE:
                     cluster.append(x)
                     continue
-                plan.via("via2", net, cluster[0], y)
+                plan.via("via2", net, max(cluster, key=abs), y)
                 if len(cluster) > 1:
                     plan.rect("m2", net, cluster[0] - STUB / 2, y - 0.2, cluster[-1] + STUB / 2, y + 0.2)
                 cluster = [x]
 
     # TRACKS
+    track_shapes(plan, channel_r, stacked=("VSS",))
     track_shapes(plan, channel_np, stacked=("VA", "VB", "VIN"))
     track_shapes(plan, channel_pf)
     track_shapes(plan, channel_fc)
@@ -583,11 +720,13 @@ def compute(chip, steps, table):
     plan.rect("m3", "R", r_reach[0] - 0.2, r_track - TRACK / 2, r_reach[1] + 0.2, r_track + TRACK / 2)
 
     # LABELS
-    for net in ("VA", "VIN", "D", "H"):
+    for net in ("VIN", "D", "H"):
         y, half = channel_np.y[net], channel_np.width(net) / 2
         plan.label(net, "m3", left_edge, y - half, left_edge + 0.6, y + half)
-    y, half = channel_np.y["VB"], channel_np.width("VB") / 2
-    plan.label("VB", "m3", -left_edge - 0.6, y - half, -left_edge, y + half)
+    for name, net in (("M2", "VA"), ("M3", "VB")):
+        middle = sum(buses[(name, net)]) / 2
+        y, half = channel_np.y[net], channel_np.width(net) / 2
+        plan.label(net, "m3", middle - 0.3, y - half, middle + 0.3, y + half)
     plan.label("R", "m3", r_reach[0] - 0.2, r_track - TRACK / 2, r_reach[0] + 0.4, r_track + TRACK / 2)
     plan.label("VSS", "m2", spine_x - STUB / 2, ring_n_middle, spine_x + STUB / 2, ring_n_middle + 0.6)
     plan.label("VBUF", "m1", ring_p[0] - 0.115, ring_p[1] + 0.5, ring_p[0] + 0.115, ring_p[1] + 1.1)
@@ -597,8 +736,23 @@ def compute(chip, steps, table):
         x = low if net == "VOUTP" else high - 0.6
         plan.label(net, "m3", x, y - TRACK / 2, x + 0.6, y + TRACK / 2)
 
+    # REPORT
+    plan.tracks = {net: {"current_ma": round(current, 2), "corner": corner, "width": widths[net],
+                         "layers": ["m3", "m4"]} for net, (current, corner) in currents.items()}
+    places = {device.name: (snap(device.x), snap(device.y)) for device in (m4, m5, m6, m7)}
+    places.update({name: (snap(x), snap(y)) for name, (x, y, _) in cap_places.items()})
+    plan.pairs = {f"{first}/{second}": (places[first], places[second])
+                  for first, second in (("M4", "M5"), ("M6", "M7"), ("CHA", "CHB"), ("CLP", "CLN"))}
+    plan.buses = {f"{name} {net}": (snap(left), snap(right)) for (name, net), (left, right) in buses.items()}
+    plan.unmirrored = {f"{first}/{second}": len(unmirrored(plan, first, second)) for first, second in MIRRORED}
+
     plan.check()
-    return finish(plan)
+    return plan
+
+
+def compute(chip, steps, table, tables=None):
+    """Placement and wiring of the block; the returned dict is what the Magic template reads."""
+    return finish(draw(chip, steps, table, tables))
 
 
 def tap_ring(plan, net, kind, x1, y1, x2, y2):
@@ -645,17 +799,19 @@ def track_shapes(plan, channel, stacked=()):
             continue
         plan.rect("m4", net, low - 0.2, y - half, high + 0.2, y + half)
 
-        # Via3 patches fill the gaps between the stubs, so that no via3 stacks on a via2.
-        stubs = sorted(x for layer, other, (x1, y1, x2, y2) in plan.shapes
-                       if layer == "m2" and other == net and y1 <= y <= y2 and x2 - x1 < 0.5
-                       for x in [(x1 + x2) / 2])
-        edges = [low - 0.2] + [x for stub in stubs for x in (stub - VIA3_CLEARANCE, stub + VIA3_CLEARANCE)] \
-            + [high + 0.2]
-        for start, end in zip(edges[::2], edges[1::2]):
-            start, end = start + 0.1, end - 0.1
-            inset = max(0.16, half - 0.1)
-            if end - start >= 0.5:
-                plan.vias.append({"kind": "via3", "box": box(start, y - inset, end, y + inset)})
+        # Via3 patches fill the gaps between the stubs and the via2 arrays, so that no via3 stacks on a via2.
+        kept = [((x1 + x2) / 2 - VIA3_CLEARANCE, (x1 + x2) / 2 + VIA3_CLEARANCE)
+                for layer, other, (x1, y1, x2, y2) in plan.shapes
+                if layer == "m2" and other == net and y1 <= y <= y2 and x2 - x1 < 0.5]
+        kept += [(x1 - VIA3_CLEARANCE + VIA_SIZE["via2"] / 2, x2 + VIA3_CLEARANCE - VIA_SIZE["via2"] / 2)
+                 for layer, other, (x1, y1, x2, y2) in plan.shapes
+                 if layer == "via2" and other == net and y1 <= y <= y2]
+        start = low - 0.2
+        for first, last in sorted(kept) + [(high + 0.2, high + 0.2)]:
+            if first - start - 0.2 >= 0.5:
+                inset = max(0.16, half - 0.1)
+                plan.vias.append({"kind": "via3", "box": box(start + 0.1, y - inset, first - 0.1, y + inset)})
+            start = max(start, last)
 
 
 def finish(plan):
@@ -665,7 +821,8 @@ def finish(plan):
     ys = [value for shape in boxes for value in (shape[1], shape[3])]
     width, height = max(xs) - min(xs), max(ys) - min(ys)
     return {"devices": plan.devices, "paint": plan.paint, "vias": plan.vias,
-            "labels": plan.labels, "width": snap(width), "height": snap(height), "area": round(width * height, 1)}
+            "labels": plan.labels, "width": snap(width), "height": snap(height), "area": round(width * height, 1),
+            "tracks": plan.tracks, "pairs": plan.pairs, "buses": plan.buses, "unmirrored": plan.unmirrored}
 
 
 def magic_command(script):
@@ -699,4 +856,12 @@ def build(chip, steps, table, outdir):
         reason = f" ({problems[-1]})" if problems else ""
         raise RuntimeError(f"layout: magic wrote no {gds.name}{reason}, see {log.name}")
     print(f"islotune: layout {plan['width']:g} x {plan['height']:g} um, {plan['area']:g} um2", flush=True)
+    for net, track in plan["tracks"].items():
+        print(f"  track {net:4s} {track['current_ma']:6.2f} mA peak at {track['corner']}, "
+              f"{track['width']:g} um on {' and '.join(track['layers'])}", flush=True)
+    for pair, ((x1, y1), (x2, y2)) in plan["pairs"].items():
+        print(f"  pair {pair:8s} ({x1:g}, {y1:g}) and ({x2:g}, {y2:g}) um", flush=True)
+    for nets, count in plan["unmirrored"].items():
+        state = "mirrored" if count == 0 else f"{count} shapes without a mirror image"
+        print(f"  nets {nets:11s} {state}", flush=True)
     return plan

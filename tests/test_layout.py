@@ -116,3 +116,164 @@ def test_magic_draws_the_block(reference, tmp_path):
              if shape.is_text()}
     assert texts >= set(layout.PORTS)
     assert top.dbbox().width() * top.dbbox().height() <= 15000.0
+
+
+# ROWS, PAIRS AND WIDE TRACKS
+def test_reset_switches_close_row_n_under_their_pins(reference):
+    chip, steps, table = reference
+    plan = layout.compute(chip, steps, table)
+    places = {device["name"]: (device["x"], device["y"]) for device in plan["devices"]}
+    row_n = [name for name in ("M2", "M1N", "MIN", "M3") if places[name][1] == places["M2"][1]]
+    assert len(row_n) == 4
+    assert min(row_n, key=lambda name: places[name][0]) == "M2"
+    assert max(row_n, key=lambda name: places[name][0]) == "M3"
+    labels = {label["net"]: label["box"] for label in plan["labels"]}
+    for device, net in (("M2", "VA"), ("M3", "VB")):
+        left, right = plan["buses"][f"{device} {net}"]
+        x1, _, x2, _ = labels[net]
+        assert left <= x1 and x2 <= right, net
+
+
+def test_reset_bus_joins_every_drain_column_over_its_whole_finger(reference):
+    chip, steps, table = reference
+    plan = layout.draw(chip, steps, table)
+    size = table["devices"]["M2"]
+    finger = size["w"] / size["nf"]
+    left, right = plan.buses["M2 VA"]
+    straps = [shape for layer, net, shape in plan.shapes
+              if layer == "via1" and net == "VA" and abs(shape[3] - shape[1] - finger) < 0.01]
+    under = [shape for shape in straps if left <= shape[0] and shape[2] <= right]
+    assert len(under) == (size["nf"] + 2) // 2
+    assert right - left >= (len(under) - 1) * 2 * (size["l"] + layout.COLUMN_EXTRA)
+
+
+def test_reset_switches_of_one_or_two_fingers_keep_a_via2_wide_bus(reference):
+    chip, steps, table = reference
+    for fingers in (1, 2):
+        changed = copy.deepcopy(table)
+        changed["devices"]["M2"].update(w=9.0 * fingers, nf=fingers, l=0.5)
+        changed["devices"]["M3"].update(w=8.0 * fingers, nf=fingers, l=0.5)
+        plan = layout.compute(chip, steps, changed)
+        for left, right in plan["buses"].values():
+            assert right - left >= layout.VIA_SIZE["via2"] + 0.1 - 1e-9
+
+
+def test_pairs_mirror_about_the_axis(reference):
+    plan = layout.compute(*reference)
+    assert set(plan["pairs"]) == {"M4/M5", "M6/M7", "CHA/CHB", "CLP/CLN"}
+    for pair, ((x1, y1), (x2, y2)) in plan["pairs"].items():
+        assert x1 < 0.0 and x2 == -x1 and y2 == y1, pair
+    orients = {device["name"]: device["orient"] for device in plan["devices"]}
+    assert (orients["CHA"], orients["CHB"]) == ("0", "h")
+    assert (orients["CLP"], orients["CLN"]) == ("0", "h")
+
+
+def test_branch_wiring_is_mirrored(reference):
+    plan = layout.draw(*reference)
+    for first, second in layout.MIRRORED:
+        assert layout.unmirrored(plan, first, second) == []
+
+
+def test_mirror_check_finds_one_shape_moved_either_way():
+    for shift in (0.005, -0.005):
+        plan = layout.Plan()
+        plan.rect("m2", "GA", -3.0, 0.0, -2.7, 4.0)
+        plan.rect("m2", "GB", 2.7, 0.0, 3.0, 4.0)
+        assert layout.unmirrored(plan, "GA", "GB") == []
+        plan.rect("m3", "GB", 1.0 + shift, 1.0, 2.0, 1.4)
+        plan.rect("m3", "GA", -2.0, 1.0, -1.0, 1.4)
+        assert [net for net, *_ in layout.unmirrored(plan, "GA", "GB")] == ["GA", "GB"]
+
+
+def test_unequal_branches_show_in_the_mirror_count_either_way(reference):
+    chip, steps, table = reference
+    assert layout.compute(*reference)["unmirrored"] == {"GA/GB": 0, "VOUTP/VOUTN": 0}
+    for name in ("M4", "M5"):
+        changed = copy.deepcopy(table)
+        changed["devices"][name].update(w=4.2)
+        assert layout.compute(chip, steps, changed)["unmirrored"]["GA/GB"] > 0, name
+
+
+class Tables:
+    """Device tables that give each corner its own R_on W, the same for every bias."""
+
+    def __init__(self, ron_w):
+        self.corners = tuple(ron_w)
+        self.values = ron_w
+
+    def ron_w(self, kind, corner, length, vgs, vsb=0.0):
+        return self.values[corner][kind]
+
+
+def test_peak_current_takes_the_least_on_resistance_in_either_order(reference):
+    chip, _, table = reference
+    m2, m1n, m1p = (table["devices"][name]["w"] for name in ("M2", "M1N", "M1P"))
+    low, high = {"nfet": 2000.0, "pfet": 5000.0}, {"nfet": 4000.0, "pfet": 10000.0}
+    for order in ((("ff_cold", low), ("ss_hot", high)), (("ff_cold", high), ("ss_hot", low))):
+        currents = layout.peak_currents(chip, table, Tables(dict(order)))
+        least = next(corner for corner, values in order if values is low)
+        assert currents["VA"] == pytest.approx((1e3 * chip.vin * m2 / 2000.0, least))
+        assert currents["VB"] == currents["VSS"] == currents["VA"]
+        assert currents["VIN"] == pytest.approx((1e3 * chip.vin * (m1n / 2000.0 + m1p / 5000.0), least))
+
+
+def test_track_widths_follow_the_currents(reference, monkeypatch):
+    chip, steps, table = reference
+    plan = layout.compute(*reference)
+    for net, track in plan["tracks"].items():
+        assert track["layers"] == ["m3", "m4"]
+        assert track["width"] == layout.wide_track(track["current_ma"])
+        assert track["width"] * 2 * layout.DENSITY["m3"] >= track["current_ma"], net
+    assert plan["tracks"]["VA"]["width"] > 3.0
+
+    # Half the on-resistance at every corner doubles the currents, and the tracks follow.
+    tables = layout.device_tables.load()
+    halved = Tables({corner: {"nfet": 0.5 * tables.ron_w("nfet", corner, table["devices"]["M2"]["l"], chip.vbuf),
+                              "pfet": 1e9} for corner in tables.corners})
+    wider = layout.compute(chip, steps, table, halved)["tracks"]["VA"]
+    assert wider["current_ma"] == pytest.approx(2 * plan["tracks"]["VA"]["current_ma"], rel=1e-3)
+    assert wider["width"] == pytest.approx(2 * plan["tracks"]["VA"]["width"], abs=0.02)
+
+
+def test_wide_track_just_past_its_limits():
+    capacity = 2 * layout.DENSITY["m3"]
+    assert layout.wide_track(0.0) == layout.TRACK
+    assert layout.wide_track(layout.TRACK * capacity) == layout.TRACK
+    assert layout.wide_track(layout.TRACK * capacity + 0.01) == pytest.approx(layout.TRACK + 0.01)
+    assert layout.wide_track(5.0 * capacity) == pytest.approx(5.0)
+    assert layout.wide_track(5.0 * capacity + 0.01) == pytest.approx(5.01)
+
+
+def test_wide_track_refuses_a_current_that_is_not_a_number():
+    for current in (float("nan"), float("inf"), -1.0):
+        with pytest.raises(ValueError, match="track current"):
+            layout.wide_track(current)
+    with pytest.raises(KeyError):
+        layout.wide_track(1.0, layers=("m3", "m9"))
+
+
+def test_peak_currents_refuse_a_table_without_the_switches(reference):
+    chip, _, table = reference
+    changed = copy.deepcopy(table)
+    del changed["devices"]["M2"]
+    with pytest.raises(RuntimeError, match="holds no 'M2'"):
+        layout.peak_currents(chip, changed, layout.device_tables.load())
+
+
+def test_plan_check_keeps_wide_spacing_just_past_three_um():
+    for width, refused in ((3.0, False), (3.05, True)):
+        plan = layout.Plan()
+        plan.rect("m3", "VA", 0.0, 0.0, width, 5.0)
+        plan.rect("m3", "VIN", width + 0.35, 0.0, width + 0.75, 5.0)
+        if refused:
+            with pytest.raises(RuntimeError, match="m3 of VA"):
+                plan.check()
+        else:
+            plan.check()
+
+
+def test_via_box_refuses_a_box_under_the_cut_size():
+    plan = layout.Plan()
+    plan.via_box("via2", "VA", 0.0, 0.0, 0.28, 3.0)
+    with pytest.raises(RuntimeError, match="via2 of VA"):
+        plan.via_box("via2", "VA", 0.0, 0.0, 0.275, 3.0)
