@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from islotune import devices as device_tables
-from islotune import render
+from islotune import render, rings
 
 MAGIC_TIMEOUT = 600  # s
 GRID = 0.005
@@ -855,6 +855,8 @@ def build(chip, steps, table, outdir):
         problems = [line for line in log.read_text(errors="replace").splitlines() if line.startswith(f"{top}: ")]
         reason = f" ({problems[-1]})" if problems else ""
         raise RuntimeError(f"layout: magic wrote no {gds.name}{reason}, see {log.name}")
+    for line in rings.require(gds):
+        print(f"islotune: {line}", flush=True)
     print(f"islotune: layout {plan['width']:g} x {plan['height']:g} um, {plan['area']:g} um2", flush=True)
     for net, track in plan["tracks"].items():
         print(f"  track {net:4s} {track['current_ma']:6.2f} mA peak at {track['corner']}, "

@@ -116,6 +116,7 @@ def bench_timing(chip, steps):
         "sample_at": sample_at, "switch_at": round(0.5 * (measured["r_rise"] + measured["r_fall"])),
         "tracked": _schedule(pulses, sample_at, chip.pulse), "offset": offset,
         "late": _schedule(pulses, offset[1], chip.pulse),
+        "whole": _schedule(pulses, measured["end"], chip.pulse),
     }
 
 

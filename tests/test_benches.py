@@ -182,14 +182,8 @@ def test_droop_lifts_the_step_limit_only_in_the_hold(decks):
     assert _ns(stop.split("=")[-1].strip()) == pytest.approx(_ns(start.split("at=")[1]))
 
 
-@pytest.mark.parametrize("name", ["quiescent", "reset", "pedestal"])
-def test_short_benches_give_a_1_ns_tmax(decks, name):
-    for line in re.findall(r"(?m)^tran .*", _control(decks[name])):
-        assert _ns(line.split()[4]) == pytest.approx(1.0)
-
-
-# STATIC, SETTLE AND OFFSET BENCHES
-TRACKED = ("static", "settle", "offset")
+# STEP LIMITS OF THE TRANSIENT BENCHES
+TRACKED = ("quiescent", "reset", "pedestal", "static", "settle", "offset")
 
 
 def _commands(deck):

@@ -43,7 +43,12 @@ def extracted(reference, tmp_path_factory):
     assert build.returncode == 0, build.stdout[-1500:] + build.stderr[-1500:]
     netlist = parasitics.extract(reference, root / "build" / "ref", root=root)
     figures = parasitics.measure(reference, netlist, "tt", root / "run")
-    return netlist.read_text(), figures
+    return _merged(netlist.read_text()), figures
+
+
+def _merged(text):
+    """The netlist with the pieces of each net (VB__label4xt1 and the like, from "rc") named as the net."""
+    return re.sub(r"\b(?!sky130_)(\w+?)__\w+", r"\1", text)
 
 
 def _node(text):

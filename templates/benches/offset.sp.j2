@@ -1,22 +1,11 @@
 {%- import "benches/parts.j2" as parts with context -%}
-{%- macro stepped(schedule) -%}
-{%- for segment in schedule.segments[1:] %}
-stop when time = {{ parts.ns(segment.start) }}
-{%- endfor %}
-{{ 'unset' if schedule.segments[0].fine else 'set' }} nostepsizelimit
-tran {{ parts.ns(t.step) }} {{ parts.ns(schedule.end) }}
-{%- for segment in schedule.segments[1:] %}
-{{ 'unset' if segment.fine else 'set' }} nostepsizelimit
-resume
-{%- endfor %}
-{%- endmacro -%}
 * {{ top }} output offset (VOUTP - VOUTN) - (VA - VB) at mid-range, late in the track before the measured pulse
 * time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.late.coarse_step }} ns in the tracks, over {{ '%g' % t.late.end }} ns, about {{ t.late.points }} points
 
 {{ parts.block(chip.actuator_mid, t.pulses) }}
 
 .control
-{{ stepped(t.late) | trim }}
+{{ parts.stepped(t.late) | trim }}
 let out = v(VOUTP) - v(VOUTN)
 let divider = v(VA) - v(VB)
 meas tran out_late avg out from={{ parts.ns(t.offset[0]) }} to={{ parts.ns(t.offset[1]) }}

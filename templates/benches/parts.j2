@@ -22,3 +22,16 @@ vh H 0 {{ pwl(pulses, "h_rise", "h_fall") }}
 vd D 0 {{ pwl(pulses, "d_rise", "d_fall") }}
 vr R 0 {{ pwl(pulses, "r_rise", "r_fall") }}
 {%- endmacro -%}
+
+{#- A transient with a 1 ns step limit around each pulse and ngspice's run/50 limit between them -#}
+{%- macro stepped(schedule) -%}
+{%- for segment in schedule.segments[1:] %}
+stop when time = {{ ns(segment.start) }}
+{%- endfor %}
+{{ 'unset' if schedule.segments[0].fine else 'set' }} nostepsizelimit
+tran {{ ns(t.step) }} {{ ns(schedule.end) }}
+{%- for segment in schedule.segments[1:] %}
+{{ 'unset' if segment.fine else 'set' }} nostepsizelimit
+resume
+{%- endfor %}
+{%- endmacro -%}

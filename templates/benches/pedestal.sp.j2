@@ -1,11 +1,11 @@
 {%- import "benches/parts.j2" as parts with context -%}
 * {{ top }} hold pedestal, step of VOUTP - VOUTN across H rising at actuator_max
-* time step at most {{ '%g' % t.step }} ns over {{ '%g' % t.end }} ns, about {{ t.points }} points
+* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.whole.coarse_step }} ns in the tracks, over {{ '%g' % t.whole.end }} ns, about {{ t.whole.points }} points
 
 {{ parts.block(chip.actuator_max, t.pulses) }}
 
 .control
-tran {{ parts.ns(t.step) }} {{ parts.ns(t.end) }} 0 {{ parts.ns(t.step) }}
+{{ parts.stepped(t.whole) | trim }}
 let out = v(VOUTP) - v(VOUTN)
 meas tran out_tracked find out at={{ parts.ns(t.pedestal[0]) }}
 * Read the held output 1 ns before R falls, not a few ns after H rises: each follower bootstraps

@@ -1,12 +1,12 @@
 {%- import "benches/parts.j2" as parts with context -%}
 * {{ top }} reset residual on VB at actuator_max, injection after R falls at actuator_min
-* time step at most {{ '%g' % t.step }} ns over {{ '%g' % t.end }} ns, about {{ t.points }} points in each of two runs
+* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.whole.coarse_step }} ns in the tracks, over {{ '%g' % t.whole.end }} ns, about {{ t.whole.points }} points in each of two runs
 
 {{ parts.block(chip.actuator_max, t.pulses) }}
 
 .control
 * RESIDUAL AT ACTUATOR_MAX
-tran {{ parts.ns(t.step) }} {{ parts.ns(t.end) }} 0 {{ parts.ns(t.step) }}
+{{ parts.stepped(t.whole) | trim }}
 meas tran vb_end find v(VB) at={{ parts.ns(t.residual_at) }}
 let vb_residual_mv = 1e3 * abs(vb_end)
 print vb_residual_mv
@@ -14,7 +14,7 @@ print vb_residual_mv
 * INJECTION AT ACTUATOR_MIN
 alterparam actuator={{ parts.pf(chip.actuator_min) }}
 reset
-tran {{ parts.ns(t.step) }} {{ parts.ns(t.end) }} 0 {{ parts.ns(t.step) }}
+{{ parts.stepped(t.whole) | trim }}
 meas tran vb_reset find v(VB) at={{ parts.ns(t.residual_at) }}
 meas tran vb_high max v(VB) from={{ parts.ns(t.injection[0]) }} to={{ parts.ns(t.injection[1]) }}
 meas tran vb_low min v(VB) from={{ parts.ns(t.injection[0]) }} to={{ parts.ns(t.injection[1]) }}

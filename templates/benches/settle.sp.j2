@@ -1,15 +1,4 @@
 {%- import "benches/parts.j2" as parts with context -%}
-{%- macro stepped(schedule) -%}
-{%- for segment in schedule.segments[1:] %}
-stop when time = {{ parts.ns(segment.start) }}
-{%- endfor %}
-{{ 'unset' if schedule.segments[0].fine else 'set' }} nostepsizelimit
-tran {{ parts.ns(t.step) }} {{ parts.ns(schedule.end) }}
-{%- for segment in schedule.segments[1:] %}
-{{ 'unset' if segment.fine else 'set' }} nostepsizelimit
-resume
-{%- endfor %}
-{%- endmacro -%}
 * {{ top }} settling after H falls, the actuator stepped across its range during the measured reset, both directions
 * time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.tracked.coarse_step }} ns in the tracks, over {{ '%g' % t.tracked.end }} ns, about {{ t.tracked.points }} points in each of two runs
 
@@ -37,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ACTUATOR_MIN TO ACTUATOR_MAX
-{{ stepped(t.tracked) | trim }}
+{{ parts.stepped(t.tracked) | trim }}
 let out = v(VOUTP) - v(VOUTN)
 meas tran final_up find out at={{ parts.ns(t.sample_at) }}
 wrdata settle_up.txt out
@@ -46,7 +35,7 @@ wrdata settle_up.txt out
 alterparam before=1
 alterparam after=0
 reset
-{{ stepped(t.tracked) | trim }}
+{{ parts.stepped(t.tracked) | trim }}
 let out = v(VOUTP) - v(VOUTN)
 meas tran final_down find out at={{ parts.ns(t.sample_at) }}
 wrdata settle_down.txt out

@@ -1,15 +1,4 @@
 {%- import "benches/parts.j2" as parts with context -%}
-{%- macro stepped(schedule) -%}
-{%- for segment in schedule.segments[1:] %}
-stop when time = {{ parts.ns(segment.start) }}
-{%- endfor %}
-{{ 'unset' if schedule.segments[0].fine else 'set' }} nostepsizelimit
-tran {{ parts.ns(t.step) }} {{ parts.ns(schedule.end) }}
-{%- for segment in schedule.segments[1:] %}
-{{ 'unset' if segment.fine else 'set' }} nostepsizelimit
-resume
-{%- endfor %}
-{%- endmacro -%}
 {%- set points = actuators -%}
 * {{ top }} static transfer, VOUTP - VOUTN at {{ points | length }} actuator values from actuator_min to actuator_max
 * time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.tracked.coarse_step }} ns in the tracks, over {{ '%g' % t.tracked.end }} ns, about {{ t.tracked.points }} points in each of {{ points | length }} runs
@@ -26,7 +15,7 @@ echo "count {{ points | length }}" >> static.txt
 * POINT {{ loop.index }}, {{ '%.6g' % actuator }} pF
 alterparam actuator={{ '%.9g' % actuator }}p
 reset
-{{ stepped(t.tracked) | trim }}
+{{ parts.stepped(t.tracked) | trim }}
 let out = v(VOUTP) - v(VOUTN)
 let divider = v(VA) - v(VB)
 meas tran out{{ loop.index }} find out at={{ parts.ns(t.sample_at) }}
