@@ -1,6 +1,6 @@
 # Sizing of the reference block
 
-The block in CI is the one that `islotune size chips/ref.toml` derives from the device tables. This note gives what each step chose for the reference chip, where we departed from the first plan, and how the predictions compare with the benches. The sizes come from `build/ref/sizing.json` of commit 28a6f37, and the sign-off figures from `.ci/run` on a clean clone of that commit on 2026-12-23 (SIGNOFF PASS).
+The block in CI is the one that `islotune size chips/ref.toml` derives from the device tables. This note gives what each step chose for the reference chip, where we departed from the first plan, and how the predictions compare with the benches. The sizes come from `build/ref/sizing.json` of commit 28a6f37, and the sign-off figures from the later CI run named below, on the layout of docs/layout.md.
 
 ## Devices
 
@@ -41,19 +41,21 @@ The predicted settling at a tenth of the bias is 861 ns, above the 250 ns pulse,
 
 ## Sign-off figures
 
+From `.ci/run` on a clean clone of commit 23cabc9 on 2026-12-24, held to two cores with `taskset -c 0,1` (SIGNOFF PASS with parasitics = "rc", the five faults caught, 721 s for the whole CI job, of which 678 s for `signoff run`).
+
 | Row | Worst | Where | Limit |
 |---|---|---|---|
-| gain_error | -1.09 % | ss, -40 C | within 5 % |
-| nonlinearity | 0.570 % FS | ff, 125 C | at most 1 % FS |
-| reset | 0.185 mV | ss, 125 C | at most 1 mV |
-| droop | 0.968 mV | ss, 125 C | at most 2 mV |
-| pedestal | 0.275 mV | ff, 125 C | at most 5 mV |
-| quiescent | 37.5 uA | ff, -40 C | at most 100 uA |
-| settling | 92.1 ns | ss, 125 C | at most 250 ns |
-| pedestal over 40 samples | 0.350 mV | tt, sample 13 | at most 5 mV |
-| offset, 3 sigma over 40 samples (stretch) | -8.36 mV | tt | within 10 mV |
-| area (stretch) | 7748.9 um2 | bounding box | at most 15000 um2 |
+| gain_error | -0.858 % | ss, -40 C | within 5 % |
+| nonlinearity | 0.576 % FS | ss, 125 C | at most 1 % FS |
+| reset | 0.304 mV | ss, 125 C | at most 1 mV |
+| droop | 0.967 mV | ss, 125 C | at most 2 mV |
+| pedestal | 0.0757 mV | ff, 125 C | at most 5 mV |
+| quiescent | 37.4 uA | ff, -40 C | at most 100 uA |
+| settling | 91.5 ns | ss, 125 C | at most 250 ns |
+| pedestal over 40 samples | 0.203 mV | tt, sample 12 | at most 5 mV |
+| offset, 3 sigma over 40 samples (stretch) | -7.69 mV | tt | within 10 mV |
+| area (stretch) | 7043.9 um2 | bounding box | at most 15000 um2 |
 
 ## Mismatch and run time
 
-`make mc` on the same design gave 0.461 mV for the largest pedestal over 300 samples (tt, sample 214) and -7.78 mV for the offset at 3 sigma over 300 samples. The whole `signoff run` with its three faults took 5 min 11 s with `-j 2` on this machine, while `make mc` ran beside it.
+`make mc` on the design of commit 28a6f37 (before the layout for the rows) gave 0.461 mV for the largest pedestal over 300 samples (tt, sample 214) and -7.78 mV for the offset at 3 sigma over 300 samples. On that commit, with parasitics = "c" and three faults, `signoff run` took 5 min 11 s with `-j 2` on this machine while `make mc` ran beside it.

@@ -1,0 +1,27 @@
+# Layout of the block
+
+islotune/layout.py places the devices in rows, draws the rings and the channel tracks, and checks the plan's spacings before Magic draws it with the kit's device generators (templates/dacea.tcl.j2). Every build then runs the guard-ring check (islotune/rings.py) on the GDS and `signoff extract`, and prints C_P at VB.
+
+## Rows
+
+- Row N holds M2 at its left end and M3 at its right end, each under its VA or VB label, with M1's nfet and the D inverter's nfet between them. Via1 runs along every drain column of M1, M2 and M3, and an m2 bus with a via2 array joins each switch's drains to its track. The sources of M2 and M3 go down to a VSS trunk on met3 and met4 under the row, so the reset current does not cross the thin ring.
+- Row P holds M1's pfet, the inverter's pfet, M4 and M5, the current sources M8 and M9, and the diode MB in the middle.
+- Row F holds the followers M6 and M7, each in its own n-well with an n-tap ring on its source and a p-tap ring outside, and the hold capacitors CHA and CHB between them.
+- Row C holds the output loads CLP and CLN with the bias resistor between them.
+
+The branches mirror about the line through MB and the bias resistor, shape for shape, and the build prints each pair's position and whether its wiring mirrors.
+
+## Wide nets
+
+VA, VB and VIN run on met3 and met4, each as wide as its peak current needs at 6.8 mA per um, the DC average rating of met3 and met4 at 90 C in the kit's technology LEF. The kit gives no figure for 125 C. The peak current is V_IN over the least on-resistance of the switch over the five corners, from the device tables.
+
+| Net | Peak current | Corner | Width |
+|---|---|---|---|
+| VA, VB, VSS trunk | 72.8 mA | ff, -40 C | 5.36 um |
+| VIN | 5.96 mA | ff, -40 C | 0.44 um |
+
+V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the peak lasts about 22 ns in every 20 us. The vias and the met1 stubs of the switches are rated below that peak by the technology LEF's figures, and are not widened for it.
+
+## Extraction
+
+Sign-off extracts wire resistance (parasitics = "rc"). The wiring resistance in the reset loop is 19 ohm against the 224 ohm of R_on2 + R_on3. C_P at VB is 138.7 fF at tt, of which CHB is 83 fF, and adds an offset of 4.58 mV by equation (2). C_P and the offset come from `islotune build chips/ref.toml` on commit 23cabc9, and the loop resistance from the same layout's extracted netlist.
