@@ -58,4 +58,4 @@ From `.ci/run` on a clean clone of commit 23cabc9 on 2026-12-24, held to two cor
 
 ## Mismatch and run time
 
-`make mc` on commit 28a6f37 (before the layout for the rows, parasitics = "c") gave 0.461 mV for the largest pedestal over 300 samples (tt, sample 214) and -7.78 mV for the offset at 3 sigma over 300 samples. On commit 23cabc9's layout with parasitics = "rc" it gave 0.298 mV (tt, sample 43) and -8.53 mV. On that commit, with parasitics = "c" and three faults, `signoff run` took 5 min 11 s with `-j 2` on this machine while `make mc` ran beside it.
+`make mc` on commit 28a6f37 (before the layout for the rows, parasitics = "c") gave 0.461 mV for the largest pedestal over 300 samples (tt, sample 214) and -7.78 mV for the offset at 3 sigma over 300 samples. On commit 23cabc9's layout with parasitics = "rc" it gave 0.298 mV (tt, sample 43) and -8.53 mV. On commit 28a6f37, with parasitics = "c" and three faults, `signoff run` took 5 min 11 s with `-j 2` on this machine while `make mc` ran beside it.
