@@ -601,16 +601,21 @@ def draw(chip, steps, table, tables=None):
         land(net, x, channel_pf)
         land(net, x, channel_fc)
 
-    # HOLD CAPACITORS
-    for name, net, sign in (("CHA", "GA", 1), ("CHB", "GB", -1)):
+    def capacitor(name, net, sign, channel):
+        """Draw a MIM and drop its top plate on m4 to the net's track in channel; return its place and size."""
         x, y, _ = cap_places[name]
         w, l = caps[name]["w"], caps[name]["l"]
         plate_x = x - sign * CAP_SHIFT
         cap_shapes(plan, net, x, y, w, l, sign)
-        target = channel_pf.y[net]
+        target = channel.y[net]
         plan.rect("m4", net, plate_x - DROP / 2, target - 0.2, plate_x + DROP / 2, y - l / 2 + CAP_TOP_INSET + 0.5)
         plan.via("via3", net, plate_x, target, width=DROP - 0.2)
-        channel_pf.touch(net, plate_x)
+        channel.touch(net, plate_x)
+        return x, y, w, l
+
+    # HOLD CAPACITORS
+    for name, net, sign in (("CHA", "GA", 1), ("CHB", "GB", -1)):
+        x, y, w, l = capacitor(name, net, sign, channel_pf)
         strip = sorted(x + sign * offset for offset in (w / 2 + CAP_STRIP[0], w / 2 + CAP_STRIP[1]))
         vss = channel_fc.y["VSS"]
         plan.rect("m4", "VSS", strip[0], y + l / 2, strip[1], vss + 0.2)
@@ -619,14 +624,7 @@ def draw(chip, steps, table, tables=None):
 
     # LOAD CAPACITORS
     for name, net, sign in (("CLP", "VOUTP", 1), ("CLN", "VOUTN", -1)):
-        x, y, _ = cap_places[name]
-        w, l = caps[name]["w"], caps[name]["l"]
-        plate_x = x - sign * CAP_SHIFT
-        cap_shapes(plan, net, x, y, w, l, sign)
-        target = channel_fc.y[net]
-        plan.rect("m4", net, plate_x - DROP / 2, target - 0.2, plate_x + DROP / 2, y - l / 2 + CAP_TOP_INSET + 0.5)
-        plan.via("via3", net, plate_x, target, width=DROP - 0.2)
-        channel_fc.touch(net, plate_x)
+        x, y, w, l = capacitor(name, net, sign, channel_fc)
         vss = channel_fc.y["VSS"]
         half = w / 2 + CAP_BOTTOM_HALF
         plan.rect("m3", "VSS", x - half, vss, x + half, y - l / 2 - CAP_BOTTOM_GROWTH + 0.1)

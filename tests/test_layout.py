@@ -104,9 +104,10 @@ def test_build_raises_when_magic_fails(reference, tmp_path, monkeypatch):
 
 
 # RUNS MAGIC, about 2 s
-@pytest.mark.skipif(shutil.which("magic") is None or "PDK_ROOT" not in os.environ, reason="needs Magic and the kit")
 def test_magic_draws_the_block(reference, tmp_path):
-    klayout = pytest.importorskip("klayout.db")
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    import klayout.db as klayout
     layout.build(*reference, tmp_path)
     drawn = klayout.Layout()
     drawn.read(str(tmp_path / "dacea_ref.gds"))

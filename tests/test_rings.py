@@ -243,8 +243,8 @@ def test_unknown_top_cell_fails(tmp_path):
 # REFERENCE LAYOUT, about 10 s
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
-    if shutil.which("magic") is None or "PDK_ROOT" not in os.environ:
-        pytest.skip("needs Magic and the kit")
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
     copy = tmp_path_factory.mktemp("rings") / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
     built = subprocess.run([sys.executable, "-m", "islotune", "build", "chips/ref.toml"], cwd=copy,
