@@ -1,0 +1,47 @@
+"""Rendered benches run with ngspice outside signoff, for the agreement and C_P tests."""
+
+import os
+import re
+import subprocess
+import sys
+
+from islotune import devices, render
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+POST = {"static": "static", "settle": "settle"}
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def simulate(folder, chip, steps, table, name, corner="tt", extra="", netlist=None):
+    """Run one rendered bench at a corner, then its post script; return every printed figure.
+
+    The block is the schematic unless netlist gives another text of the same subcircuit, such as
+    the extracted one. extra holds control lines that run after the bench's own, before .endc.
+    """
+    folder.mkdir()
+    bench = render.bench(name, chip, steps, table)
+    if extra:
+        bench = bench.replace("\n.endc\n", f"\n{extra}\n.endc\n")
+    title, body = bench.split("\n", 1)
+    block = netlist if netlist is not None else render.netlist(chip, steps, table)
+    deck = "\n".join([title, devices.header(corner), block, body])
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder),
+                   "PYTHONPATH": str(render.ROOT)}
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         env=environment)
+    if run.returncode != 0 or "error" in run.stderr.lower():
+        raise AssertionError(f"ngspice failed on {name}:\n{run.stdout[-1500:]}\n{run.stderr[-1500:]}")
+    printed = figures(run.stdout)
+    if name in POST:
+        post = subprocess.run([sys.executable, "-m", "islotune.measure", POST[name]], cwd=render.ROOT,
+                              capture_output=True, text=True, env=environment)
+        if post.returncode != 0:
+            raise AssertionError(f"measure {name} failed:\n{post.stderr}")
+        printed.update(figures(post.stdout))
+    return printed
