@@ -22,7 +22,8 @@ def _print_steps(steps):
     predicted = steps["predictions"]
     rows = [("2, 3 reset switches M2, M3", f"W {reset['m2']['w']:g} and {reset['m3']['w']:g} um, L {reset['l']:g} um, "
                                            f"drift {reset['drift_mv']:.3f} mV"),
-            ("4 recharge switch M1", f"W {steps['recharge']['w']:g} um each half"),
+            ("4 recharge switch M1", f"W {steps['recharge']['w']:g} um each half, VA short of VIN by "
+                                     f"{steps['recharge']['residual_mv']:.3f} mV at {steps['recharge']['residual_corner']}"),
             ("5 hold M4, M5 and C_H", f"W {hold['w']:g} um, C_H {1e15 * hold['c_hold']:.0f} fF, "
                                       f"sized by {hold['sized_by']}"),
             ("6 follower M6, M7", f"W {follower['w']:g} um, {1e6 * follower['current']:.2f} uA, "

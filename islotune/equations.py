@@ -61,6 +61,11 @@ def rc_settle_time(r, c, v_step, v_error):
     return r * c * math.log(v_step / v_error)
 
 
+def rc_residual(v_step, r, c, time):
+    """What is left of a single-pole RC step of v_step after time: v_step exp(-time / (R C))."""
+    return v_step * math.exp(-time / (r * c))
+
+
 def settle_bandwidth(t_settle, accuracy=0.01):
     """Least single-pole bandwidth in Hz that settles to the given fraction within t_settle: ln(1/accuracy) / (2 pi t)."""
     return math.log(1.0 / accuracy) / (2.0 * math.pi * t_settle)

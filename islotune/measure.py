@@ -16,7 +16,7 @@ STATIC_FILE = "static.txt"
 SETTLE_FILE = "settle.txt"
 SETTLE_WAVES = {"up": "settle_up.txt", "down": "settle_down.txt"}
 STATIC_KEYS = {"vin": 1, "cs": 1, "count": 1}
-SETTLE_KEYS = {"vin": 1, "cs": 1, "actuator_min": 1, "actuator_max": 1, "h_fall": 1, "sample_at": 1}
+SETTLE_KEYS = {"h_fall": 1, "sample_at": 1}
 
 
 class DataError(Exception):
@@ -154,22 +154,35 @@ def static(folder):
 
 
 def settle(folder):
+    """Settling of both directions against a band of 1% of the run's own span.
+
+    The span is the output at the sampling instant after the step up less that after the step down,
+    so the band does not rest on equation (1) or on anything else outside the run.
+    """
     path = folder / SETTLE_FILE
     values, _ = _keyed(path, SETTLE_KEYS)
-    full_scale = equations.full_scale(values["vin"], values["cs"], values["actuator_min"], values["actuator_max"])
-    band = SETTLE_BAND * full_scale
-    if not full_scale > 0.0:
-        raise DataError(f"{path}: full scale {full_scale:g} V is not positive")
-    figures = {}
+    waves = {}
     for direction, name in SETTLE_WAVES.items():
         wave = folder / name
         time, out = read_wave(wave)
+        if time[0] > values["sample_at"] or time[-1] < values["sample_at"]:
+            raise DataError(f"{wave}: the wave covers {time[0]:g} to {time[-1]:g} s, not the sampling instant "
+                            f"{values['sample_at']:g} s")
+        waves[direction] = (wave, time, out, float(np.interp(values["sample_at"], time, out)))
+    span = waves["up"][3] - waves["down"][3]
+    if not span > 0.0:
+        raise DataError(f"{folder}: the output after the step up ({waves['up'][3]:g} V) is not above the output "
+                        f"after the step down ({waves['down'][3]:g} V)")
+    band = SETTLE_BAND * span
+    figures = {}
+    for direction, (wave, time, out, _) in waves.items():
         try:
             seconds = settle_time(time, out, values["h_fall"], values["sample_at"], band)
         except DataError as error:
             raise DataError(f"{wave}: {error}") from None
         figures[f"settle_{direction}_ns"] = 1e9 * seconds
     figures["settle_ns"] = max(figures.values())
+    figures["settle_span_mv"] = 1e3 * span
     return figures
 
 

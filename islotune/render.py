@@ -8,7 +8,7 @@ from islotune import equations
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-BENCHES = ("quiescent", "reset", "pedestal", "droop", "static", "settle", "offset")
+BENCHES = ("quiescent", "reset", "pedestal", "recharge", "droop", "static", "settle", "offset")
 
 # BENCH TIMING, ns
 EDGE = 1.0
@@ -19,6 +19,7 @@ HOLD = 20000.0
 QUIESCENT_WINDOW = 500.0
 OFFSET_WINDOW = 500.0
 SAMPLE_LEAD = 10.0
+READ_LEAD = 1.0           # the reset and recharge figures are read this long before their phase ends
 FINE_LEAD = 20.0
 # Fine steps last this many pulse widths past each H fall, which covers the settling row and its margin.
 FINE_TAIL = 2.0
@@ -108,9 +109,10 @@ def bench_timing(chip, steps):
         "edge": EDGE, "step": STEP, "pulses": pulses, "measured": measured, "end": measured["end"],
         "points": round(measured["end"] / STEP),
         "quiescent": (measured["h_rise"] - QUIESCENT_WINDOW, measured["h_rise"]),
-        "residual_at": measured["r_fall"] - 1.0,
+        "residual_at": measured["r_fall"] - READ_LEAD,
         "injection": (measured["r_fall"], measured["d_fall"]),
-        "pedestal": (measured["h_rise"], measured["r_fall"] - 1.0),
+        "pedestal": (measured["h_rise"], measured["h_fall"]),
+        "recharge_at": measured["h_fall"] - READ_LEAD,
         "held": held, "held_end": held_end, "droop": droop, "hold_step": hold_step,
         "held_points": round(droop[0] / STEP) + round((held_end - droop[0]) / hold_step),
         "sample_at": sample_at, "switch_at": round(0.5 * (measured["r_rise"] + measured["r_fall"])),

@@ -55,6 +55,7 @@ VA_PARASITIC = 0.3e-12    # F, VA wiring, M1, M2 and M4 junctions, an upper esti
 # the follower bootstraps its own gate, so the node is far smaller than W L C_ox.
 GATE_NODE_40_1 = 8.5e-15  # F
 INVERTER_DELAY_SHARE = 0.2  # of t_gap, for the D inverter driving the M1 nfet gate
+RECHARGE_READ = 1.0       # ns before H falls, where the recharge bench reads VA
 
 
 class SizingError(ValueError):
@@ -173,6 +174,8 @@ def recharge_switch(chip, phases, tables):
     M1 is a transmission gate of equal nfet and pfet widths at V_IN, so R_on W = 1 / (1/R_n + 1/R_p),
     with the nfet's gate drive VBUF - V_IN over a source at V_IN and the pfet's V_IN over a well at
     VBUF. The D inverter then drives the M1 nfet gate within a fifth of t_gap at the slowest corner.
+    The step predicts the recharge row at every corner, V_IN exp(-t / (R_on C)) with t the time from
+    D falling to the bench's reading RECHARGE_READ before H falls.
     """
     c_series = chip.cs * chip.actuator_max / (chip.cs + chip.actuator_max) * 1e-12 + VA_PARASITIC
     r_on_max = phases["t_recharge"] * 1e-9 / (c_series * math.log(MARGIN * chip.vin / RESET_MAX))
@@ -185,6 +188,12 @@ def recharge_switch(chip, phases, tables):
     ron_w, slow = _worst(tables, gate)
     size = _fingers(ron_w / r_on_max)
 
+    # RESIDUAL AT THE READING
+    read = (phases["t_recharge"] - RECHARGE_READ) * 1e-9
+    residual = {corner: 1e3 * equations.rc_residual(chip.vin, gate(corner) / size["w"], c_series, read)
+                for corner in tables.corners}
+    worst = max(residual, key=residual.get)
+
     gate_cap = tables.gate_cap("nfet", "tt", LENGTH_MIN, chip.vbuf) * size["w"] * LENGTH_MIN
     delay = INVERTER_DELAY_SHARE * phases["t_gap"] * 1e-9
     inverter_n, _ = _worst(tables, lambda corner: tables.ron_w("nfet", corner, LENGTH_MIN, chip.vbuf))
@@ -192,7 +201,9 @@ def recharge_switch(chip, phases, tables):
     inverter = {"n": _fingers(inverter_n * gate_cap * math.log(2.0) / delay),
                 "p": _fingers(inverter_p * gate_cap * math.log(2.0) / delay)}
     return {**size, "l": LENGTH_MIN, "ron_w": ron_w, "slow_corner": slow, "r_on_max": r_on_max,
-            "r_on": ron_w / size["w"], "gate_cap": gate_cap, "inverter": inverter}
+            "r_on": ron_w / size["w"], "c_series": c_series, "residual_by_corner_mv": residual,
+            "residual_mv": residual[worst], "residual_corner": worst, "gate_cap": gate_cap,
+            "inverter": inverter}
 
 
 def _gate_node(follower):
@@ -204,10 +215,12 @@ def hold(chip, phases, tables, follower):
 
     I_leak is the junction leakage of the switch's gate-side diffusion into the well at VBUF at the
     leakiest corner, plus gmin across it. The differential pedestal is the difference of the half
-    channel charges of M4 at V_A and M5 at V_B. Each branch's own step is also held to 5 mV, because
-    the follower drags its bootstrapped gate after a larger step for longer than the reset phase, and
-    the droop row sees that. The switch must settle its gate, R_on (C_H + C_gate) <= t_p / 10. The
-    narrowest width of HOLD_WIDTHS that meets all of these is taken.
+    channel charges of M4 at V_A and M5 at V_B. The single-branch step of the same model, half of M5's
+    channel charge over C_H + C_gate, is also held to 5 mV. That is a sizing rule, not a bound on
+    either output: over the hold the pedestal bench shows each output moving about twice the model's
+    figure, so the step reports the figure at typical, which the agreement tests hold against the
+    bench. The switch must settle its gate, R_on (C_H + C_gate) <= t_p / 10. The narrowest width of
+    HOLD_WIDTHS that meets all of these is taken.
     """
     v_a = chip.vin
     v_b = chip.vin - equations.divider_difference(chip.vin, chip.cs, chip.actuator_max)
@@ -226,9 +239,11 @@ def hold(chip, phases, tables, follower):
             q_b = tables.channel_charge("pfet", corner, LENGTH_MIN, v_b, chip.vbuf - v_b)
             return 0.5 * size["w"] * LENGTH_MIN * abs(q_a - q_b)
 
+        def single_charge(corner):
+            return 0.5 * size["w"] * LENGTH_MIN * tables.channel_charge("pfet", corner, LENGTH_MIN, v_b, chip.vbuf - v_b)
+
         difference, pedestal_corner = _worst(tables, charges)
-        single, _ = _worst(tables, lambda corner: 0.5 * size["w"] * LENGTH_MIN
-                           * tables.channel_charge("pfet", corner, LENGTH_MIN, v_b, chip.vbuf - v_b))
+        single, _ = _worst(tables, single_charge)
         c_pedestal = MARGIN * difference / PEDESTAL_MAX - c_gate
         c_single = single / PEDESTAL_MAX - c_gate
         side, c_hold = _mim(max(c_droop, c_pedestal, c_single), tables)
@@ -242,6 +257,7 @@ def hold(chip, phases, tables, follower):
                     "droop_mv": 1e3 * equations.droop(i_leak, node, HOLD_TIME),
                     "pedestal_mv": 1e3 * difference / node, "pedestal_corner": pedestal_corner,
                     "single_pedestal_mv": 1e3 * single / node,
+                    "single_pedestal_tt_mv": 1e3 * single_charge("tt") / node,
                     "sized_by": max((c_droop, "droop"), (c_pedestal, "pedestal"), (c_single, "single step"))[1]}
     raise SizingError(5, f"no hold switch settles its gate within a tenth of the pulse ({', '.join(tried)})")
 
@@ -339,7 +355,7 @@ def _settle(span, c_load, current, gm):
 
 
 def predictions(chip, steps, tables):
-    """Step 8: gain, settling, pedestal, droop, offset and quiescent current for the agreement tests.
+    """Step 8: gain, settling, pedestal, recharge, droop, offset and quiescent current for the agreement tests.
 
     The gain is the follower's gm / (gm + g_ds6 + g_ds8) at typical, applied to equation (1). The
     settling is predicted at the least corner current, and again at a tenth of the current.
@@ -362,6 +378,8 @@ def predictions(chip, steps, tables):
             "gain": gain,
             "gain_error_pct": 100.0 * (gain - 1.0),
             "reset_residual_mv": reset["residual_mv"],
+            "recharge_mv": steps["recharge"]["residual_mv"],
+            "recharge_tt_mv": steps["recharge"]["residual_by_corner_mv"]["tt"],
             "drift_mv": reset["drift_mv"],
             "injection_offset_mv": reset["injection_offset_mv"],
             "intercept_mv": 1e3 * gain * intercept,
@@ -369,6 +387,7 @@ def predictions(chip, steps, tables):
             "settle_tenth_ns": _settle(span, follower["c_load"], tenth, gm_tenth),
             "pedestal_mv": hold_step["pedestal_mv"],
             "single_pedestal_mv": hold_step["single_pedestal_mv"],
+            "single_pedestal_tt_mv": hold_step["single_pedestal_tt_mv"],
             "droop_mv": hold_step["droop_mv"],
             "quiescent_ua": 1e6 * (bias["branch_current"] + 2.0 * current)}
 

@@ -63,6 +63,29 @@ def test_prediction_within_the_stated_factor_of_the_bench(bench, bench_name, fig
     assert 1.0 / factor <= predicted[figure] / measured <= factor, (predicted[figure], measured)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: each output moves about twice the first model's step")
+def test_predicted_single_branch_step_within_a_factor_of_two_of_the_bench(bench):
+    predicted, figures = bench
+    measured = figures["pedestal"]["branch_step_mv"]
+    assert measured > 0.0
+    assert 0.5 <= predicted["single_pedestal_tt_mv"] / measured <= 2.0, (predicted["single_pedestal_tt_mv"], measured)
+
+
+# RECHARGE
+def test_predicted_recharge_within_a_factor_of_two_of_the_extracted_bench(extracted_reference, tmp_path):
+    """At tt on the extracted block, where the VA wiring that the prediction estimates is drawn.
+
+    The figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so a factor of 2 in it holds
+    the recharge time constant within about 5%.
+    """
+    built = extracted_reference
+    figures = simulate(tmp_path / "recharge", built["chip"], built["steps"], built["table"], "recharge", "tt",
+                       netlist=built["netlist"].read_text())
+    predicted = built["steps"]["predictions"]["recharge_tt_mv"]
+    assert figures["recharge_mv"] > 0.0
+    assert 0.5 <= predicted / figures["recharge_mv"] <= 2.0, (predicted, figures["recharge_mv"])
+
+
 def test_predicted_settling_at_a_tenth_of_the_bias_exceeds_the_pulse(bench):
     predicted, _ = bench
     assert predicted["settle_tenth_ns"] > 250.0

@@ -116,7 +116,7 @@ def test_every_bench_measures_after_two_warm_up_pulses(decks, reference, name):
     assert max(times) <= stop
 
 
-@pytest.mark.parametrize("name", ["reset", "pedestal", "droop"])
+@pytest.mark.parametrize("name", ["reset", "pedestal", "recharge", "droop"])
 def test_pulse_figures_are_taken_in_the_third_pulse(decks, name):
     h_rises, h_falls = _edges(decks[name], "vh")
     assert all(h_rises[2] <= time <= h_falls[2] for time in _measure_times(decks[name]))
@@ -144,7 +144,48 @@ def test_reset_runs_actuator_max_for_the_residual_and_actuator_min_for_the_injec
     assert lines[altered[0] + 1] == "reset"
 
 
-@pytest.mark.parametrize("name", ["pedestal", "droop"])
+def test_pedestal_is_the_largest_step_from_h_rising_to_h_falling(decks):
+    deck = decks["pedestal"]
+    h_rises, h_falls = _edges(deck, "vh")
+    commands = _commands(deck)
+    assert "let out = v(VOUTP) - v(VOUTN)" in commands
+    tracked = re.search(r"(?m)^meas tran out_tracked find out at=(\S+)$", deck)
+    assert _ns(tracked[1]) == pytest.approx(h_rises[2])
+    assert "let step = out - out_tracked" in commands
+    windows = re.findall(r"(?m)^meas tran step_(high|low) (max|min) step from=(\S+) to=(\S+)$", deck)
+    assert sorted((name, kind) for name, kind, _, _ in windows) == [("high", "max"), ("low", "min")]
+    for _, _, start, end in windows:
+        assert _ns(start) == pytest.approx(h_rises[2]) and _ns(end) == pytest.approx(h_falls[2])
+    assert "let pedestal_mv = 1e3 * max(abs(step_high), abs(step_low))" in commands
+    assert "print pedestal_mv" in commands
+
+
+def test_pedestal_bench_prints_each_branch_over_the_same_window(decks):
+    deck = decks["pedestal"]
+    h_rises, h_falls = _edges(deck, "vh")
+    for branch in ("voutp", "voutn"):
+        tracked = re.search(rf"(?m)^meas tran {branch}_tracked find v\({branch.upper()}\) at=(\S+)$", deck)
+        assert _ns(tracked[1]) == pytest.approx(h_rises[2])
+        windows = re.findall(rf"(?m)^meas tran {branch}_(?:high|low) (?:max|min) {branch}_step from=(\S+) to=(\S+)$", deck)
+        assert len(windows) == 2
+        assert all(_ns(start) == pytest.approx(h_rises[2]) and _ns(end) == pytest.approx(h_falls[2])
+                   for start, end in windows)
+    assert "print branch_step_mv" in _commands(deck)
+
+
+def test_recharge_reads_vin_less_va_1_ns_before_h_falls(decks):
+    deck = decks["recharge"]
+    _, h_falls = _edges(deck, "vh")
+    commands = _commands(deck)
+    assert "let short = v(VIN) - v(VA)" in commands
+    read = re.search(r"(?m)^meas tran recharge_v find short at=(\S+)$", deck)
+    assert _ns(read[1]) == pytest.approx(h_falls[2] - 1.0)
+    assert _ns(read[1]) == pytest.approx(h_falls[2] - sizing.RECHARGE_READ)
+    assert "let recharge_mv = 1e3 * abs(recharge_v)" in commands
+    assert len(_runs(deck)) == 1
+
+
+@pytest.mark.parametrize("name", ["pedestal", "recharge", "droop"])
 def test_hold_benches_run_at_actuator_max(decks, reference, name):
     value = re.search(r"(?m)^\.param actuator=(\S+)$", decks[name])[1]
     assert _pf(value) == pytest.approx(reference.actuator_max)
@@ -183,7 +224,7 @@ def test_droop_lifts_the_step_limit_only_in_the_hold(decks):
 
 
 # STEP LIMITS OF THE TRANSIENT BENCHES
-TRACKED = ("quiescent", "reset", "pedestal", "static", "settle", "offset")
+TRACKED = ("quiescent", "reset", "pedestal", "recharge", "static", "settle", "offset")
 
 
 def _commands(deck):
@@ -321,8 +362,7 @@ def test_settle_bench_writes_h_fall_and_the_static_sampling_instant(decks, refer
     echoed = dict(re.findall(r'(?m)^echo "(\w+) (\S+)" >>? settle\.txt$', deck))
     assert float(echoed["h_fall"]) * 1e9 == pytest.approx(h_falls[2])
     assert float(echoed["sample_at"]) * 1e9 == pytest.approx(h_rises[2] + reference.period - 10.0)
-    assert float(echoed["actuator_min"]) * 1e12 == pytest.approx(reference.actuator_min)
-    assert float(echoed["actuator_max"]) * 1e12 == pytest.approx(reference.actuator_max)
+    assert sorted(echoed) == ["h_fall", "sample_at"]
     assert all(run["stop"] == pytest.approx(h_rises[2] + reference.period - 10.0) for run in _runs(deck))
     assert re.findall(r"(?m)^wrdata (\S+) out$", deck) == ["settle_up.txt", "settle_down.txt"]
 

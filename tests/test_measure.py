@@ -12,8 +12,8 @@ from islotune import measure, render
 ROOT = render.ROOT
 CASES = ROOT / "tests" / "cases"
 
-# 1% of the reference full scale, 3.3 V (4 / 104 - 0.5 / 100.5)
-BAND_MV = 0.01 * 1e3 * 3.3 * (4.0 / 104.0 - 0.5 / 100.5)
+# 1% of the span of the settle cases, 100 mV after the step up less 20 mV after the step down
+BAND_MV = 0.01 * (100.0 - 20.0)
 
 
 @pytest.fixture(autouse=True)
@@ -100,6 +100,28 @@ def test_settling_prints_the_worse_direction_in_either_order(capsys, case, worse
     assert figures["settle_ns"] == figures[f"settle_{worse}_ns"]
 
 
+def test_settling_band_is_1_percent_of_the_run_s_own_span(capsys, monkeypatch):
+    # A full scale doubled in the equation module once widened the band to 2% and passed sign-off.
+    _, figures, _ = _run(capsys, "settle", CASES / "settle_up_late")
+    monkeypatch.setattr(measure.equations, "full_scale", lambda *arguments, **keywords: 1.0)
+    _, planted, _ = _run(capsys, "settle", CASES / "settle_up_late")
+    assert figures["settle_span_mv"] == pytest.approx(80.0, rel=1e-9)
+    assert planted == figures
+
+
+@pytest.mark.parametrize("up, down", [(0.02, 0.1), (0.06, 0.06)], ids=["swapped", "flat"])
+def test_settling_refuses_a_span_that_does_not_rise(capsys, tmp_path, up, down):
+    folder = _copy("settle_up_late", tmp_path)
+    for name, final in (("settle_up.txt", up), ("settle_down.txt", down)):
+        path = folder / name
+        lines = path.read_text().splitlines()
+        lines[-1] = f" 3e-06  {final:g} "
+        path.write_text("\n".join(lines) + "\n")
+    status, figures, printed = _run(capsys, "settle", folder)
+    assert status != 0 and not figures and not printed.out
+    assert "is not above" in printed.err
+
+
 def test_settling_inside_the_band_from_the_start_is_zero():
     time = np.array([0.0, 1e-6, 2e-6])
     assert measure.settle_time(time, np.array([1.0, 1.0, 1.0]), 0.5e-6, 2e-6, 1e-3) == 0.0
@@ -151,7 +173,7 @@ def test_missing_static_file_fails(capsys, tmp_path):
     ("settle_down.txt", lambda text: "", "empty"),
     ("settle_up.txt", lambda text: text.replace("time", "tim"), "settle_up.txt:1"),
     ("settle_up.txt", lambda text: text.replace("0.0995", "nan", 1), "settle_up.txt:5"),
-    ("settle.txt", lambda text: text.replace("h_fall 1e-06", "h_fall"), "settle.txt:5"),
+    ("settle.txt", lambda text: text.replace("h_fall 1e-06", "h_fall"), "settle.txt:1"),
     ("settle.txt", lambda text: text.replace("sample_at 3e-06", "sample_at 9e-06"), "settle_up.txt"),
 ], ids=["empty_wave", "garbled_header", "nan", "garbled_key", "short_wave"])
 def test_broken_settle_data_fails_naming_the_file(capsys, tmp_path, name, edit, words):

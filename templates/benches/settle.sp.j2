@@ -16,11 +16,7 @@ vshort SHORT 0 PWL(0 {1-before} {{ parts.ns(t.switch_at) }} {1-before} {{ parts.
 .model actuator_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 
 .control
-echo "vin {{ '%g' % chip.vin }}" > settle.txt
-echo "cs {{ '%.9g' % (1e-12 * chip.cs) }}" >> settle.txt
-echo "actuator_min {{ '%.9g' % (1e-12 * chip.actuator_min) }}" >> settle.txt
-echo "actuator_max {{ '%.9g' % (1e-12 * chip.actuator_max) }}" >> settle.txt
-echo "h_fall {{ '%.9g' % (1e-9 * t.measured.h_fall) }}" >> settle.txt
+echo "h_fall {{ '%.9g' % (1e-9 * t.measured.h_fall) }}" > settle.txt
 echo "sample_at {{ '%.9g' % (1e-9 * t.sample_at) }}" >> settle.txt
 set wr_singlescale
 set wr_vecnames
