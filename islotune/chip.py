@@ -1,11 +1,16 @@
 """Chip parameter files and their checks."""
 
+import functools
+import math
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from islotune import equations
+from islotune import devices, equations
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS_FILE = ROOT / "signoff" / "dacea.limits.toml"
 
 UNITS = {
     "vin": "V",
@@ -17,13 +22,16 @@ UNITS = {
     "vbuf": "V",
     "load": "pF",
 }
-DEFAULTS = {"vbuf": 5.0, "load": 1.0}
+DEFAULTS = {"load": 1.0}   # vbuf defaults to the sign-off supply
 
 # The electronics get the other half of the 1% nonlinearity row.
 CURVATURE_BUDGET_PCT = 0.5
 
 # Least V_B while tracking for which a PMOS-only hold switch, bulk at VBUF, still passes.
 PMOS_PASS_MIN_V = 2.5
+
+DEVICE_RATING_V = 5.5     # V, rating of the g5v0d10v5 devices
+TABLE_AXES = {"vgs": "V_GS", "vsb": "V_SB", "vds": "V_DS", "vr": "reverse bias"}   # device table axes in messages
 
 NAME_PATTERN = re.compile(r"[a-z][a-z0-9_]*")
 VALUE_PATTERN = re.compile(r"\s*([-+0-9.eE]+)\s*([A-Za-z]*)\s*")
@@ -78,8 +86,108 @@ def _number(key, raw):
         raise ChipError(key, f"cannot read {raw!r} as a number in {UNITS[key]}") from None
 
 
-def parse(data):
-    """Check a chip file's table and return a Chip."""
+def _finite(key, raw):
+    value = _number(key, raw)
+    if not math.isfinite(value):
+        raise ChipError(key, f"{raw!r} is not a finite number in {UNITS[key]}")
+    return value
+
+
+def _shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+@functools.cache
+def signoff_supply(path):
+    """The vdd in V that every [[corner]] of the sign-off limits gives, which the benches apply to VBUF."""
+    name = _shown(path)
+    try:
+        limits = tomllib.loads(Path(path).read_bytes().decode("utf-8"))
+    except OSError as error:
+        raise ChipError(name, f"cannot read the sign-off supply: {error.strerror}") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ChipError(name, f"is not TOML: {error}") from None
+    corners = limits.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise ChipError(name, "holds no [[corner]], so the sign-off supply is unknown")
+    supplies = {}
+    for number, corner in enumerate(corners, 1):
+        label = corner.get("name", f"number {number}") if isinstance(corner, dict) else f"number {number}"
+        vdd = corner.get("vdd") if isinstance(corner, dict) else None
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0.0:
+            raise ChipError(name, f"corner {label} gives no positive vdd in V, got {vdd!r}")
+        supplies[label] = float(vdd)
+    if len(set(supplies.values())) > 1:
+        listed = ", ".join(f"{label} {vdd:g} V" for label, vdd in supplies.items())
+        raise ChipError(name, f"the corners disagree on vdd ({listed}), so the sign-off supply is unknown")
+    return next(iter(supplies.values()))
+
+
+@functools.cache
+def _tables(path):
+    return devices.load(path)
+
+
+def _table_quantities(chip):
+    """Every voltage that the sizing steps look up in the device tables.
+
+    Each entry is the key charged, the quantity (None for the key itself), its value, its role in the
+    block and the (table, axis) of each lookup. The keys' own voltages come first, so that a vin out
+    of range is named before the vbuf - vin that it also moves.
+    """
+    v_b = chip.vin - equations.divider_difference(chip.vin, chip.cs, chip.actuator_max)
+    drive = chip.vbuf - chip.vin
+    return (
+        ("vbuf", None, chip.vbuf, "the M2, M3 and inverter gate drive",
+         (("ron_w", "vgs"), ("channel_charge", "vgs"), ("gate_cap", "vgs"))),
+        ("vin", None, chip.vin, "the M1 pfet and M4 gate drive", (("ron_w", "vgs"), ("channel_charge", "vgs"))),
+        ("vin", None, chip.vin, "the M1 nfet source-to-bulk voltage", (("ron_w", "vsb"),)),
+        ("vin", None, chip.vin, "the off M3 drain voltage", (("ioff", "vds"),)),
+        ("vin", None, chip.vin, "the M3 drain junction bias", (("junction", "vr"),)),
+        ("vbuf", "vbuf - vin", drive, "the M1 nfet gate drive", (("ron_w", "vgs"),)),
+        ("vbuf", "vbuf - vin", drive, "the M1 pfet and M4 well bias",
+         (("ron_w", "vsb"), ("channel_charge", "vsb"), ("junction", "vr"))),
+        ("vbuf", "vbuf - V_B", chip.vbuf - v_b, "the M5 well bias", (("ron_w", "vsb"), ("channel_charge", "vsb"))),
+        ("vin", "V_B while tracking", v_b, "the M5 gate drive", (("ron_w", "vgs"), ("channel_charge", "vgs"))),
+    )
+
+
+def _is_supply(vbuf, supply):
+    return abs(vbuf - supply) <= 1e-9 * supply
+
+
+def _check_table_ranges(chip, tables, supply):
+    at_supply = _is_supply(chip.vbuf, supply)
+    for key, quantity, value, role, lookups in _table_quantities(chip):
+        shown = f"{value:g} V" if quantity is None else f"{quantity} = {value:g} V"
+        # A bound on vbuf less another voltage is charged to vin once vbuf is the sign-off supply,
+        # because vbuf can take no other value.
+        if key == "vbuf" and quantity is not None and at_supply:
+            key = "vin"
+        for table, axis in lookups:
+            least, largest = tables.span(table, axis)
+            slack = 1e-9 * (largest - least)
+            if value < least - slack:
+                bound = f"under the least {TABLE_AXES[axis]} of {least:g} V"
+            elif value > largest + slack:
+                bound = f"over the largest {TABLE_AXES[axis]} of {largest:g} V"
+            else:
+                continue
+            raise ChipError(key, f"{shown}, {role}, is {bound} measured in the device tables ({table} {axis})")
+
+
+def parse(data, tables=None, supply=None):
+    """Check a chip file's table and return a Chip.
+
+    tables and supply default to the committed device tables and to the supply of LIMITS_FILE, each
+    read once.
+    """
+    if not isinstance(data, dict):
+        raise ChipError("file", "holds no table of keys")
     unknown = sorted(set(data) - set(UNITS) - {"name"})
     if unknown:
         raise ChipError(unknown[0], "unknown key")
@@ -93,11 +201,15 @@ def parse(data):
     values = {}
     for key in UNITS:
         if key not in data:
+            if key == "vbuf":
+                supply = signoff_supply(LIMITS_FILE) if supply is None else supply
+                values[key] = supply
+                continue
             if key in DEFAULTS:
                 values[key] = DEFAULTS[key]
                 continue
             raise ChipError(key, "missing")
-        value = _number(key, data[key])
+        value = _finite(key, data[key])
         if not value > 0.0:
             raise ChipError(key, f"must be positive, got {value:g} {UNITS[key]}")
         values[key] = value
@@ -123,18 +235,31 @@ def parse(data):
         raise ChipError("cs", f"cs = {chip.cs:g} pF with actuator_max = {chip.actuator_max:g} pF: equation (1) alone "
                               f"deviates {curvature:.3f}% of full scale from a line, over the "
                               f"{CURVATURE_BUDGET_PCT:g}% half of the nonlinearity budget")
+
+    # SUPPLY
+    if chip.vbuf > DEVICE_RATING_V:
+        raise ChipError("vbuf", f"{chip.vbuf:g} V is over the {DEVICE_RATING_V:g} V rating of the g5v0d10v5 devices")
+    supply = signoff_supply(LIMITS_FILE) if supply is None else supply
+    _check_table_ranges(chip, _tables(devices.TABLE_FILE) if tables is None else tables, supply)
+    if not _is_supply(chip.vbuf, supply):
+        raise ChipError("vbuf", f"{chip.vbuf:g} V is not the sign-off supply of {supply:g} V, the vdd of every "
+                                f"corner in {_shown(LIMITS_FILE)}, which the benches apply to VBUF and to R, D and H")
     return chip
 
 
-def load(path):
+def load(path, tables=None, supply=None):
     """Read and check a chip file."""
     path = Path(path)
     try:
-        text = path.read_text()
+        raw = path.read_bytes()
     except OSError as error:
         raise ChipError("file", f"cannot read {path}: {error.strerror}") from None
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise ChipError("file", f"{path} is not a text file (byte {error.start} is not UTF-8)") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ChipError("file", f"{path} is not TOML: {error}") from None
-    return parse(data)
+    return parse(data, tables, supply)

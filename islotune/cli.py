@@ -65,9 +65,11 @@ def _stage(chip, staging, with_layout):
 
 
 def run(chip_path, with_layout, with_extraction=True):
-    """Build into a staging folder, then swap it for build/CHIP, so a failure leaves the last build as it was.
+    """Build into a staging folder, then swap it whole for build/CHIP, so a failure leaves the last build as it was.
 
-    The extraction reads build/CHIP, so it runs after the swap, and a failure there puts the last build back.
+    `size` (with_layout None) swaps in a folder that holds only sizing.json, because a netlist or layout
+    left from an earlier build would not match it. The extraction reads build/CHIP, so it runs after
+    the swap, and a failure there puts the last build back.
     """
     chip = chipfile.load(chip_path)
     build = ROOT / "build"
@@ -81,28 +83,23 @@ def run(chip_path, with_layout, with_extraction=True):
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
         raise
-    if with_layout is None:
-        target.mkdir(parents=True, exist_ok=True)
-        shutil.move(str(staging / "sizing.json"), target / "sizing.json")
-        shutil.rmtree(staging)
-    else:
-        old = build / f".old-{chip.name}"
-        if old.exists():
-            shutil.rmtree(old)
-        if target.exists():
-            target.rename(old)
-        staging.rename(target)
-        if with_layout and with_extraction:
-            try:
-                _progress("signoff extract and the C_P run")
-                from islotune import parasitics
-                print(parasitics.report(chip, target, ROOT), flush=True)
-            except BaseException:
-                shutil.rmtree(target, ignore_errors=True)
-                if old.exists():
-                    old.rename(target)
-                raise
-        shutil.rmtree(old, ignore_errors=True)
+    old = build / f".old-{chip.name}"
+    if old.exists():
+        shutil.rmtree(old)
+    if target.exists():
+        target.rename(old)
+    staging.rename(target)
+    if with_layout and with_extraction:
+        try:
+            _progress("signoff extract and the C_P run")
+            from islotune import parasitics
+            print(parasitics.report(chip, target, ROOT), flush=True)
+        except BaseException:
+            shutil.rmtree(target, ignore_errors=True)
+            if old.exists():
+                old.rename(target)
+            raise
+    shutil.rmtree(old, ignore_errors=True)
     _progress(f"build/{chip.name} written")
 
 

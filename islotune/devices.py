@@ -397,6 +397,16 @@ class Tables:
         result = float(self._cache[cached](coordinates)[0])
         return float(np.exp(result)) if table in LOG_TABLES else result
 
+    def span(self, table, axis):
+        """(least, largest) value measured along one axis of a table's grid."""
+        try:
+            values = np.asarray(self._grids[table][axis], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise DeviceTableError(f"device tables hold no {axis} axis for {table}") from None
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise DeviceTableError(f"device tables hold a garbled {axis} axis for {table}")
+        return float(values.min()), float(values.max())
+
     def ron_w(self, kind, corner, length, vgs, vsb=0.0):
         """On-resistance times width at 50 mV across, ohm um."""
         return self._lookup("ron_w", corner, (kind,), length=length, vgs=vgs, vsb=vsb)

@@ -379,17 +379,28 @@ STEPS = ((1, "phases", phase_budget), (2, "reset", reset_switches), (3, "reset",
 
 
 def size(chip, tables=None):
-    """Run every step and return the results by step name."""
+    """Run every step and return the results by step name.
+
+    A DeviceTableError inside a step, such as a query outside the measured grid, stops the run as a
+    SizingError of that step.
+    """
     tables = tables or devices.load()
-    phases = phase_budget(chip)
-    follower = follower_bias(chip, tables)
+
+    def step(number, function, *arguments):
+        try:
+            return function(chip, *arguments)
+        except devices.DeviceTableError as error:
+            raise SizingError(number, f"{function.__name__}: {error}") from None
+
+    phases = step(1, phase_budget)
+    follower = step(6, follower_bias, tables)
     steps = {"phases": phases,
-             "reset": track_drift(chip, phases, tables),
-             "recharge": recharge_switch(chip, phases, tables),
-             "hold": hold(chip, phases, tables, follower),
+             "reset": step(3, track_drift, phases, tables),
+             "recharge": step(4, recharge_switch, phases, tables),
+             "hold": step(5, hold, phases, tables, follower),
              "follower": follower}
-    steps["bias"] = bias_branch(chip, follower, tables)
-    steps["predictions"] = predictions(chip, steps, tables)
+    steps["bias"] = step(7, bias_branch, follower, tables)
+    steps["predictions"] = step(8, predictions, steps, tables)
     return steps
 
 

@@ -1,7 +1,15 @@
+import copy
+import json
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from islotune import chip as chipfile
-from islotune import cli
+from islotune import cli, devices, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
 
 REFERENCE = {"name": "ref", "vin": 3.3, "cs": 100.0, "actuator_min": 0.5, "actuator_max": 4.0,
              "pulse": 250.0, "rate": 50.0}
@@ -127,3 +135,286 @@ def test_bad_file_writes_nothing_and_keeps_the_last_build(tmp_path, monkeypatch,
     assert len(message) == 1 and "cs: missing" in message[0]
     assert (earlier / "sizing.json").read_text() == "earlier build\n"
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["ref"]
+
+
+def _chip_text(**changes):
+    data = {**REFERENCE, **changes}
+    return "\n".join(f"{key} = {json.dumps(value)}" for key, value in data.items()) + "\n"
+
+
+class _WideTables:
+    """Device tables that measure every axis from 0 to 10 V, so that only the other checks bind."""
+
+    def span(self, table, axis):
+        return 0.0, 10.0
+
+
+def _regridded(table, axis, least, largest):
+    """The committed tables with one axis of one grid moved, for checks that read only the grid."""
+    data = copy.deepcopy(devices.load().data)
+    data["grid"][table][axis] = [least, largest]
+    return devices.Tables(data)
+
+
+# NON-FINITE VALUES AND UNREADABLE FILES
+def test_binary_file_is_named(tmp_path):
+    binary = tmp_path / "ref.toml"
+    binary.write_bytes(bytes(range(256)))
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.load(binary)
+    assert error.value.key == "file"
+    assert str(binary) in str(error.value)
+
+
+def test_control_characters_are_not_toml(tmp_path):
+    text = tmp_path / "ref.toml"
+    text.write_bytes(bytes(range(128)))
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.load(text)
+    assert error.value.key == "file"
+
+
+@pytest.mark.parametrize("line", ["cs = inf", "cs = -inf", "cs = nan", 'cs = "1e999"', 'cs = "1e999 pF"'])
+def test_non_finite_value_in_a_file_is_named(tmp_path, line):
+    path = tmp_path / "ref.toml"
+    path.write_text(_chip_text().replace("cs = 100.0", line))
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.load(path)
+    assert error.value.key == "cs"
+    assert "finite" in str(error.value)
+
+
+@pytest.mark.parametrize("key", ["vin", "cs", "actuator_max", "pulse", "rate", "vbuf", "load"])
+@pytest.mark.parametrize("value", [float("inf"), float("nan"), "1e999"])
+def test_non_finite_value_is_named(key, value):
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(**{key: value})
+    assert error.value.key == key
+    assert "finite" in str(error.value)
+
+
+# VBUF
+@pytest.mark.parametrize("vbuf, bound", [(12.0, "over the 5.5 V rating"), (5.51, "over the 5.5 V rating"),
+                                         (5.5, "over the largest V_GS of 5 V"), (5.01, "over the largest V_GS of 5 V"),
+                                         (4.79, "vbuf - vin = 1.49 V, the M1 nfet gate drive, is under the least "
+                                                "V_GS of 1.5 V"),
+                                         (4.99, "not the sign-off supply of 5 V"), (4.9, "not the sign-off supply of 5 V")])
+def test_vbuf_past_a_bound_names_vbuf_and_that_bound(vbuf, bound):
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(vbuf=vbuf)
+    assert error.value.key == "vbuf"
+    assert bound in str(error.value)
+
+
+def test_vbuf_inside_each_bound():
+    assert parsed(vbuf=5.0).vbuf == 5.0
+    assert parsed(vbuf="5 V").vbuf == 5.0
+
+    # 5.49 V and 5.5 V fail only by the tables, 4.81 V and 4.99 V only by the supply
+    for vbuf in (5.49, 5.5):
+        with pytest.raises(chipfile.ChipError, match="largest V_GS of 5 V"):
+            chipfile.parse({**REFERENCE, "vbuf": vbuf}, supply=vbuf)
+        assert chipfile.parse({**REFERENCE, "vbuf": vbuf}, _WideTables(), vbuf).vbuf == vbuf
+    for vbuf in (4.81, 4.99):
+        with pytest.raises(chipfile.ChipError, match="sign-off supply"):
+            parsed(vbuf=vbuf)
+        assert chipfile.parse({**REFERENCE, "vbuf": vbuf}, supply=vbuf).vbuf == vbuf
+
+
+def test_vbuf_past_a_bound_fails_whatever_the_later_checks_allow():
+    with pytest.raises(chipfile.ChipError, match="5.5 V rating"):
+        chipfile.parse({**REFERENCE, "vbuf": 5.51}, _WideTables(), 5.51)
+    with pytest.raises(chipfile.ChipError, match="largest V_GS of 5 V"):
+        chipfile.parse({**REFERENCE, "vbuf": 5.01}, supply=5.01)
+    # with the supply at 4.79 V only vin can move, so the gate drive is charged to vin
+    with pytest.raises(chipfile.ChipError, match="least V_GS of 1.5 V") as error:
+        chipfile.parse({**REFERENCE, "vbuf": 4.79}, supply=4.79)
+    assert error.value.key == "vin"
+
+
+def test_vbuf_defaults_to_the_signoff_supply():
+    assert parsed().vbuf == chipfile.signoff_supply(chipfile.LIMITS_FILE) == 5.0
+    assert chipfile.parse(REFERENCE, supply=4.9).vbuf == 4.9
+
+
+# VIN
+def test_vin_past_and_inside_the_m1_nfet_source_bias():
+    # vin is the M1 nfet's V_SB, measured up to 3.4 V, which binds before vbuf - vin reaches 1.5 V at 3.5 V
+    assert parsed(vin=3.39).vin == 3.39
+    assert parsed(vin=3.4).vin == 3.4
+    for vin in (3.41, 3.51):
+        with pytest.raises(chipfile.ChipError) as error:
+            parsed(vin=vin)
+        assert error.value.key == "vin"
+        assert "over the largest V_SB of 3.4 V" in str(error.value)
+
+
+def test_vin_past_and_inside_the_m1_nfet_gate_drive():
+    tables = _regridded("ron_w", "vsb", 0.0, 5.0)
+    assert chipfile.parse({**REFERENCE, "vin": 3.49}, tables).vin == 3.49
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.parse({**REFERENCE, "vin": 3.51}, tables)
+    assert error.value.key == "vin"
+    assert "vbuf - vin = 1.49 V, the M1 nfet gate drive, is under the least V_GS of 1.5 V" in str(error.value)
+
+
+@pytest.mark.parametrize("table, axis, least, largest", [("ron_w", "vgs", 3.4, 5.0), ("ron_w", "vsb", 0.0, 3.2),
+                                                         ("channel_charge", "vgs", 3.4, 5.0), ("ioff", "vds", 0.5, 3.2),
+                                                         ("junction", "vr", 0.0, 3.2)])
+def test_vin_outside_each_table_that_reads_it_is_named(table, axis, least, largest):
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.parse(REFERENCE, _regridded(table, axis, least, largest))
+    assert error.value.key == "vin"
+    assert f"({table} {axis})" in str(error.value)
+
+
+# channel_charge vsb is the one axis that reads vbuf - vin and vbuf - V_B alone
+@pytest.mark.parametrize("largest, quantity", [(1.55, "vbuf - vin = 1.6 V, the M1 pfet and M4 well bias"),
+                                               (1.65, "vbuf - V_B = 1.72692 V, the M5 well bias")])
+def test_well_bias_outside_the_tables_is_named(largest, quantity):
+    tables = _regridded("channel_charge", "vsb", 0.0, largest)
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.parse({**REFERENCE, "vbuf": 4.9}, tables)
+    assert error.value.key == "vbuf"
+    assert f"{quantity}, is over the largest V_SB of {largest:g} V" in str(error.value)
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.parse({**REFERENCE, "vbuf": 4.9}, tables, 4.9)
+    assert error.value.key == "vin"
+    assert chipfile.parse({**REFERENCE, "vbuf": 4.9}, _regridded("channel_charge", "vsb", 0.0, 1.75), 4.9).vbuf == 4.9
+
+
+# SIGN-OFF SUPPLY
+def test_signoff_supply_is_read_from_every_corner(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("".join(f'[[corner]]\nname = "{name}"\nvdd = 4.9\n' for name in ("tt", "ss_cold")))
+    assert chipfile.signoff_supply(path) == 4.9
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ('kind = "analog"\n', "holds no [[corner]]"),
+    ('[[corner]]\nname = "tt"\nvdd = 5.0\n[[corner]]\nname = "ss_cold"\nvdd = 4.5\n', "disagree on vdd"),
+    ('[[corner]]\nname = "tt"\nvdd = 5.0\n[[corner]]\nname = "ss_cold"\n', "ss_cold gives no positive vdd"),
+    ('[[corner]]\nname = "tt"\nvdd = "5 V"\n', "tt gives no positive vdd"),
+    ('[[corner]]\nname = "tt"\nvdd = nan\n', "tt gives no positive vdd"),
+    ("corner = = 5\n", "is not TOML"),
+])
+def test_garbled_limits_file_is_named(tmp_path, text, complaint):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.signoff_supply(path)
+    assert error.value.key == str(path)
+    assert complaint in str(error.value)
+
+
+def test_missing_or_binary_limits_file_is_named(tmp_path):
+    with pytest.raises(chipfile.ChipError, match="cannot read") as error:
+        chipfile.signoff_supply(tmp_path / "none.toml")
+    assert error.value.key == str(tmp_path / "none.toml")
+    binary = tmp_path / "binary.toml"
+    binary.write_bytes(bytes(range(256)))
+    with pytest.raises(chipfile.ChipError, match="is not TOML") as error:
+        chipfile.signoff_supply(binary)
+    assert error.value.key == str(binary)
+
+
+def test_chip_file_stops_on_a_limits_file_whose_corners_disagree(tmp_path, monkeypatch, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nvdd = 5.0\n[[corner]]\nname = "ff_hot"\nvdd = 5.5\n')
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(chipfile, "LIMITS_FILE", limits)
+    assert cli.main(["size", "chips/ref.toml"]) == 2
+    message = capsys.readouterr().err.strip().splitlines()
+    assert len(message) == 1 and str(limits) in message[0] and "disagree on vdd" in message[0]
+    assert not (tmp_path / "build").exists()
+
+
+# DEVICE TABLE RANGES INSIDE A STEP
+def _step_name(number):
+    return next(function.__name__ for step, _, function in sizing.STEPS if step == number)
+
+
+def test_narrower_table_grid_stops_the_step_that_reads_it():
+    data = copy.deepcopy(devices.load().data)
+    data["grid"]["junction"]["vr"] = data["grid"]["junction"]["vr"][:7]   # 0 to 3 V
+    for corner in data["corners"].values():
+        for kind in corner["junction"].values():
+            for field, values in kind.items():
+                kind[field] = values[:7]
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.size(parsed(), devices.Tables(data))
+    assert error.value.step == 3
+    assert _step_name(3) in str(error.value)
+    assert "vr = 3.3 is outside the measured 0 to 3" in str(error.value)
+
+
+@pytest.mark.parametrize("query, kind, step", [("ioff", None, 3), ("gate_cap", None, 4), ("channel_charge", "pfet", 5),
+                                               ("pfet_dc", None, 6), ("res_sheet", None, 7)])
+def test_table_range_error_in_a_step_names_that_step(monkeypatch, query, kind, step):
+    chip = parsed()
+    original = getattr(devices.Tables, query)
+
+    def outside(self, *arguments, **keywords):
+        if kind is None or arguments[0] == kind:
+            raise devices.DeviceTableError(f"{query}: outside the measured grid")
+        return original(self, *arguments, **keywords)
+
+    monkeypatch.setattr(devices.Tables, query, outside)
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.size(chip)
+    assert error.value.step == step
+    assert str(error.value) == f"step {step}: {_step_name(step)}: {query}: outside the measured grid"
+
+
+# STAGING OF SIZE
+def _earlier_build(root):
+    earlier = root / "build" / "ref"
+    (earlier / "benches").mkdir(parents=True)
+    files = {"sizing.json": "earlier sizing\n", "dacea_ref.spice": "earlier netlist\n",
+             "dacea_ref.gds": "earlier layout\n", "benches/reset.sp": "earlier bench\n"}
+    for name, text in files.items():
+        (earlier / name).write_text(text)
+    return files
+
+
+def _files(folder):
+    return {str(path.relative_to(folder)): path.read_text() for path in folder.rglob("*") if path.is_file()}
+
+
+def test_size_swaps_in_a_folder_that_holds_only_the_new_sizing(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    _earlier_build(tmp_path)
+    path = tmp_path / "ref.toml"
+    path.write_text(_chip_text(cs=120.0))
+    assert cli.main(["size", str(path)]) == 0
+    target = tmp_path / "build" / "ref"
+    assert sorted(_files(target)) == ["sizing.json"]
+    assert json.loads((target / "sizing.json").read_text())["chip"]["cs"] == 120.0
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["ref"]
+
+
+@pytest.mark.parametrize("content, code", [(_chip_text(rate=5.0).encode(), 3),
+                                           (_chip_text().replace("cs = 100.0", "cs = inf").encode(), 2),
+                                           (bytes(range(256)), 2)], ids=["step_3", "inf", "binary"])
+def test_failing_size_leaves_the_earlier_build_whole(tmp_path, monkeypatch, capsys, content, code):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    files = _earlier_build(tmp_path)
+    path = tmp_path / "ref.toml"
+    path.write_bytes(content)
+    assert cli.main(["size", str(path)]) == code
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    assert _files(tmp_path / "build" / "ref") == files
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["ref"]
+
+
+@pytest.mark.parametrize("content", [bytes(range(256)), _chip_text().replace("cs = 100.0", "cs = inf").encode()],
+                         ids=["binary", "inf"])
+def test_command_prints_one_line_and_no_traceback(tmp_path, content):
+    path = tmp_path / "ref.toml"
+    path.write_bytes(content)
+    run = subprocess.run([sys.executable, "-m", "islotune", "size", str(path)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 2
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in run.stderr
+    assert lines[0].startswith(f"islotune: {path}: ")

@@ -117,6 +117,19 @@ def test_a_bulk_other_than_the_source_raises(tables):
         tables.pfet_dc("tt", 1.0, 1e-7, 1.0, bulk="vbuf")
 
 
+def test_span_gives_the_measured_ends_of_an_axis(tables):
+    assert tables.span("ron_w", "vgs") == (1.5, 5.0)
+    assert tables.span("ron_w", "vsb") == (0.0, 3.4)
+    assert tables.span("ioff", "vds") == (0.5, 5.0)
+
+
+@pytest.mark.parametrize("grid", [{}, {"ron_w": {}}, {"ron_w": {"vgs": []}}, {"ron_w": {"vgs": ["a"]}},
+                                  {"ron_w": {"vgs": [1.5, float("nan")]}}, {"ron_w": {"vgs": 1.5}}])
+def test_span_of_a_missing_or_garbled_axis_raises(grid):
+    with pytest.raises(DeviceTableError, match="vgs axis for ron_w"):
+        devices.Tables({"corners": {}, "grid": grid}).span("ron_w", "vgs")
+
+
 # MISSING AND GARBLED INPUT
 def test_a_missing_file_raises(tmp_path):
     with pytest.raises(DeviceTableError, match="no device tables"):

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -106,6 +107,8 @@ def test_hold_fails_when_no_switch_settles_its_gate(reference, tables):
 
 
 # STEP 6
+# The chip checks refuse every vbuf but the sign-off supply, so the headroom cases are built as a
+# Chip directly and held against the step alone.
 def test_follower_bandwidth_hand_calculation(reference, tables):
     step = sizing.follower_bias(reference, tables)
     # 3 ln(100) / (2 pi 250 ns) = 8.795 MHz into 1.2 pF
@@ -116,7 +119,7 @@ def test_follower_bandwidth_hand_calculation(reference, tables):
 
 
 def test_follower_headroom_fails_the_step_with_its_corner(reference, tables):
-    low = chipfile.parse({**reference.__dict__, "vbuf": 4.6})
+    low = dataclasses.replace(reference, vbuf=4.6)
     with pytest.raises(sizing.SizingError) as error:
         sizing.follower_bias(low, tables)
     assert error.value.step == 6
@@ -126,9 +129,9 @@ def test_follower_headroom_fails_the_step_with_its_corner(reference, tables):
 def test_follower_headroom_just_holds_and_just_fails(reference, tables):
     step = sizing.follower_bias(reference, tables)
     need = reference.vbuf - step["headroom_v"]
-    sizing.follower_bias(chipfile.parse({**reference.__dict__, "vbuf": need * 1.2}), tables)
+    sizing.follower_bias(dataclasses.replace(reference, vbuf=need * 1.2), tables)
     with pytest.raises(sizing.SizingError):
-        sizing.follower_bias(chipfile.parse({**reference.__dict__, "vbuf": need + 0.01}), tables)
+        sizing.follower_bias(dataclasses.replace(reference, vbuf=need + 0.01), tables)
 
 
 # STEP 7
@@ -164,10 +167,10 @@ def test_failed_step_keeps_the_earlier_build(tmp_path, monkeypatch, capsys):
     earlier = tmp_path / "build" / "ref"
     earlier.mkdir(parents=True)
     (earlier / "sizing.json").write_text("earlier build\n")
-    low = tmp_path / "ref.toml"
-    low.write_text(open("chips/ref.toml").read().replace("vbuf = 5.0", "vbuf = 4.6"))
-    assert cli.main(["build", str(low)]) == 3
-    assert "step 6" in capsys.readouterr().err
+    slow = tmp_path / "ref.toml"
+    slow.write_text(open("chips/ref.toml").read().replace("rate = 50.0", "rate = 5.0"))
+    assert cli.main(["build", str(slow)]) == 3
+    assert "step 3" in capsys.readouterr().err
     assert (earlier / "sizing.json").read_text() == "earlier build\n"
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["ref"]
 
