@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from islotune import devices, equations
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -230,7 +232,11 @@ def parse(data, tables=None, supply=None):
                                f"{PMOS_PASS_MIN_V:g} V that the PMOS hold switches pass")
 
     # CURVATURE OF EQUATION (1)
-    curvature = equations.divider_nonlinearity(chip.vin, chip.cs, chip.actuator_min, chip.actuator_max)
+    with np.errstate(all="ignore"):
+        curvature = equations.divider_nonlinearity(chip.vin, chip.cs, chip.actuator_min, chip.actuator_max)
+    if not math.isfinite(curvature):
+        raise ChipError("cs", f"cs = {chip.cs:g} pF with actuator_max = {chip.actuator_max:g} pF gives no finite "
+                              f"curvature of equation (1)")
     if curvature > CURVATURE_BUDGET_PCT:
         raise ChipError("cs", f"cs = {chip.cs:g} pF with actuator_max = {chip.actuator_max:g} pF: equation (1) alone "
                               f"deviates {curvature:.3f}% of full scale from a line, over the "

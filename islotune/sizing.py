@@ -400,15 +400,17 @@ STEPS = ((1, "phases", phase_budget), (2, "reset", reset_switches), (3, "reset",
 def size(chip, tables=None):
     """Run every step and return the results by step name.
 
-    A DeviceTableError inside a step, such as a query outside the measured grid, stops the run as a
-    SizingError of that step.
+    A DeviceTableError inside a step, such as a query outside the measured grid, or arithmetic that
+    overflows on an extreme chip file, stops the run as a SizingError of that step.
     """
     tables = tables or devices.load()
 
     def step(number, function, *arguments):
         try:
             return function(chip, *arguments)
-        except devices.DeviceTableError as error:
+        except SizingError:
+            raise
+        except (devices.DeviceTableError, ArithmeticError, ValueError) as error:
             raise SizingError(number, f"{function.__name__}: {error}") from None
 
     phases = step(1, phase_budget)

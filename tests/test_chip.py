@@ -366,6 +366,21 @@ def test_table_range_error_in_a_step_names_that_step(monkeypatch, query, kind, s
     assert str(error.value) == f"step {step}: {_step_name(step)}: {query}: outside the measured grid"
 
 
+def test_huge_series_capacitor_is_refused_by_the_curvature_check(capsys):
+    # equation (1) gives 0/0 at cs = 1e308 pF, and a nan curvature once passed the bound
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(cs=1e308)
+    assert error.value.key == "cs" and "no finite curvature" in str(error.value)
+    assert not capsys.readouterr().err
+
+
+def test_arithmetic_that_overflows_in_a_step_names_that_step():
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.size(parsed(load=1e308))
+    assert error.value.step == 6
+    assert _step_name(6) in str(error.value)
+
+
 # STAGING OF SIZE
 def _earlier_build(root):
     earlier = root / "build" / "ref"
