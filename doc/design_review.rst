@@ -1,13 +1,185 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases from the second review of the plan that held when simulated. Each names the run that showed it and what now keeps it closed.
+We keep one row for each case that a review found, whether the plan's first round, its second round,
+the review of the R/D/H generator plan or the review of the signed-off reference block. A case is
+closed only by the test or run named in its row. Severity is high where a defective block could
+sign off, medium where a figure is read or reported wrongly or a check can crash, and low where only
+the notes are wrong.
 
-Reset bench at the top of the actuator range
---------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
 
-The residual on VB starts from V_IN C / (2 (C_S + C)), so it is about 7.7 times larger at 4 pF than at 0.5 pF, while the injection after R falls is largest at the bottom of the range. A reset bench that names no actuator value can pass the 1 mV row at 0.5 pF and miss it at 4 pF.
-
-We ran the reset deck of the reference chip on the schematic at ss and 125 C, once at each end of the range (ngspice 45, combined sky130 models). VB read 0.195 mV 1 ns before R began to fall at 4 pF and 0.028 mV at 0.5 pF, so the end of the range changes the figure sevenfold.
-
-The reset bench now holds C at actuator_max in every pulse, warm-up pulses included, for vb_residual_mv, and prints vb_injection_mv from a second run of the same deck at actuator_min. tests/test_benches.py holds the rendered deck to both values, and the reset row of signoff/dacea.limits.toml reads the actuator_max figure at all five corners.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - P1
+     - Hold droop with transmission-gate hold switches and no hold capacitor: 12.7 mV at tt, 1.43 V at
+       ff 125 C (schematic checks of the plan review).
+     - high
+     - M4 and M5 are PMOS only, off at VBUF, with the MIM hold capacitors CHA and CHB. Step 5 sizes
+       C_H from the junction leakage of the device tables plus gmin.
+     - droop row at five corners in ``signoff run``; droop prediction in tests/test_agreement.py
+   * - P2
+     - Differential pedestal over 5 mV at the top of the actuator range (6.2 to 7.3 mV with minimum
+       transmission gates, plan review).
+     - high
+     - The pedestal bench runs at actuator_max, and step 5 sizes the switches and C_H from the charge
+       difference there. See R1 for the instant at which the row is read.
+     - pedestal and pedestal_mismatch rows; m4_tenfold fault; pedestal prediction in
+       tests/test_agreement.py
+   * - P3
+     - C_P from summed C elements misses the junction half.
+     - medium
+     - islotune/parasitics.py measures C_P by an AC run at VB of the netlist that ``signoff extract``
+       writes. See R3 for the state of the block in that run.
+     - tests/test_parasitics.py, hand sum of junctions and wires within 0.7 to 1.4
+   * - P4
+     - VB drifts during the track from M3 leakage (cs47 at ff 125 C: 1.07 mV over 18 us against
+       0.66 mV).
+     - high
+     - Step 3 takes the channel length of M2 and M3, and W2 > W3, from the off current at ff 125 C.
+       Closed for the reference chip only. The second chip stops at step 3 and stands in
+       signoff/pending.
+     - settling row at five corners; drift prediction in tests/test_agreement.py
+   * - P5
+     - VB has no DC path, so an operating point leaves it anywhere from 0.6 mV to 2 V.
+     - medium
+     - Every transient runs two warm-up pulses before the measured one, and no bench sets .ic on VB.
+     - tests/test_benches.py
+   * - P6
+     - The bias fault is not caught at a 20 uA follower current (settles in 100 to 229 ns at a tenth).
+     - medium
+     - Step 6 takes the least current that settles with a margin of 3 and predicts the settling at a
+       tenth of it.
+     - bias_tenth fault fails spec:settling; tests/test_sizing.py
+   * - P7
+     - The chip-file check accepts C_S = 40 pF with a 0.5 to 4 pF actuator, where equation (1) alone
+       uses 1.20% of full scale.
+     - medium
+     - chip.py refuses a file whose equation (1) curvature uses more than half of the 1% budget, naming
+       cs and actuator_max.
+     - tests/test_chip.py
+   * - P8
+     - Reset injection when R falls moves VA and VB by 10 to 77 mV, and the reset row's instant was
+       unstated.
+     - medium
+     - The reset row reads VB 1 ns before R begins to fall, the bench prints vb_injection_mv, and step
+       2 predicts the offset that M3 leaves. That prediction reads 2.6 times the static intercept and
+       stays a listed miss.
+     - reset row; tests/misses.md
+   * - P9
+     - A ring check that finds the follower wells by their rings passes a deleted ring.
+     - high
+     - islotune/rings.py finds the wells from the follower devices and requires exactly two.
+     - ring_deleted fault; tests/test_rings.py
+   * - P10
+     - The equation fault could run an installed copy of the equations.
+     - high
+     - Post scripts run as ``python3 -m islotune.measure`` from the project root and refuse a module
+       from elsewhere.
+     - equation_exchange fault fails spec:gain_error; tests/test_measure.py
+   * - P11
+     - CI could overrun at a fine time step (43 s for three periods at 0.1 ns).
+     - medium
+     - Benches step at 1 ns only around the pulses, and CI prints each stage's time. The budget for
+       both chips stays open until the second chip is in CI.
+     - tests/test_benches.py; the two-core time of ``.ci/run`` in doc/sizing.md
+   * - S1
+     - Second round: a reset bench that names no actuator value passes at 0.5 pF and misses at 4 pF
+       (VB 0.028 mV against 0.195 mV, schematic at ss 125 C).
+     - high
+     - The reset bench holds C at actuator_max in every pulse for vb_residual_mv, and prints
+       vb_injection_mv from a second run at actuator_min.
+     - reset row at five corners; tests/test_benches.py
+   * - G1
+     - R/D/H generator plan: CI cannot hold three more sign-offs a chip at today's bench speed.
+     - medium
+     - Not built. The DACEA benches are to be sped up first.
+     - open, next release (signoff/pending)
+   * - G2
+     - The generator's chain row has no defined start without RESET_N.
+     - medium
+     - Not built. The chain bench is to assert and release RESET_N.
+     - open, next release (signoff/pending)
+   * - G3
+     - SAMPLE marks outputs that are not valid after a start.
+     - medium
+     - Not built. A VALID output is planned.
+     - open, next release (signoff/pending)
+   * - G4
+     - A 10 ns gap breaks the reference chip's drift step (0.279 mV against 0.276 mV).
+     - medium
+     - Not built. Step 1 is to split the pulse in whole clock cycles with two gaps.
+     - open, next release (signoff/pending)
+   * - G5
+     - R high with D low shorts VIN to VSS (about 1 mA at ss 125 C).
+     - high
+     - Not built. D is to be interlocked in the VBUF domain.
+     - open, next release (signoff/pending)
+   * - R1
+     - The pedestal row read the held output 1 ns before R falls, where the reset feedthrough cancels
+       the Hold step: 0.0757 mV at ff 125 C, while the step is 0.347 mV at its largest over the hold
+       (extracted netlist of commit 81b1431).
+     - medium
+     - The pedestal and pedestal_mismatch rows read the largest step of VOUTP - VOUTN from its value at
+       H rising, over the whole hold up to H falling.
+     - tests/test_benches.py holds the window of the rendered deck; the rows in ``signoff run``
+   * - R2
+     - A weak M1 passes every row: with M1 cut from 2.08 to 0.42 um, VA is 377 mV short of VIN when H
+       falls (schematic, ss 125 C) and the settling row still passes.
+     - high
+     - A recharge row of our own, \|VIN - VA\| 1 ns before H falls at actuator_max, at most 1 mV at
+       every corner. Step 4 predicts it.
+     - recharge row at five corners; m1_fifth fault fails spec:recharge; recharge prediction in
+       tests/test_agreement.py
+   * - R3
+     - C_P was measured with M5 on, so CHB (83 fF) was counted and the equation (2) offset printed as
+       4.58 mV. CHB gives its charge back when H falls and adds no offset.
+     - medium
+     - C_P is measured in the hold state (H high, M5 off), and the hold node seen through M5 is
+       printed apart.
+     - tests/test_parasitics.py, including the equation (2) offset against the static bench's
+       divider intercept at tt
+   * - R4
+     - Step 5 said that each branch's own step stays under 5 mV, while each output moves 9.5 mV by R
+       falling and 12.0 mV by H falling at ff 125 C.
+     - low
+     - The claim is dropped. The single-branch term stays as a sizing rule, because removing it would
+       shrink C_H, and its figure at typical is held against the bench's branch step.
+     - tests/test_agreement.py, a listed miss in tests/misses.md (the model reads about half)
+   * - R5
+     - A binary chip file, ``cs = inf`` and ``cs = "1e999"`` ended in a traceback, and a vbuf of 4.7,
+       5.1, 5.5 or 12 V in a device-table range line that named neither key nor step.
+     - medium
+     - Non-finite values and undecodable files are refused naming the key or file. vbuf is held to the
+       5.5 V rating and every value to the tables' measured range, naming the key, and a table error
+       inside a step names the step. ``islotune size`` swaps its folder in whole.
+     - tests/test_chip.py
+   * - R6
+     - The benches take VBUF from signoff's {vdd}, so a chip sized at 4.8 V was signed off at 5.0 V.
+     - medium
+     - The chip file's vbuf is refused unless it is the sign-off supply of every corner.
+     - tests/test_chip.py; README
+   * - R7
+     - In a random draw of design defects, a full scale doubled in islotune/equations.py widened the
+       settling band to 2%, and sign-off passed every row (settling 82.2 ns, 91.1 ns on the same waves
+       with the true band). Only tests/test_equations.py caught it.
+     - high
+     - The settle post script takes its 1% band from the run's own span, the output after the step up
+       less that after the step down, and refuses a span that does not rise.
+     - tests/test_measure.py, with the equation module's full scale replaced
+   * - R8
+     - The review lived in two files and two folders.
+     - low
+     - This table is the one review table, and every note is in doc/.
+     - none needed
+   * - R9
+     - The sizing note gave eight figures without the run that made them, and one (8.36 mV) matched
+       no named run.
+     - low
+     - Each figure was rerun and is named with its commit and command, or removed.
+     - doc/sizing.md

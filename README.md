@@ -26,7 +26,7 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     make tables                                 # remeasure the device tables (islotune/tables/)
     make mc CHIP=ref                            # pedestal and offset over 300 mismatch samples, outside CI
 
-The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist, with the offset that C_P adds by equation (2).
+The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`, in a folder that replaces the whole of `build/CHIP`, so that no netlist or layout of an earlier sizing is left beside it. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist, with the offset that C_P adds by equation (2).
 
 The chip file's vbuf must equal the sign-off supply, which is the vdd of every `[[corner]]` in `signoff/dacea.limits.toml` (5.0 V), and a chip file without vbuf takes that value. The benches apply signoff's `{vdd}` to VBUF and to the high level of R, D and H, whatever the chip file says, so a block sized for another vbuf would be signed off at a supply it was not sized for. A vbuf over the 5.5 V rating of the g5v0d10v5 devices, or one that puts a gate drive or bias outside the range that the device tables measure, is refused with that bound before the supply is compared.
 
@@ -41,4 +41,4 @@ A chip file that fails its checks stops the command with one line that names the
 | `chips/` | chip parameter files (`ref.toml` is the reference chip) |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
-| `docs/` | design notes and the review table |
+| `doc/` | design notes (`sizing.md`, `layout.md`) and the design review table (`design_review.rst`) |
