@@ -1,27 +1,46 @@
-"""C_P at VB from the AC run of the extracted netlist, against a hand sum and against known capacitors."""
+"""C_P at VB from the hold-state AC run of the extracted netlist, against hand sums, known capacitors and the static bench."""
 
 import math
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from islotune import chip as chipfile
-from islotune import devices, parasitics, render
+from islotune import devices, parasitics, render, sizing
+
+from benchrun import simulate
 
 CASES = render.ROOT / "tests" / "cases"
 # The AC run must agree with the hand sum within these ratios, so that a factor of 2 either way fails.
 RATIO = (0.7, 1.4)
+# The hold node must agree with its parts within 5%, so that leaving out M7's gate (11%) fails.
+HOLD_NODE = (0.95, 1.05)
+# Equation (2) offset against the static bench's divider intercept at tt, (a) alone and (b) with the
+# schematic's injection share (0.794 - 0.320 mV) added. The reference block gave 0.937 mV against
+# 1.484 mV, so 0.63 for (a) and 0.95 for (b). A C_P read twice as high gives 1.26 and 1.37 (1.58 if
+# only the extracted one doubles), half as high 0.32 and 0.74 (0.64), and the old track-state 138.7 fF
+# gives 3.08 and 3.40, so each fails both windows.
+OFFSET_SHARE = (0.5, 1.0)
+OFFSET_WITH_INJECTION = (0.8, 1.25)
 MOS = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np]fet)_g5v0d10v5 (.*)$", re.MULTILINE)
 MIM = re.compile(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 (.*)$", re.MULTILINE)
 WIRE = re.compile(r"^C\S+ (\S+) (\S+) (\S+)$", re.MULTILINE)
+PORTS = re.compile(r"^\.subckt \S+ (.*)$", re.MULTILINE | re.IGNORECASE)
 
 
 @pytest.fixture(scope="module")
 def reference():
     return chipfile.load(render.ROOT / "chips" / "ref.toml")
+
+
+@pytest.fixture(scope="module")
+def sized(reference):
+    steps = sizing.size(reference)
+    return steps, sizing.device_table(reference, steps)
 
 
 def _values(text):
@@ -43,7 +62,7 @@ def extracted(reference, tmp_path_factory):
     assert build.returncode == 0, build.stdout[-1500:] + build.stderr[-1500:]
     netlist = parasitics.extract(reference, root / "build" / "ref", root=root)
     figures = parasitics.measure(reference, netlist, "tt", root / "run")
-    return _merged(netlist.read_text()), figures
+    return {"text": _merged(netlist.read_text()), "netlist": netlist, "figures": figures, "printed": build.stdout}
 
 
 def _merged(text):
@@ -51,79 +70,232 @@ def _merged(text):
     return re.sub(r"\b(?!sky130_)(\w+?)__\w+", r"\1", text)
 
 
-def _node(text):
-    """VB and the hold node GB that the on switch M5 joins to it."""
+def _hold_switch(text):
+    """M5 as (kind, drain, source, values) and the hold node GB that it joins to VB while H is low."""
     switch = [fields for fields in MOS.findall(text) if fields[1] == "H" and "VB" in (fields[0], fields[2])]
     assert len(switch) == 1, switch
-    drain, _, source = switch[0][:3]
-    return {"VB", source if drain == "VB" else drain}
+    drain, _, source, _, kind, rest = switch[0]
+    return kind, drain, source, _values(rest), source if drain == "VB" else drain
 
 
-def hand_sum(chip, text):
-    """C_P in fF from the device tables and the C elements of the extracted netlist, term by term.
+def _wires(text, node, left_out):
+    """C elements in fF from node to every net but those left out.
 
-    In the track state M5 joins VB to the hold node GB, so the sum holds, on both nets:
-    the junction of every diffusion at the tables' cap_area and cap_perimeter (per um of pd - W) at the
-    reverse bias it sees, M5's on channel to H (gate_cap W L), the CHB MIM from the tables' density,
-    and every C element to a net that is at AC ground. Left out are the follower M7's gate, whose source
-    and bulk follow it, the C element from GB to VOUTN, which follows GB, and the gate overlaps of M3 to R
-    and of M7 to VSS, which the tables do not hold. The overlaps make the AC run read about 20% high.
+    A net that only C elements touch (a floating piece of metal) counts in series with its own
+    capacitance to the other nets.
+    """
+    ports = {name for names in PORTS.findall(text) for name in names.split()}
+    terminals = {word for line in text.splitlines() if line.startswith("X")
+                 for word in line.split()[1:] if "=" not in word}
+    elements = [(first, second, float(value)) for first, second, value in WIRE.findall(text)]
+    joined, floating = 0.0, {}
+    for first, second, value in elements:
+        if node not in (first, second) or first == second:
+            continue
+        other = second if first == node else first
+        if other in left_out:
+            continue
+        if other in ports or other in terminals:
+            joined += value
+        else:
+            floating[other] = floating.get(other, 0.0) + value
+    for net, to_node in floating.items():
+        rest = sum(value for first, second, value in elements
+                   if net in (first, second) and node not in (first, second))
+        joined += to_node * rest / (to_node + rest)
+    return 1e15 * joined
+
+
+def _device_run(body, names, folder):
+    """Capacitance in fF into each named AC source (v + name) of a deck of single devices at tt."""
+    frequency = f"{parasitics.FREQUENCY:g}"
+    lines = ["* single devices for the hand sums", devices.header("tt").rstrip(), *body, ".control",
+             f"ac lin 1 {frequency} {frequency}"]
+    lines += [f"let c_{name} = -imag(i(v{name})) / (2 * pi * {frequency})" for name in names]
+    lines += [f"print {' '.join('c_' + name for name in names)}", ".endc", ".end"]
+    figures = parasitics.simulate("\n".join(lines) + "\n", folder)
+    return {name: 1e15 * figures[f"c_{name}"] for name in names}
+
+
+def _gate_overlaps(chip, text, folder):
+    """The gate overlap in fF of every MOS on VB, from an AC run of each device alone at the bias of the hold run.
+
+    Each device keeps its w and l and loses its diffusions (ad = pd = 0), so that its VB side reads only
+    the overlap and fringe to its gate. The far side of M5 sits at V_B, which GB holds.
+    """
+    vb = parasitics.tracking_vb(chip)
+    levels = {"VSS": 0.0, "R": 0.0, "D": 0.0, "H": chip.vbuf, "VBUF": chip.vbuf, "VIN": chip.vin}
+    body, names = [], []
+    for index, (drain, gate, source, bulk, kind, rest) in enumerate(MOS.findall(text)):
+        if "VB" not in (drain, source):
+            continue
+        assert drain != source and gate in levels and bulk in levels, (drain, gate, source, bulk)
+        values = _values(rest)
+        nodes = []
+        for position, net in (("d", drain), ("g", gate), ("s", source), ("b", bulk)):
+            node = f"{position}{index}"
+            if net == "VB":
+                body.append(f"vm{index} {node} 0 dc {vb:.6f} ac 1")
+            else:
+                body.append(f"v{node} {node} 0 {levels.get(net, vb):.6f}")
+            nodes.append(node)
+        body.append(f"xm{index} {' '.join(nodes)} sky130_fd_pr__{kind}_g5v0d10v5 "
+                    f"w={values['w']:g} l={values['l']:g} ad=0 as=0 pd=0 ps=0")
+        names.append(f"m{index}")
+    return sum(_device_run(body, names, folder).values())
+
+
+def hand_sum(chip, text, folder):
+    """C_P in fF in the hold state, term by term.
+
+    M5 is off, so the sum covers VB alone:
+    - junctions: every diffusion on VB at the tables' cap_area and cap_perimeter (per um of pd - W) at
+      the reverse bias it sees, M5's VB side included
+    - gate overlaps: M3 to R and M5 to H, from single-device runs, because the tables hold no gate
+      below 0.5 V of V_GS. Without them the sum of the reference block is 1.5 times below the AC run.
+    - wires: every C element from VB to another net but VA, whose coupling belongs to C_S
     """
     tables = devices.load()
     vb = parasitics.tracking_vb(chip)
-    node = _node(text)
-    terms = {"junctions": 0.0, "M5 channel": 0.0, "CHB": 0.0, "wires": 0.0}
-    for drain, gate, source, bulk, kind, rest in MOS.findall(text):
-        if node.isdisjoint({drain, source}):
+    junctions = 0.0
+    for drain, _, source, bulk, kind, rest in MOS.findall(text):
+        if "VB" not in (drain, source):
             continue
         values = _values(rest)
-        reverse = vb if kind == "nfet" else chip.vbuf - vb
         assert bulk == ("VSS" if kind == "nfet" else "VBUF"), (kind, bulk)
-        junction = tables.junction(kind, "tt", reverse)
+        junction = tables.junction(kind, "tt", vb if kind == "nfet" else chip.vbuf - vb)
         for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            if terminal in node:
-                terms["junctions"] += (values[area] * junction["cap_area"]
-                                       + (values[perimeter] - values["w"]) * junction["cap_perimeter"])
-        if gate == "H" and drain in node and source in node:
-            terms["M5 channel"] += values["w"] * values["l"] * tables.gate_cap(kind, "tt", values["l"], vb, reverse)
-    area, perimeter = tables.mim_density("tt")
+            if terminal == "VB":
+                junctions += (values[area] * junction["cap_area"]
+                              + (values[perimeter] - values["w"]) * junction["cap_perimeter"])
+    return {"junctions": 1e15 * junctions, "gate overlaps": _gate_overlaps(chip, text, folder),
+            "wires": _wires(text, "VB", {"VA"})}
+
+
+def _follower_gate(chip, text, node, current, folder):
+    """M7's gate in fF as its follower loads the hold node: its fingers alone, source and bulk fed by the
+    follower current from VBUF, drain at VSS, gate at V_B with AC."""
+    fingers = [fields for fields in MOS.findall(text) if fields[1] == node]
+    outputs = {fields[3] for fields in fingers}
+    assert fingers and len(outputs) == 1 and all(fields[4] == "pfet" for fields in fingers), fingers
+    nets = {"VSS": "0", outputs.pop(): "out"}
+    body = [f"vgate g 0 dc {parasitics.tracking_vb(chip):.6f} ac 1", f"vsupply supply 0 {chip.vbuf:g}",
+            f"iload supply out {current:.6g}"]
+    for index, (drain, _, source, _, _, rest) in enumerate(fingers):
+        body.append(f"x{index} {nets[drain]} g {nets[source]} out sky130_fd_pr__pfet_g5v0d10v5 {rest}")
+    return _device_run(body, ["gate"], folder)["gate"]
+
+
+def hold_node_parts(chip, text, steps, folder):
+    """What M5 joins to VB while H is low, in fF: CHB, M7's gate, M5's channel, and GB's own junction and wires.
+
+    CHB is the MIM at the tables' density, M5's channel the tables' gate_cap over W L, and M7's gate a
+    single-device run. GB's C elements to VOUTN are left out, because VOUTN follows GB.
+    """
+    tables = devices.load()
+    vb = parasitics.tracking_vb(chip)
+    kind, drain, _, values, node = _hold_switch(text)
+    reverse = chip.vbuf - vb
+    junction = tables.junction(kind, "tt", reverse)
+    area, perimeter = ("ad", "pd") if drain == node else ("as", "ps")
+    parts = {"CHB": 0.0,
+             "M7 gate": _follower_gate(chip, text, node, steps["follower"]["current"], folder),
+             "M5 channel": 1e15 * values["w"] * values["l"] * tables.gate_cap(kind, "tt", values["l"], vb, reverse),
+             "GB junction": 1e15 * (values[area] * junction["cap_area"]
+                                    + (values[perimeter] - values["w"]) * junction["cap_perimeter"]),
+             "GB wires": _wires(text, node, {"VB", "VOUTN"})}
+    mim_area, mim_perimeter = tables.mim_density("tt")
     for top, bottom, rest in MIM.findall(text):
-        if node & {top, bottom}:
-            values = _values(rest)
-            terms["CHB"] += area * values["w"] * values["l"] + perimeter * 2.0 * (values["w"] + values["l"])
-    for first, second, value in WIRE.findall(text):
-        if (first in node) != (second in node) and {first, second}.isdisjoint({"VA", "VOUTN"}):
-            terms["wires"] += float(value)
-    return {name: 1e15 * value for name, value in terms.items()}
+        if node in (top, bottom):
+            assert {top, bottom} == {node, "VSS"}, (top, bottom)
+            plate = _values(rest)
+            parts["CHB"] += 1e15 * (mim_area * plate["w"] * plate["l"] + mim_perimeter * 2.0 * (plate["w"] + plate["l"]))
+    return parts
 
 
-def test_extracted_cp_agrees_with_the_hand_sum(reference, extracted):
-    text, figures = extracted
-    terms = hand_sum(reference, text)
+def test_extracted_cp_agrees_with_the_hand_sum(reference, extracted, tmp_path):
+    figures = extracted["figures"]
+    terms = hand_sum(reference, extracted["text"], tmp_path)
     ratio = figures["cp_ff"] / sum(terms.values())
-    print(f"C_P {figures['cp_ff']:.2f} fF by the AC run, hand sum", {name: round(value, 2) for name, value in terms.items()})
+    print(f"C_P {figures['cp_ff']:.2f} fF by the AC run, hand sum", {name: round(value, 2) for name, value in terms.items()},
+          f"ratio {ratio:.3f}")
     assert RATIO[0] <= ratio <= RATIO[1], (figures, terms, ratio)
 
 
+def test_track_state_adds_the_hold_node(reference, extracted, sized, tmp_path):
+    figures = extracted["figures"]
+    parts = hold_node_parts(reference, extracted["text"], sized[0], tmp_path)
+    ratio = figures["hold_node_ff"] / sum(parts.values())
+    print(f"hold node {figures['hold_node_ff']:.2f} fF by the AC runs, parts",
+          {name: round(value, 2) for name, value in parts.items()}, f"ratio {ratio:.3f}")
+    assert HOLD_NODE[0] <= ratio <= HOLD_NODE[1], (figures, parts, ratio)
+    assert figures["track_ff"] == pytest.approx(figures["cp_ff"] + figures["hold_node_ff"], rel=1e-12)
+
+
+def test_build_prints_the_hold_state_cp_and_the_hold_node_apart(extracted):
+    figures, printed = extracted["figures"], extracted["printed"]
+    cp = re.search(r"C_P at VB, hold, tt +([0-9.]+) fF", printed)
+    node = re.search(r"hold node through M5 +([0-9.]+) fF .*not part of C_P", printed)
+    offset = re.search(r"offset V_A C_P / C_S +([0-9.]+) mV", printed)
+    assert cp and node and offset, printed
+    assert float(cp[1]) == pytest.approx(figures["cp_ff"], abs=0.005)
+    assert float(node[1]) == pytest.approx(figures["hold_node_ff"], abs=0.005)
+    assert float(offset[1]) == pytest.approx(figures["offset_mv"], abs=0.0005)
+    assert float(cp[1]) < figures["track_ff"] - 0.5 * figures["hold_node_ff"]
+    assert f"{figures['track_ff']:.2f}" not in printed
+
+
 def test_extracted_cp_is_flat_and_gives_the_offset_of_equation_2(reference, extracted):
-    _, figures = extracted
+    figures = extracted["figures"]
     assert figures["spread_pct"] <= 100.0 * parasitics.FLATNESS
+    assert figures["track_spread_pct"] <= 100.0 * parasitics.FLATNESS
     assert math.isclose(figures["offset_mv"], 1e3 * reference.vin * figures["cp_ff"] / (1e3 * reference.cs), rel_tol=1e-9)
 
 
 def test_extracted_coupling_is_the_c_elements_from_vb_to_va(extracted):
-    """Besides the C elements, only the followers couple VB to VA, by well under 0.01 fF at tt."""
-    text, figures = extracted
-    node = _node(text)
-    joined = sum(float(value) for first, second, value in WIRE.findall(text)
-                 if "VA" in (first, second) and node & {first, second})
-    assert figures["c_vb_va_ff"] == pytest.approx(1e15 * joined, rel=0.01, abs=0.01)
+    """With M4 and M5 off, nothing but C elements couples VB to VA."""
+    joined = sum(float(value) for first, second, value in WIRE.findall(extracted["text"]) if {first, second} == {"VA", "VB"})
+    assert extracted["figures"]["c_vb_va_ff"] == pytest.approx(1e15 * joined, rel=0.01, abs=0.01)
 
 
-def test_hand_sum_leaves_out_the_coupling_and_counts_each_net(reference):
-    text = "\n".join(["X13 VB H gb VBUF sky130_fd_pr__pfet_g5v0d10v5 ad=0 pd=0.42 as=0 ps=0.42 w=0.42 l=0.5",
-                      "C1 VB VSS 1e-15", "C2 gb VBUF 2e-15", "C3 VB gb 4e-15", "C4 VA VB 8e-15", "C5 gb VOUTN 16e-15"])
-    assert hand_sum(reference, text)["wires"] == pytest.approx(3.0)
+def test_wires_leave_out_the_named_nets_and_put_a_floating_net_in_series():
+    text = "\n".join([".subckt dacea_ref VSS VA VB R H VBUF",
+                      "X13 VB H gb VBUF sky130_fd_pr__pfet_g5v0d10v5 ad=0 pd=0.42 as=0 ps=0.42 w=0.42 l=0.5",
+                      "C1 VB VSS 1e-15", "C2 gb VBUF 2e-15", "C3 VB gb 4e-15", "C4 VA VB 8e-15",
+                      "C5 VB float 2e-15", "C6 float VB 1e-15", "C7 float VSS 4e-15", "C8 R float 2e-15",
+                      ".ends dacea_ref"])
+    assert _wires(text, "VB", {"VA"}) == pytest.approx(1.0 + 4.0 + 3.0 * 6.0 / 9.0)
+    assert _wires(text, "gb", {"VB"}) == pytest.approx(2.0)
+
+
+# EQUATION (2) AGAINST THE STATIC BENCH
+@pytest.fixture(scope="module")
+def intercepts(reference, sized, extracted, tmp_path_factory):
+    """The static bench's divider intercept on the extracted and the schematic netlist, and the schematic's C_P."""
+    steps, table = sized
+    folder = tmp_path_factory.mktemp("intercepts")
+    schematic = folder / f"{render.top_name(reference)}.spice"
+    schematic.write_text(render.netlist(reference, steps, table))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {"extracted": pool.submit(simulate, folder / "extracted", reference, steps, table, "static",
+                                         netlist=extracted["netlist"].read_text()),
+                "schematic": pool.submit(simulate, folder / "schematic", reference, steps, table, "static")}
+        figures = {name: run.result()["divider_intercept_mv"] for name, run in runs.items()}
+    figures["schematic_offset_mv"] = parasitics.measure(reference, schematic, "tt", folder / "parasitics")["offset_mv"]
+    return figures
+
+
+def test_equation_2_offset_agrees_with_the_static_divider_intercept(extracted, intercepts):
+    """The intercept also holds the offset that M3's channel charge leaves on VB when R falls, which is positive."""
+    offset = extracted["figures"]["offset_mv"]
+    injection = intercepts["schematic"] - intercepts["schematic_offset_mv"]
+    share = offset / intercepts["extracted"]
+    with_injection = (offset + injection) / intercepts["extracted"]
+    print(f"equation (2) offset {offset:.3f} mV, divider intercept {intercepts['extracted']:.3f} mV extracted and "
+          f"{intercepts['schematic']:.3f} mV schematic, schematic offset {intercepts['schematic_offset_mv']:.3f} mV, "
+          f"ratios {share:.3f} and {with_injection:.3f}")
+    assert OFFSET_SHARE[0] <= share <= OFFSET_SHARE[1], (offset, intercepts)
+    assert OFFSET_WITH_INJECTION[0] <= with_injection <= OFFSET_WITH_INJECTION[1], (offset, injection, intercepts)
 
 
 # KNOWN CAPACITORS
@@ -132,6 +304,18 @@ def test_known_capacitors_are_read_within_one_percent(reference, tmp_path):
     assert figures["cp_ff"] == pytest.approx(100.0, rel=0.01)
     assert figures["c_vb_va_ff"] == pytest.approx(50.0, rel=0.01)
     assert figures["offset_mv"] == pytest.approx(1e3 * reference.vin * 0.1 / reference.cs, rel=0.01)
+    assert figures["hold_node_ff"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_a_capacitor_behind_the_hold_switch_is_left_out_of_cp(reference, tmp_path):
+    """100 fF behind an M5-sized switch is seen only with H low, and 20 fF on VB in both states."""
+    path = tmp_path / "switch.spice"
+    path.write_text(".subckt dacea_ref VBUF VSS H VA VB\n"
+                    "X1 VB H gb VBUF sky130_fd_pr__pfet_g5v0d10v5 ad=0 pd=0 as=0 ps=0 w=0.42 l=0.5\n"
+                    "C1 gb VSS 100f\nC2 VB VSS 20f\n.ends dacea_ref\n")
+    figures = parasitics.measure(reference, path, "tt", tmp_path / "run")
+    assert figures["cp_ff"] == pytest.approx(20.0, abs=0.5)
+    assert figures["hold_node_ff"] == pytest.approx(100.0, rel=0.02)
 
 
 @pytest.mark.parametrize("shape", ["area", "perimeter"])
@@ -184,7 +368,15 @@ def test_a_netlist_without_the_block_raises(reference, tmp_path):
 
 def test_a_simulation_that_prints_nothing_raises(reference, tmp_path, monkeypatch):
     monkeypatch.setattr(parasitics, "simulate", lambda text, folder: {})
-    with pytest.raises(parasitics.ParasiticsError, match="printed no c_vb_0"):
+    with pytest.raises(parasitics.ParasiticsError, match="printed no c_vb_hold_0"):
+        parasitics.measure(reference, CASES / "parasitics_divider.spice", "tt", tmp_path)
+
+
+def test_a_simulation_that_prints_only_the_hold_state_raises(reference, tmp_path, monkeypatch):
+    run = parasitics.simulate
+    monkeypatch.setattr(parasitics, "simulate", lambda text, folder: {name: value for name, value in run(text, folder).items()
+                                                                      if "track" not in name})
+    with pytest.raises(parasitics.ParasiticsError, match="printed no c_vb_track_0"):
         parasitics.measure(reference, CASES / "parasitics_divider.spice", "tt", tmp_path)
 
 

@@ -26,7 +26,7 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     make tables                                 # remeasure the device tables (islotune/tables/)
     make mc CHIP=ref                            # pedestal and offset over 300 mismatch samples, outside CI
 
-The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist, with the offset that C_P adds by equation (2).
+The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist in the hold state (M5 off), with the offset that C_P adds by equation (2). The hold node that M5 joins to VB while tracking is printed apart, because CHB is never reset and adds no offset.
 
 A chip file that fails its checks stops the command with one line that names the key, and nothing is written to `build/`. A sizing step that cannot be met stops with the step and its numbers. In both cases an earlier build of that chip stays as it was, because every build is made in a staging folder and swapped in only when it is whole.
 
