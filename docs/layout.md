@@ -24,4 +24,6 @@ V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the
 
 ## Extraction
 
-Sign-off extracts wire resistance (parasitics = "rc"). The wiring resistance in the reset loop is 19 ohm against the 224 ohm of R_on2 + R_on3. C_P at VB is 138.7 fF at tt, of which CHB is 83 fF, and adds an offset of 4.58 mV by equation (2). C_P and the offset come from `islotune build chips/ref.toml` on commit 23cabc9, and the loop resistance from the same layout's extracted netlist.
+Sign-off extracts wire resistance (parasitics = "rc"). The wiring resistance in the reset loop is 19 ohm against the 224 ohm of R_on2 + R_on3, from the extracted netlist of the layout of commit 23cabc9.
+
+C_P at VB is read with M5 off (H at VBUF) and is 28.4 fF at tt, which adds an offset of 0.937 mV by equation (2). While tracking, M5 joins the hold node to VB (110.3 fF, of which CHB is 83 fF). CHB is never reset and gives its charge back when H falls, so the hold node is printed apart and adds no offset. These figures come from `islotune build chips/ref.toml` on commit 848542a.
