@@ -5,14 +5,15 @@ import sys
 import pytest
 
 from islotune import chip as chipfile
-from islotune import parasitics, render, sizing
+from islotune import render, sizing
 
 
 @pytest.fixture(scope="session")
 def extracted_reference(tmp_path_factory):
-    """The reference chip built in a copy of the repository and extracted by signoff.
+    """The reference chip built in a copy of the repository, where the build also runs signoff extract.
 
-    Returns the copy's root, the chip, its steps and device table, and the extracted netlist's path.
+    Returns the copy's root, the chip, its steps and device table, the extracted netlist's path and
+    what the build printed.
     """
     for tool in ("magic", "ngspice", "signoff"):
         if shutil.which(tool) is None:
@@ -20,11 +21,12 @@ def extracted_reference(tmp_path_factory):
     root = tmp_path_factory.mktemp("extracted") / "root"
     shutil.copytree(render.ROOT, root, ignore=shutil.ignore_patterns("build", ".git", ".pytest_cache",
                                                                      "__pycache__", "*.egg-info"))
-    build = subprocess.run([sys.executable, "-m", "islotune", "build", "chips/ref.toml", "--no-extraction"],
-                           cwd=root, capture_output=True, text=True)
+    build = subprocess.run([sys.executable, "-m", "islotune", "build", "chips/ref.toml"], cwd=root,
+                           capture_output=True, text=True)
     assert build.returncode == 0, build.stdout[-1500:] + build.stderr[-1500:]
     chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
     steps = sizing.size(chip)
-    netlist = parasitics.extract(chip, root / "build" / "ref", root=root)
+    netlist = root / "build" / "ref" / "extracted" / f"{render.top_name(chip)}.spice"
+    assert netlist.exists(), build.stdout[-1500:]
     return {"root": root, "chip": chip, "steps": steps, "table": sizing.device_table(chip, steps),
-            "netlist": netlist}
+            "netlist": netlist, "printed": build.stdout}

@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -49,20 +48,12 @@ def _values(text):
 
 # REFERENCE CHIP, EXTRACTED
 @pytest.fixture(scope="module")
-def extracted(reference, tmp_path_factory):
-    """Build the reference chip in a copy of the repository, extract it with signoff, and measure C_P."""
-    for tool in ("magic", "ngspice", "signoff"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    root = tmp_path_factory.mktemp("parasitics") / "root"
-    shutil.copytree(render.ROOT, root, ignore=shutil.ignore_patterns("build", ".git", ".pytest_cache",
-                                                                     "__pycache__", "*.egg-info"))
-    build = subprocess.run([sys.executable, "-m", "islotune", "build", "chips/ref.toml"], cwd=root,
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout[-1500:] + build.stderr[-1500:]
-    netlist = parasitics.extract(reference, root / "build" / "ref", root=root)
-    figures = parasitics.measure(reference, netlist, "tt", root / "run")
-    return {"text": _merged(netlist.read_text()), "netlist": netlist, "figures": figures, "printed": build.stdout}
+def extracted(reference, extracted_reference):
+    """The reference chip built and extracted in a copy of the repository, and its C_P."""
+    netlist = extracted_reference["netlist"]
+    figures = parasitics.measure(reference, netlist, "tt", extracted_reference["root"] / "run")
+    return {"text": _merged(netlist.read_text()), "netlist": netlist, "figures": figures,
+            "printed": extracted_reference["printed"]}
 
 
 def _merged(text):
