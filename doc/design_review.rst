@@ -127,15 +127,16 @@ the notes are wrong.
      - medium
      - The pedestal and pedestal_mismatch rows read the largest step of VOUTP - VOUTN from its value at
        H rising, over the whole hold up to H falling.
-     - tests/test_benches.py holds the window of the rendered deck; the rows in ``signoff run``
+     - tests/test_benches.py holds the window of the rendered deck. The rows now read 0.351 mV at
+       ff -40 C and 0.440 mV over 40 samples (``.ci/run`` on commit 719c38a)
    * - R2
      - A weak M1 passes every row: with M1 cut from 2.08 to 0.42 um, VA is 377 mV short of VIN when H
        falls (schematic, ss 125 C) and the settling row still passes.
      - high
      - A recharge row of our own, \|VIN - VA\| 1 ns before H falls at actuator_max, at most 1 mV at
        every corner. Step 4 predicts it.
-     - recharge row at five corners; m1_fifth fault fails spec:recharge; recharge prediction in
-       tests/test_agreement.py
+     - recharge row at five corners, worst 0.267 mV at ss 125 C; the m1_fifth fault fails it by 55
+       to 415 mV (``.ci/run`` on commit 719c38a); recharge prediction in tests/test_agreement.py
    * - R3
      - C_P was measured with M5 on, so CHB (83 fF) was counted and the equation (2) offset printed as
        4.58 mV. CHB gives its charge back when H falls and adds no offset.
@@ -143,7 +144,8 @@ the notes are wrong.
      - C_P is measured in the hold state (H high, M5 off), and the hold node seen through M5 is
        printed apart.
      - tests/test_parasitics.py, including the equation (2) offset against the static bench's
-       divider intercept at tt
+       divider intercept at tt. C_P now reads 28.4 fF and its offset 0.937 mV (``islotune build``
+       on commit 848542a)
    * - R4
      - Step 5 said that each branch's own step stays under 5 mV, while each output moves 9.5 mV by R
        falling and 12.0 mV by H falling at ff 125 C.
@@ -171,7 +173,8 @@ the notes are wrong.
      - high
      - The settle post script takes its 1% band from the run's own span, the output after the step up
        less that after the step down, and refuses a span that does not rise.
-     - tests/test_measure.py, with the equation module's full scale replaced
+     - tests/test_measure.py, with the equation module's full scale replaced. Settling reads 91.7 ns
+       at ss 125 C (``.ci/run`` on commit 719c38a)
    * - R8
      - The review lived in two files and two folders.
      - low
@@ -181,5 +184,14 @@ the notes are wrong.
      - The sizing note gave eight figures without the run that made them, and one (8.36 mV) matched
        no named run.
      - low
-     - Each figure was rerun and is named with its commit and command, or removed.
+     - Each was rerun on commit 30e5c5e and replaced by that run's figure, named with its command.
+       None of the eight came out as written.
      - doc/sizing.md
+   * - L1
+     - The m4 of the VB track beside M3's via2 array has no via3, so it floats (0.70 fF to VB in the
+       extracted netlist of commit 719c38a) and the m3 under it carries the reset current alone. The
+       VA track has no such piece, so the branches differ there.
+     - medium
+     - Not mended yet. islotune/layout.py keeps via3 off the whole via2 array and leaves no gap for a
+       patch. The layout split of the views issue is the place for it.
+     - tests/test_layout.py, a listed miss in tests/misses.md

@@ -278,3 +278,48 @@ def test_via_box_refuses_a_box_under_the_cut_size():
     plan.via_box("via2", "VA", 0.0, 0.0, 0.28, 3.0)
     with pytest.raises(RuntimeError, match="via2 of VA"):
         plan.via_box("via2", "VA", 0.0, 0.0, 0.275, 3.0)
+
+
+# FLOATING METAL
+def _unjoined_pieces(gds):
+    import klayout.db as kdb
+
+    drawn = kdb.Layout()
+    drawn.read(str(gds))
+    top = drawn.top_cell()
+    to_um = kdb.CplxTrans(drawn.dbu)
+
+    def region(layer, datatype):
+        return kdb.Region(top.begin_shapes_rec(drawn.layer(layer, datatype)))
+
+    vias = {"m3": (region(69, 44), region(70, 44)), "m4": (region(70, 44), region(71, 44))}
+    metals = {"m3": region(70, 20), "m4": region(71, 20)}
+    found = []
+    for name, metal in metals.items():
+        below, above = vias[name]
+        for piece in metal.merged().each():
+            alone = kdb.Region(piece)
+            if (below & alone).is_empty() and (above & alone).is_empty():
+                found.append(f"{name} {piece.bbox().transformed(to_um)}")
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the VB track's m4 beside M3's via2 array floats")
+def test_every_m3_and_m4_piece_of_the_drawn_block_meets_a_via(extracted_reference):
+    gds = extracted_reference["root"] / "build" / "ref" / "dacea_ref.gds"
+    assert _unjoined_pieces(gds) == []
+
+
+def test_unjoined_piece_check_finds_a_floating_m4_and_passes_a_joined_one(tmp_path):
+    import klayout.db as kdb
+
+    drawn = kdb.Layout()
+    drawn.dbu = 0.001
+    top = drawn.create_cell("pieces")
+    for layer, datatype, (x1, y1, x2, y2) in [(70, 20, (0, 0, 10, 2)), (71, 20, (0, 0, 10, 2)),
+                                              (70, 44, (1, 0.5, 1.4, 0.9)), (69, 44, (2, 0.5, 2.3, 0.8)),
+                                              (71, 20, (20, 0, 25, 2))]:
+        top.shapes(drawn.layer(layer, datatype)).insert(kdb.DBox(x1, y1, x2, y2))
+    gds = tmp_path / "pieces.gds"
+    drawn.write(str(gds))
+    assert _unjoined_pieces(gds) == ["m4 (20,0;25,2)"]

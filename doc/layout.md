@@ -20,7 +20,7 @@ VA, VB and VIN run on met3 and met4, each as wide as its peak current needs at 6
 | VA, VB, VSS trunk | 72.8 mA | ff, -40 C | 5.36 um |
 | VIN | 5.96 mA | ff, -40 C | 0.44 um |
 
-V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the peak lasts about 22 ns in every 20 us. The vias and the met1 stubs of the switches are rated below that peak by the technology LEF's figures, and are not widened for it.
+V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the peak lasts about 22 ns in every 20 us. The vias and the met1 stubs of the switches are rated below that peak by the technology LEF's figures, and are not widened for it. One piece of the VB track's m4, from x = 23.16 to 28.98 um beside M3's via2 array, has no via3 and floats, so the m3 under it carries the reset current alone at twice the density drawn for (a listed miss in tests/misses.md).
 
 ## Extraction
 
