@@ -10,7 +10,7 @@ import math
 
 import numpy as np
 
-from islotune import devices, equations
+from islotune import devices, equations, render
 
 # SAFETY MARGIN OF EVERY STEP
 MARGIN = 3.0
@@ -55,7 +55,6 @@ VA_PARASITIC = 0.3e-12    # F, VA wiring, M1, M2 and M4 junctions, an upper esti
 # the follower bootstraps its own gate, so the node is far smaller than W L C_ox.
 GATE_NODE_40_1 = 8.5e-15  # F
 INVERTER_DELAY_SHARE = 0.2  # of t_gap, for the D inverter driving the M1 nfet gate
-RECHARGE_READ = 1.0       # ns before H falls, where the recharge bench reads VA
 
 
 class SizingError(ValueError):
@@ -175,7 +174,7 @@ def recharge_switch(chip, phases, tables):
     with the nfet's gate drive VBUF - V_IN over a source at V_IN and the pfet's V_IN over a well at
     VBUF. The D inverter then drives the M1 nfet gate within a fifth of t_gap at the slowest corner.
     The step predicts the recharge row at every corner, V_IN exp(-t / (R_on C)) with t the time from
-    D falling to the bench's reading RECHARGE_READ before H falls.
+    D falling to the bench's reading, render.READ_LEAD before H falls.
     """
     c_series = chip.cs * chip.actuator_max / (chip.cs + chip.actuator_max) * 1e-12 + VA_PARASITIC
     r_on_max = phases["t_recharge"] * 1e-9 / (c_series * math.log(MARGIN * chip.vin / RESET_MAX))
@@ -189,7 +188,7 @@ def recharge_switch(chip, phases, tables):
     size = _fingers(ron_w / r_on_max)
 
     # RESIDUAL AT THE READING
-    read = (phases["t_recharge"] - RECHARGE_READ) * 1e-9
+    read = (phases["t_recharge"] - render.READ_LEAD) * 1e-9
     residual = {corner: 1e3 * equations.rc_residual(chip.vin, gate(corner) / size["w"], c_series, read)
                 for corner in tables.corners}
     worst = max(residual, key=residual.get)

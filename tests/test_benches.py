@@ -180,7 +180,7 @@ def test_recharge_reads_vin_less_va_1_ns_before_h_falls(decks):
     assert "let short = v(VIN) - v(VA)" in commands
     read = re.search(r"(?m)^meas tran recharge_v find short at=(\S+)$", deck)
     assert _ns(read[1]) == pytest.approx(h_falls[2] - 1.0)
-    assert _ns(read[1]) == pytest.approx(h_falls[2] - sizing.RECHARGE_READ)
+    assert _ns(read[1]) == pytest.approx(h_falls[2] - render.READ_LEAD)
     assert "let recharge_mv = 1e3 * abs(recharge_v)" in commands
     assert len(_runs(deck)) == 1
 
