@@ -39,9 +39,9 @@ RES_SEGMENT_MAX = 25.0    # um, longest straight resistor segment of the layout
 GMIN = 1e-12              # S
 
 # DESIGN CHOICES
-RESET_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)  # um, tried in order
-RESET_RATIOS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0)       # W2 / W3, tried in order at each length
-HOLD_WIDTHS = (0.42, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)  # um, tried in order
+RESET_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)  # um, tried from the shortest
+RESET_RATIOS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0)       # W2 / W3, tried from the least at each length
+HOLD_WIDTHS = (0.42, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)  # um, tried from the narrowest
 FOLLOWER_L = 2.0          # um, long for follower matching, which the offset stretch row reads
 FOLLOWER_VSD = 4.0        # V, source to drain of a follower with its output near 4.4 V
 SOURCE_VSD = 0.5          # V, source to drain of M8 and M9 at the top of the output range
@@ -155,9 +155,9 @@ def track_drift(chip, phases, tables):
                                                                   chip.actuator_max)
     float_time = (chip.period - chip.pulse) * 1e-9
     tried = []
-    for length in RESET_LENGTHS:
+    for length in sorted(RESET_LENGTHS):
         ioff, leaky = _worst(tables, lambda corner: tables.ioff("nfet", corner, length, chip.vin))
-        for ratio in RESET_RATIOS:
+        for ratio in sorted(RESET_RATIOS):
             switch = reset_switches(chip, phases, tables, length, ratio)
             drift = ioff * switch["m3"]["w"] * float_time / ((chip.cs + chip.actuator_min) * 1e-12)
             if drift <= budget:
@@ -225,7 +225,7 @@ def hold(chip, phases, tables, follower):
     v_b = chip.vin - equations.divider_difference(chip.vin, chip.cs, chip.actuator_max)
     c_gate = _gate_node(follower)
     tried = []
-    for width in HOLD_WIDTHS:
+    for width in sorted(HOLD_WIDTHS):
         size = _fingers(width)
         area, perimeter = _diffusion(size["w"], 1)
         reverse = chip.vbuf - chip.vin
@@ -366,7 +366,9 @@ def predictions(chip, steps, tables):
     source = tables.pfet_dc("tt", SOURCE_L, follower["source"]["density"], SOURCE_VSD)
     gm = dc["gm_over_i"] * current
     gain = gm / (gm + (dc["gds_over_i"] + source["gds_over_i"]) * current)
-    least = min(bias["current_spread"].values())
+    spread = bias["current_spread"]
+    least_corner = min(spread, key=spread.get)
+    least = spread[least_corner]
     gm_least = tables.pfet_dc("tt", FOLLOWER_L, follower["density"] * least / current, FOLLOWER_VSD)["gm_over_i"] * least
     settle = _settle(span, follower["c_load"], least, gm_least)
     tenth = 0.1 * least
@@ -383,6 +385,7 @@ def predictions(chip, steps, tables):
             "injection_offset_mv": reset["injection_offset_mv"],
             "intercept_mv": 1e3 * gain * intercept,
             "settle_ns": settle,
+            "least_current_corner": least_corner,
             "settle_tenth_ns": _settle(span, follower["c_load"], tenth, gm_tenth),
             "pedestal_mv": hold_step["pedestal_mv"],
             "single_pedestal_mv": hold_step["single_pedestal_mv"],

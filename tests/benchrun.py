@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -14,6 +15,23 @@ POST = {"static": "static", "settle": "settle"}
 
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def operating_point(folder, corner, body, results):
+    """Run .op on a small deck of our own and return the values that its echo line prints."""
+    if shutil.which("ngspice") is None:
+        raise AssertionError("ngspice is not on PATH")
+    deck = folder / f"op_{corner}.sp"
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in results.items())
+    printed = " ".join(f"$&{name}" for name in results)
+    deck.write_text(f"* direct operating point at {corner}\n{devices.header(corner)}{body}\n"
+                    f".control\nset num_threads=1\nop\n{lets}\necho RESULT {printed}\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", deck.name], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    line = next((line for line in result.stdout.splitlines() if line.startswith("RESULT")), None)
+    if line is None:
+        raise AssertionError(f"ngspice printed no RESULT line:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return dict(zip(results, map(float, line.split()[1:])))
 
 
 def simulate(folder, chip, steps, table, name, corner="tt", extra="", netlist=None):

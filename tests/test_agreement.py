@@ -3,10 +3,11 @@
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
 from islotune import chip as chipfile
-from islotune import render, sizing
+from islotune import measure, render, sizing
 
 from benchrun import simulate
 
@@ -19,56 +20,143 @@ def bench(tmp_path_factory):
     steps = sizing.size(chip)
     table = sizing.device_table(chip, steps)
     root = tmp_path_factory.mktemp("agreement")
-    names = ("static", "settle", "pedestal", "droop")
+    runs = {"static": ("static", "tt"), "settle": ("settle", "tt"), "pedestal": ("pedestal", "tt"),
+            "droop": ("droop", "tt"), "quiescent_tt": ("quiescent", "tt"),
+            "quiescent_least": ("quiescent", steps["predictions"]["least_current_corner"]),
+            "reset_slow": ("reset", steps["reset"]["slow_corner"]),
+            "reset_charge": ("reset", steps["reset"]["charge_corner"])}
+
+    # VB floats through the track before the measured pulse; read it 1 us into it and 10 ns before its end
+    timing = render.bench_timing(chip, steps)
+    track = (timing["pulses"][1]["end"] + 1000.0, timing["measured"]["h_rise"] - 10.0)
+    drift = "\n".join([f"meas tran vb_early find v(VB) at={track[0]:g}n",
+                       f"meas tran vb_late find v(VB) at={track[1]:g}n",
+                       f"let drift_mv = 1e3 * (vb_early - vb_late) * {(chip.period - chip.pulse) / (track[1] - track[0]):.9g}",
+                       "print drift_mv"])
+    runs["drift"] = ("quiescent", steps["reset"]["leaky_corner"], drift)
+
+    def run(item):
+        label, (name, corner, *extra) = item
+        return label, simulate(root / label, chip, steps, table, name, corner, *extra)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = pool.map(lambda name: simulate(root / name, chip, steps, table, name), names)
-        figures = dict(zip(names, results))
-        # VB floats through the track before the measured pulse; read it 1 us into it and 10 ns before its end
-        timing = render.bench_timing(chip, steps)
-        track = (timing["pulses"][1]["end"] + 1000.0, timing["measured"]["h_rise"] - 10.0)
-        extra = "\n".join([f"meas tran vb_early find v(VB) at={track[0]:g}n",
-                           f"meas tran vb_late find v(VB) at={track[1]:g}n",
-                           f"let drift_mv = 1e3 * (vb_early - vb_late) * {(chip.period - chip.pulse) / (track[1] - track[0]):.9g}",
-                           "print drift_mv"])
-        figures["drift"] = simulate(root / "drift", chip, steps, table, "quiescent", "ff_hot", extra)
-    return steps["predictions"], figures
+        figures = dict(pool.map(run, runs.items()))
+    _, _, c, out, divider = measure.read_static(root / "static" / measure.STATIC_FILE)
+    figures["static"]["follower_gain"] = np.polyfit(divider, out, 1)[0]
+    return steps, figures
 
 
 # GAIN
-def test_predicted_gain_within_two_percent_of_the_static_slope(bench):
-    predicted, figures = bench
-    slope = 1.0 + figures["static"]["gain_error_pct"] / 100.0
-    assert abs(predicted["gain"] - slope) <= 0.02, (predicted["gain"], slope)
+def test_predicted_gain_error_within_a_quarter_of_the_follower_slope(bench):
+    """The prediction is the follower's gm / (gm + g_ds6 + g_ds8), so it is held to the slope of VOUTP - VOUTN
+    against the bench's own VA - VB."""
+    steps, figures = bench
+    predicted = steps["predictions"]["gain_error_pct"]
+    measured = 100.0 * (figures["static"]["follower_gain"] - 1.0)
+    assert measured < 0.0
+    assert 0.8 <= predicted / measured <= 1.25, (predicted, measured)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the divider's own slope is 0.5% over equation (1)")
+def test_predicted_gain_error_within_a_factor_of_two_of_the_static_bench(bench):
+    steps, figures = bench
+    predicted = steps["predictions"]["gain_error_pct"]
+    measured = figures["static"]["gain_error_pct"]
+    assert measured < 0.0
+    assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
 
 
 @pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the half-split injection model reads 2.6 times high")
 def test_predicted_intercept_within_a_factor_of_two_of_the_static_intercept(bench):
-    predicted, figures = bench
+    steps, figures = bench
+    predicted = steps["predictions"]["intercept_mv"]
     measured = figures["static"]["offset_intercept_mv"]
     assert measured > 0.0
-    assert 0.5 <= predicted["intercept_mv"] / measured <= 2.0, (predicted["intercept_mv"], measured)
+    assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
+
+
+# RESET
+def test_predicted_reset_residual_bounds_the_bench_within_a_factor_of_2_5(bench):
+    """Step 2 predicts the residual at the corner of the largest R_on W, where the bench reads it too.
+
+    The figure is v_start exp(-t / tau) after about six time constants, so a factor of 2.5 holds tau
+    within about 15%.
+    """
+    steps, figures = bench
+    predicted = steps["predictions"]["reset_residual_mv"]
+    measured = figures["reset_slow"]["vb_residual_mv"]
+    assert measured > 0.0
+    assert 1.0 <= predicted / measured <= 2.5, (predicted, measured)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the R fall excursion model reads 2.4 times high")
+def test_predicted_excursion_within_a_factor_of_two_at_the_charge_corner(bench):
+    """Step 2's excursion of VB when R falls, (q2 + q3) over the VA node, against the reset bench's swing."""
+    steps, figures = bench
+    predicted = steps["reset"]["excursion_mv"]
+    measured = figures["reset_charge"]["vb_injection_mv"]
+    assert measured > 0.0
+    assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
+
+
+# SUPPLY CURRENT
+def test_predicted_quiescent_current_within_5_percent_at_typical(bench):
+    steps, figures = bench
+    predicted = steps["predictions"]["quiescent_ua"]
+    measured = figures["quiescent_tt"]["iq_ua"]
+    assert measured > 0.0
+    assert predicted == pytest.approx(measured, rel=0.05, abs=0.0)
+
+
+@pytest.mark.parametrize("run", ["quiescent_least", "drift"])
+def test_bias_spread_within_5_percent_of_the_bench_current(bench, run):
+    """The branch and both followers draw (k + 2) times the follower current of step 7's spread."""
+    steps, figures = bench
+    corner = {"quiescent_least": steps["predictions"]["least_current_corner"],
+              "drift": steps["reset"]["leaky_corner"]}[run]
+    bias = steps["bias"]
+    predicted = 1e6 * (bias["ratio"] + 2) * bias["current_spread"][corner]
+    assert predicted == pytest.approx(figures[run]["iq_ua"], rel=0.05, abs=0.0), corner
 
 
 # SETTLING, DRIFT AND HOLD
-@pytest.mark.parametrize("bench_name, figure, factor", [
-    ("settle", "settle_ns", 2.5),
-    ("drift", "drift_mv", 3.0),
-    ("pedestal", "pedestal_mv", 3.0),
-    ("droop", "droop_mv", 3.0),
+def test_predicted_settling_bounds_the_bench_within_a_factor_of_two(bench):
+    """Slew at the least corner current and then ln(100) time constants is an upper estimate."""
+    steps, figures = bench
+    predicted = steps["predictions"]["settle_ns"]
+    measured = figures["settle"]["settle_ns"]
+    assert measured > 0.0
+    assert 1.0 <= predicted / measured <= 2.0, (predicted, measured)
+
+
+@pytest.mark.parametrize("bench_name, figure", [
+    ("drift", "drift_mv"),
+    ("pedestal", "pedestal_mv"),
 ])
-def test_prediction_within_the_stated_factor_of_the_bench(bench, bench_name, figure, factor):
-    predicted, figures = bench
+def test_prediction_within_a_factor_of_1_5_of_the_bench(bench, bench_name, figure):
+    steps, figures = bench
+    predicted = steps["predictions"][figure]
     measured = figures[bench_name][figure]
     assert measured > 0.0
-    assert 1.0 / factor <= predicted[figure] / measured <= factor, (predicted[figure], measured)
+    assert 1.0 / 1.5 <= predicted / measured <= 1.5, (predicted, measured)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the hold node leaks about twice the predicted current")
+def test_predicted_droop_within_a_factor_of_two_of_the_bench(bench):
+    steps, figures = bench
+    predicted = steps["predictions"]["droop_mv"]
+    measured = figures["droop"]["droop_mv"]
+    assert measured > 0.0
+    assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
 
 
 @pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: each output moves about twice the first model's step")
 def test_predicted_single_branch_step_within_a_factor_of_two_of_the_bench(bench):
-    predicted, figures = bench
+    steps, figures = bench
+    predicted = steps["predictions"]["single_pedestal_tt_mv"]
     measured = figures["pedestal"]["branch_step_mv"]
     assert measured > 0.0
-    assert 0.5 <= predicted["single_pedestal_tt_mv"] / measured <= 2.0, (predicted["single_pedestal_tt_mv"], measured)
+    assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
 
 
 # RECHARGE
@@ -87,5 +175,5 @@ def test_predicted_recharge_within_a_factor_of_two_of_the_extracted_bench(extrac
 
 
 def test_predicted_settling_at_a_tenth_of_the_bias_exceeds_the_pulse(bench):
-    predicted, _ = bench
-    assert predicted["settle_tenth_ns"] > 250.0
+    steps, _ = bench
+    assert steps["predictions"]["settle_tenth_ns"] > 250.0

@@ -46,16 +46,16 @@ def test_reset_start_values_of_the_review():
 
 def test_reset_time_hand_value():
     # 2 * 100 ohm * 100 pF * ln(63.46)
-    assert equations.reset_time(100.0, 100e-12, 0.06346, 1e-3) == pytest.approx(83.01e-9, rel=1e-3)
+    assert equations.reset_time(100.0, 100e-12, 0.06346, 1e-3) == pytest.approx(83.01e-9, rel=1e-3, abs=0.0)
 
 
 def test_rc_settle_and_bandwidth_hand_values():
-    assert equations.rc_settle_time(1e3, 1e-12, 1.0, 0.01) == pytest.approx(4.605e-9, rel=1e-3)
+    assert equations.rc_settle_time(1e3, 1e-12, 1.0, 0.01) == pytest.approx(4.605e-9, rel=1e-3, abs=0.0)
     assert equations.settle_bandwidth(250e-9) == pytest.approx(2.9317e6, rel=1e-4)
 
 
 def test_hold_equations_hand_values():
-    assert equations.hold_capacitance(1.71e-12, 20e-6, 2e-3, 3.0) == pytest.approx(51.3e-15)
+    assert equations.hold_capacitance(1.71e-12, 20e-6, 2e-3, 3.0) == pytest.approx(51.3e-15, rel=1e-6, abs=0.0)
     assert equations.droop(1.71e-12, 51.3e-15, 20e-6) == pytest.approx(0.6667e-3, rel=1e-3)
     assert equations.injection_step(1e-15, 100e-15) == pytest.approx(0.01)
 

@@ -7,6 +7,8 @@ import pytest
 from islotune import chip as chipfile
 from islotune import cli, devices, sizing
 
+from benchrun import operating_point
+
 
 @pytest.fixture(scope="module")
 def tables():
@@ -22,6 +24,37 @@ class _Corners:
     corners = ("tt", "ss_cold")
 
 
+class _Scaled:
+    """The device tables with one query multiplied by a factor."""
+
+    def __init__(self, tables, query, factor):
+        self.tables, self.query, self.factor = tables, query, factor
+
+    def __getattr__(self, name):
+        method = getattr(self.tables, name)
+        if name != self.query:
+            return method
+        return lambda *arguments, **keywords: self.factor * method(*arguments, **keywords)
+
+
+class _FollowerVsg:
+    """Two corners of the device tables, with the follower's |V_GS| set by corner."""
+
+    corners = _Corners.corners
+
+    def __init__(self, tables, vsg):
+        self.tables, self.vsg = tables, vsg
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def pfet_dc(self, corner, length, density, vsd):
+        values = dict(self.tables.pfet_dc(corner, length, density, vsd))
+        if vsd == sizing.FOLLOWER_VSD:
+            values["vsg"] = self.vsg[corner]
+        return values
+
+
 # WORST CORNER
 @pytest.mark.parametrize("values", [(1.0, 2.0), (2.0, 1.0)])
 def test_worst_picks_the_greater_and_the_least_in_both_orders(values):
@@ -33,7 +66,7 @@ def test_worst_picks_the_greater_and_the_least_in_both_orders(values):
 # STEP 1
 def test_phase_budget_splits_what_the_gaps_leave(reference):
     phases = sizing.phase_budget(reference)
-    assert phases["t_reset"] == phases["t_recharge"] == pytest.approx((250.0 - 15.0) / 2.0)
+    assert phases["t_reset"] == phases["t_recharge"] == pytest.approx((250.0 - 15.0) / 2.0, rel=1e-6, abs=0.0)
     with pytest.raises(sizing.SizingError) as error:
         sizing.phase_budget(reference, t_gap=90.0)
     assert error.value.step == 1
@@ -43,7 +76,7 @@ def test_phase_budget_splits_what_the_gaps_leave(reference):
 def test_reset_switch_hand_calculation(reference, tables):
     # 117.5 ns / (100 pF * ln(3 * 63.46 mV / 1 mV)) = 223.85 ohm for R_on2 + R_on3
     step = sizing.reset_switches(reference, sizing.phase_budget(reference), tables, 1.0, 1.5)
-    assert step["r_sum_max"] == pytest.approx(223.85, rel=1e-3)
+    assert step["r_sum_max"] == pytest.approx(223.85, rel=1e-3, abs=0.0)
     ron_w = tables.ron_w("nfet", "ss_hot", 1.0, 5.0)
     assert step["slow_corner"] == "ss_hot"
     assert step["m3"]["w"] >= ron_w * (1.0 + 1.0 / 1.5) / 223.85
@@ -68,6 +101,25 @@ def test_track_drift_takes_the_shortest_length_then_the_least_ratio(reference, t
         assert 1e3 * drift > step["drift_budget_mv"]
 
 
+def test_track_drift_pair_by_hand(reference, tables):
+    # budget 0.25 * 1% * 110.505 mV = 0.2763 mV. At L = 1 um and k = 1.5, W3 = 4323.8 ohm um * (1 + 1/1.5)
+    # / 223.85 ohm = 32.19 um, drawn 32.2 um, and 41.345 pA/um * 32.2 um * 19.75 us / 100.5 pF = 0.2616 mV
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    assert (step["l"], step["ratio"]) == (1.0, 1.5)
+    assert step["m3"]["w"] == pytest.approx(32.2, rel=1e-6, abs=0.0)
+    assert step["ioff"] == pytest.approx(41.345e-12, rel=1e-3, abs=0.0)
+    assert step["drift_budget_mv"] == pytest.approx(0.2763, rel=1e-3, abs=0.0)
+    assert step["drift_mv"] == pytest.approx(0.2616, rel=1e-3, abs=0.0)
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_track_drift_takes_the_same_pair_whatever_the_order_of_the_lists(reference, tables, monkeypatch, order):
+    monkeypatch.setattr(sizing, "RESET_LENGTHS", order(sizing.RESET_LENGTHS))
+    monkeypatch.setattr(sizing, "RESET_RATIOS", order(sizing.RESET_RATIOS))
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    assert (step["l"], step["ratio"]) == (1.0, 1.5)
+
+
 def test_track_drift_fails_with_its_numbers_when_no_length_holds(reference, tables):
     fast = chipfile.parse({**reference.__dict__, "rate": 5.0})
     with pytest.raises(sizing.SizingError) as error:
@@ -76,14 +128,61 @@ def test_track_drift_fails_with_its_numbers_when_no_length_holds(reference, tabl
     assert "L 2 with k 3" in str(error.value)
 
 
+def test_m3_channel_charge_matches_a_direct_operating_point(reference, tables, tmp_path):
+    # the drawn M3 with drain and source at VSS, gate at 0 V and at VBUF; q3 is half of the difference
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    m3 = step["m3"]
+    body = f"Vg g 0 dc {{gate}}\nXM3 0 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={m3['w']:g} L={m3['l']:g} nf={m3['nf']}"
+    charge = "@m.xm3.msky130_fd_pr__nfet_g5v0d10v5[qg]"
+    gate = {}
+    for volts in (0.0, 5.0):
+        folder = tmp_path / f"gate_{volts:g}"
+        folder.mkdir()
+        gate[volts] = operating_point(folder, step["charge_corner"], body.format(gate=volts), {"qg": charge})["qg"]
+    assert step["q3"] == pytest.approx(0.5 * (gate[5.0] - gate[0.0]), rel=0.05, abs=0.0)
+
+
 # STEP 4
 def test_recharge_switch_hand_calculation(reference, tables):
     # 117.5 ns / ((100 * 4 / 104 pF + 0.3 pF) * ln(3 * 3.3 V / 1 mV))
     step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables)
     c_series = 400.0 / 104.0 * 1e-12 + 0.3e-12
-    assert step["r_on_max"] == pytest.approx(117.5e-9 / (c_series * math.log(9900.0)), rel=1e-6)
+    assert step["r_on_max"] == pytest.approx(117.5e-9 / (c_series * math.log(9900.0)), rel=1e-6, abs=0.0)
     assert step["r_on"] <= step["r_on_max"]
-    assert step["inverter"]["n"]["w"] >= sizing.WIDTH_MIN
+
+
+def test_transmission_gate_takes_both_halves_at_the_slowest_corner(reference, tables):
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables)
+    parallel = {corner: 1.0 / (1.0 / tables.ron_w("nfet", corner, 0.5, 1.7, 3.3)
+                               + 1.0 / tables.ron_w("pfet", corner, 0.5, 3.3, 1.7))
+                for corner in tables.corners}
+    slow = max(parallel, key=parallel.get)
+    assert step["slow_corner"] == slow
+    assert step["ron_w"] == pytest.approx(parallel[slow], rel=1e-9, abs=0.0)
+    assert step["ron_w"] < 0.8 * tables.ron_w("nfet", slow, 0.5, 1.7, 3.3)
+
+
+def test_transmission_gate_matches_a_direct_operating_point(reference, tables, tmp_path):
+    # both halves of M1 at its drawn size, VIN at 3.3 V on one side and 50 mV less on the other
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables)
+    size = f"W={step['w']:g} L=0.5 nf={step['nf']}"
+    body = (f"Vbuf b 0 dc 5\nVin s 0 dc 3.3\nVa a 0 dc 3.25\n"
+            f"XN s b a 0 sky130_fd_pr__nfet_g5v0d10v5 {size}\nXP s 0 a b sky130_fd_pr__pfet_g5v0d10v5 {size}")
+    values = operating_point(tmp_path, step["slow_corner"], body, {"ron": "0.05 / abs(i(vin))"})
+    assert step["r_on"] == pytest.approx(values["ron"], rel=0.03, abs=0.0)
+
+
+def test_inverter_width_by_hand_when_it_is_above_the_minimum(reference, tables):
+    # The drawn M1 needs far less than the minimum width, so the gate is made 300 times larger here.
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), _Scaled(tables, "gate_cap", 300.0))
+    gate = 300.0 * tables.gate_cap("nfet", "tt", 0.5, 5.0) * step["w"] * 0.5
+    assert step["gate_cap"] == pytest.approx(gate, rel=1e-9, abs=0.0)
+    for kind in ("n", "p"):
+        ron_w = max(tables.ron_w(f"{kind}fet", corner, 0.5, 5.0) for corner in tables.corners)
+        need = ron_w * gate * math.log(2.0) / 1e-9   # a fifth of the 5 ns gap
+        inverter = step["inverter"][kind]
+        assert need > sizing.WIDTH_MIN
+        assert need <= inverter["w"] <= need + 0.01 * inverter["nf"], (kind, need, inverter)
 
 
 # STEP 5
@@ -96,6 +195,43 @@ def test_hold_meets_droop_and_pedestal_with_margin(reference, tables):
     assert step["r_on"] * (step["c_hold"] + step["c_gate"]) <= 0.1 * reference.pulse * 1e-9
     # gmin alone puts 1.7 pA on a node 1.7 V below its well
     assert step["i_leak"] >= 1.7e-12
+
+
+def _hold_settling(reference, tables, follower, width, monkeypatch):
+    monkeypatch.setattr(sizing, "HOLD_WIDTHS", (width,))
+    step = sizing.hold(dataclasses.replace(reference, pulse=1e6), None, tables, follower)
+    return step["r_on"] * (step["c_hold"] + step["c_gate"])
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_hold_takes_the_narrowest_width_that_settles(reference, tables, monkeypatch, order):
+    follower = sizing.follower_bias(reference, tables)
+    widths = sizing.HOLD_WIDTHS
+    settling = {width: _hold_settling(reference, tables, follower, width, monkeypatch) for width in widths}
+    # a pulse that the narrowest width just misses
+    limit = 0.5 * (settling[min(widths)] + min(settling.values()))
+    meets = [width for width in widths if settling[width] <= limit]
+    assert meets and min(widths) not in meets
+    monkeypatch.setattr(sizing, "HOLD_WIDTHS", order(widths))
+    step = sizing.hold(dataclasses.replace(reference, pulse=10.0 * limit * 1e9), None, tables, follower)
+    assert step["w"] == pytest.approx(min(meets), rel=1e-6, abs=0.0)
+
+
+def test_hold_figures_by_hand(reference, tables):
+    follower = sizing.follower_bias(reference, tables)
+    step = sizing.hold(reference, sizing.phase_budget(reference), tables, follower)
+    node = step["c_hold"] + step["c_gate"]
+    area, perimeter = 0.42 * 0.29, 0.42 + 2 * 0.29
+    leak = max(tables.junction("pfet", corner, 1.7)["leak_area"] * area
+               + tables.junction("pfet", corner, 1.7)["leak_perimeter"] * perimeter for corner in tables.corners)
+    assert step["i_leak"] == pytest.approx(leak + 1.7e-12, rel=1e-6, abs=0.0)
+    assert step["droop_mv"] == pytest.approx(1e3 * step["i_leak"] * 20e-6 / node, rel=1e-9, abs=0.0)
+    # single-branch step at typical, half of M5's channel charge with V_B at 3.3 V * 100 / 104
+    v_b = 3.3 * 100.0 / 104.0
+    charge = tables.channel_charge("pfet", "tt", 0.5, v_b, 5.0 - v_b)
+    assert step["single_pedestal_tt_mv"] == pytest.approx(1e3 * 0.5 * 0.42 * 0.5 * charge / node, rel=1e-6, abs=0.0)
+    # C_gate of a 55.14/2 follower, 8.5 fF scaled from 40/1
+    assert step["c_gate"] == pytest.approx(8.5e-15 * follower["w"] * 2.0 / 40.0, rel=1e-9, abs=0.0)
 
 
 def test_hold_fails_when_no_switch_settles_its_gate(reference, tables):
@@ -112,8 +248,8 @@ def test_hold_fails_when_no_switch_settles_its_gate(reference, tables):
 def test_follower_bandwidth_hand_calculation(reference, tables):
     step = sizing.follower_bias(reference, tables)
     # 3 ln(100) / (2 pi 250 ns) = 8.795 MHz into 1.2 pF
-    assert step["f3db"] == pytest.approx(8.795e6, rel=1e-3)
-    assert step["gm_needed"] == pytest.approx(2.0 * math.pi * 8.795e6 * 1.2e-12, rel=1e-3)
+    assert step["f3db"] == pytest.approx(8.795e6, rel=1e-3, abs=0.0)
+    assert step["gm_needed"] == pytest.approx(2.0 * math.pi * 8.795e6 * 1.2e-12, rel=1e-3, abs=0.0)
     assert step["current"] * step["gm_over_i"] >= step["gm_needed"]
     assert step["gm_over_i"] >= sizing.FOLLOWER_GM_OVER_I
 
@@ -124,6 +260,14 @@ def test_follower_headroom_fails_the_step_with_its_corner(reference, tables):
         sizing.follower_bias(low, tables)
     assert error.value.step == 6
     assert "ss_cold" in str(error.value)
+
+
+@pytest.mark.parametrize("vsg", [(1.1, 1.3), (1.3, 1.1)])
+def test_follower_headroom_takes_the_corner_of_least_room_in_both_orders(reference, tables, vsg):
+    stub = _FollowerVsg(tables, dict(zip(_Corners.corners, vsg)))
+    step = sizing.follower_bias(reference, stub)
+    assert step["headroom_corner"] == _Corners.corners[vsg.index(1.3)]
+    assert step["headroom_v"] == pytest.approx(5.0 - 3.3 - 1.3, rel=1e-6, abs=0.0)
 
 
 def test_follower_headroom_just_holds_and_just_fails(reference, tables):
@@ -139,8 +283,8 @@ def test_bias_branch_gives_the_follower_current_at_typical(reference, tables):
     follower = sizing.follower_bias(reference, tables)
     bias = sizing.bias_branch(reference, follower, tables)
     resistance = bias["segments"] * bias["segment_l"] * tables.res_sheet("tt")
-    assert (reference.vbuf - bias["vsg"]) / resistance / bias["ratio"] == pytest.approx(follower["current"], rel=0.01)
-    assert bias["current_spread"]["tt"] == pytest.approx(follower["current"], rel=0.02)
+    assert (reference.vbuf - bias["vsg"]) / resistance / bias["ratio"] == pytest.approx(follower["current"], rel=0.01, abs=0.0)
+    assert bias["current_spread"]["tt"] == pytest.approx(follower["current"], rel=0.02, abs=0.0)
     assert bias["segment_l"] <= sizing.RES_SEGMENT_MAX
 
 
@@ -149,6 +293,61 @@ def test_predictions_at_a_tenth_of_the_bias_exceed_the_pulse(reference, tables):
     predicted = sizing.size(reference, tables)["predictions"]
     assert predicted["settle_ns"] < reference.pulse < predicted["settle_tenth_ns"]
     assert predicted["quiescent_ua"] < 100.0
+
+
+@pytest.mark.parametrize("spread", [(4e-6, 6e-6), (6e-6, 4e-6)])
+def test_settling_is_predicted_at_the_least_corner_current_in_both_orders(reference, tables, spread):
+    steps = sizing.size(reference, tables)
+    steps["bias"] = {**steps["bias"], "current_spread": dict(zip(_Corners.corners, spread))}
+    predicted = sizing.predictions(reference, steps, tables)
+    least = _Corners.corners[spread.index(4e-6)]
+    follower = steps["follower"]
+    gm = tables.pfet_dc("tt", 2.0, follower["density"] * 4e-6 / follower["current"], 4.0)["gm_over_i"] * 4e-6
+    span = 3.3 * (1.0 - 100.0 / 104.0) - 3.3 * (1.0 - 100.0 / 100.5)
+    hand = 1e9 * (span * 1.2e-12 / 4e-6 + 1.2e-12 / gm * math.log(100.0))
+    assert predicted["least_current_corner"] == least
+    assert predicted["settle_ns"] == pytest.approx(hand, rel=1e-3, abs=0.0)
+
+
+def test_quiescent_current_and_gain_by_hand(reference, tables):
+    steps = sizing.size(reference, tables)
+    predicted = steps["predictions"]
+    # 4 * 5.5 uA in the bias branch and 5.5 uA in each follower
+    assert steps["follower"]["current"] == pytest.approx(5.5e-6, rel=1e-6, abs=0.0)
+    assert predicted["quiescent_ua"] == pytest.approx(6 * 5.5, rel=1e-6, abs=0.0)
+    follower = tables.pfet_dc("tt", 2.0, steps["follower"]["density"], 4.0)
+    source = tables.pfet_dc("tt", 2.0, steps["follower"]["source"]["density"], 0.5)
+    loss = (follower["gds_over_i"] + source["gds_over_i"]) / follower["gm_over_i"]
+    assert predicted["gain_error_pct"] == pytest.approx(-100.0 * loss / (1.0 + loss), rel=1e-6, abs=0.0)
+    assert predicted["gain_error_pct"] < 0.0
+
+
+def test_reset_predictions_by_hand(reference, tables):
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    # v_start e^(-117.5 ns / (R_on2 + R_on3) 100 pF)
+    v_start = 3.3 * 4.0 / (2.0 * 104.0)   # V_IN C_max / (2 (C_S + C_max))
+    ron_w = tables.ron_w("nfet", "ss_hot", 1.0, 5.0)
+    r_sum = ron_w / step["m2"]["w"] + ron_w / step["m3"]["w"]
+    assert step["residual_mv"] == pytest.approx(1e3 * v_start * math.exp(-117.5e-9 / (r_sum * 100e-12)), rel=1e-6, abs=0.0)
+    # half of M3's channel charge at the corner of most charge, over C_S + C_min and M3's drain
+    charge = max(tables.channel_charge("nfet", corner, 1.0, 5.0) for corner in tables.corners)
+    assert step["q3"] == pytest.approx(0.5 * step["m3"]["w"] * 1.0 * charge, rel=1e-9, abs=0.0)
+    assert step["injection_offset_mv"] == pytest.approx(1e3 * step["q3"] / (100.5e-12 + step["c_drain"]), rel=1e-9, abs=0.0)
+    # both switches' half charges over the VA node, C_min + 0.3 pF of wiring + M3's drain
+    q2 = 0.5 * step["m2"]["w"] * 1.0 * charge
+    assert step["excursion_mv"] == pytest.approx(1e3 * (q2 + step["q3"]) / (0.5e-12 + 0.3e-12 + step["c_drain"]), rel=1e-9, abs=0.0)
+    # drain of M3, four fingers of 8.05 um in three strips of 0.29 um at typical
+    junction = tables.junction("nfet", "tt", 3.3)
+    c_drain = (junction["cap_area"] * 8.05 * 0.29 * 3 + junction["cap_perimeter"] * (8.05 + 0.58) * 3)
+    assert step["c_drain"] == pytest.approx(c_drain, rel=1e-9, abs=0.0)
+
+
+def test_intercept_prediction_by_hand(reference, tables):
+    steps = sizing.size(reference, tables)
+    reset, predicted = steps["reset"], steps["predictions"]
+    # V_IN C_drain / C_S + q3 / (C_S + C_mid), through the follower's gain
+    intercept = 3.3 * reset["c_drain"] / 100e-12 + reset["q3"] / (102.25e-12)
+    assert predicted["intercept_mv"] == pytest.approx(1e3 * predicted["gain"] * intercept, rel=1e-9, abs=0.0)
 
 
 # COMMAND
