@@ -218,11 +218,17 @@ def parse(data, tables=None, supply=None):
     chip = Chip(name=name, **values)
 
     # RANGE AND TIMING
-    if chip.actuator_min >= chip.actuator_max:
+    # The ends are compared as the benches write them (%g, in pF). A range that prints as one value
+    # gives equation (1) no span, and the curvature check below would then name cs.
+    if not float(f"{chip.actuator_max:g}") > float(f"{chip.actuator_min:g}"):
         raise ChipError("actuator_max", f"{chip.actuator_max:g} pF is not above actuator_min {chip.actuator_min:g} pF")
     if chip.pulse > 0.1 * chip.period:
         raise ChipError("pulse", f"{chip.pulse:g} ns is longer than a tenth of the {chip.period:g} ns period")
     if chip.vbuf <= chip.vin:
+        # charged to vin at the sign-off supply, as in the table checks
+        supply = signoff_supply(LIMITS_FILE) if supply is None else supply
+        if _is_supply(chip.vbuf, supply):
+            raise ChipError("vin", f"{chip.vin:g} V is not below vbuf, the sign-off supply of {chip.vbuf:g} V")
         raise ChipError("vbuf", f"{chip.vbuf:g} V is not above vin {chip.vin:g} V")
 
     # PMOS HOLD SWITCHES

@@ -82,8 +82,12 @@ def read_static(path):
     for (_, previous), (line, row) in zip(rows, rows[1:]):
         if row[0] <= previous[0]:
             raise DataError(f"{path}:{line}: C {row[0]:g} does not rise from {previous[0]:g}")
-    if values["vin"] <= 0.0 or values["cs"] <= 0.0 or rows[0][1][0] < 0.0:
-        raise DataError(f"{path}: vin and cs must be positive, and C not negative")
+    for key in ("vin", "cs"):
+        if not values[key] > 0.0:
+            raise DataError(f"{path}: {key} {values[key]:g} is not positive")
+    line, first = rows[0]
+    if first[0] < 0.0:
+        raise DataError(f"{path}:{line}: C {first[0]:g} is negative")
     table = np.array([row for _, row in rows])
     return values["vin"], values["cs"], table[:, 0], table[:, 1], table[:, 2]
 
@@ -108,19 +112,38 @@ def read_wave(path):
 
 
 # FIGURES
+def _unit(values):
+    """values moved and scaled onto 0 at the first point and 1 at the last."""
+    return (values - values[0]) / (values[-1] - values[0])
+
+
 def static_figures(vin, cs, c, out, divider):
     """Gain error against equation (1) after offset removal, nonlinearity against C, and both intercepts."""
     expected = equations.divider_difference(vin, cs, c)
-    slope, intercept = np.polyfit(expected, out, 1)
-    _, divider_intercept = np.polyfit(expected, divider, 1)
-    line = np.polyval(np.polyfit(c, out, 1), c)
+    full_scale = expected[-1] - expected[0]
+    # Only a zero full scale is refused. One that falls is left to the gain error, which is how the
+    # equation_exchange fault must fail.
+    if full_scale == 0.0:
+        raise DataError(f"equation (1) gives no full scale over the actuator range at vin {vin:g} V and cs {cs:g} F")
     span = out[-1] - out[0]
     if span == 0.0:
         raise DataError("the output does not change over the actuator range")
-    return {"gain_error_pct": 100.0 * (slope - 1.0),
-            "nonlinearity_pct": 100.0 * np.max(np.abs(out - line)) / abs(span),
-            "offset_intercept_mv": 1e3 * intercept,
-            "divider_intercept_mv": 1e3 * divider_intercept}
+
+    # Fit on 0 to 1 and scale back afterwards. polyfit squares its abscissa, and under about 1e-162
+    # LAPACK writes to stdout, where the figures go, and raises LinAlgError.
+    with np.errstate(all="ignore"):
+        rise, intercept = np.polyfit(_unit(expected), out, 1)
+        divider_rise, divider_intercept = np.polyfit(_unit(expected), divider, 1)
+        line = np.polyval(np.polyfit(_unit(c), out, 1), _unit(c))
+        slope = rise / full_scale
+        figures = {"gain_error_pct": 100.0 * (slope - 1.0),
+                   "nonlinearity_pct": 100.0 * np.max(np.abs(out - line)) / abs(span),
+                   "offset_intercept_mv": 1e3 * (intercept - slope * expected[0]),
+                   "divider_intercept_mv": 1e3 * (divider_intercept - divider_rise / full_scale * expected[0])}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise DataError(f"the fit against equation (1), full scale {full_scale:g} V, gives no finite {name}")
+    return figures
 
 
 def settle_time(time, out, start, final_at, band):

@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -60,12 +61,30 @@ def test_wrong_unit_is_named():
     assert error.value.key == "cs"
 
 
-@pytest.mark.parametrize("key", ["pulse", "rate", "vin", "load"])
-@pytest.mark.parametrize("value", [0, -1.0])
+@pytest.mark.parametrize("key", ["vin", "cs", "actuator_min", "actuator_max", "pulse", "rate", "vbuf", "load"])
+@pytest.mark.parametrize("value", [0, -0.0, -1.0])
 def test_zero_or_negative_is_named(key, value):
     with pytest.raises(chipfile.ChipError) as error:
         parsed(**{key: value})
     assert error.value.key == key
+    assert "must be positive" in str(error.value)
+
+
+# a millionth of the unit gets past the sign check, and a later bound names what it moved
+@pytest.mark.parametrize("key, refused", [("vin", ("vin", "V_B falls")), ("cs", ("vin", "V_B falls")),
+                                          ("actuator_min", ("cs", "deviates")),
+                                          ("actuator_max", ("actuator_max", "not above actuator_min")),
+                                          ("pulse", None), ("rate", None), ("vbuf", ("vbuf", "not above vin")),
+                                          ("load", None)])
+def test_tiny_positive_value_gets_past_the_sign_check(key, refused):
+    if refused is None:
+        assert getattr(parsed(**{key: 1e-6}), key) == 1e-6
+        return
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(**{key: 1e-6})
+    named, words = refused
+    assert error.value.key == named
+    assert words in str(error.value) and "must be positive" not in str(error.value)
 
 
 def test_unknown_key_is_named():
@@ -85,6 +104,24 @@ def test_actuator_range_must_rise():
     with pytest.raises(chipfile.ChipError) as error:
         parsed(actuator_min=4.0, actuator_max=0.5)
     assert error.value.key == "actuator_max"
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.5), (4.0, 4.0), ("4 pF", 4.0), (0.5, math.nextafter(0.5, 1.0)),
+                                       (math.nextafter(4.0, 0.0), 4.0), (0.5, 0.5000004)],
+                         ids=["equal_low", "equal_high", "equal_with_unit", "one_step_up", "one_step_down",
+                              "equal_as_written"])
+def test_actuator_range_that_does_not_rise_names_actuator_max(low, high):
+    # Ends a float step apart gave equation (1) no span, and the curvature check named cs.
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(actuator_min=low, actuator_max=high)
+    assert error.value.key == "actuator_max"
+    assert "is not above actuator_min" in str(error.value)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.500001), (3.99999, 4.0)])
+def test_actuator_range_one_written_digit_wide_passes(low, high):
+    chip = parsed(actuator_min=low, actuator_max=high)
+    assert (chip.actuator_min, chip.actuator_max) == (low, high)
 
 
 def test_vin_too_low_for_pmos_hold_switches():
@@ -232,6 +269,36 @@ def test_vbuf_past_a_bound_fails_whatever_the_later_checks_allow():
     assert error.value.key == "vin"
 
 
+def test_vbuf_at_or_below_vin_names_vbuf():
+    for vbuf in (3.3, 3.2):
+        with pytest.raises(chipfile.ChipError) as error:
+            parsed(vbuf=vbuf)
+        assert error.value.key == "vbuf"
+        assert f"{vbuf:g} V is not above vin 3.3 V" in str(error.value)
+
+
+def test_vbuf_just_above_vin_gets_past_that_check():
+    # the M1 nfet gate drive, vbuf - vin, is the next bound that 3.31 V meets
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(vbuf=3.31)
+    assert error.value.key == "vbuf"
+    assert "vbuf - vin = 0.01 V, the M1 nfet gate drive" in str(error.value)
+    assert chipfile.parse({**REFERENCE, "vbuf": 3.31}, _WideTables(), 3.31).vbuf == 3.31
+
+
+def test_vin_at_or_above_the_signoff_supply_names_vin():
+    # vbuf is the supply and cannot move, so the bound is charged to vin as in the table checks
+    for vin in (5.0, 5.2):
+        with pytest.raises(chipfile.ChipError) as error:
+            parsed(vin=vin)
+        assert error.value.key == "vin"
+        assert f"{vin:g} V is not below vbuf, the sign-off supply of 5 V" in str(error.value)
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.parse({**REFERENCE, "vbuf": 3.3}, _WideTables(), 3.3)
+    assert error.value.key == "vin"
+    assert chipfile.parse({**REFERENCE, "vin": 4.99}, _WideTables()).vin == 4.99
+
+
 def test_vbuf_defaults_to_the_signoff_supply():
     assert parsed().vbuf == chipfile.signoff_supply(chipfile.LIMITS_FILE) == 5.0
     assert chipfile.parse(REFERENCE, supply=4.9).vbuf == 4.9
@@ -266,6 +333,33 @@ def test_vin_outside_each_table_that_reads_it_is_named(table, axis, least, large
         chipfile.parse(REFERENCE, _regridded(table, axis, least, largest))
     assert error.value.key == "vin"
     assert f"({table} {axis})" in str(error.value)
+
+
+# the bound moved onto vin itself passes vin, and the gate drive axes then stop at a lower voltage
+@pytest.mark.parametrize("table, axis, side, role, next_refusal", [
+    ("ron_w", "vgs", "least", "the M1 pfet and M4 gate drive", "vbuf - vin = 1.7 V, the M1 nfet gate drive"),
+    ("ron_w", "vsb", "largest", "the M1 nfet source-to-bulk voltage", None),
+    ("channel_charge", "vgs", "least", "the M1 pfet and M4 gate drive", "V_B while tracking = 3.17308 V"),
+    ("ioff", "vds", "largest", "the off M3 drain voltage", None),
+    ("junction", "vr", "largest", "the M3 drain junction bias", None),
+])
+def test_vin_on_and_just_past_each_table_bound(table, axis, side, role, next_refusal):
+    least, largest = devices.load().span(table, axis)
+
+    def moved(edge):
+        return _regridded(table, axis, edge, largest) if side == "least" else _regridded(table, axis, least, edge)
+
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.parse(REFERENCE, moved(3.31 if side == "least" else 3.29))
+    assert error.value.key == "vin"
+    assert f"3.3 V, {role}, is" in str(error.value)
+    if next_refusal is None:
+        assert chipfile.parse(REFERENCE, moved(3.3)).vin == 3.3
+        return
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.parse(REFERENCE, moved(3.3))
+    assert error.value.key == "vin"
+    assert next_refusal in str(error.value) and f"3.3 V, {role}" not in str(error.value)
 
 
 # channel_charge vsb is the one axis that reads vbuf - vin and vbuf - V_B alone

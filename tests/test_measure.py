@@ -163,6 +163,86 @@ def test_broken_static_data_fails_naming_the_file(capsys, tmp_path, name):
     assert "static.txt" in printed.err and words in printed.err
 
 
+def _line_points():
+    return [line.split()[1:] for line in (CASES / "static_line" / "static.txt").read_text().splitlines()
+            if line.startswith("point")]
+
+
+def _static(tmp_path, vin="3.3", cs="1e-10", points=None):
+    """A static.txt of the given words, by default with the points of static_line."""
+    points = _line_points() if points is None else points
+    folder = tmp_path / "static"
+    folder.mkdir(parents=True)
+    lines = [f"vin {vin}", f"cs {cs}", f"count {len(points)}", *(f"point {' '.join(point)}" for point in points)]
+    (folder / "static.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def _refused(capsys, folder, words):
+    status, figures, printed = _run(capsys, "static", folder)
+    assert status != 0 and not figures and not printed.out
+    assert f"{folder / 'static.txt'}" in printed.err and words in printed.err
+
+
+def _figures(capsys, folder):
+    status, figures, printed = _run(capsys, "static", folder)
+    assert status == 0, printed.err
+    assert sorted(figures) == ["divider_intercept_mv", "gain_error_pct", "nonlinearity_pct", "offset_intercept_mv"]
+    assert all(np.isfinite(value) for value in figures.values())
+    return figures
+
+
+def test_static_file_of_two_points_fails_and_of_three_passes(capsys, tmp_path):
+    points = _line_points()[:3]
+    _refused(capsys, _static(tmp_path / "two", points=points[:2]), "count 2 is not a whole number of at least 3")
+    _figures(capsys, _static(tmp_path / "three", points=points))
+
+
+@pytest.mark.parametrize("key, value", [("vin", "0"), ("vin", "-3.3"), ("cs", "0"), ("cs", "-1e-10")])
+def test_static_vin_or_cs_not_positive_fails(capsys, tmp_path, key, value):
+    _refused(capsys, _static(tmp_path, **{key: value}), f"{key} {float(value):g} is not positive")
+
+
+@pytest.mark.parametrize("key, value", [("vin", "1e-300"), ("cs", "1e-18")])
+def test_static_tiny_positive_vin_or_cs_passes(capsys, tmp_path, key, value):
+    # a fit on the raw equation (1) at vin 1e-300 V failed inside LAPACK
+    figures = _figures(capsys, _static(tmp_path, **{key: value}))
+    assert figures["nonlinearity_pct"] == pytest.approx(0.49, abs=0.005)
+
+
+def test_static_negative_c_fails_and_zero_passes(capsys, tmp_path):
+    points = _line_points()
+    _refused(capsys, _static(tmp_path / "negative", points=[["-5e-13", *points[0][1:]], *points[1:]]),
+             "static.txt:4: C -5e-13 is negative")
+    _figures(capsys, _static(tmp_path / "zero", points=[["0", *points[0][1:]], *points[1:]]))
+
+
+def test_static_flat_output_fails_and_the_least_change_passes(capsys, tmp_path):
+    flat = [[f"{0.5e-12 * index:g}", "0.05", "0.051"] for index in range(1, 9)]
+    _refused(capsys, _static(tmp_path / "flat", points=flat), "the output does not change over the actuator range")
+    flat[-1][1] = "0.050000001"
+    figures = _figures(capsys, _static(tmp_path / "rising", points=flat))
+    assert figures["nonlinearity_pct"] > 0.0
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("cs", "1e-30", "equation (1) gives no full scale over the actuator range at vin 3.3 V and cs 1e-30 F"),
+    ("vin", "5e-324", "equation (1) gives no full scale"),
+    ("vin", "1e-320", "gives no finite gain_error_pct"),
+], ids=["cs_swamped", "vin_underflow", "vin_subnormal"])
+def test_static_without_a_full_scale_of_equation_1_fails(capsys, tmp_path, key, value, words):
+    _refused(capsys, _static(tmp_path, **{key: value}), words)
+
+
+def test_falling_equation_1_is_left_to_the_gain_error(capsys, monkeypatch):
+    # the equation_exchange fault must fail spec:gain_error on a printed figure
+    monkeypatch.setattr(measure.equations, "divider_difference",
+                        lambda vin, cs, c, cp=0.0: vin * (1.0 - c / (cs + c + cp)))
+    status, figures, _ = _run(capsys, "static", CASES / "static_line")
+    assert status == 0
+    assert figures["gain_error_pct"] == pytest.approx(-198.0, abs=0.01)
+
+
 def test_missing_static_file_fails(capsys, tmp_path):
     status, figures, printed = _run(capsys, "static", tmp_path)
     assert status != 0 and not figures
@@ -183,6 +263,21 @@ def test_broken_settle_data_fails_naming_the_file(capsys, tmp_path, name, edit, 
     status, figures, printed = _run(capsys, "settle", folder)
     assert status != 0 and not figures and not printed.out
     assert words in printed.err
+
+
+def test_settle_wave_of_two_points_fails_and_of_three_passes(capsys, tmp_path):
+    folder = _copy("settle_up_late", tmp_path)
+    wave = folder / "settle_up.txt"
+    wave.write_text(" time out\n 0 0.02\n 3e-06 0.1\n")
+    status, figures, printed = _run(capsys, "settle", folder)
+    assert status != 0 and not figures and not printed.out
+    assert f"{wave}: 2 points, at least 3 needed" in printed.err
+
+    # a straight ramp from H falling at 1 us to 3 us is within 0.8 mV of 100 mV at 3 us - 20 ns
+    wave.write_text(" time out\n 0 0.02\n 1e-06 0.02\n 3e-06 0.1\n")
+    status, figures, printed = _run(capsys, "settle", folder)
+    assert status == 0, printed.err
+    assert figures["settle_up_ns"] == pytest.approx(2000.0 - 20.0, rel=1e-9)
 
 
 def test_missing_settle_wave_fails(capsys, tmp_path):

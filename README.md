@@ -28,7 +28,7 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
 
 The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`, in a folder that replaces the whole of `build/CHIP`, so that no netlist or layout of an earlier sizing is left beside it. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist in the hold state (M5 off), with the offset that C_P adds by equation (2). The hold node that M5 joins to VB while tracking is printed apart, because CHB is never reset and adds no offset.
 
-The chip file's vbuf must equal the sign-off supply, which is the vdd of every `[[corner]]` in `signoff/dacea.limits.toml` (5.0 V), and a chip file without vbuf takes that value. The benches apply signoff's `{vdd}` to VBUF and to the high level of R, D and H, whatever the chip file says, so a block sized for another vbuf would be signed off at a supply it was not sized for. A vbuf over the 5.5 V rating of the g5v0d10v5 devices, or one that puts a gate drive or bias outside the range that the device tables measure, is refused with that bound before the supply is compared.
+The chip file's vbuf must equal the sign-off supply, which is the vdd of every `[[corner]]` in `signoff/dacea.limits.toml` (5.0 V), and a chip file without vbuf takes that value. The benches apply signoff's `{vdd}` to VBUF and to the high level of R, D and H, whatever the chip file says, so a block sized for another vbuf would be signed off at a supply it was not sized for. A vbuf over the 5.5 V rating of the g5v0d10v5 devices, or one that puts a gate drive or bias outside the range that the device tables measure, is refused with that bound before the supply is compared. A bound on vbuf less vin (vbuf above vin, or a gate drive or bias that both set) is charged to vin when vbuf is the sign-off supply, because vbuf cannot move, and to vbuf otherwise. The actuator range is compared as the benches write it (`%g`, in pF), so ends that print as one value are refused under actuator_max.
 
 A chip file that fails its checks stops the command with one line that names the key, and nothing is written to `build/`. A sizing step that cannot be met stops with the step and its numbers. In both cases an earlier build of that chip stays as it was, because every build is made in a staging folder and swapped in only when it is whole.
 
