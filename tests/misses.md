@@ -10,3 +10,4 @@ Test cases that fail and are kept, each marked xfail(strict=True) so that CI sti
 | tests/test_agreement.py::test_predicted_gain_error_within_a_factor_of_two_of_the_static_bench | Sizing step 8 predicts the follower's gain error alone, -1.01% at tt. The static bench on the schematic at tt reads -0.38% against equation (1), because its own VA - VB rises 0.54% faster than equation (1) (slope 1.0054) while the followers lose 0.91% (slope of VOUTP - VOUTN against VA - VB 0.9909). The divider term is not modelled. The follower term alone is held within 0.8 to 1.25 by test_predicted_gain_error_within_a_quarter_of_the_follower_slope. |
 | tests/test_agreement.py::test_predicted_excursion_within_a_factor_of_two_at_the_charge_corner | Sizing step 2 puts half of the channel charge of M2 and M3 on the VA node when R falls and predicts a 595 mV swing of VB at ff 125 C. The reset bench on the schematic at that corner swings 249 mV (ratio 2.4), for the same reason as the intercept miss above. |
 | tests/test_agreement.py::test_predicted_droop_within_a_factor_of_two_of_the_bench | Sizing step 5 counts the junction leakage of the hold switch's gate-side diffusion and ngspice's gmin across it, 1.86 pA, and predicts 0.348 mV. The droop bench on the schematic at tt reads 0.70 mV, about 3.7 pA on the 106.6 fF node. With gmin lowered tenfold the bench reads 0.38 mV, so about 1.7 pA is gmin as modelled and about 2 pA is a current that the step does not model. Its path was not traced. |
+| tests/test_devices.py::test_channel_charge_matches_the_charge_through_the_gate | Tables.channel_charge is documented with the overlap charge included, but islotune/devices.py fills it from the model's qg, which holds the intrinsic gate charge only (the gate_cap table, the model's cgg, is its derivative and has no overlap either). The charge integrated through the gate source while the gate ramps is 10.27 fC/um2 for the nfet (ff_cold, L = 0.5 um, V_GS = 3.3 V, V_SB = 1.2 V) against 5.87 in the table, and 5.50 fC/um2 for the pfet (ss_hot, L = 1 um, V_GS = 2.6 V, V_SB = 0.6 V) against 4.45. The gap is the overlap capacitance of a 10 um device times V_GS, about 6.7 fF for the nfet and 4.0 fF for the pfet. Sizing steps 2 and 5 read this table for the charge that M3 and M5 inject. |
