@@ -1,10 +1,12 @@
-"""Rendered benches run with ngspice outside signoff, for the agreement and C_P tests."""
+"""Rendered benches and small decks of our own run with ngspice outside signoff, for the agreement, device and C_P tests."""
 
 import os
 import re
 import shutil
 import subprocess
 import sys
+
+import pytest
 
 from islotune import devices, render
 
@@ -17,21 +19,44 @@ def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-def operating_point(folder, corner, body, results):
-    """Run .op on a small deck of our own and return the values that its echo line prints."""
+def direct_run(folder, name, corner, body, analyses):
+    """Run each analysis in turn on a small deck of our own and return the values that its echo lines print.
+
+    analyses holds (command, {name: expression}) pairs, and each expression is read in its own analysis's plot.
+    """
     if shutil.which("ngspice") is None:
-        raise AssertionError("ngspice is not on PATH")
-    deck = folder / f"op_{corner}.sp"
-    lets = "\n".join(f"let {name} = {expression}" for name, expression in results.items())
-    printed = " ".join(f"$&{name}" for name in results)
-    deck.write_text(f"* direct operating point at {corner}\n{devices.header(corner)}{body}\n"
-                    f".control\nset num_threads=1\nop\n{lets}\necho RESULT {printed}\n.endc\n.end\n")
+        pytest.fail("ngspice is not on PATH")
+    control = []
+    for command, results in analyses:
+        control.append(command)
+        control += [f"let {result} = {expression}" for result, expression in results.items()]
+        control.append("echo RESULT " + " ".join(f"$&{result}" for result in results))
+    deck = folder / f"{name}_{corner}.sp"
+    deck.write_text(f"* direct {name} at {corner}\n{devices.header(corner)}{body}\n"
+                    ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", deck.name], cwd=folder, capture_output=True,
                             text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    line = next((line for line in result.stdout.splitlines() if line.startswith("RESULT")), None)
-    if line is None:
-        raise AssertionError(f"ngspice printed no RESULT line:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return dict(zip(results, map(float, line.split()[1:])))
+    lines = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("RESULT")]
+    printed = f"{result.stdout[-2000:]}{result.stderr[-2000:]}"
+
+    # pytest.fail and not assert, so that a strict xfail never takes a broken run for its expected miss
+    if len(lines) != len(analyses):
+        pytest.fail(f"ngspice printed {len(lines)} of {len(analyses)} RESULT lines:\n{printed}")
+    values = {}
+    for (command, results), line in zip(analyses, lines):
+        try:
+            numbers = [float(value) for value in line]
+        except ValueError:
+            numbers = []
+        if len(numbers) != len(results):
+            pytest.fail(f"{command}: RESULT line holds {line}:\n{printed}")
+        values.update(zip(results, numbers))
+    return values
+
+
+def operating_point(folder, corner, body, results):
+    """Run .op on a small deck of our own and return the values that its echo line prints."""
+    return direct_run(folder, "op", corner, body, [("op", results)])
 
 
 def simulate(folder, chip, steps, table, name, corner="tt", extra="", netlist=None):

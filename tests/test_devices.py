@@ -1,7 +1,4 @@
 import json
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,52 +7,14 @@ import pytest
 from islotune import devices
 from islotune.devices import DeviceTableError
 
+from benchrun import direct_run, operating_point
+
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
 def tables():
     return devices.load()
-
-
-def direct_run(folder, name, corner, body, analyses):
-    """Run each analysis in turn on a small deck of our own and return the values that its echo lines print.
-
-    analyses holds (command, {name: expression}) pairs, and each expression is read in its own analysis's plot.
-    """
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    control = []
-    for command, results in analyses:
-        control.append(command)
-        control += [f"let {result} = {expression}" for result, expression in results.items()]
-        control.append("echo RESULT " + " ".join(f"$&{result}" for result in results))
-    deck = folder / f"{name}_{corner}.sp"
-    deck.write_text(f"* direct {name} at {corner}\n{devices.header(corner)}{body}\n"
-                    ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", deck.name], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    lines = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("RESULT")]
-    printed = f"{result.stdout[-2000:]}{result.stderr[-2000:]}"
-
-    # pytest.fail and not assert, so that a strict xfail never takes a broken run for its expected miss
-    if len(lines) != len(analyses):
-        pytest.fail(f"ngspice printed {len(lines)} of {len(analyses)} RESULT lines:\n{printed}")
-    values = {}
-    for (command, results), line in zip(analyses, lines):
-        try:
-            numbers = [float(value) for value in line]
-        except ValueError:
-            numbers = []
-        if len(numbers) != len(results):
-            pytest.fail(f"{command}: RESULT line holds {line}:\n{printed}")
-        values.update(zip(results, numbers))
-    return values
-
-
-def operating_point(folder, corner, body, results):
-    """Run .op on a small deck of our own and return the values that its echo line prints."""
-    return direct_run(folder, "op", corner, body, [("op", results)])
 
 
 # AGREEMENT WITH A DIRECT RUN
