@@ -22,7 +22,8 @@ the notes are wrong.
      - high
      - M4 and M5 are PMOS only, off at VBUF, with the MIM hold capacitors CHA and CHB. Step 5 sizes
        C_H from the junction leakage of the device tables plus gmin.
-     - droop row at five corners in ``signoff run``; droop prediction in tests/test_agreement.py
+     - droop row at five corners in ``signoff run``; the droop prediction against the bench is a
+       listed miss in tests/misses.md (row T1)
    * - P2
      - Differential pedestal over 5 mV at the top of the actuator range (6.2 to 7.3 mV with minimum
        transmission gates, plan review).
@@ -195,3 +196,60 @@ the notes are wrong.
      - Not mended yet. islotune/layout.py keeps via3 off the whole via2 array and leaves no gap for a
        patch. The layout split of the views issue is the place for it.
      - tests/test_layout.py, a listed miss in tests/misses.md
+   * - T1
+     - The agreement tests held the gain within 0.02 and pedestal, drift and droop within a factor of
+       3, so a flipped sign or a factor of 2 in a prediction passed (test review of commit 81b1431).
+     - medium
+     - The follower's gain error is held within 0.8 to 1.25 of the static bench's slope of VOUTP -
+       VOUTN against VA - VB (-1.01% against -0.91% at tt), drift and pedestal within 1.5, settling
+       and the reset residual as bounds within 2 and 2.5. Against the whole static bench the gain
+       error misses (-0.38%, because VA - VB itself rises 0.54% faster than equation (1)), and so does
+       the droop (0.348 against 0.70 mV, about 2 pA at the hold node that step 5 does not model).
+     - tests/test_agreement.py; three listed misses in tests/misses.md
+   * - T2
+     - The quiescent current, reset residual, injection offset, q3, R fall excursion and the corner
+       current of the settling prediction were compared with nothing (test review).
+     - medium
+     - Quiescent current within 5% of the bench at tt, and step 7's current at the least corner and
+       at ff 125 C within 5% of the bench. q3 against the drawn M3's gate charge in ngspice within 5%.
+       Hand values for the injection offset, excursion and intercept. The least corner current is
+       picked in both orders. The excursion against the reset bench misses (595 against 249 mV).
+     - tests/test_agreement.py, tests/test_sizing.py; one listed miss
+   * - T3
+     - Only R_on W and the follower's V_SG were compared with a direct ngspice run, and the table
+       check had no test (test review).
+     - medium
+     - One direct ngspice point per table kind at a corner other than tt, within 1 to 3%, and a
+       corrupted point for each rule of the table check. The channel charge table holds the model's
+       qg, without the overlap charge that its docstring promised, and reads 0.57 (nfet) and 0.81
+       (pfet) of the charge through the gate. Not mended, because steps 2 and 5 read it.
+     - tests/test_devices.py; one listed miss in tests/misses.md
+   * - T4
+     - Picks that no test could fail: the headroom corner, the D inverter width, the transmission
+       gate's R_on W, the drift pair, the hold width search, the recharge residual and pedestal
+       corners (test review, and the factor-of-2 run below).
+     - medium
+     - Two-corner stubs in both orders, a 300 times gate for the inverter width by hand, the
+       transmission gate against an ngspice run of M1 at its size (within 3%), the drift pair by hand,
+       and the list searches now sort their lists, so that the order written does not matter.
+     - tests/test_sizing.py
+   * - T5
+     - Actuator ends a float step apart were refused under cs with a numpy warning, and vin at or
+       over a vbuf that is the sign-off supply was charged to vbuf (test review).
+     - low
+     - The range is compared as the benches write it and charged to actuator_max. vin is named
+       when vbuf is the supply. Every key has a zero, negative and just-inside case.
+     - tests/test_chip.py
+   * - T6
+     - A static file with vin of 1e-300 V crashed the post script with LinAlgError and put LAPACK
+       text on the figures' stdout. A zero full scale was not refused.
+     - medium
+     - The fits run on values scaled to 0 to 1, a zero full scale and a figure that is not finite
+       are refused, and each input bound has a case just past it and just inside it.
+     - tests/test_measure.py
+   * - T7
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12, which passed every comparison of a
+       femto- or picoscale value (a hold leakage at the wrong corner passed its hand value).
+     - medium
+     - Every comparison of a small SI value gives ``abs=0.0``.
+     - factor-of-2 run of the closing note of this repair, on copies of the package

@@ -121,8 +121,8 @@ def static_figures(vin, cs, c, out, divider):
     """Gain error against equation (1) after offset removal, nonlinearity against C, and both intercepts."""
     expected = equations.divider_difference(vin, cs, c)
     full_scale = expected[-1] - expected[0]
-    # Only a zero full scale is refused. One that falls is left to the gain error, which is how the
-    # equation_exchange fault must fail.
+    # Only a zero full scale is refused. A falling one is kept, so that a divider wired the wrong way
+    # round reads as a gain error near -200% on the gain row instead of a refusal.
     if full_scale == 0.0:
         raise DataError(f"equation (1) gives no full scale over the actuator range at vin {vin:g} V and cs {cs:g} F")
     span = out[-1] - out[0]

@@ -37,6 +37,21 @@ class _Scaled:
         return lambda *arguments, **keywords: self.factor * method(*arguments, **keywords)
 
 
+class _ByCorner:
+    """Two corners of the device tables, with one query multiplied by a factor at each."""
+
+    corners = _Corners.corners
+
+    def __init__(self, tables, query, factors):
+        self.tables, self.query, self.factors = tables, query, factors
+
+    def __getattr__(self, name):
+        method = getattr(self.tables, name)
+        if name != self.query:
+            return method
+        return lambda kind, corner, *arguments: self.factors[corner] * method(kind, corner, *arguments)
+
+
 class _FollowerVsg:
     """Two corners of the device tables, with the follower's |V_GS| set by corner."""
 
@@ -172,6 +187,16 @@ def test_transmission_gate_matches_a_direct_operating_point(reference, tables, t
     assert step["r_on"] == pytest.approx(values["ron"], rel=0.03, abs=0.0)
 
 
+@pytest.mark.parametrize("factors", [(1.0, 1.2), (1.2, 1.0)])
+def test_recharge_residual_is_taken_at_the_corner_of_most_resistance_in_both_orders(reference, tables, factors):
+    stub = _ByCorner(tables, "ron_w", dict(zip(_Corners.corners, factors)))
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), stub)
+    slow = _Corners.corners[factors.index(1.2)]
+    assert step["slow_corner"] == step["residual_corner"] == slow
+    assert step["residual_mv"] == max(step["residual_by_corner_mv"].values())
+    assert step["residual_mv"] > min(step["residual_by_corner_mv"].values())
+
+
 def test_inverter_width_by_hand_when_it_is_above_the_minimum(reference, tables):
     # The drawn M1 needs far less than the minimum width, so the gate is made 300 times larger here.
     step = sizing.recharge_switch(reference, sizing.phase_budget(reference), _Scaled(tables, "gate_cap", 300.0))
@@ -215,6 +240,20 @@ def test_hold_takes_the_narrowest_width_that_settles(reference, tables, monkeypa
     monkeypatch.setattr(sizing, "HOLD_WIDTHS", order(widths))
     step = sizing.hold(dataclasses.replace(reference, pulse=10.0 * limit * 1e9), None, tables, follower)
     assert step["w"] == pytest.approx(min(meets), rel=1e-6, abs=0.0)
+
+
+@pytest.mark.parametrize("factors", [(1.0, 1.2), (1.2, 1.0)])
+def test_pedestal_is_taken_at_the_corner_of_most_charge_in_both_orders(reference, tables, factors):
+    follower = sizing.follower_bias(reference, tables)
+    stub = _ByCorner(tables, "channel_charge", dict(zip(_Corners.corners, factors)))
+    step = sizing.hold(reference, None, stub, follower)
+    most = _Corners.corners[factors.index(1.2)]
+    v_a, v_b = 3.3, 3.3 * 100.0 / 104.0
+    difference = abs(tables.channel_charge("pfet", most, 0.5, v_a, 5.0 - v_a)
+                     - tables.channel_charge("pfet", most, 0.5, v_b, 5.0 - v_b))
+    assert step["pedestal_corner"] == most
+    node = step["c_hold"] + step["c_gate"]
+    assert step["pedestal_mv"] == pytest.approx(1e3 * 1.2 * 0.5 * 0.42 * 0.5 * difference / node, rel=1e-6, abs=0.0)
 
 
 def test_hold_figures_by_hand(reference, tables):
