@@ -36,20 +36,28 @@ The first draft of this note gave 3.5 %, 0.85 %, 0.52 to 0.57 V, 183 to 263 mV, 
 
 ## Predictions against the benches
 
-tests/test_agreement.py runs the benches on the schematic (tt, except the drift, which the quiescent bench reads at ff, 125 C, and the recharge, which it reads on the extracted block at tt) and holds each prediction within the stated factor. The figures below are from those benches run by the same code (tests/benchrun.py) on commit 719c38a.
+tests/test_agreement.py runs the benches on the schematic and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit 06c3302.
 
 | Figure | Predicted | Bench | Held within |
 |---|---|---|---|
-| gain of VOUTP - VOUTN against equation (1) | 0.9899 | 0.9962 | 0.02 |
-| settling | 105.8 ns | 64.0 ns | factor 2.5 |
-| pedestal, largest step over the hold | 0.341 mV | 0.355 mV | factor 3 |
+| follower gain error, VOUTP - VOUTN against VA - VB | -1.01% | -0.91% | 0.8 to 1.25 |
+| gain error against equation (1) | -1.01% | -0.38% | factor 2, fails (tests/misses.md) |
+| settling | 105.8 ns | 64.0 ns | 1 to 2 |
+| reset residual at ss, 125 C | 0.333 mV | 0.183 mV | 1 to 2.5 |
+| R fall excursion of VB at ff, 125 C | 595 mV | 249 mV | factor 2, fails (tests/misses.md) |
+| quiescent current | 33.0 uA | 32.97 uA | 5% |
+| quiescent current at ss, 125 C, the least corner current | 29.17 uA | 29.30 uA | 5% |
+| quiescent current at ff, 125 C | 37.01 uA | 37.29 uA | 5% |
+| pedestal, largest step over the hold | 0.341 mV | 0.355 mV | factor 1.5 |
 | each output's own step over the hold | 4.55 mV | 9.61 mV | factor 2, fails (tests/misses.md) |
 | recharge, extracted | 0.00867 mV | 0.00767 mV | factor 2 |
-| droop | 0.348 mV | 0.70 mV | factor 3 |
-| track drift at ff, 125 C | 0.262 mV | 0.222 mV | factor 3 |
+| droop | 0.348 mV | 0.70 mV | factor 2, fails (tests/misses.md) |
+| track drift at ff, 125 C | 0.262 mV | 0.222 mV | factor 1.5 |
 | static intercept | 2.04 mV | 0.78 mV | factor 2, fails (tests/misses.md) |
 
-The predicted settling at a tenth of the bias is 861 ns, above the 250 ns pulse, and the bias_tenth fault fails the settling row. The droop prediction counts leakage only, and the bench shows twice that at tt. The intercept prediction puts half of M3's gate charge on VB, and the bench shows about 0.4 of it. The single-branch model of step 5 reads about half of what each output does over the hold, so it sizes C_H as a rule and is not a bound on either output.
+The settling and reset predictions are upper estimates, so a prediction under its bench fails as well as one over twice (2.5 times for the reset) its bench. The predicted settling at a tenth of the bias is 861 ns, above the 250 ns pulse, and the bias_tenth fault fails the settling row. The gain prediction is the followers' alone, and the divider's own VA - VB rises 0.54% faster than equation (1) on the bench, which the prediction does not model. The droop prediction counts the junction leakage and gmin at the hold node, 1.86 pA, and the bench shows about 3.7 pA at tt. With ngspice's gmin lowered tenfold the bench reads 0.38 mV, so about 2 pA comes from a path that the step does not model, and that path was not traced. The intercept and excursion predictions put half of each reset switch's gate charge on its node, and the benches show about 0.4 of it. The single-branch model of step 5 reads about half of what each output does over the hold, so it sizes C_H as a rule and is not a bound on either output.
+
+Where the prediction is a product of table values and no bench reads it alone, tests/test_sizing.py holds it to a value worked by hand from the tables. These are q3 (also against the drawn M3's gate charge in an ngspice run, within 5%), the injection offset, the intercept, the droop, the single-branch step, the inverter width and the transmission gate's R_on (also against an ngspice run of M1 at its size, within 3%).
 
 The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so it moves by a factor of 2 for a 5% change of the time constant. The prediction includes an estimate of 0.3 pF on VA, which the extracted layout has and the schematic does not, so the comparison is made on the extracted block.
 
