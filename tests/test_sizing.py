@@ -52,6 +52,23 @@ class _ByCorner:
         return lambda kind, corner, *arguments: self.factors[corner] * method(kind, corner, *arguments)
 
 
+class _Hold:
+    """The device tables with every junction figure multiplied by leak and the channel charge at one V_GS by charge."""
+
+    def __init__(self, tables, leak, vgs, charge):
+        self.tables, self.leak, self.vgs, self.charge = tables, leak, vgs, charge
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def junction(self, *arguments):
+        return {field: self.leak * value for field, value in self.tables.junction(*arguments).items()}
+
+    def channel_charge(self, kind, corner, length, vgs, vsb=0.0):
+        factor = self.charge if vgs == self.vgs else 1.0
+        return factor * self.tables.channel_charge(kind, corner, length, vgs, vsb)
+
+
 class _FollowerVsg:
     """Two corners of the device tables, with the follower's |V_GS| set by corner."""
 
@@ -256,6 +273,40 @@ def test_pedestal_is_taken_at_the_corner_of_most_charge_in_both_orders(reference
     assert step["pedestal_mv"] == pytest.approx(1e3 * 1.2 * 0.5 * 0.42 * 0.5 * difference / node, rel=1e-6, abs=0.0)
 
 
+@pytest.mark.parametrize("factors", [(1.0, 1.2), (1.2, 1.0)])
+def test_single_branch_step_is_taken_at_the_corner_of_most_charge_in_both_orders(reference, tables, factors):
+    follower = sizing.follower_bias(reference, tables)
+    step = sizing.hold(reference, None, _ByCorner(tables, "channel_charge", dict(zip(_Corners.corners, factors))),
+                       follower)
+    most = _Corners.corners[factors.index(1.2)]
+    v_b = 3.3 * 100.0 / 104.0
+    charge = 1.2 * tables.channel_charge("pfet", most, 0.5, v_b, 5.0 - v_b)
+    node = step["c_hold"] + step["c_gate"]
+    assert step["single_pedestal_mv"] == pytest.approx(1e3 * 0.5 * 0.42 * 0.5 * charge / node, rel=1e-6, abs=0.0)
+
+
+@pytest.mark.parametrize("leak, charge_a, named", [(1.0, 1.0, "single step"), (300.0, 1.0, "droop"),
+                                                    (1.0, 3.0, "pedestal")])
+def test_hold_names_the_rule_that_sets_the_capacitor(reference, tables, leak, charge_a, named):
+    """The reference chip's hold capacitor is set by the single-branch step. Tables with 300 times the
+    junction leakage set it by droop, and tables with three times the channel charge at V_A by the pedestal."""
+    follower = sizing.follower_bias(reference, tables)
+    v_a, v_b = 3.3, 3.3 * 100.0 / 104.0
+    stub = _Hold(tables, leak, v_a, charge_a)
+    step = sizing.hold(dataclasses.replace(reference, pulse=1e6), None, stub, follower)
+    # each rule's capacitance by hand
+    charge = {corner: (stub.channel_charge("pfet", corner, 0.5, v_a, 5.0 - v_a),
+                       stub.channel_charge("pfet", corner, 0.5, v_b, 5.0 - v_b)) for corner in tables.corners}
+    half = 0.5 * 0.42 * 0.5
+    junction = {corner: stub.junction("pfet", corner, 1.7) for corner in tables.corners}
+    i_leak = max(j["leak_area"] * 0.42 * 0.29 + j["leak_perimeter"] * (0.42 + 2 * 0.29) for j in junction.values())
+    need = {"droop": 3.0 * (i_leak + 1.7e-12) * 20e-6 / 2e-3,
+            "pedestal": 3.0 * half * max(abs(q_a - q_b) for q_a, q_b in charge.values()) / 5e-3 - step["c_gate"],
+            "single step": half * max(q_b for _, q_b in charge.values()) / 5e-3 - step["c_gate"]}
+    assert max(need, key=need.get) == named
+    assert step["sized_by"] == named
+
+
 def test_hold_figures_by_hand(reference, tables):
     follower = sizing.follower_bias(reference, tables)
     step = sizing.hold(reference, sizing.phase_budget(reference), tables, follower)
@@ -346,6 +397,10 @@ def test_settling_is_predicted_at_the_least_corner_current_in_both_orders(refere
     hand = 1e9 * (span * 1.2e-12 / 4e-6 + 1.2e-12 / gm * math.log(100.0))
     assert predicted["least_current_corner"] == least
     assert predicted["settle_ns"] == pytest.approx(hand, rel=1e-3, abs=0.0)
+    # and again at a tenth of the least current, 0.4 uA
+    gm_tenth = tables.pfet_dc("tt", 2.0, follower["density"] * 0.4e-6 / follower["current"], 4.0)["gm_over_i"] * 0.4e-6
+    tenth = 1e9 * (span * 1.2e-12 / 0.4e-6 + 1.2e-12 / gm_tenth * math.log(100.0))
+    assert predicted["settle_tenth_ns"] == pytest.approx(tenth, rel=1e-3, abs=0.0)
 
 
 def test_quiescent_current_and_gain_by_hand(reference, tables):
