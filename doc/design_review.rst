@@ -227,7 +227,7 @@ the notes are wrong.
    * - T4
      - Picks that no test could fail: the headroom corner, the D inverter width, the transmission
        gate's R_on W, the drift pair, the hold width search, the recharge residual and pedestal
-       corners (test review, and the factor-of-2 run below).
+       corners (test review, and the Factor-of-2 run of the test repairs).
      - medium
      - Two-corner stubs in both orders, a 300 times gate for the inverter width by hand, the
        transmission gate against an ngspice run of M1 at its size (within 3%), the drift pair by hand,
@@ -252,4 +252,12 @@ the notes are wrong.
        femto- or picoscale value (a hold leakage at the wrong corner passed its hand value).
      - medium
      - Every comparison of a small SI value gives ``abs=0.0``.
-     - factor-of-2 run of the closing note of this repair, on copies of the package
+     - Factor-of-2 run of the test repairs, 76 planted changes on copies of commit 12139b0
+   * - T8
+     - Three planted changes passed every test (a first factor-of-2 run on commit 2922dd2): the
+       settling at a tenth of the current read at a twentieth, the single-branch step taken at the
+       corner of least charge, and the hold capacitor's rule named by the least need.
+     - low
+     - The settling at a tenth by hand, the single-branch step's corner in both orders, and the
+       rule that sets the hold capacitor in three cases, one set by each rule.
+     - tests/test_sizing.py; Factor-of-2 run of the test repairs
