@@ -34,7 +34,7 @@ CORNERS = {
 # GRIDS
 KINDS = ("nfet", "pfet")
 WIDTH = 10.0
-LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)
+LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)
 CHARGE_LENGTHS = (0.5, 1.0)
 VGS_SWEEP = np.round(np.arange(0.0, 5.001, 0.25), 6)
 VGS_ON = VGS_SWEEP[VGS_SWEEP >= 1.5]

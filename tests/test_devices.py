@@ -84,7 +84,8 @@ def test_gate_cap_matches_the_model_cgg(tmp_path, tables, kind, corner, length, 
     assert tables.gate_cap(kind, corner, length, vgs, vsb) == pytest.approx(values["cap"], rel=0.01, abs=0.0)
 
 
-@pytest.mark.parametrize("kind, corner, length, vds", [("nfet", "ff_hot", 0.8, 2.5), ("pfet", "ss_hot", 1.0, 3.3)])
+@pytest.mark.parametrize("kind, corner, length, vds", [("nfet", "ff_hot", 0.8, 2.5), ("pfet", "ss_hot", 1.0, 3.3),
+                                                      ("nfet", "ff_hot", 3.0, 3.3)])
 def test_ioff_matches_a_direct_operating_point(tmp_path, tables, kind, corner, length, vds):
     # gmin and abstol are set near zero here, where the table subtracts gmin from the model's currents
     polarity, bulk = (1.0, 0.0) if kind == "nfet" else (-1.0, 5.0)
@@ -150,8 +151,8 @@ def test_nfet_vth_matches_a_direct_operating_point(tmp_path, tables):
 # GRID LIMITS
 INSIDE = [
     ("ron_w", {"kind": "nfet", "length": 0.5, "vgs": 1.5, "vsb": 0.0}),
-    ("ron_w", {"kind": "pfet", "length": 2.0, "vgs": 5.0, "vsb": 3.4}),
-    ("ioff", {"kind": "nfet", "length": 2.0, "vds": 0.5}),
+    ("ron_w", {"kind": "pfet", "length": 4.0, "vgs": 5.0, "vsb": 3.4}),
+    ("ioff", {"kind": "nfet", "length": 4.0, "vds": 0.5}),
     ("ioff", {"kind": "pfet", "length": 0.5, "vds": 5.0}),
     ("junction", {"kind": "pfet", "vr": 0.0}),
     ("junction", {"kind": "nfet", "vr": 5.0}),
@@ -159,19 +160,19 @@ INSIDE = [
     ("gate_cap", {"kind": "pfet", "length": 1.0, "vgs": 5.0, "vsb": 0.0}),
     ("pfet_dc", {"length": 0.5, "density": 1e-9, "vsd": 0.3}),
     ("pfet_dc", {"length": 4.0, "density": 1e-5, "vsd": 4.5}),
-    ("nfet_vth", {"length": 2.0, "vsb": 3.4}),
+    ("nfet_vth", {"length": 4.0, "vsb": 3.4}),
 ]
 
 OUTSIDE = [
     ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 5.01}, "vgs = 5.01"),
     ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 1.49}, "vgs = 1.49"),
     ("ron_w", {"kind": "pfet", "length": 0.49, "vgs": 3.0}, "length = 0.49"),
-    ("ron_w", {"kind": "pfet", "length": 2.01, "vgs": 3.0}, "length = 2.01"),
+    ("ron_w", {"kind": "pfet", "length": 4.01, "vgs": 3.0}, "length = 4.01"),
     ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 3.0, "vsb": 3.41}, "vsb = 3.41"),
     ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 3.0, "vsb": -0.01}, "vsb = -0.01"),
     ("ioff", {"kind": "nfet", "length": 1.0, "vds": 0.49}, "vds = 0.49"),
     ("ioff", {"kind": "pfet", "length": 1.0, "vds": 5.01}, "vds = 5.01"),
-    ("ioff", {"kind": "nfet", "length": 2.01, "vds": 3.3}, "length = 2.01"),
+    ("ioff", {"kind": "nfet", "length": 4.01, "vds": 3.3}, "length = 4.01"),
     ("junction", {"kind": "nfet", "vr": -0.01}, "vr = -0.01"),
     ("junction", {"kind": "pfet", "vr": 5.01}, "vr = 5.01"),
     ("channel_charge", {"kind": "nfet", "length": 1.01, "vgs": 3.0}, "length = 1.01"),
@@ -184,7 +185,7 @@ OUTSIDE = [
     ("pfet_dc", {"length": 1.0, "density": 1e-7, "vsd": 0.29}, "vsd = 0.29"),
     ("pfet_dc", {"length": 1.0, "density": 1e-7, "vsd": 4.51}, "vsd = 4.51"),
     ("pfet_dc", {"length": 4.01, "density": 1e-7, "vsd": 1.0}, "length = 4.01"),
-    ("nfet_vth", {"length": 2.01}, "length = 2.01"),
+    ("nfet_vth", {"length": 4.01}, "length = 4.01"),
     ("nfet_vth", {"length": 1.0, "vsb": 3.41}, "vsb = 3.41"),
 ]
 
