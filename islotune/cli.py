@@ -20,8 +20,9 @@ def _progress(message):
 def _print_steps(steps):
     reset, hold, follower, bias = steps["reset"], steps["hold"], steps["follower"], steps["bias"]
     predicted = steps["predictions"]
-    rows = [("2, 3 reset switches M2, M3", f"W {reset['m2']['w']:g} and {reset['m3']['w']:g} um, L {reset['l']:g} um, "
-                                           f"drift {reset['drift_mv']:.3f} mV"),
+    rows = [("2, 3 reset switches M2, M3", f"W/L {reset['m2']['w']:g}/{reset['m2']['l']:g} and "
+                                           f"{reset['m3']['w']:g}/{reset['m3']['l']:g} um, drift "
+                                           f"{reset['drift_mv']:.3f} mV of {reset['drift_budget_mv']:.3f} mV"),
             ("4 recharge switch M1", f"W {steps['recharge']['w']:g} um each half, VA short of VIN by "
                                      f"{steps['recharge']['residual_mv']:.3f} mV at {steps['recharge']['residual_corner']}"),
             ("5 hold M4, M5 and C_H", f"W {hold['w']:g} um, C_H {1e15 * hold['c_hold']:.0f} fF, "

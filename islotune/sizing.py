@@ -23,6 +23,7 @@ HOLD_TIME = 20e-6         # s
 PEDESTAL_MAX = 5e-3       # V
 SETTLE_ACCURACY = 0.01    # of full scale
 DRIFT_SHARE = 0.25        # of the 1% settling band, left to track drift
+DRIFT_TARGET = 0.8        # of that budget, which step 3 sizes for, so that each chip keeps a fifth in hand
 
 # DRAWING RULES OF THE G5V0D10V5 DEVICES
 FINGER_MAX = 10.0         # um
@@ -39,8 +40,13 @@ RES_SEGMENT_MAX = 25.0    # um, longest straight resistor segment of the layout
 GMIN = 1e-12              # S
 
 # DESIGN CHOICES
-RESET_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)  # um, tried from the shortest
-RESET_RATIOS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0)       # W2 / W3, tried from the least at each length
+# The reset discharges C_S and the recharge only C_S in series with the actuator, so the reset takes
+# three quarters of what the gaps leave.
+RESET_SHARE = 0.75
+M3_LENGTHS = devices.LENGTHS  # um, every length of the device tables is tried for M3
+RATIO_MIN = 1.0           # M2 is never narrower than M3
+RATIO_STEP = 0.01         # the solved W2 / W3 is rounded up to this
+MAX_RATIO_STEPS = 1000    # steps of RATIO_STEP that step 3 takes while the drawn W3 is over its target
 HOLD_WIDTHS = (0.42, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)  # um, tried from the narrowest
 FOLLOWER_L = 2.0          # um, long for follower matching, which the offset stretch row reads
 FOLLOWER_VSD = 4.0        # V, source to drain of a follower with its output near 4.4 V
@@ -50,7 +56,9 @@ FOLLOWER_GM_OVER_I = 12.0 # 1/V, moderate inversion at the hot corners, where we
 MIRROR_RATIO = 4          # bias branch current over one follower's
 DENSITIES = np.logspace(-8, -6, 41)  # A, drain current per square scanned for the followers and sources
 WIRE_LOAD = 0.2e-12       # F, output wiring and drains besides the load
-VA_PARASITIC = 0.3e-12    # F, VA wiring, M1, M2 and M4 junctions, an upper estimate
+# VA to ground with M1, M2 and M4 off, from an AC run of the extracted blocks at tt: 33 fF for the
+# reference chip and 27 fF for the second, wiring and junctions together.
+VA_PARASITIC = 0.05e-12   # F
 # Gate node of a 40/1 follower without a hold capacitor, from the design review's schematic runs;
 # the follower bootstraps its own gate, so the node is far smaller than W L C_ox.
 GATE_NODE_40_1 = 8.5e-15  # F
@@ -107,64 +115,118 @@ def _worst(tables, function, pick=max):
 
 
 def phase_budget(chip, t_gap=T_GAP):
-    """Step 1: t_reset = t_recharge = (t_p - 3 t_gap) / 2, in ns."""
-    share = 0.5 * (chip.pulse - 3.0 * t_gap)
-    if share <= 0.0:
+    """Step 1: t_reset = 3/4 (t_p - 3 t_gap) and t_recharge = 1/4 (t_p - 3 t_gap), in ns."""
+    share = RESET_SHARE
+    left = chip.pulse - 3.0 * t_gap
+    if left <= 0.0:
         raise SizingError(1, f"pulse {chip.pulse:g} ns leaves nothing after three gaps of {t_gap:g} ns")
-    return {"t_gap": t_gap, "t_reset": share, "t_recharge": share}
+    return {"t_gap": t_gap, "t_reset": share * left, "t_recharge": (1.0 - share) * left}
+
+
+def _reset_resistance(chip, phases):
+    """Largest R_on2 + R_on3 that settles the reset residual to 1 mV / m in t_reset, in ohm."""
+    v_start = equations.reset_start(chip.vin, chip.cs, chip.actuator_max)
+    return v_start, phases["t_reset"] * 1e-9 / (chip.cs * 1e-12 * math.log(MARGIN * v_start / RESET_MAX))
 
 
 def reset_switches(chip, phases, tables, length=LENGTH_MIN, ratio=1.0):
     """Step 2: (R_on2 + R_on3) C_S ln(m V_IN C_max / (2 (C_S + C_max) 1 mV)) <= t_reset, with M2 = k M3.
 
     The residual decays in the slow mode, time constant (R_on2 + R_on3) C_S, from the charge that
-    grounding VA shares over both branches. R_on W is taken at the slowest corner with the gate at
-    VBUF, so W3 = R_on W (1 + 1/k) / R_sum. The step predicts the residual there, and the injection
+    grounding VA shares over both branches. M2 has the shortest channel and M3 the given length. R_on W
+    of each is taken with the gate at VBUF, at the corner where R_on3 W + R_on2 W / k is largest, so
+    W3 = (R_on3 W + R_on2 W / k) / R_sum. The step predicts the residual there, and the injection
     offset q3 / (C_S + C_min + C_P) that half of M3's channel charge leaves on VB after R falls.
     """
-    v_start = equations.reset_start(chip.vin, chip.cs, chip.actuator_max)
-    log_term = math.log(MARGIN * v_start / RESET_MAX)
-    r_sum_max = phases["t_reset"] * 1e-9 / (chip.cs * 1e-12 * log_term)
-    ron_w, slow = _worst(tables, lambda corner: tables.ron_w("nfet", corner, length, chip.vbuf))
-    m3 = _fingers(ron_w * (1.0 + 1.0 / ratio) / r_sum_max)
+    v_start, r_sum_max = _reset_resistance(chip, phases)
+
+    def ron_w(corner):
+        return (tables.ron_w("nfet", corner, LENGTH_MIN, chip.vbuf), tables.ron_w("nfet", corner, length, chip.vbuf))
+
+    _, slow = _worst(tables, lambda corner: ron_w(corner)[1] + ron_w(corner)[0] / ratio)
+    ron_w2, ron_w3 = ron_w(slow)
+    m3 = _fingers((ron_w3 + ron_w2 / ratio) / r_sum_max)
     m2 = _fingers(ratio * m3["w"])
-    r_sum = ron_w / m2["w"] + ron_w / m3["w"]
+    r_sum = ron_w2 / m2["w"] + ron_w3 / m3["w"]
     residual = v_start * math.exp(-phases["t_reset"] * 1e-9 / (r_sum * chip.cs * 1e-12))
 
     # The charge tables stop at L = 1 um; per um2 the channel charge no longer depends on L there.
-    charge, most = _worst(tables, lambda corner: tables.channel_charge("nfet", corner, min(length, 1.0), chip.vbuf))
-    q2, q3 = (0.5 * size["w"] * length * charge for size in (m2, m3))
+    def charges(corner):
+        return tuple(0.5 * size["w"] * size_l * tables.channel_charge("nfet", corner, min(size_l, 1.0), chip.vbuf)
+                     for size, size_l in ((m2, LENGTH_MIN), (m3, length)))
+
+    _, most = _worst(tables, lambda corner: sum(charges(corner)))
+    q2, q3 = charges(most)
     area, sidewall = _diffusion(m3["w"], m3["nf"])
     c_drain = _junction_cap(tables, "nfet", "tt", chip.vin, area, sidewall)
     offset = q3 / ((chip.cs + chip.actuator_min) * 1e-12 + c_drain)
     excursion = (q2 + q3) / ((chip.actuator_min * 1e-12) + VA_PARASITIC + c_drain)
-    return {"m2": {**m2, "l": length}, "m3": {**m3, "l": length}, "ratio": ratio, "l": length,
-            "ron_w": ron_w, "slow_corner": slow, "r_sum_max": r_sum_max, "r_sum": r_sum,
-            "r_on": ron_w / m2["w"], "residual_mv": 1e3 * residual, "q3": q3, "charge_corner": most,
+    return {"m2": {**m2, "l": LENGTH_MIN}, "m3": {**m3, "l": length}, "ratio": ratio, "l": length,
+            "ron_w": ron_w3, "ron_w_m2": ron_w2, "slow_corner": slow, "r_sum_max": r_sum_max, "r_sum": r_sum,
+            "r_on": ron_w2 / m2["w"], "residual_mv": 1e3 * residual, "q2": q2, "q3": q3, "charge_corner": most,
             "c_drain": c_drain, "injection_offset_mv": 1e3 * offset, "excursion_mv": 1e3 * excursion}
 
 
-def track_drift(chip, phases, tables):
-    """Step 3: the shortest L, then the least k = W2 / W3, with I_off (1/f_rate - t_p) / (C_S + C_min) <= 1/4 of 1% of full scale.
+def _least_ratio(chip, phases, tables, length, w3_max):
+    """Least k = W2 / W3, on the RATIO_STEP grid and at least RATIO_MIN, with W3 at most w3_max; None if none.
 
-    I_off is the off current of M3 with VB at V_IN, at the leakiest corner. Only M3 leaks from the
-    floating VB, so M2 may be wider than M3 at no cost in drift; the least such k keeps the channel
-    charge that R injects small. Step 2 is repeated at each length and ratio.
+    W3 = (R_on3 W + R_on2 W / k) / R_sum at every corner gives k >= R_on2 W / (w3_max R_sum - R_on3 W).
+    """
+    _, r_sum_max = _reset_resistance(chip, phases)
+    least = RATIO_MIN
+    for corner in tables.corners:
+        room = w3_max * r_sum_max - tables.ron_w("nfet", corner, length, chip.vbuf)
+        if room <= 0.0:
+            return None
+        least = max(least, tables.ron_w("nfet", corner, LENGTH_MIN, chip.vbuf) / room)
+    return math.ceil(least / RATIO_STEP - 1e-9) * RATIO_STEP
+
+
+def track_drift(chip, phases, tables):
+    """Step 3: I_off W3 (1/f_rate - t_p) / (C_S + C_min) <= 0.8 of 1/4 of 1% of full scale, with the least channel charge.
+
+    I_off is the off current per um of M3 with VB at V_IN, at the leakiest corner. Only M3 leaks from
+    the floating VB, so M2 keeps the shortest channel and may be wider than M3 at no cost in drift. For
+    each length of M3 the least k = W2 / W3 that holds the drift to the target is solved from step 2's
+    W3, and step 2 is repeated there (k rises by RATIO_STEP, at most MAX_RATIO_STEPS times, while the
+    drawn W3 is over the target). Of those lengths the step takes the one whose switches carry the
+    least channel charge q2 + q3, which R injects when it falls.
     """
     budget = DRIFT_SHARE * SETTLE_ACCURACY * equations.full_scale(chip.vin, chip.cs, chip.actuator_min,
                                                                   chip.actuator_max)
+    target = DRIFT_TARGET * budget
     float_time = (chip.period - chip.pulse) * 1e-9
-    tried = []
-    for length in sorted(RESET_LENGTHS):
+    held = (chip.cs + chip.actuator_min) * 1e-12
+    _, r_sum_max = _reset_resistance(chip, phases)
+    candidates, floors, best = [], [], None
+    for length in sorted(M3_LENGTHS):
         ioff, leaky = _worst(tables, lambda corner: tables.ioff("nfet", corner, length, chip.vin))
-        for ratio in sorted(RESET_RATIOS):
+        ratio = _least_ratio(chip, phases, tables, length, target * held / (ioff * float_time))
+        if ratio is None:
+            # with k unbounded, W3 = R_on3 W / R_sum
+            least = max(tables.ron_w("nfet", corner, length, chip.vbuf) for corner in tables.corners) / r_sum_max
+            floors.append(f"L {length:g}: {1e3 * ioff * least * float_time / held:.3f} mV")
+            continue
+        for _ in range(MAX_RATIO_STEPS):
             switch = reset_switches(chip, phases, tables, length, ratio)
-            drift = ioff * switch["m3"]["w"] * float_time / ((chip.cs + chip.actuator_min) * 1e-12)
-            if drift <= budget:
-                return {**switch, "ioff": ioff, "leaky_corner": leaky, "drift_mv": 1e3 * drift,
-                        "drift_budget_mv": 1e3 * budget}
-        tried.append(f"L {length:g} with k {ratio:g}: {1e3 * drift:.3f} mV")
-    raise SizingError(3, f"no channel length keeps the track drift under {1e3 * budget:.3f} mV ({', '.join(tried)})")
+            drift = ioff * switch["m3"]["w"] * float_time / held
+            if drift <= target:
+                break
+            ratio = round(ratio + RATIO_STEP, 6)
+        else:
+            floors.append(f"L {length:g}: {1e3 * drift:.3f} mV at k {ratio:g}")
+            continue
+        charge = switch["q2"] + switch["q3"]
+        candidates.append({"l": length, "ratio": ratio, "w2": switch["m2"]["w"], "w3": switch["m3"]["w"],
+                           "drift_mv": 1e3 * drift, "charge_pc": 1e12 * charge})
+        if best is None or charge < best[0]:
+            best = (charge, {**switch, "ioff": ioff, "leaky_corner": leaky, "drift_mv": 1e3 * drift})
+    if best is None:
+        raise SizingError(3, f"no length of M3 keeps the track drift under {1e3 * target:.3f} mV "
+                             f"({DRIFT_TARGET:g} of the {1e3 * budget:.3f} mV budget) at any W2 / W3; the least "
+                             f"drift at each length, with M2 taking none of R_on, is {', '.join(floors)}")
+    return {**best[1], "drift_budget_mv": 1e3 * budget, "drift_target_mv": 1e3 * target,
+            "drift_margin": 1.0 - best[1]["drift_mv"] / (1e3 * budget), "candidates": candidates}
 
 
 def recharge_switch(chip, phases, tables):
@@ -456,8 +518,8 @@ def device_table(chip, steps):
         "M1P": mos(pfet, recharge, recharge["l"]),
         "MIN": mos(nfet, recharge["inverter"]["n"], LENGTH_MIN),
         "MIP": mos(pfet, recharge["inverter"]["p"], LENGTH_MIN),
-        "M2": mos(nfet, reset["m2"], reset["l"]),
-        "M3": mos(nfet, reset["m3"], reset["l"]),
+        "M2": mos(nfet, reset["m2"], reset["m2"]["l"]),
+        "M3": mos(nfet, reset["m3"], reset["m3"]["l"]),
         "M4": mos(pfet, hold_step, hold_step["l"]),
         "M5": mos(pfet, hold_step, hold_step["l"]),
         "M6": mos(pfet, follower, follower["l"]),
