@@ -1,8 +1,9 @@
 CHIP ?= ref
+CHIPS ?= ref cs47
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all build netlist size tables test signoff mc check clean
+.PHONY: all build netlist size tables envelope test signoff mc check clean
 
 all: build
 
@@ -11,6 +12,9 @@ size:
 
 tables:
 	$(PYTHON) -m islotune.devices
+
+envelope:
+	$(PYTHON) -m islotune.envelope
 
 netlist:
 	$(PYTHON) -m islotune build chips/$(CHIP).toml --no-layout
@@ -29,18 +33,26 @@ mc: build
 	$(SIGNOFF) sim signoff/dacea.toml pedestal offset --corner tt --samples 300 -D variant=$(CHIP) --out build/signoff/mc-$(CHIP)
 
 # THE PROJECT'S TEST COMMAND
-# Each stage prints its time, so that CI's budget can be read per stage.
+# Every chip of CHIPS is built, pytest runs once, and then signoff runs whole for each chip. A failed
+# chip does not stop the next one, and check fails at the end if any stage failed. Each stage prints
+# its time, so that CI's budget can be read per stage.
 check:
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory build || status=$$?; \
-	echo "stage build $(CHIP): $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q || status=$$?; \
-	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
-	@echo "open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
-	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/dacea.toml -D variant=$(CHIP) || status=$$?; \
-	echo "stage signoff $(CHIP): $$(( $$(date +%s) - start )) s"; \
-	table=build/signoff/dacea-$(CHIP)/spec/table.md; \
-	if [ -f $$table ]; then echo "figures of the spec rows (signoff's $$table):"; cat $$table; \
-	else echo "signoff wrote no $$table"; status=1; fi; exit $$status
+	@status=0; \
+	for chip in $(CHIPS); do \
+	    start=$$(date +%s); $(MAKE) --no-print-directory build CHIP=$$chip || status=1; \
+	    echo "stage build $$chip: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	start=$$(date +%s); $(PYTHON) -m pytest -q || status=1; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"; \
+	echo "open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'; \
+	for chip in $(CHIPS); do \
+	    start=$$(date +%s); $(SIGNOFF) run signoff/dacea.toml -D variant=$$chip || status=1; \
+	    echo "stage signoff $$chip: $$(( $$(date +%s) - start )) s"; \
+	    table=build/signoff/dacea-$$chip/spec/table.md; \
+	    if [ -f $$table ]; then echo "figures of the spec rows of $$chip (signoff's $$table):"; cat $$table; \
+	    else echo "signoff wrote no $$table"; status=1; fi; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "check failed: see the stages above"; fi; exit $$status
 
 clean:
 	rm -rf build

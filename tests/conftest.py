@@ -8,9 +8,8 @@ from islotune import chip as chipfile
 from islotune import render, sizing
 
 
-@pytest.fixture(scope="session")
-def extracted_reference(tmp_path_factory):
-    """The reference chip built in a copy of the repository, where the build also runs signoff extract.
+def _extracted(tmp_path_factory, name):
+    """A chip built in a copy of the repository, where the build also runs signoff extract.
 
     Returns the copy's root, the chip, its steps and device table, the extracted netlist's path and
     what the build printed.
@@ -18,15 +17,25 @@ def extracted_reference(tmp_path_factory):
     for tool in ("magic", "ngspice", "signoff"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
-    root = tmp_path_factory.mktemp("extracted") / "root"
+    root = tmp_path_factory.mktemp(f"extracted_{name}") / "root"
     shutil.copytree(render.ROOT, root, ignore=shutil.ignore_patterns("build", ".git", ".pytest_cache",
                                                                      "__pycache__", "*.egg-info"))
-    build = subprocess.run([sys.executable, "-m", "islotune", "build", "chips/ref.toml"], cwd=root,
+    build = subprocess.run([sys.executable, "-m", "islotune", "build", f"chips/{name}.toml"], cwd=root,
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout[-1500:] + build.stderr[-1500:]
-    chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
+    chip = chipfile.load(render.ROOT / "chips" / f"{name}.toml")
     steps = sizing.size(chip)
-    netlist = root / "build" / "ref" / "extracted" / f"{render.top_name(chip)}.spice"
+    netlist = root / "build" / name / "extracted" / f"{render.top_name(chip)}.spice"
     assert netlist.exists(), build.stdout[-1500:]
     return {"root": root, "chip": chip, "steps": steps, "table": sizing.device_table(chip, steps),
             "netlist": netlist, "printed": build.stdout}
+
+
+@pytest.fixture(scope="session")
+def extracted_reference(tmp_path_factory):
+    return _extracted(tmp_path_factory, "ref")
+
+
+@pytest.fixture(scope="session")
+def extracted_second(tmp_path_factory):
+    return _extracted(tmp_path_factory, "cs47")

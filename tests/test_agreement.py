@@ -1,4 +1,4 @@
-"""Sizing predictions against the benches, on the schematic at tt."""
+"""Sizing predictions against the benches, on the schematic at tt, for the reference and the second chip."""
 
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -12,14 +12,24 @@ from islotune import measure, render, sizing
 from benchrun import simulate
 
 
+CHIPS = ("ref", "cs47")
+
+
+def chips(**missed):
+    """Both chips as the bench parameter, each named chip marked as a listed miss with its reason."""
+    return pytest.mark.parametrize("bench", [
+        pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=f"listed in tests/misses.md: {missed[name]}"))
+        if name in missed else name for name in CHIPS], indirect=True)
+
+
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def bench(request, tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
+    chip = chipfile.load(render.ROOT / "chips" / f"{request.param}.toml")
     steps = sizing.size(chip)
     table = sizing.device_table(chip, steps)
-    root = tmp_path_factory.mktemp("agreement")
+    root = tmp_path_factory.mktemp(f"agreement_{chip.name}")
     runs = {"static": ("static", "tt"), "settle": ("settle", "tt"), "pedestal": ("pedestal", "tt"),
             "droop": ("droop", "tt"), "quiescent_tt": ("quiescent", "tt"),
             "quiescent_least": ("quiescent", steps["predictions"]["least_current_corner"]),
@@ -47,6 +57,7 @@ def bench(tmp_path_factory):
 
 
 # GAIN
+@chips()
 def test_predicted_gain_error_within_a_quarter_of_the_follower_slope(bench):
     """The prediction is the follower's gm / (gm + g_ds6 + g_ds8), so it is held to the slope of VOUTP - VOUTN
     against the bench's own VA - VB."""
@@ -57,7 +68,7 @@ def test_predicted_gain_error_within_a_quarter_of_the_follower_slope(bench):
     assert 0.8 <= predicted / measured <= 1.25, (predicted, measured)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the divider's own slope is 0.5% over equation (1)")
+@chips()
 def test_predicted_gain_error_within_a_factor_of_two_of_the_static_bench(bench):
     steps, figures = bench
     predicted = steps["predictions"]["gain_error_pct"]
@@ -66,7 +77,7 @@ def test_predicted_gain_error_within_a_factor_of_two_of_the_static_bench(bench):
     assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the half-split injection model reads 2.6 times high")
+@chips()
 def test_predicted_intercept_within_a_factor_of_two_of_the_static_intercept(bench):
     steps, figures = bench
     predicted = steps["predictions"]["intercept_mv"]
@@ -76,6 +87,7 @@ def test_predicted_intercept_within_a_factor_of_two_of_the_static_intercept(benc
 
 
 # RESET
+@chips(cs47="the fast mode leaves the slow mode a third of the estimated start")
 def test_predicted_reset_residual_bounds_the_bench_within_a_factor_of_2_5(bench):
     """Step 2 predicts the residual at the corner of the largest R_on W, where the bench reads it too.
 
@@ -89,7 +101,7 @@ def test_predicted_reset_residual_bounds_the_bench_within_a_factor_of_2_5(bench)
     assert 1.0 <= predicted / measured <= 2.5, (predicted, measured)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the R fall excursion model reads 2.4 times high")
+@chips(ref="the R fall excursion model reads 2.7 times high")
 def test_predicted_excursion_within_a_factor_of_two_at_the_charge_corner(bench):
     """Step 2's excursion of VB when R falls, (q2 + q3) over the VA node, against the reset bench's swing."""
     steps, figures = bench
@@ -100,6 +112,7 @@ def test_predicted_excursion_within_a_factor_of_two_at_the_charge_corner(bench):
 
 
 # SUPPLY CURRENT
+@chips()
 def test_predicted_quiescent_current_within_5_percent_at_typical(bench):
     steps, figures = bench
     predicted = steps["predictions"]["quiescent_ua"]
@@ -108,6 +121,7 @@ def test_predicted_quiescent_current_within_5_percent_at_typical(bench):
     assert predicted == pytest.approx(measured, rel=0.05, abs=0.0)
 
 
+@chips()
 @pytest.mark.parametrize("run", ["quiescent_least", "drift"])
 def test_bias_spread_within_5_percent_of_the_bench_current(bench, run):
     """The branch and both followers draw (k + 2) times the follower current of step 7's spread."""
@@ -120,6 +134,7 @@ def test_bias_spread_within_5_percent_of_the_bench_current(bench, run):
 
 
 # SETTLING, DRIFT AND HOLD
+@chips()
 def test_predicted_settling_bounds_the_bench_within_a_factor_of_two(bench):
     """Slew at the least corner current and then ln(100) time constants is an upper estimate."""
     steps, figures = bench
@@ -129,6 +144,7 @@ def test_predicted_settling_bounds_the_bench_within_a_factor_of_two(bench):
     assert 1.0 <= predicted / measured <= 2.0, (predicted, measured)
 
 
+@chips()
 @pytest.mark.parametrize("bench_name, figure", [
     ("drift", "drift_mv"),
     ("pedestal", "pedestal_mv"),
@@ -141,7 +157,7 @@ def test_prediction_within_a_factor_of_1_5_of_the_bench(bench, bench_name, figur
     assert 1.0 / 1.5 <= predicted / measured <= 1.5, (predicted, measured)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the hold node leaks about twice the predicted current")
+@chips()
 def test_predicted_droop_within_a_factor_of_two_of_the_bench(bench):
     steps, figures = bench
     predicted = steps["predictions"]["droop_mv"]
@@ -150,7 +166,8 @@ def test_predicted_droop_within_a_factor_of_two_of_the_bench(bench):
     assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: each output moves about twice the first model's step")
+@chips(ref="each output moves about twice the first model's step",
+       cs47="each output moves about twice the first model's step")
 def test_predicted_single_branch_step_within_a_factor_of_two_of_the_bench(bench):
     steps, figures = bench
     predicted = steps["predictions"]["single_pedestal_tt_mv"]
@@ -160,13 +177,14 @@ def test_predicted_single_branch_step_within_a_factor_of_two_of_the_bench(bench)
 
 
 # RECHARGE
-def test_predicted_recharge_within_a_factor_of_two_of_the_extracted_bench(extracted_reference, tmp_path):
+@pytest.mark.parametrize("built", ["extracted_reference", "extracted_second"])
+def test_predicted_recharge_within_a_factor_of_two_of_the_extracted_bench(request, built, tmp_path):
     """At tt on the extracted block, where the VA wiring that the prediction estimates is drawn.
 
     The figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so a factor of 2 in it holds
     the recharge time constant within about 5%.
     """
-    built = extracted_reference
+    built = request.getfixturevalue(built)
     figures = simulate(tmp_path / "recharge", built["chip"], built["steps"], built["table"], "recharge", "tt",
                        netlist=built["netlist"].read_text())
     predicted = built["steps"]["predictions"]["recharge_tt_mv"]
@@ -174,6 +192,7 @@ def test_predicted_recharge_within_a_factor_of_two_of_the_extracted_bench(extrac
     assert 0.5 <= predicted / figures["recharge_mv"] <= 2.0, (predicted, figures["recharge_mv"])
 
 
+@chips()
 def test_predicted_settling_at_a_tenth_of_the_bias_exceeds_the_pulse(bench):
     steps, _ = bench
     assert steps["predictions"]["settle_tenth_ns"] > 250.0

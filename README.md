@@ -8,9 +8,9 @@ Build and sign off the reference chip:
 
     python3 -m pip install -e ".[test]" && make signoff CHIP=ref
 
-Pass the tests (this is the project's test command, which CI runs through `.ci/run`; it builds the chip from source, runs pytest and then `signoff run` whole):
+Pass the tests (this is the project's test command, which CI runs through `.ci/run`; it builds both chips from source, runs pytest and then `signoff run` whole for each chip):
 
-    python3 -m pip install -e ".[test]" && make check CHIP=ref
+    python3 -m pip install -e ".[test]" && make check
 
 ## Tools
 
@@ -23,7 +23,10 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     python3 -m islotune size chips/ref.toml     # sizing steps into build/ref/sizing.json
     python3 -m islotune build chips/ref.toml    # netlist, benches and layout into build/ref/
     make signoff CHIP=ref                       # signoff run signoff/dacea.toml -D variant=ref
+    make signoff CHIP=cs47                      # the same for the second chip
+    make check CHIPS="ref cs47"                 # build each chip, pytest, then signoff run for each chip
     make tables                                 # remeasure the device tables (islotune/tables/)
+    make envelope                               # size every chip of tests/cases/envelope/ into doc/envelope.md
     make mc CHIP=ref                            # pedestal and offset over 300 mismatch samples, outside CI
 
 The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`, in a folder that replaces the whole of `build/CHIP`, so that no netlist or layout of an earlier sizing is left beside it. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist in the hold state (M5 off), with the offset that C_P adds by equation (2). The hold node that M5 joins to VB while tracking is printed apart, because CHB is never reset and adds no offset.
@@ -38,7 +41,7 @@ A chip file that fails its checks stops the command with one line that names the
 |---|---|
 | `islotune/` | chip file checks, equations (1) and (2), device tables, sizing steps, rendering, layout, bench post scripts, command line |
 | `templates/` | the block netlist, the Magic script and the benches, as Jinja2 templates |
-| `chips/` | chip parameter files (`ref.toml` is the reference chip) |
+| `chips/` | chip parameter files (`ref.toml` is the reference chip, `cs47.toml` the second chip of 47 pF with a 1 to 2 pF actuator) |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
-| `doc/` | design notes (`sizing.md`, `layout.md`) and the design review table (`design_review.rst`) |
+| `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`) and the design review table (`design_review.rst`) |
