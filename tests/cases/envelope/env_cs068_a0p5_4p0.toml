@@ -1,0 +1,10 @@
+# Envelope chip of cs 68 pF and actuator 0.5 to 4 pF
+name = "env_cs068_a0p5_4p0"
+vin = 3.3             # V
+cs = 68.0             # pF
+actuator_min = 0.5    # pF
+actuator_max = 4.0    # pF
+pulse = 250.0         # ns
+rate = 50.0           # kHz
+vbuf = 5.0            # V
+load = 1.0            # pF
