@@ -56,9 +56,12 @@ FOLLOWER_GM_OVER_I = 12.0 # 1/V, moderate inversion at the hot corners, where we
 MIRROR_RATIO = 4          # bias branch current over one follower's
 DENSITIES = np.logspace(-8, -6, 41)  # A, drain current per square scanned for the followers and sources
 WIRE_LOAD = 0.2e-12       # F, output wiring and drains besides the load
-# VA to ground with M1, M2 and M4 off, from an AC run of the extracted blocks at tt: 33 fF for the
-# reference chip and 27 fF for the second, wiring and junctions together.
-VA_PARASITIC = 0.05e-12   # F
+# VA to ground with M1, M2 and M4 off grows with M2, whose drain junction, gate overlap and strap
+# all sit on VA. AC runs of the extracted blocks at tt gave 32.6 fF with an 18.74 um M2 (reference
+# chip), 26.5 fF with 15.82 um (second chip) and 100.4 fF with 115.32 um (envelope chip
+# env_cs100_a1p0_2p0), and this line lies over all three.
+VA_FIXED = 20e-15         # F
+VA_PER_M2_WIDTH = 0.74e-15  # F per um of M2
 # Gate node of a 40/1 follower without a hold capacitor, from the design review's schematic runs;
 # the follower bootstraps its own gate, so the node is far smaller than W L C_ox.
 GATE_NODE_40_1 = 8.5e-15  # F
@@ -129,6 +132,11 @@ def _reset_resistance(chip, phases):
     return v_start, phases["t_reset"] * 1e-9 / (chip.cs * 1e-12 * math.log(MARGIN * v_start / RESET_MAX))
 
 
+def va_parasitic(m2_width):
+    """Capacitance from VA to ground besides C_S and the actuator, in F, for an M2 of m2_width um."""
+    return VA_FIXED + VA_PER_M2_WIDTH * m2_width
+
+
 def reset_switches(chip, phases, tables, length=LENGTH_MIN, ratio=1.0):
     """Step 2: (R_on2 + R_on3) C_S ln(m V_IN C_max / (2 (C_S + C_max) 1 mV)) <= t_reset, with M2 = k M3.
 
@@ -160,7 +168,7 @@ def reset_switches(chip, phases, tables, length=LENGTH_MIN, ratio=1.0):
     area, sidewall = _diffusion(m3["w"], m3["nf"])
     c_drain = _junction_cap(tables, "nfet", "tt", chip.vin, area, sidewall)
     offset = q3 / ((chip.cs + chip.actuator_min) * 1e-12 + c_drain)
-    excursion = (q2 + q3) / ((chip.actuator_min * 1e-12) + VA_PARASITIC + c_drain)
+    excursion = (q2 + q3) / ((chip.actuator_min * 1e-12) + va_parasitic(m2["w"]) + c_drain)
     return {"m2": {**m2, "l": LENGTH_MIN}, "m3": {**m3, "l": length}, "ratio": ratio, "l": length,
             "ron_w": ron_w3, "ron_w_m2": ron_w2, "slow_corner": slow, "r_sum_max": r_sum_max, "r_sum": r_sum,
             "r_on": ron_w2 / m2["w"], "residual_mv": 1e3 * residual, "q2": q2, "q3": q3, "charge_corner": most,
@@ -229,16 +237,17 @@ def track_drift(chip, phases, tables):
             "drift_margin": 1.0 - best[1]["drift_mv"] / (1e3 * budget), "candidates": candidates}
 
 
-def recharge_switch(chip, phases, tables):
+def recharge_switch(chip, phases, tables, m2_width):
     """Step 4: R_on (C_S C_max / (C_S + C_max) + C_VA) ln(m V_IN / 1 mV) <= t_recharge.
 
     M1 is a transmission gate of equal nfet and pfet widths at V_IN, so R_on W = 1 / (1/R_n + 1/R_p),
     with the nfet's gate drive VBUF - V_IN over a source at V_IN and the pfet's V_IN over a well at
     VBUF. The D inverter then drives the M1 nfet gate within a fifth of t_gap at the slowest corner.
-    The step predicts the recharge row at every corner, V_IN exp(-t / (R_on C)) with t the time from
-    D falling to the bench's reading, render.READ_LEAD before H falls.
+    C_VA grows with the width of step 3's M2. The step predicts the recharge row at every corner,
+    V_IN exp(-t / (R_on C)) with t the time from D falling to the bench's reading, render.READ_LEAD
+    before H falls.
     """
-    c_series = chip.cs * chip.actuator_max / (chip.cs + chip.actuator_max) * 1e-12 + VA_PARASITIC
+    c_series = chip.cs * chip.actuator_max / (chip.cs + chip.actuator_max) * 1e-12 + va_parasitic(m2_width)
     r_on_max = phases["t_recharge"] * 1e-9 / (c_series * math.log(MARGIN * chip.vin / RESET_MAX))
 
     def gate(corner):
@@ -479,9 +488,10 @@ def size(chip, tables=None):
 
     phases = step(1, phase_budget)
     follower = step(6, follower_bias, tables)
+    reset = step(3, track_drift, phases, tables)
     steps = {"phases": phases,
-             "reset": step(3, track_drift, phases, tables),
-             "recharge": step(4, recharge_switch, phases, tables),
+             "reset": reset,
+             "recharge": step(4, recharge_switch, phases, tables, reset["m2"]["w"]),
              "hold": step(5, hold, phases, tables, follower),
              "follower": follower}
     steps["bias"] = step(7, bias_branch, follower, tables)

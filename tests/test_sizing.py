@@ -20,6 +20,9 @@ def reference():
     return chipfile.load("chips/ref.toml")
 
 
+REFERENCE_M2 = 18.74  # um, step 3's M2 for the reference chip
+
+
 class _Corners:
     corners = ("tt", "ss_cold")
 
@@ -266,15 +269,15 @@ def test_m3_channel_charge_matches_a_direct_operating_point(reference, tables, t
 
 # STEP 4
 def test_recharge_switch_hand_calculation(reference, tables):
-    # 58.75 ns / ((100 * 4 / 104 pF + 0.05 pF) * ln(3 * 3.3 V / 1 mV))
-    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables)
-    c_series = 400.0 / 104.0 * 1e-12 + 0.05e-12
+    # 58.75 ns / ((100 * 4 / 104 pF + 20 fF + 0.74 fF/um * 18.74 um) * ln(3 * 3.3 V / 1 mV))
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
+    c_series = 400.0 / 104.0 * 1e-12 + 20e-15 + 0.74e-15 * 18.74
     assert step["r_on_max"] == pytest.approx(58.75e-9 / (c_series * math.log(9900.0)), rel=1e-6, abs=0.0)
     assert step["r_on"] <= step["r_on_max"]
 
 
 def test_transmission_gate_takes_both_halves_at_the_slowest_corner(reference, tables):
-    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables)
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
     parallel = {corner: 1.0 / (1.0 / tables.ron_w("nfet", corner, 0.5, 1.7, 3.3)
                                + 1.0 / tables.ron_w("pfet", corner, 0.5, 3.3, 1.7))
                 for corner in tables.corners}
@@ -288,7 +291,7 @@ def test_transmission_gate_takes_both_halves_at_the_slowest_corner(reference, ta
                    reason="listed in tests/misses.md: the table's R_on W reads 5% over the 4.15 um gate")
 def test_transmission_gate_matches_a_direct_operating_point(reference, tables, tmp_path):
     # both halves of M1 at its drawn size, VIN at 3.3 V on one side and 50 mV less on the other
-    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables)
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
     size = f"W={step['w']:g} L=0.5 nf={step['nf']}"
     body = (f"Vbuf b 0 dc 5\nVin s 0 dc 3.3\nVa a 0 dc 3.25\n"
             f"XN s b a 0 sky130_fd_pr__nfet_g5v0d10v5 {size}\nXP s 0 a b sky130_fd_pr__pfet_g5v0d10v5 {size}")
@@ -299,7 +302,7 @@ def test_transmission_gate_matches_a_direct_operating_point(reference, tables, t
 @pytest.mark.parametrize("factors", [(1.0, 1.2), (1.2, 1.0)])
 def test_recharge_residual_is_taken_at_the_corner_of_most_resistance_in_both_orders(reference, tables, factors):
     stub = _ByCorner(tables, "ron_w", dict(zip(_Corners.corners, factors)))
-    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), stub)
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), stub, REFERENCE_M2)
     slow = _Corners.corners[factors.index(1.2)]
     assert step["slow_corner"] == step["residual_corner"] == slow
     assert step["residual_mv"] == max(step["residual_by_corner_mv"].values())
@@ -308,7 +311,7 @@ def test_recharge_residual_is_taken_at_the_corner_of_most_resistance_in_both_ord
 
 def test_inverter_width_by_hand_when_it_is_above_the_minimum(reference, tables):
     # The drawn M1 needs far less than the minimum width, so the gate is made 300 times larger here.
-    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), _Scaled(tables, "gate_cap", 300.0))
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), _Scaled(tables, "gate_cap", 300.0), REFERENCE_M2)
     gate = 300.0 * tables.gate_cap("nfet", "tt", 0.5, 5.0) * step["w"] * 0.5
     assert step["gate_cap"] == pytest.approx(gate, rel=1e-9, abs=0.0)
     for kind in ("n", "p"):
@@ -522,8 +525,9 @@ def test_reset_predictions_by_hand(reference, tables):
     q3 = 0.5 * step["m3"]["w"] * 0.8 * tables.channel_charge("nfet", "ff_hot", 0.8, 5.0)
     assert (step["q2"], step["q3"]) == (pytest.approx(q2, rel=1e-9, abs=0.0), pytest.approx(q3, rel=1e-9, abs=0.0))
     assert step["injection_offset_mv"] == pytest.approx(1e3 * q3 / (100.5e-12 + step["c_drain"]), rel=1e-9, abs=0.0)
-    # both over the VA node, C_min + 0.05 pF of wiring and junctions + M3's drain
-    assert step["excursion_mv"] == pytest.approx(1e3 * (q2 + q3) / (0.5e-12 + 0.05e-12 + step["c_drain"]), rel=1e-9, abs=0.0)
+    # both over the VA node, C_min + 20 fF + 0.74 fF/um of M2 + M3's drain
+    va = 20e-15 + 0.74e-15 * step["m2"]["w"]
+    assert step["excursion_mv"] == pytest.approx(1e3 * (q2 + q3) / (0.5e-12 + va + step["c_drain"]), rel=1e-9, abs=0.0)
     # drain of M3, two fingers of 8.44 um in two strips of 0.29 um at typical
     junction = tables.junction("nfet", "tt", 3.3)
     c_drain = (junction["cap_area"] * 8.44 * 0.29 * 2 + junction["cap_perimeter"] * (8.44 + 0.58) * 2)
@@ -589,3 +593,10 @@ def test_failed_extraction_puts_the_earlier_build_back(tmp_path, monkeypatch, ca
     assert "signoff extract failed" in capsys.readouterr().err
     assert (earlier / "sizing.json").read_text() == "earlier build\n"
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["ref"]
+
+
+# VA NODE
+@pytest.mark.parametrize("m2_width, extracted", [(18.74, 32.6e-15), (15.82, 26.5e-15), (115.32, 100.4e-15)])
+def test_va_parasitic_lies_just_over_each_extracted_block(m2_width, extracted):
+    # AC runs of the extracted reference, second and env_cs100_a1p0_2p0 blocks at tt
+    assert extracted <= sizing.va_parasitic(m2_width) <= extracted + 6e-15
