@@ -261,3 +261,63 @@ the notes are wrong.
      - The settling at a tenth by hand, the single-branch step's corner in both orders, and the
        rule that sets the hold capacitor in three cases, one set by each rule.
      - tests/test_sizing.py; Factor-of-2 run of the test repairs
+   * - C1
+     - Sizing step 3 stopped for the second chip (0.183 mV of drift at L = 2 um and k = 3 against
+       0.165 mV). With k listed to 8 it sized with 1% in hand and a predicted excursion of 1197 mV.
+     - high
+     - The reset takes three quarters of the pulse, M2 the shortest channel, and step 3 solves k at
+       every M3 length up to 4 um for 0.8 of the drift budget and takes the least channel charge
+       (doc/sizing.md, recorded attempts 1 to 7).
+     - tests/test_sizing.py; ``signoff run`` of both chips in ``.ci/run``
+   * - C2
+     - The VA parasitic of 0.3 pF in steps 2 and 4 was ten times the extracted VA (32.6 fF for the
+       reference chip, 26.5 fF for the second, at tt with M1, M2 and M4 off), and the second chip's
+       recharge prediction read 2.9 times its extracted bench. A fixed 50 fF then left the envelope
+       chip env_cs100_a1p0_2p0 (M2 115 um, 100.4 fF on VA) at 0.761 mV of the 1 mV recharge row.
+     - medium
+     - 20 fF plus 0.74 fF per um of M2, over the three extracted blocks. The excursion prediction of
+       the reference chip then reads 2.8 times its bench, which the 0.3 pF had hidden.
+     - tests/test_agreement.py for both extracted blocks; tests/test_sizing.py against the three
+       extracted figures; the excursion is a listed miss
+   * - C3
+     - Step 1 read its reset share as a default argument, so a changed ``RESET_SHARE`` never reached
+       it (found while recording the attempts).
+     - low
+     - The share is read when the step runs.
+     - tests/test_sizing.py
+   * - C4
+     - The reset prediction reads 2.58 times the second chip's bench (window 2.5), because its slow
+       mode starts at about a sixth of the equal-switch estimate when M3 is 3.8 times as resistive as
+       M2.
+     - medium
+     - None yet. The prediction stays an upper estimate of the residual, which the step sizes for.
+     - tests/test_agreement.py, a listed miss in tests/misses.md
+   * - C5
+     - The transmission gate's R_on from the tables reads 4.7% over an ngspice run of the drawn
+       3.9 um M1 (window 3%). On the earlier 2.08 um M1 it agreed within 1.1%.
+     - low
+     - None. The table reads high, so M1 is wider than it needs to be.
+     - tests/test_sizing.py, a listed miss in tests/misses.md
+   * - C6
+     - The extracted reset residual of the reference chip is 0.471 mV at ss 125 C against 0.175 mV on
+       the schematic bench of the agreement tests, and step 2 predicts 0.333 mV. Step 2 models no
+       wiring resistance of VA, VB and VSS. Whether that wiring sets the difference was not checked.
+     - low
+     - None yet. The row holds with a margin of 2.
+     - reset row of ``signoff run``
+   * - C7
+     - The droop bench stopped with "timestep too small" at the first R edge at ss 125 C on the
+       extracted env_cs100_a1p0_2p0 block (signoff run of commit 0838081 outside CI), so its droop
+       row had no value and the chip failed sign-off.
+     - medium
+     - The droop bench integrates with gear. The same chip then signed off whole on a copy of
+       0838081 with that bench.
+     - signoff run of env_cs100_a1p0_2p0 outside CI (doc/sizing.md); tests/test_benches.py allows
+       that one option in a bench
+   * - C8
+     - The envelope chip env_ref_p0100_r050 (100 ns pulse, M2 163.7 um, M3 119.4/3 um, M1 10.8 um)
+       had not finished the spec stage of its signoff run after 22 minutes on six cores, with single
+       static and reset runs at 18 minutes each, and the run was stopped (commit 0838081).
+     - low
+     - None. Its verdict is unknown, and it stands in signoff/pending.
+     - none

@@ -57,7 +57,7 @@ MIRROR_RATIO = 4          # bias branch current over one follower's
 DENSITIES = np.logspace(-8, -6, 41)  # A, drain current per square scanned for the followers and sources
 WIRE_LOAD = 0.2e-12       # F, output wiring and drains besides the load
 # VA to ground with M1, M2 and M4 off grows with M2, whose drain junction, gate overlap and strap
-# all sit on VA. AC runs of the extracted blocks at tt gave 32.6 fF with an 18.74 um M2 (reference
+# sit on VA. AC runs of the extracted blocks at tt gave 32.6 fF with an 18.74 um M2 (reference
 # chip), 26.5 fF with 15.82 um (second chip) and 100.4 fF with 115.32 um (envelope chip
 # env_cs100_a1p0_2p0), and this line lies over all three.
 VA_FIXED = 20e-15         # F

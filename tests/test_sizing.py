@@ -288,7 +288,7 @@ def test_transmission_gate_takes_both_halves_at_the_slowest_corner(reference, ta
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed in tests/misses.md: the table's R_on W reads 5% over the 4.15 um gate")
+                   reason="listed in tests/misses.md: the table's R_on W reads 5% over the 3.89 um gate")
 def test_transmission_gate_matches_a_direct_operating_point(reference, tables, tmp_path):
     # both halves of M1 at its drawn size, VIN at 3.3 V on one side and 50 mV less on the other
     step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)

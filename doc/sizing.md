@@ -1,26 +1,58 @@
-# Sizing of the reference block
+# Sizing of the two chips
 
-The block in CI is the one that `islotune size chips/ref.toml` derives from the device tables. This note gives what each step chose for the reference chip, where we departed from the first plan, and how the predictions compare with the benches. The sizes come from `build/ref/sizing.json` of commit 719c38a (the same as on commit 28a6f37), and the sign-off figures from the CI run named below, on the layout of doc/layout.md.
+The blocks in CI are the ones that `islotune size chips/ref.toml` and `islotune size chips/cs47.toml` derive from the device tables, with no per-chip edit anywhere. The reference chip has C_S = 100 pF with a 0.5 to 4 pF actuator, and the second chip C_S = 47 pF with a 1 to 2 pF actuator. Both run V_IN = 3.3 V, a 250 ns pulse at 50 kHz and a 1 pF load. This note gives what each step chose, the attempts that led to the reset switches of both chips, and how the predictions compare with the benches. The sizes come from `build/CHIP/sizing.json` of commit d5b1adf, and the layouts are drawn as doc/layout.md describes.
 
 ## Devices
 
-| Device | W / L (um) | Fingers | Set by |
+| Device | Reference, W / L (um) | Second chip, W / L (um) | Set by |
 |---|---|---|---|
-| M1 (each half) | 2.08 / 0.5 | 1 | step 4, recharge of C_S in series with 4 pF |
-| D inverter | 0.42 / 0.5 | 1 | step 4, the M1 nfet gate within a fifth of t_gap |
-| M2 | 48.3 / 1.0 | 5 | steps 2 and 3, 1.5 times M3 |
-| M3 | 32.2 / 1.0 | 4 | steps 2 and 3, track drift |
-| M4, M5 | 0.42 / 0.5 | 1 | step 5, the narrowest switch that settles its gate |
-| CHA, CHB | 6.3 x 6.3 MIM, 83 fF | | step 5, the single-branch rule of the first charge model |
-| M6, M7 | 55.14 / 2.0 | 6 | step 6, gm/I of 12 at the worst corner, 5.50 uA |
-| M8, M9 | 31.04 / 2.0 | 4 | step 6, V_dsat at most a third of the headroom left at ss, -40 C |
-| MB | 124.28 / 2.0 | 13 | step 7, four times M8 |
-| bias resistor | 176 kohm, 7 segments | | step 7 |
-| CLP, CLN | 22.3 x 22.3 MIM | | the chip file's 1 pF load |
+| M1 (each half) | 3.89 / 0.5 | 1.96 / 0.5 | step 4, recharge of C_S in series with C_max |
+| D inverter | 0.42 / 0.5 | 0.42 / 0.5 | step 4, the M1 nfet gate within a fifth of t_gap |
+| M2 | 18.74 / 0.5, 2 fingers | 15.82 / 0.5, 2 fingers | steps 2 and 3, k = 1.11 and 2.04 times M3 |
+| M3 | 16.88 / 0.8, 2 fingers | 7.75 / 1.0 | steps 2 and 3, track drift |
+| M4, M5 | 0.42 / 0.5 | 0.42 / 0.5 | step 5, the narrowest switch that settles its gate |
+| CHA, CHB | 6.3 x 6.3 MIM, 83 fF | the same | step 5, the single-branch rule of the first charge model |
+| M6, M7 | 55.14 / 2.0, 6 fingers | the same | step 6, gm/I of 12 at the worst corner, 5.50 uA |
+| M8, M9 | 31.04 / 2.0, 4 fingers | the same | step 6, V_dsat at most a third of the headroom left at ss, -40 C |
+| MB | 124.28 / 2.0, 13 fingers | the same | step 7, four times M8 |
+| bias resistor | 176 kohm, 7 segments | the same | step 7 |
+| CLP, CLN | 22.3 x 22.3 MIM | the same | the chip file's 1 pF load |
+
+The follower, bias and hold steps depend on the pulse, the load and the supplies, which both chips share, so only M1 to M3 differ.
+
+## Reset switches and track drift
+
+Between pulses VB floats on C_S + C_min, and the off M3 drains it. Step 3 holds that drift, I_off W3 (1/f_rate - t_p) / (C_S + C_min) at ff and 125 C, to 0.8 of a budget of a quarter of the 1% settling band. The budget is 0.276 mV for the reference chip and 0.165 mV for the second, whose span is smaller. Three choices make the drift reachable for both chips:
+
+- **The reset gets three quarters of the pulse.** The reset discharges C_S, while the recharge only charges C_S in series with the actuator, about 4 pF. Step 1 gives the reset 176.25 ns and the recharge 58.75 ns of the 235 ns that the three gaps leave. M2 and M3 are then two thirds as wide for the same residual, and M1 twice as wide.
+- **M2 takes the shortest channel.** Only M3 leaks from the floating VB, while M1 holds VA at V_IN through the track. M2 therefore runs at L = 0.5 um, which gives the least channel charge for its on-resistance.
+- **The ratio is solved at each M3 length.** Step 2 gives W3 = (R_on3 W + R_on2 W / k) / R_sum, so the least k that holds the drift target is R_on2 W / (W3,max R_sum - R_on3 W), rounded up to 0.01 and at least 1. Step 3 solves it at every length of the device tables (0.5 to 4 um) and takes the length whose switches carry the least channel charge q2 + q3, because that charge moves VA and VB when R falls.
+
+The 0.8 keeps a fifth of the budget in hand on each chip, so that the sizing does not rest on the last percent of a table value. The reference chip takes M3 at 0.8 um with a drift of 0.221 mV of 0.276 mV, and the second chip M3 at 1 um with 0.132 mV of 0.165 mV.
+
+Beyond 2 um the off current stops falling as fast as the on-resistance rises. The off current per um at ff, 125 C and 3.3 V across, drain junction included, is 18.3 pA at L = 2 um, 9.4 pA at 3 um, 7.0 pA at 4 um, 6.1 pA at 6 um and 5.9 pA at 8 um, so its product with R_on W is least at 3 to 4 um (118 nV against 157 nV at 2 um). These figures come from `make tables` on a copy of commit aa7a3a4 with the length list extended to 8 um. The tables therefore stop at 4 um. A longer M3 costs its channel charge as the square of its length, so neither chip takes more than 1 um.
+
+### Recorded attempts
+
+Each attempt is step 3 run on both chip files with the change named, on the commit named. A "stop" is a SizingError of step 3. The excursion is step 2's predicted swing of VB when R falls (it reads high, tests/misses.md), and q2 + q3 is the channel charge that it comes from.
+
+| Attempt | Commit and change | Reference: M2 / M3 (um), k, drift of budget (mV) | Second chip: M2 / M3 (um), k, drift of budget (mV) |
+|---|---|---|---|
+| 1. first design, equal shares, M2 and M3 of one length, k listed to 3 | aa7a3a4 as committed | 48.3/1 and 32.2/1, 1.5, 0.262 of 0.276, excursion 595 mV | stop, 0.183 of 0.165 at L = 2 um and k = 3 |
+| 2. k listed to 8 | aa7a3a4 with `RESET_RATIOS` extended by 4, 5, 6 and 8 | 79.36/0.8 and 19.84/0.8, 4, 0.259 of 0.276, 552 mV | 109.12/2 and 21.81/2, 5, 0.164 of 0.165 (1% in hand), 1197 mV |
+| 3. reset three quarters, k listed to 3 | aa7a3a4 with step 1 giving the reset 0.75 | 23.82/0.8 and 19.04/0.8, 1.25, 0.249 of 0.276, 238 mV | 18.38/1 and 9.19/1, 2, 0.156 of 0.165 (5%), 126 mV |
+| 4. as built, but sized to the whole budget | 0838081 with `DRIFT_TARGET = 1.0` | 17.58/0.5 and 17.58/0.8, 1, 0.230 of 0.276, q 123 fC | 20.19/0.5 and 6.02/0.8, 3.35, 0.165 of 0.165 (0%), q 78 fC |
+| 5. as built, equal shares | 0838081 with `RESET_SHARE = 0.5` | 36.4/0.5 and 27.15/1, 1.34, 0.221 of 0.276, q 254 fC | 32.16/0.5 and 32.16/3, 1, 0.124 of 0.165, q 656 fC |
+| 6. as built, reset 0.85 | 0838081 with `RESET_SHARE = 0.85` | 15.5/0.5 and 15.5/0.8, 1, 0.203 of 0.276, q 108 fC, M1 6.5 | 9.69/0.5 and 7.75/1, 1.25, 0.132 of 0.165, q 71 fC, M1 3.29 |
+| 7. as built | 0838081 | 18.74/0.5 and 16.88/0.8, 1.11, 0.221 of 0.276 (20%), q 123 fC, M1 3.9 | 15.82/0.5 and 7.75/1, 2.04, 0.132 of 0.165 (20%), q 86 fC, M1 1.97 |
+
+Commit d5b1adf changed only the VA node of step 4 (below), which moved M1 to 3.89 and 1.96 um and left M2 and M3 as attempt 7 gives them.
+
+Attempt 2 sizes the second chip with 1% in hand, and with a predicted excursion of 1197 mV, twice the 595 mV of the reference design of attempt 1. The split of attempt 3 is the largest single gain. Against it, the short M2 and the solved ratio of attempt 7 cut the channel charge from 192 to 123 fC for the reference chip and from 164 to 86 fC for the second (attempt 3's charge is its excursion times the VA node of that commit). Going on to a reset share of 0.85 saves another 17% of charge on the second chip but leaves the recharge 35 ns and M1 1.7 times as wide, so we keep 0.75.
 
 ## Departures from the first plan
 
-- **Unequal reset switches.** With M2 = M3 no channel length keeps the track drift under a quarter of the 1% band short of L = 2 um, because the off current per um and the on-resistance per um trade almost one for one. Step 3's own arithmetic with W2 = W3 gives 0.314 mV at L = 1 um, 0.304 mV at 1.5 um and 0.275 mV at 2 um against 0.276 mV (commit 719c38a). That 76.48/2 pair met the static and reset rows on its extracted netlist, but its channel charge moved VB by 525 to 587 mV when R fell, and the gain error reached 3.77% (ff, 125 C) and the nonlinearity 0.935% FS (tt). Only M3 leaks from the floating VB, so step 3 lets M2 be k times wider than M3, and takes the shortest length and then the least k that hold the drift. At L = 1 um and k = 1.5 the drift is 0.262 mV and VB moves 195 to 264 mV when R falls.
+- **Unequal reset switches.** With M2 = M3 and equal shares no channel length keeps the track drift under a quarter of the 1% band short of L = 2 um, because the off current per um and the on-resistance per um trade almost one for one. Step 3's own arithmetic with W2 = W3 gives 0.314 mV at L = 1 um, 0.304 mV at 1.5 um and 0.275 mV at 2 um against 0.276 mV (commit 719c38a). That 76.48/2 pair met the static and reset rows on its extracted netlist, but its channel charge moved VB by 525 to 587 mV when R fell, and the gain error reached 3.77% (ff, 125 C) and the nonlinearity 0.935% FS (tt). The reset switches above replace it.
 - **Follower inversion level.** At 125 C a pfet_g5v0d10v5 of L = 2 um reaches only about 16 /V of gm/I at the lowest density of the device tables' scan, so 15 /V at the worst corner would need a follower of 279.7 um (step 6 on commit 719c38a with FOLLOWER_GM_OVER_I = 15). Step 6 takes 12 /V.
 - **Follower length.** With 1 um followers (19.6/1) the offset stretch row misses, -13.68 mV at 3 sigma over 40 samples and over 300 samples. The 2 um followers read -7.69 mV over 40 samples. The longer follower raises the worst droop from 0.390 mV (ff, 125 C) to 0.967 mV (ss, 125 C), which is still under half of the 2 mV row.
 
@@ -34,53 +66,69 @@ The figures of the rejected designs come from `signoff sim` runs on commit 30e5c
 
 The first draft of this note gave 3.5 %, 0.85 %, 0.52 to 0.57 V, 183 to 263 mV, 12.4 mV, 13.0 mV, 8.36 mV and 0.39 mV without naming their runs. These runs did not reproduce them, and the figures above replace them.
 
+The "as built" row of that table is the design of commit 30e5c5e, before the second chip.
+
 ## Predictions against the benches
 
-tests/test_agreement.py runs the benches on the schematic and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit 06c3302.
+tests/test_agreement.py runs the benches on the schematic of each chip and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit d5b1adf.
 
-| Figure | Predicted | Bench | Held within |
-|---|---|---|---|
-| follower gain error, VOUTP - VOUTN against VA - VB | -1.01% | -0.91% | 0.8 to 1.25 |
-| gain error against equation (1) | -1.01% | -0.38% | factor 2, fails (tests/misses.md) |
-| settling | 105.8 ns | 64.0 ns | 1 to 2 |
-| reset residual at ss, 125 C | 0.333 mV | 0.183 mV | 1 to 2.5 |
-| R fall excursion of VB at ff, 125 C | 595 mV | 249 mV | factor 2, fails (tests/misses.md) |
-| quiescent current | 33.0 uA | 32.97 uA | 5% |
-| quiescent current at ss, 125 C, the least corner current | 29.17 uA | 29.30 uA | 5% |
-| quiescent current at ff, 125 C | 37.01 uA | 37.29 uA | 5% |
-| pedestal, largest step over the hold | 0.341 mV | 0.355 mV | factor 1.5 |
-| each output's own step over the hold | 4.55 mV | 9.61 mV | factor 2, fails (tests/misses.md) |
-| recharge, extracted | 0.00867 mV | 0.00767 mV | factor 2 |
-| droop | 0.348 mV | 0.70 mV | factor 2, fails (tests/misses.md) |
-| track drift at ff, 125 C | 0.262 mV | 0.222 mV | factor 1.5 |
-| static intercept | 2.04 mV | 0.78 mV | factor 2, fails (tests/misses.md) |
+| Figure | Reference, predicted | Reference, bench | Second chip, predicted | Second chip, bench | Held within |
+|---|---|---|---|---|---|
+| follower gain error, VOUTP - VOUTN against VA - VB | -1.01% | -0.91% | -1.01% | -0.90% | 0.8 to 1.25 |
+| gain error against equation (1) | -1.01% | -0.73% | -1.01% | -0.82% | factor 2 |
+| settling | 105.8 ns | 63.8 ns | 94.8 ns | 58.7 ns | 1 to 2 |
+| reset residual at ss, 125 C | 0.333 mV | 0.175 mV | 0.333 mV | 0.129 mV | 1 to 2.5, fails for the second chip (tests/misses.md) |
+| R fall excursion of VB at ff, 125 C | 228 mV | 81 mV | 83 mV | 48 mV | factor 2, fails for the reference (tests/misses.md) |
+| quiescent current | 33.0 uA | 32.97 uA | 33.0 uA | 32.99 uA | 5% |
+| quiescent current at ss, 125 C, the least corner current | 29.17 uA | 29.30 uA | 29.17 uA | 29.31 uA | 5% |
+| quiescent current at ff, 125 C | 37.01 uA | 37.30 uA | 37.01 uA | 37.31 uA | 5% |
+| pedestal, largest step over the hold | 0.341 mV | 0.362 mV | 0.362 mV | 0.386 mV | factor 1.5 |
+| each output's own step over the hold | 4.55 mV | 9.66 mV | 4.53 mV | 9.67 mV | factor 2, fails (tests/misses.md) |
+| recharge, extracted | 0.00977 mV | 0.00974 mV | 0.00947 mV | 0.01284 mV | factor 2 |
+| droop | 0.348 mV | 0.442 mV | 0.348 mV | 0.444 mV | factor 2 |
+| track drift at ff, 125 C | 0.221 mV | 0.196 mV | 0.132 mV | 0.114 mV | factor 1.5 |
+| static intercept | 0.858 mV | 0.677 mV | 1.066 mV | 0.968 mV | factor 2 |
 
-The settling and reset predictions are upper estimates, so a prediction under its bench fails as well as one over twice (2.5 times for the reset) its bench. The predicted settling at a tenth of the bias is 861 ns, above the 250 ns pulse, and the bias_tenth fault fails the settling row. The gain prediction is the followers' alone, and the divider's own VA - VB rises 0.54% faster than equation (1) on the bench, which the prediction does not model. The droop prediction counts the junction leakage and gmin at the hold node, 1.86 pA, and the bench shows about 3.7 pA at tt. With ngspice's gmin lowered tenfold the bench reads 0.38 mV, so about 2 pA comes from a path that the step does not model, and that path was not traced. The intercept and excursion predictions put half of each reset switch's gate charge on its node, and the benches show about 0.4 of it. The single-branch model of step 5 reads about half of what each output does over the hold, so it sizes C_H as a rule and is not a bound on either output.
+The settling and reset predictions are upper estimates, so a prediction under its bench fails as well as one over twice (2.5 times for the reset) its bench. The predicted settling at a tenth of the bias is 861 ns for the reference chip and 751 ns for the second, above the 250 ns pulse, and the bias_tenth fault fails the settling row of each.
 
-Where the prediction is a product of table values and no bench reads it alone, tests/test_sizing.py holds it to a value worked by hand from the tables. These are q3 (also against the drawn M3's gate charge in an ngspice run, within 5%), the injection offset, the intercept, the droop, the single-branch step, the inverter width and the transmission gate's R_on (also against an ngspice run of M1 at its size, within 3%).
+With the smaller reset switches three figures that were listed misses on commit 06c3302 now agree for both chips. The static bench's gain error against equation (1) is -0.73% on the reference chip, where the equal-share design read -0.38%, so the divider's own slope over equation (1) fell from 0.54% to 0.18%. The intercept falls from 2.04 to 0.86 mV predicted and from 0.78 to 0.68 mV on the bench. The droop bench reads 0.44 mV where it read 0.70 mV. The path of the roughly 2 pA that the droop step did not model was not traced, and what in the reset switches carried it was not traced either.
 
-The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so it moves by a factor of 2 for a 5% change of the time constant. The prediction includes an estimate of 0.3 pF on VA, which the extracted layout has and the schematic does not, so the comparison is made on the extracted block.
+The reset prediction starts the slow mode from V_IN C_max / (2 (C_S + C_max)), which holds for equal switches. With M3 3.8 times as resistive as M2 the second chip starts it from about a sixth of that, so the prediction reads 2.58 times its bench. It stays an upper estimate. The excursion model puts half of each switch's channel charge on VA and VB, and the benches show about 0.36 of it for the reference chip and 0.57 for the second.
+
+The VA node of steps 2 and 4 is 20 fF plus 0.74 fF per um of M2, whose drain junction, gate overlap and strap sit on VA (how the node splits among them was not measured). AC runs of the extracted blocks at tt with M1, M2 and M4 off gave 32.6 fF for the reference chip (M2 18.74 um) and 26.5 fF for the second (15.82 um), both on commit 0838081, and 100.4 fF for the envelope chip env_cs100_a1p0_2p0 (115.32 um) of that commit, and the line lies 1.3, 5.2 and 4.9 fF over them. The 0.3 pF of the first design was ten times the first two, and it put the second chip's recharge prediction at 2.9 times its extracted bench. A fixed 50 fF, tried on commit 0838081, left the envelope chip's M1 sized for half its VA node, and its recharge row read 0.761 mV of 1 mV at ss 125 C against 0.377 mV predicted.
+
+Where the prediction is a product of table values and no bench reads it alone, tests/test_sizing.py holds it to a value worked by hand from the tables. These are the drift pair of each chip, q2 and q3 (q3 also against the drawn M3's gate charge in an ngspice run, within 5%), the injection offset, the excursion, the intercept, the droop, the single-branch step, the inverter width and the transmission gate's R_on. The last is also held against an ngspice run of M1 at its size within 3%, which now fails at 3.89 um and is a listed miss.
+
+The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so it moves by a factor of 2 for a 5% change of the time constant.
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit 719c38a on 2026-12-24, held to two cores with `taskset -c 0,1` (SIGNOFF PASS with parasitics = "rc" and the six faults caught, 933 s for the whole CI job, of which 777 s for `signoff run`). The m1_fifth fault failed the recharge row at every corner, from 55.4 mV to 415.3 mV (ss, 125 C).
+From `.ci/run` on a clean clone of commit 0838081 on 2026-12-24, held to two cores with `taskset -c 0,1`. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The whole CI job took 1080 s, of which 91 s for pytest, 461 s for `signoff run` of the reference chip and 511 s for the second chip.
 
-| Row | Worst | Where | Limit |
-|---|---|---|---|
-| gain_error | -0.858 % | ss, -40 C | within 5 % |
-| nonlinearity | 0.576 % FS | ss, 125 C | at most 1 % FS |
-| reset | 0.304 mV | ss, 125 C | at most 1 mV |
-| droop | 0.967 mV | ss, 125 C | at most 2 mV |
-| pedestal | 0.351 mV | ff, -40 C | at most 5 mV |
-| quiescent | 37.4 uA | ff, -40 C | at most 100 uA |
-| settling | 91.7 ns | ss, 125 C | at most 250 ns |
-| pedestal over 40 samples | 0.440 mV | tt, sample 12 | at most 5 mV |
-| recharge (our own row) | 0.267 mV | ss, 125 C | at most 1 mV |
-| offset, 3 sigma over 40 samples (stretch) | -7.69 mV | tt | within 10 mV |
-| area (stretch) | 7043.9 um2 | bounding box | at most 15000 um2 |
+| Row | Reference, worst | Where | Second chip, worst | Where | Limit |
+|---|---|---|---|---|---|
+| gain_error | -1.246 % | ss, -40 C | -1.321 % | ss, -40 C | within 5 % |
+| nonlinearity | 0.512 % FS | ff, 125 C | 0.306 % FS | ff, -40 C | at most 1 % FS |
+| reset | 0.471 mV | ss, 125 C | 0.417 mV | ss, 125 C | at most 1 mV |
+| droop | 0.512 mV | ss, 125 C | 0.514 mV | ss, 125 C | at most 2 mV |
+| pedestal | 0.277 mV | ff, -40 C | 0.350 mV | ff, -40 C | at most 5 mV |
+| quiescent | 37.4 uA | ff, -40 C | 37.5 uA | ff, -40 C | at most 100 uA |
+| settling | 91.8 ns | ss, 125 C | 84.8 ns | ss, 125 C | at most 250 ns |
+| pedestal over 40 samples | 0.403 mV | tt, sample 13 | 0.399 mV | tt, sample 38 | at most 5 mV |
+| recharge (our own row) | 0.322 mV | ss, 125 C | 0.405 mV | ss, 125 C | at most 1 mV |
+| offset, 3 sigma over 40 samples (stretch) | -8.69 mV | tt | -8.33 mV | tt | within 10 mV |
+| area (stretch) | 6749.3 um2 | bounding box | 6543.6 um2 | bounding box | at most 15000 um2 |
 
-The pedestal rows read the largest step over the whole hold from commit 719c38a on. The CI run of commit 23cabc9 read it 1 ns before R falls, where the reset feedthrough cancels part of the Hold step, and gave 0.0757 mV and 0.203 mV on the same layout.
+Against the first design (CI of commit 719c38a) the reference chip's reset residual rose from 0.304 to 0.471 mV and its gain error from -0.858% to -1.246%, both at the corners named, while the droop fell from 0.967 to 0.512 mV and the pedestal from 0.351 to 0.277 mV. The block is 294.6 um2 smaller. The extracted residual is 2.7 times the schematic bench's, which step 2 does not predict (design review row C6).
+
+The droop bench integrates with the gear method from the commit after 0838081 on, and these figures are from the trapezoidal rule (design review row C7).
+
+## Envelope chips signed off outside CI
+
+doc/envelope.md lists what the sizing makes of every grid chip. Two chips other than ref and cs47 were signed off once, each in a clone of the commit named with its chip file copied into chips/, with `signoff run signoff/dacea.toml -D variant=NAME` held to cores 2 to 7.
+
+ENVELOPE_FIGURES
 
 ## Mismatch and run time
 
-`make mc` on commit 719c38a, held to six cores with `taskset -c 2-7` while CI ran on the other two, gave 0.539 mV for the largest pedestal over 300 samples (tt, sample 43) and -8.53 mV for the offset at 3 sigma over 300 samples, in 7 min 35 s.
+`make mc CHIP=cs47` on commit 0838081, held to cores 2 to 7 with `taskset -c 2-7` while the sign-off of two envelope chips shared them, gave 0.562 mV for the largest pedestal over 300 samples (tt, sample 77) and -8.13 mV for the offset at 3 sigma over 300 samples, in 8 min 33 s. The reference chip's figures of commit 719c38a, 0.539 mV and -8.53 mV, are from the first design and were not run again.
