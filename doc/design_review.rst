@@ -300,11 +300,13 @@ the notes are wrong.
      - tests/test_sizing.py, a listed miss in tests/misses.md
    * - C6
      - The extracted reset residual of the reference chip is 0.471 mV at ss 125 C against 0.175 mV on
-       the schematic bench of the agreement tests, and step 2 predicts 0.333 mV. Step 2 models no
-       wiring resistance of VA, VB and VSS. Whether that wiring sets the difference was not checked.
-     - low
-     - None yet. The row holds with a margin of 2.
-     - reset row of ``signoff run``
+       the schematic bench of the agreement tests, and step 2 predicts 0.333 mV. The R network of the
+       extracted block puts 90 ohm between the VB pin and M3's drains (10.8 ohm on the VA side),
+       almost all of it in two resistors onto the drain terminal, in series with R_on2 + R_on3 of
+       335 ohm.
+     - high
+     - Open. The row holds with a margin of 2 on both chips, and fails on an envelope chip (row C9).
+     - reset row of ``signoff run``; effective resistance from the extracted netlist
    * - C7
      - The droop bench stopped with "timestep too small" at the first R edge at ss 125 C on the
        extracted env_cs100_a1p0_2p0 block (signoff run of commit 0838081 outside CI), so its droop
@@ -321,3 +323,11 @@ the notes are wrong.
      - low
      - None. Its verdict is unknown, and it stands in signoff/pending.
      - none
+   * - C9
+     - The envelope chip env_ref_p0500_r050 fails the reset row on its extracted block, 1.130 mV at
+       ss 125 C against 0.174 mV on the schematic (signoff run of commit d5b1adf outside CI). Its
+       reset time constant is 106 ns extracted against 69 ns on the schematic, with about 92, 91 and
+       94 to 104 ohm between the VB, VA and VSS pins and the switch terminals.
+     - high
+     - Open, the same layout cause as row C6. It stands in signoff/pending.
+     - signoff run of env_ref_p0500_r050 outside CI (doc/sizing.md)

@@ -103,32 +103,37 @@ The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit 0838081 on 2026-12-24, held to two cores with `taskset -c 0,1`. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The whole CI job took 1080 s, of which 91 s for pytest, 461 s for `signoff run` of the reference chip and 511 s for the second chip.
+From `.ci/run` on a clean clone of commit 2ad01e6 on 2026-12-24, held to two cores with `taskset -c 0,1`. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The whole CI job took 1090 s, of which 107 s for pytest, 512 s for `signoff run` of the reference chip and 454 s for the second chip. The run of commit 0838081 before the VA and droop changes took 1080 s.
 
 | Row | Reference, worst | Where | Second chip, worst | Where | Limit |
 |---|---|---|---|---|---|
-| gain_error | -1.246 % | ss, -40 C | -1.321 % | ss, -40 C | within 5 % |
-| nonlinearity | 0.512 % FS | ff, 125 C | 0.306 % FS | ff, -40 C | at most 1 % FS |
-| reset | 0.471 mV | ss, 125 C | 0.417 mV | ss, 125 C | at most 1 mV |
-| droop | 0.512 mV | ss, 125 C | 0.514 mV | ss, 125 C | at most 2 mV |
+| gain_error | -1.228 % | ss, -40 C | -1.321 % | ss, -40 C | within 5 % |
+| nonlinearity | 0.512 % FS | ff, 125 C | 0.302 % FS | tt | at most 1 % FS |
+| reset | 0.471 mV | ss, 125 C | 0.416 mV | ss, 125 C | at most 1 mV |
+| droop | 0.513 mV | ss, 125 C | 0.514 mV | ss, 125 C | at most 2 mV |
 | pedestal | 0.277 mV | ff, -40 C | 0.350 mV | ff, -40 C | at most 5 mV |
 | quiescent | 37.4 uA | ff, -40 C | 37.5 uA | ff, -40 C | at most 100 uA |
 | settling | 91.8 ns | ss, 125 C | 84.8 ns | ss, 125 C | at most 250 ns |
-| pedestal over 40 samples | 0.403 mV | tt, sample 13 | 0.399 mV | tt, sample 38 | at most 5 mV |
-| recharge (our own row) | 0.322 mV | ss, 125 C | 0.405 mV | ss, 125 C | at most 1 mV |
-| offset, 3 sigma over 40 samples (stretch) | -8.69 mV | tt | -8.33 mV | tt | within 10 mV |
-| area (stretch) | 6749.3 um2 | bounding box | 6543.6 um2 | bounding box | at most 15000 um2 |
+| pedestal over 40 samples | 0.373 mV | tt, sample 38 | 0.448 mV | tt, sample 13 | at most 5 mV |
+| recharge (our own row) | 0.330 mV | ss, 125 C | 0.424 mV | ss, 125 C | at most 1 mV |
+| offset, 3 sigma over 40 samples (stretch) | -8.72 mV | tt | -7.62 mV | tt | within 10 mV |
+| area (stretch) | 6748.6 um2 | bounding box | 6543.6 um2 | bounding box | at most 15000 um2 |
 
-Against the first design (CI of commit 719c38a) the reference chip's reset residual rose from 0.304 to 0.471 mV and its gain error from -0.858% to -1.246%, both at the corners named, while the droop fell from 0.967 to 0.512 mV and the pedestal from 0.351 to 0.277 mV. The block is 294.6 um2 smaller. The extracted residual is 2.7 times the schematic bench's, which step 2 does not predict (design review row C6).
-
-The droop bench integrates with the gear method from the commit after 0838081 on, and these figures are from the trapezoidal rule (design review row C7).
+Against the first design (CI of commit 719c38a) the reference chip's reset residual rose from 0.304 to 0.471 mV and its gain error from -0.858% to -1.228%, both at the corners named, while the droop fell from 0.967 to 0.513 mV and the pedestal from 0.351 to 0.277 mV. The block is 295.3 um2 smaller. The extracted residual is 2.7 times the schematic bench's. The extracted VB track adds about 90 ohm to the 335 ohm of R_on2 + R_on3, which lengthens the reset time constant by about a quarter (design review row C6).
 
 ## Envelope chips signed off outside CI
 
 doc/envelope.md lists what the sizing makes of every grid chip. Two chips other than ref and cs47 were signed off once, each in a clone of the commit named with its chip file copied into chips/, with `signoff run signoff/dacea.toml -D variant=NAME` held to cores 2 to 7.
 
-ENVELOPE_FIGURES
+| Chip | Commit | Verdict | Sizes | Worst figures |
+|---|---|---|---|---|
+| env_cs100_a1p0_2p0 (C_S 100 pF, 1 to 2 pF) | d5b1adf | SIGNOFF PASS, six faults caught | M2 115.32/0.5, M3 35.04/3, M1 2.07 um | gain error -1.640% (ss, 125 C), nonlinearity 0.194% FS, reset 0.047 mV, droop 0.487 mV, pedestal 0.170 mV, settling 80.0 ns, recharge 0.627 mV (ss, 125 C), offset -7.19 mV, area 9109.8 um2 |
+| env_ref_p0500_r050 (the reference chip at a 500 ns pulse) | d5b1adf | SIGNOFF FAIL on the reset row, six faults caught | M2 8.86/0.5, M3 6.37/0.6, M1 1.88 um, followers 2.75 uA | reset 1.130 mV at ss, 125 C (limit 1 mV), 0.174 mV on the schematic; gain error -0.896%, nonlinearity 0.508% FS, droop 0.403 mV, pedestal 0.324 mV, settling 205.1 ns, recharge 0.374 mV; offset -10.36 mV misses the stretch row |
+| env_cs100_a1p0_2p0 | 0838081 | SIGNOFF FAIL: the droop bench stopped with "timestep too small" at ss, 125 C | M2 115.32/0.5, M3 35.04/3, M1 2.02 um | recharge 0.761 mV (ss, 125 C), the other rows met; the same chip passed on a copy of 0838081 whose droop bench integrates with gear |
+| env_ref_p0100_r050 (100 ns pulse) | 0838081 | none, the run was stopped after 22 minutes in the spec stage | M2 163.71/0.5, M3 119.4/3, M1 10.8 um | none |
+
+The reset failure of env_ref_p0500_r050 comes from the layout, not the sizing. The reset bench at ss, 125 C shows a slow-mode time constant of 69 ns on the schematic, as step 2 predicts, and 106 ns on the extracted block. The R network of that extracted netlist puts about 92 ohm between the VB pin and M3's drain, 91 ohm between VA and M2's drain and 94 to 104 ohm between VSS and the sources, in series with switches of 265 and 427 ohm. The reference block has 90 ohm on the VB side too, against 10.8 ohm on the VA side (design review row C6).
 
 ## Mismatch and run time
 
-`make mc CHIP=cs47` on commit 0838081, held to cores 2 to 7 with `taskset -c 2-7` while the sign-off of two envelope chips shared them, gave 0.562 mV for the largest pedestal over 300 samples (tt, sample 77) and -8.13 mV for the offset at 3 sigma over 300 samples, in 8 min 33 s. The reference chip's figures of commit 719c38a, 0.539 mV and -8.53 mV, are from the first design and were not run again.
+`make mc CHIP=cs47` on commit 0838081 (M1 1.97 um, the trapezoidal droop bench, which the mismatch rows do not read), held to cores 2 to 7 with `taskset -c 2-7` while the sign-off of two envelope chips shared them, gave 0.562 mV for the largest pedestal over 300 samples (tt, sample 77) and -8.13 mV for the offset at 3 sigma over 300 samples, in 8 min 33 s. The reference chip's figures of commit 719c38a, 0.539 mV and -8.53 mV, are from the first design and were not run again.
