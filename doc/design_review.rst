@@ -193,9 +193,20 @@ the notes are wrong.
        extracted netlist of commit 719c38a) and the m3 under it carries the reset current alone. The
        VA track has no such piece, so the branches differ there.
      - medium
-     - Not mended yet. islotune/layout.py keeps via3 off the whole via2 array and leaves no gap for a
-       patch. The layout split of the views issue is the place for it.
-     - tests/test_layout.py, a listed miss in tests/misses.md
+     - A stacked track that leaves no gap for a via3 patch takes its via3 on the via2 array of its bus.
+       The cs47 block had the same piece, as did env_ref_p0500_r050.
+     - tests/test_layout.py, for both chips
+   * - L2
+     - The extracted M3 drains met VB through 90 ohm on the reference block, and on small switches
+       every M2 and M3 terminal met VA, VB or VSS through 91 to 97 ohm. Magic's resistance extraction
+       runs the current along a drain column's diffusion when the middle of the gate edge falls between
+       two licon cuts, which is the case for every column of an even number of cuts. On
+       env_ref_p0500_r050 the extracted reset residual read 1.29 mV at ss 125 C (limit 1 mV).
+     - high
+     - islotune/layout.py sets the generator's diffusion contact coverage of M1, M2 and M3 so that a
+       column of four or more cuts has an odd number, with one centred on the finger. Each terminal
+       now meets its port through 22.5 ohm at most, and the residual reads 0.34 mV.
+     - tests/test_layout.py, for both chips; doc/layout.md
    * - T1
      - The agreement tests held the gain within 0.02 and pedestal, drift and droop within a factor of
        3, so a flipped sign or a factor of 2 in a prediction passed (test review of commit 81b1431).

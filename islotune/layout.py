@@ -29,6 +29,8 @@ RES_SPACING = 0.48
 RES_PAD = (-0.055, 2.05)      # end pad m1 from l / 2
 RES_RING_X = 1.25
 RES_RING_Y = 2.705
+DIFF_SURROUND = 0.06          # diffusion beyond each end of a contact column
+CONTACT = 0.17                # licon cut, and the space between cuts
 
 # WIRING
 GAP = 1.2                     # between device outlines in a row
@@ -50,6 +52,7 @@ FEED = 1.0                    # feedthrough clearance beside the hold capacitors
 SPINE = 1.5                   # VSS spine beyond the leftmost ring
 PIN_REACH = 1.0
 VIA3_CLEARANCE = 0.6          # via3 patches keep off the via2 of stubs
+SWITCHES = ("M1N", "M1P", "M2", "M3")   # via1 along every column
 
 # KIT CURRENT DENSITY
 # Average current per um of width at Tj = 90 C, DCCURRENTDENSITY of met3 and met4 in the kit's tech
@@ -267,6 +270,22 @@ class Channel:
         self.reach[net] = (min(low, x), max(high, x))
 
 
+def contact_cover(finger):
+    """The generator's diffcov for a finger, in percent, so that each contact column holds an odd number of cuts.
+
+    Magic's extresist puts the terminal of a single-sided column at the middle of the gate edge. Where that
+    point falls between two cuts, further from them than the cuts sit from the gate, it runs the current along
+    the column's diffusion to the cuts, about 90 ohm on an 8 um finger, rather than across it. A column of an
+    odd number of cuts, centred on the finger, has a cut at the middle, so an even column of four or more cuts
+    loses one. Two cuts stay, because one would cost more than the error it removes.
+    """
+    column = finger - 2 * DIFF_SURROUND
+    cuts = math.floor(round((column + CONTACT) / (2 * CONTACT), 6))
+    if cuts % 2 == 1 or cuts < 4:
+        return 100
+    return math.floor(1e4 * (cuts - 1) * 2 * CONTACT / column) / 100
+
+
 def from_table(name, spec, **placement):
     return Mos(name=name, pfet=spec["model"].startswith("pfet"), finger=round(spec["w"] / spec["nf"], 3),
                length=spec["l"], fingers=spec["nf"], **placement)
@@ -425,6 +444,8 @@ def draw(chip, steps, table, tables=None):
     # DEVICES
     for device in row_n + row_p + [m6, m7]:
         extra = {"guard": 1, "viagt": 100} if device.guard else {"guard": 0}
+        if device.name in SWITCHES:
+            extra["diffcov"] = contact_cover(device.finger)
         plan.devices.append({"name": device.name, "kind": "mos", "x": snap(device.x), "y": snap(device.y),
                              "orient": "0", "extra": extra})
     cap_places = {"CHA": (cha_x, y_f, "0"), "CHB": (-cha_x, y_f, "h"),
@@ -538,7 +559,6 @@ def draw(chip, steps, table, tables=None):
         channel.buses.setdefault(net, []).append((left, right))
         return left, right
 
-    strapped = {"M1N", "M1P", "M2", "M3"}
     buses = {}
     for device in (m2, m3):
         for net, direction in sorted(set(device.columns.values())):
@@ -550,11 +570,11 @@ def draw(chip, steps, table, tables=None):
     ring_rows = {**{device.name: ring_n for device in row_n}, **{device.name: ring_p for device in row_p}}
     for device in row_n + row_p + [m6, m7]:
         for index, (net, direction) in device.columns.items():
-            if device.name in strapped:
+            if device.name in SWITCHES:
                 strap(device, index)
             if (device.name, net) in buses:
                 continue
-            if device.name in strapped:
+            if device.name in SWITCHES:
                 x = device.column(index)
                 y = device.column_end(direction) + (-0.13 if direction == "up" else 0.13)
             else:
@@ -797,19 +817,30 @@ def track_shapes(plan, channel, stacked=()):
             continue
         plan.rect("m4", net, low - 0.2, y - half, high + 0.2, y + half)
 
-        # Via3 patches fill the gaps between the stubs and the via2 arrays, so that no via3 stacks on a via2.
+        # Via3 patches fill the gaps between the stubs and the via2 arrays, so that no via3 stacks on a via2
+        # where a gap is left.
         kept = [((x1 + x2) / 2 - VIA3_CLEARANCE, (x1 + x2) / 2 + VIA3_CLEARANCE)
                 for layer, other, (x1, y1, x2, y2) in plan.shapes
                 if layer == "m2" and other == net and y1 <= y <= y2 and x2 - x1 < 0.5]
         kept += [(x1 - VIA3_CLEARANCE + VIA_SIZE["via2"] / 2, x2 + VIA3_CLEARANCE - VIA_SIZE["via2"] / 2)
                  for layer, other, (x1, y1, x2, y2) in plan.shapes
                  if layer == "via2" and other == net and y1 <= y <= y2]
+        inset = max(0.16, half - 0.1)
+        patches = 0
         start = low - 0.2
         for first, last in sorted(kept) + [(high + 0.2, high + 0.2)]:
             if first - start - 0.2 >= 0.5:
-                inset = max(0.16, half - 0.1)
                 plan.vias.append({"kind": "via3", "box": box(start + 0.1, y - inset, first - 0.1, y + inset)})
+                patches += 1
             start = max(start, last)
+
+        # A track that is no longer than its bus leaves no gap, so its via3 stacks on the bus's via2 array
+        # rather than leave the m4 floating.
+        if patches == 0:
+            for layer, other, (x1, y1, x2, y2) in list(plan.shapes):
+                if layer == "via2" and other == net and y1 <= y <= y2:
+                    middle, reach = (x1 + x2) / 2, max(x2 - x1, VIA_SIZE["via3"]) / 2
+                    plan.via_box("via3", net, middle - reach, y - inset, middle + reach, y + inset)
 
 
 def finish(plan):

@@ -1,9 +1,11 @@
 import copy
+import math
 import os
 import re
 import shutil
 import stat
 
+import numpy as np
 import pytest
 
 from islotune import chip as chipfile
@@ -304,9 +306,10 @@ def _unjoined_pieces(gds):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the VB track's m4 beside M3's via2 array floats")
-def test_every_m3_and_m4_piece_of_the_drawn_block_meets_a_via(extracted_reference):
-    gds = extracted_reference["root"] / "build" / "ref" / "dacea_ref.gds"
+@pytest.mark.parametrize("built", ["extracted_reference", "extracted_second"])
+def test_every_m3_and_m4_piece_of_the_drawn_block_meets_a_via(request, built):
+    built = request.getfixturevalue(built)
+    gds = built["netlist"].parents[1] / f"{render.top_name(built['chip'])}.gds"
     assert _unjoined_pieces(gds) == []
 
 
@@ -323,3 +326,107 @@ def test_unjoined_piece_check_finds_a_floating_m4_and_passes_a_joined_one(tmp_pa
     gds = tmp_path / "pieces.gds"
     drawn.write(str(gds))
     assert _unjoined_pieces(gds) == ["m4 (20,0;25,2)"]
+
+
+# RESET SWITCH TERMINALS
+def _wire_resistances(netlist, port, terminals):
+    """Effective resistance in ohm from port to each terminal, over the R elements of the extracted subcircuit.
+
+    The port is grounded within its own connected piece. A terminal outside that piece reads infinite.
+    """
+    text = netlist.read_text()
+    resistors = []
+    for line in text[text.index(".subckt"):].splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0] not in "Rr":
+            continue
+        try:
+            value = float(fields[3])
+        except ValueError:
+            continue
+        if value < 1e9:
+            resistors.append((fields[1], fields[2], value))
+
+    neighbours = {}
+    for first, second, _ in resistors:
+        neighbours.setdefault(first, set()).add(second)
+        neighbours.setdefault(second, set()).add(first)
+    piece, queue = {port}, [port]
+    while queue:
+        for other in neighbours.get(queue.pop(), ()):
+            if other not in piece:
+                piece.add(other)
+                queue.append(other)
+
+    nodes = sorted(piece - {port})
+    index = {node: number for number, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for first, second, value in resistors:
+        if first not in piece:
+            continue
+        for node, other in ((first, second), (second, first)):
+            if node != port:
+                conductance[index[node], index[node]] += 1.0 / value
+                if other != port:
+                    conductance[index[node], index[other]] -= 1.0 / value
+    found = {}
+    for terminal in terminals:
+        if terminal not in index:
+            found[terminal] = math.inf
+            continue
+        current = np.zeros(len(nodes))
+        current[index[terminal]] = 1.0
+        found[terminal] = float(np.linalg.solve(conductance, current)[index[terminal]])
+    return found
+
+
+def _reset_switch_terminals(netlist):
+    """Drain and source nodes of the extracted M2 and M3 fingers, the nfets whose gate is on R, by port."""
+    terminals = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].startswith("X") and fields[5].endswith("nfet_g5v0d10v5") \
+                and fields[2].split("__")[0] == "R":
+            for node in (fields[1], fields[3]):
+                terminals.setdefault(node.split("__")[0], set()).add(node)
+    return terminals
+
+
+def test_wire_resistance_and_terminals_of_a_small_network(tmp_path):
+    netlist = tmp_path / "net.spice"
+    netlist.write_text("* net\n.subckt net VA VSS\nR1 VA n1 10\nR2 n1 VSS 10\nR3 n1 VSS 20\nR4 VA n2 5\n"
+                       "R5 n2 VA 5\nRfloat0 n3 0 1e15\n"
+                       "X1 VA__n1 R__g VSS__n4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends\n")
+    found = _wire_resistances(netlist, "VA", ["VSS", "n1", "n2", "n3"])
+    assert found["VSS"] == pytest.approx(10 + 20 / 3)
+    assert found["n1"] == pytest.approx(10.0)
+    assert found["n2"] == pytest.approx(2.5)
+    assert found["n3"] == math.inf
+    assert _reset_switch_terminals(netlist) == {"VA": {"VA__n1"}, "VSS": {"VSS__n4"}}
+
+
+@pytest.mark.parametrize("built", ["extracted_reference", "extracted_second"])
+def test_every_reset_switch_terminal_meets_va_vb_and_vss_through_at_most_20_ohm(request, built):
+    """The licon cuts of a contact column, 185 ohm each, give 7 to 11 ohm over the 17 to 27 cuts of these
+    fingers, and the bus, trunk and vias a few ohm more. A terminal that the extraction reaches along its
+    diffusion column reads about 90 ohm, which lengthens the reset time constant (R_on2 + R_on3 + wiring) C_S
+    by half on small switches.
+    """
+    netlist = request.getfixturevalue(built)["netlist"]
+    terminals = _reset_switch_terminals(netlist)
+    assert sorted(terminals) == ["VA", "VB", "VSS"], terminals
+    for port, nodes in terminals.items():
+        for terminal, resistance in _wire_resistances(netlist, port, sorted(nodes)).items():
+            assert resistance <= 20.0, (port, terminal, round(resistance, 2))
+
+
+def test_contact_cover_leaves_an_odd_column_of_cuts_on_every_long_finger():
+    for hundredths in range(100, 1500):
+        finger = hundredths / 100
+        full = math.floor(round((finger - 0.12 + 0.17) / 0.34, 6))
+        cover = layout.contact_cover(finger)
+        cuts = math.floor(round(((finger - 0.12) * cover / 100 + 0.17) / 0.34, 6))
+        if full < 4:
+            assert cover == 100, finger
+        else:
+            assert cuts % 2 == 1 and full - cuts in (0, 1), (finger, cover, cuts)

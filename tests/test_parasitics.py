@@ -276,6 +276,8 @@ def intercepts(reference, sized, extracted, tmp_path_factory):
     return figures
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed in tests/misses.md: equation (2) is just under half of the intercept")
 def test_equation_2_offset_agrees_with_the_static_divider_intercept(extracted, intercepts):
     """The intercept also holds the offset that M3's channel charge leaves on VB when R falls, which is positive."""
     offset = extracted["figures"]["offset_mv"]

@@ -20,7 +20,19 @@ VA, VB and VIN run on met3 and met4, each as wide as its peak current needs at 6
 | VA, VB, VSS trunk | 72.8 mA | ff, -40 C | 5.36 um |
 | VIN | 5.96 mA | ff, -40 C | 0.44 um |
 
-V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the peak lasts about 22 ns in every 20 us. The vias and the met1 stubs of the switches are rated below that peak by the technology LEF's figures, and are not widened for it. One piece of the VB track's m4, from x = 23.16 to 28.98 um beside M3's via2 array, has no via3 and floats, so the m3 under it carries the reset current alone at twice the density drawn for (a listed miss in tests/misses.md).
+V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the peak lasts about 22 ns in every 20 us. The vias and the met1 stubs of the switches are rated below that peak by the technology LEF's figures, and are not widened for it. Via3 patches fill the gaps between the via2 arrays and stubs of a track. The VB track is no longer than M3's bus, so no gap is left there, and its via3 is stacked on the bus's via2 array instead.
+
+## Contact columns
+
+Magic's resistance extraction puts the terminal of a column that serves one gate at the middle of the gate edge. When that point falls between two licon cuts, further from them than the cuts sit from the gate (0.06 um), the drain current is run along the column's diffusion to the cuts rather than across it. An 8.44 um finger of M3 then meets VB through 90 ohm instead of 12 ohm. The kit generator centres the cuts on the finger, so a column of an odd number of cuts has one at the middle. islotune/layout.py sets the generator's diffusion contact coverage of M1, M2 and M3 so that a column of four or more cuts has an odd number, at the cost of one cut where the full column would be even.
+
+| Chip | Port to M2 or M3 terminal, full columns | Odd columns |
+|---|---|---|
+| ref | 90 ohm at VB | 18.5 ohm at most (VSS) |
+| cs47 | 91 ohm at VB, 96 ohm at VSS | 19.3 ohm at most (VSS) |
+| env_ref_p0500_r050 | 91 to 97 ohm at VA, VB and VSS | 22.5 ohm at most (VSS) |
+
+About half of what is left is the licon column itself (185 ohm a cut), and the rest is the metal and vias between the column and the pin. On env_ref_p0500_r050 at ss 125 C, with nominal wire resistance, the reset residual on the extracted block falls from 1.29 mV to 0.34 mV, against 0.23 mV on the schematic.
 
 ## Extraction
 
