@@ -201,11 +201,12 @@ the notes are wrong.
        every M2 and M3 terminal met VA, VB or VSS through 91 to 97 ohm. Magic's resistance extraction
        runs the current along a drain column's diffusion when the middle of the gate edge falls between
        two licon cuts, which is the case for every column of an even number of cuts. On
-       env_ref_p0500_r050 the extracted reset residual read 1.29 mV at ss 125 C (limit 1 mV).
+       env_ref_p0500_r050 signoff read the reset residual at 1.130 mV at ss 125 C (limit 1 mV, commit
+       d5b1adf).
      - high
      - islotune/layout.py sets the generator's diffusion contact coverage of M1, M2 and M3 so that a
        column of four or more cuts has an odd number, with one centred on the finger. Each terminal
-       now meets its port through 22.5 ohm at most, and the residual reads 0.34 mV.
+       now meets its port through 22.5 ohm at most, and signoff reads 0.269 mV (commit 851002d).
      - tests/test_layout.py, for both chips; doc/layout.md
    * - T1
      - The agreement tests held the gain within 0.02 and pedestal, drift and droop within a factor of
@@ -310,35 +311,36 @@ the notes are wrong.
      - None. The table reads high, so M1 is wider than it needs to be.
      - tests/test_sizing.py, a listed miss in tests/misses.md
    * - C6
-     - The extracted reset residual of the reference chip is 0.471 mV at ss 125 C against 0.175 mV on
+     - The extracted reset residual of the reference chip was 0.471 mV at ss 125 C against 0.175 mV on
        the schematic bench of the agreement tests, and step 2 predicts 0.333 mV. The R network of the
-       extracted block puts 90 ohm between the VB pin and M3's drains (10.8 ohm on the VA side),
-       almost all of it in two resistors onto the drain terminal, in series with R_on2 + R_on3 of
-       335 ohm.
+       extracted block put 90 ohm between the VB pin and M3's drains (10.8 ohm on the VA side), almost
+       all of it in two resistors onto the drain terminal, in series with R_on2 + R_on3 of 335 ohm.
      - high
-     - Open. The row holds with a margin of 2 on both chips, and fails on an envelope chip (row C9).
-     - reset row of ``signoff run``; effective resistance from the extracted netlist
+     - Mended by row L2, odd contact columns on the switches. VB now meets M3's drains through 12.2 ohm.
+     - tests/test_layout.py; reset row of ``signoff run``
    * - C7
      - The droop bench stopped with "timestep too small" at the first R edge at ss 125 C on the
        extracted env_cs100_a1p0_2p0 block (signoff run of commit 0838081 outside CI), so its droop
-       row had no value and the chip failed sign-off.
-     - medium
-     - The droop bench integrates with gear. The same chip then signed off whole on a copy of
-       0838081 with that bench.
-     - signoff run of env_cs100_a1p0_2p0 outside CI (doc/sizing.md); tests/test_benches.py allows
-       that one option in a bench
+       row had no value and the chip failed sign-off. With odd contact columns (row L2) the static,
+       reset and settle benches of cs47 stopped the same way in CI (commit 851002d).
+     - high
+     - Every bench integrates with gear (templates/benches/parts.j2). On the failing cs47 reset deck
+       gear gives 0.18662 mV where the trapezoidal rule gave 0.18665 mV before it stopped in the
+       second run.
+     - ``signoff run`` of both chips in ``.ci/run``; tests/test_benches.py allows that one option
    * - C8
      - The envelope chip env_ref_p0100_r050 (100 ns pulse, M2 163.7 um, M3 119.4/3 um, M1 10.8 um)
-       had not finished the spec stage of its signoff run after 22 minutes on six cores, with single
-       static and reset runs at 18 minutes each, and the run was stopped (commit 0838081).
+       had not finished the spec stage of its signoff run after 22 minutes on six cores (commit
+       0838081) nor after 14 minutes (commit d5b1adf), with single static and reset runs at 18 minutes
+       each, and both runs were stopped.
      - low
      - None. Its verdict is unknown, and it stands in signoff/pending.
      - none
    * - C9
-     - The envelope chip env_ref_p0500_r050 fails the reset row on its extracted block, 1.130 mV at
+     - The envelope chip env_ref_p0500_r050 failed the reset row on its extracted block, 1.130 mV at
        ss 125 C against 0.174 mV on the schematic (signoff run of commit d5b1adf outside CI). Its
-       reset time constant is 106 ns extracted against 69 ns on the schematic, with about 92, 91 and
+       reset time constant was 106 ns extracted against 69 ns on the schematic, with about 92, 91 and
        94 to 104 ohm between the VB, VA and VSS pins and the switch terminals.
      - high
-     - Open, the same layout cause as row C6. It stands in signoff/pending.
+     - Mended by row L2. The chip signed off on commit 851002d with 0.269 mV.
      - signoff run of env_ref_p0500_r050 outside CI (doc/sizing.md)

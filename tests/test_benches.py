@@ -207,7 +207,7 @@ def test_every_bench_leaves_models_cells_and_initial_conditions_to_signoff(decks
     deck = decks[name]
     assert not deck.startswith(".") and deck.split("\n")[0].startswith("*")
     assert not re.search(r"(?im)^\.(include|inc|lib|subckt|ic|nodeset|temp)\b", deck)
-    # the integration method is the only option a bench may set (the droop bench, for a stiff R edge)
+    # the integration method is the only option a bench sets, for a stiff R edge
     assert all(line.lower() == ".option method=gear" for line in re.findall(r"(?im)^\.option\b.*$", deck))
     assert "num_threads" not in deck
     assert re.search(rf"(?m)^x\w* +VBUF +VIN +0 +R +D +H +VA +VB +VOUTP +VOUTN +dacea_{reference.name}$", deck)

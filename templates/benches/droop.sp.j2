@@ -4,11 +4,6 @@
 
 {{ parts.block(chip.actuator_max, t.held) }}
 
-* Gear integration, because the trapezoidal rule stopped with "timestep too small" at the first R edge
-* on the extracted block of a chip with a 115 um M2 (tests/cases/envelope/env_cs100_a1p0_2p0.toml at
-* ss 125 C). The hold that this bench reads is a slow drift, which gear's damping leaves alone.
-.option method=gear
-
 .control
 * Stop at the hold and resume with nostepsizelimit set: ngspice then limits the step to a fiftieth
 * of the run instead of tstep, so the long hold costs tens of points, not thousands. This works

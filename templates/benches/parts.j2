@@ -7,6 +7,12 @@ PWL(0 0{% for pulse in pulses %} {{ ns(pulse[rise]) }} 0 {{ ns(pulse[rise] + t.e
 {%- endmacro -%}
 
 {%- macro block(actuator, pulses) -%}
+* Gear integration: the trapezoidal rule stops with "timestep too small" at the first R edge on some
+* extracted blocks at ss 125 C, where the reset switches pull the charged C_S to VSS through the
+* extracted VSS network (the droop bench of env_cs100_a1p0_2p0, the static, reset and settle benches of
+* cs47 after its contact columns were made odd).
+.option method=gear
+
 * BLOCK AND DIVIDER
 .param actuator={{ pf(actuator) }}
 xdut VBUF VIN 0 R D H VA VB VOUTP VOUTN {{ top }}

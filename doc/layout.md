@@ -32,7 +32,7 @@ Magic's resistance extraction puts the terminal of a column that serves one gate
 | cs47 | 91 ohm at VB, 96 ohm at VSS | 19.3 ohm at most (VSS) |
 | env_ref_p0500_r050 | 91 to 97 ohm at VA, VB and VSS | 22.5 ohm at most (VSS) |
 
-About half of what is left is the licon column itself (185 ohm a cut), and the rest is the metal and vias between the column and the pin. On env_ref_p0500_r050 at ss 125 C, with nominal wire resistance, the reset residual on the extracted block falls from 1.29 mV to 0.34 mV, against 0.23 mV on the schematic.
+About half of what is left is the licon column itself (185 ohm a cut), and the rest is the metal and vias between the column and the pin. On env_ref_p0500_r050 the reset row of `signoff run` at ss 125 C fell from 1.130 mV (commit d5b1adf) to 0.269 mV (commit 851002d), against 0.174 mV on the schematic.
 
 ## Extraction
 

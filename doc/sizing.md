@@ -70,7 +70,7 @@ The "as built" row of that table is the design of commit 30e5c5e, before the sec
 
 ## Predictions against the benches
 
-tests/test_agreement.py runs the benches on the schematic of each chip and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit d5b1adf.
+tests/test_agreement.py runs the benches on the schematic of each chip and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit d5b1adf, and the extracted recharge on the layout of commit 851002d.
 
 | Figure | Reference, predicted | Reference, bench | Second chip, predicted | Second chip, bench | Held within |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ tests/test_agreement.py runs the benches on the schematic of each chip and holds
 | quiescent current at ff, 125 C | 37.01 uA | 37.30 uA | 37.01 uA | 37.31 uA | 5% |
 | pedestal, largest step over the hold | 0.341 mV | 0.362 mV | 0.362 mV | 0.386 mV | factor 1.5 |
 | each output's own step over the hold | 4.55 mV | 9.66 mV | 4.53 mV | 9.67 mV | factor 2, fails (tests/misses.md) |
-| recharge, extracted | 0.00977 mV | 0.00974 mV | 0.00947 mV | 0.01284 mV | factor 2 |
+| recharge, extracted | 0.00977 mV | 0.00977 mV | 0.00947 mV | 0.01265 mV | factor 2 |
 | droop | 0.348 mV | 0.442 mV | 0.348 mV | 0.444 mV | factor 2 |
 | track drift at ff, 125 C | 0.221 mV | 0.196 mV | 0.132 mV | 0.114 mV | factor 1.5 |
 | static intercept | 0.858 mV | 0.677 mV | 1.066 mV | 0.968 mV | factor 2 |
@@ -127,12 +127,15 @@ doc/envelope.md lists what the sizing makes of every grid chip. Two chips other 
 
 | Chip | Commit | Verdict | Sizes | Worst figures |
 |---|---|---|---|---|
-| env_cs100_a1p0_2p0 (C_S 100 pF, 1 to 2 pF) | d5b1adf | SIGNOFF PASS, six faults caught | M2 115.32/0.5, M3 35.04/3, M1 2.07 um | gain error -1.640% (ss, 125 C), nonlinearity 0.194% FS, reset 0.047 mV, droop 0.487 mV, pedestal 0.170 mV, settling 80.0 ns, recharge 0.627 mV (ss, 125 C), offset -7.19 mV, area 9109.8 um2 |
-| env_ref_p0500_r050 (the reference chip at a 500 ns pulse) | d5b1adf | SIGNOFF FAIL on the reset row, six faults caught | M2 8.86/0.5, M3 6.37/0.6, M1 1.88 um, followers 2.75 uA | reset 1.130 mV at ss, 125 C (limit 1 mV), 0.174 mV on the schematic; gain error -0.896%, nonlinearity 0.508% FS, droop 0.403 mV, pedestal 0.324 mV, settling 205.1 ns, recharge 0.374 mV; offset -10.36 mV misses the stretch row |
-| env_cs100_a1p0_2p0 | 0838081 | SIGNOFF FAIL: the droop bench stopped with "timestep too small" at ss, 125 C | M2 115.32/0.5, M3 35.04/3, M1 2.02 um | recharge 0.761 mV (ss, 125 C), the other rows met; the same chip passed on a copy of 0838081 whose droop bench integrates with gear |
-| env_ref_p0100_r050 (100 ns pulse) | 0838081 | none, the run was stopped after 22 minutes in the spec stage | M2 163.71/0.5, M3 119.4/3, M1 10.8 um | none |
+| env_cs100_a1p0_2p0 (C_S 100 pF, 1 to 2 pF) | 851002d | SIGNOFF PASS, six faults caught | M2 115.32/0.5, M3 35.04/3, M1 2.07 um | gain error -1.651% (ss, 125 C), nonlinearity 0.173% FS, reset 0.046 mV, droop 0.487 mV, pedestal 0.171 mV, settling 80.0 ns, recharge 0.543 mV (ss, 125 C), offset -7.19 mV, area 9109.8 um2 |
+| env_ref_p0500_r050 (the reference chip at a 500 ns pulse) | 851002d | SIGNOFF PASS, six faults caught | M2 8.86/0.5, M3 6.37/0.6, M1 1.88 um, followers 2.75 uA | gain error -1.319% (ss, -40 C), nonlinearity 0.507% FS, reset 0.269 mV (ss, 125 C), droop 0.402 mV, pedestal 0.316 mV, settling 202.8 ns, recharge 0.374 mV, area 5738.5 um2; the offset stretch row misses at -10.35 mV |
 
-The reset failure of env_ref_p0500_r050 comes from the layout, not the sizing. The reset bench at ss, 125 C shows a slow-mode time constant of 69 ns on the schematic, as step 2 predicts, and 106 ns on the extracted block. The R network of that extracted netlist puts about 92 ohm between the VB pin and M3's drain, 91 ohm between VA and M2's drain and 94 to 104 ohm between VSS and the sources, in series with switches of 265 and 427 ohm. The reference block has 90 ohm on the VB side too, against 10.8 ohm on the VA side (design review row C6).
+Earlier runs of the same chips found two faults of the block, both mended before the runs above:
+
+- On commit 0838081 the droop bench of env_cs100_a1p0_2p0 stopped with "timestep too small" at the first R edge at ss, 125 C, so the droop row had no value (SIGNOFF FAIL). The droop bench integrates with gear from commit d5b1adf on, and every bench from the commit after 851002d on (design review row C7). With a fixed 50 fF on VA the same chip's recharge read 0.761 mV of 1 mV.
+- On commit d5b1adf env_ref_p0500_r050 failed the reset row on its extracted block, 1.130 mV at ss, 125 C against 0.174 mV on the schematic (SIGNOFF FAIL). Its reset time constant was 106 ns extracted against 69 ns on the schematic, because Magic's resistance extraction put about 90 ohm between each pin and the small reset switches (design review rows C6, C9 and L2). With odd contact columns (commit fe5b15b) it reads 0.269 mV.
+
+The 100 ns pulse chip env_ref_p0100_r050 (M2 163.71/0.5, M3 119.4/3, M1 10.8 um) has no verdict. Its runs on commits 0838081 and d5b1adf were stopped after 22 and 14 minutes in the spec stage, with single static and reset runs at 18 minutes each.
 
 ## Mismatch and run time
 
