@@ -288,7 +288,8 @@ the notes are wrong.
        chip env_cs100_a1p0_2p0 (M2 115 um, 100.4 fF on VA) at 0.761 mV of the 1 mV recharge row.
      - medium
      - 20 fF plus 0.74 fF per um of M2, over the three extracted blocks. The excursion prediction of
-       the reference chip then reads 2.8 times its bench, which the 0.3 pF had hidden.
+       the reference chip then reads 2.4 times its bench (2.8 before the benches took gear), which
+       the 0.3 pF had hidden.
      - tests/test_agreement.py for both extracted blocks; tests/test_sizing.py against the three
        extracted figures; the excursion is a listed miss
    * - C3
@@ -298,7 +299,7 @@ the notes are wrong.
      - The share is read when the step runs.
      - tests/test_sizing.py
    * - C4
-     - The reset prediction reads 2.58 times the second chip's bench (window 2.5), because its slow
+     - The reset prediction reads 2.57 times the second chip's bench (window 2.5), because its slow
        mode starts at about a sixth of the equal-switch estimate when M3 is 3.8 times as resistive as
        M2.
      - medium
@@ -316,7 +317,9 @@ the notes are wrong.
        extracted block put 90 ohm between the VB pin and M3's drains (10.8 ohm on the VA side), almost
        all of it in two resistors onto the drain terminal, in series with R_on2 + R_on3 of 335 ohm.
      - high
-     - Mended by row L2, odd contact columns on the switches. VB now meets M3's drains through 12.2 ohm.
+     - Mended by row L2, odd contact columns on the switches. VB now meets M3's drains through 12.2 ohm,
+       and the row reads 0.295 mV (CI of commit fb7dee4). About 40 ohm of wiring stays in the reset
+       loop, which step 2 does not model.
      - tests/test_layout.py; reset row of ``signoff run``
    * - C7
      - The droop bench stopped with "timestep too small" at the first R edge at ss 125 C on the

@@ -101,7 +101,7 @@ def test_predicted_reset_residual_bounds_the_bench_within_a_factor_of_2_5(bench)
     assert 1.0 <= predicted / measured <= 2.5, (predicted, measured)
 
 
-@chips(ref="the R fall excursion model reads 2.8 times high")
+@chips(ref="the R fall excursion model reads 2.4 times high")
 def test_predicted_excursion_within_a_factor_of_two_at_the_charge_corner(bench):
     """Step 2's excursion of VB when R falls, (q2 + q3) over the VA node, against the reset bench's swing."""
     steps, figures = bench

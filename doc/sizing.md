@@ -70,30 +70,30 @@ The "as built" row of that table is the design of commit 30e5c5e, before the sec
 
 ## Predictions against the benches
 
-tests/test_agreement.py runs the benches on the schematic of each chip and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit d5b1adf, and the extracted recharge on the layout of commit 851002d.
+tests/test_agreement.py runs the benches on the schematic of each chip and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit fb7dee4, whose benches integrate with gear.
 
 | Figure | Reference, predicted | Reference, bench | Second chip, predicted | Second chip, bench | Held within |
 |---|---|---|---|---|---|
 | follower gain error, VOUTP - VOUTN against VA - VB | -1.01% | -0.91% | -1.01% | -0.90% | 0.8 to 1.25 |
-| gain error against equation (1) | -1.01% | -0.73% | -1.01% | -0.82% | factor 2 |
-| settling | 105.8 ns | 63.8 ns | 94.8 ns | 58.7 ns | 1 to 2 |
-| reset residual at ss, 125 C | 0.333 mV | 0.175 mV | 0.333 mV | 0.129 mV | 1 to 2.5, fails for the second chip (tests/misses.md) |
-| R fall excursion of VB at ff, 125 C | 228 mV | 81 mV | 83 mV | 48 mV | factor 2, fails for the reference (tests/misses.md) |
+| gain error against equation (1) | -1.01% | -0.74% | -1.01% | -0.82% | factor 2 |
+| settling | 105.8 ns | 63.7 ns | 94.8 ns | 58.6 ns | 1 to 2 |
+| reset residual at ss, 125 C | 0.333 mV | 0.176 mV | 0.333 mV | 0.130 mV | 1 to 2.5, fails for the second chip (tests/misses.md) |
+| R fall excursion of VB at ff, 125 C | 228 mV | 94 mV | 83 mV | 49 mV | factor 2, fails for the reference (tests/misses.md) |
 | quiescent current | 33.0 uA | 32.97 uA | 33.0 uA | 32.99 uA | 5% |
 | quiescent current at ss, 125 C, the least corner current | 29.17 uA | 29.30 uA | 29.17 uA | 29.31 uA | 5% |
 | quiescent current at ff, 125 C | 37.01 uA | 37.30 uA | 37.01 uA | 37.31 uA | 5% |
-| pedestal, largest step over the hold | 0.341 mV | 0.362 mV | 0.362 mV | 0.386 mV | factor 1.5 |
-| each output's own step over the hold | 4.55 mV | 9.66 mV | 4.53 mV | 9.67 mV | factor 2, fails (tests/misses.md) |
-| recharge, extracted | 0.00977 mV | 0.00977 mV | 0.00947 mV | 0.01265 mV | factor 2 |
+| pedestal, largest step over the hold | 0.341 mV | 0.365 mV | 0.362 mV | 0.390 mV | factor 1.5 |
+| each output's own step over the hold | 4.55 mV | 9.67 mV | 4.53 mV | 9.68 mV | factor 2, fails (tests/misses.md) |
+| recharge, extracted | 0.00977 mV | 0.00810 mV | 0.00947 mV | 0.01063 mV | factor 2 |
 | droop | 0.348 mV | 0.442 mV | 0.348 mV | 0.444 mV | factor 2 |
-| track drift at ff, 125 C | 0.221 mV | 0.196 mV | 0.132 mV | 0.114 mV | factor 1.5 |
-| static intercept | 0.858 mV | 0.677 mV | 1.066 mV | 0.968 mV | factor 2 |
+| track drift at ff, 125 C | 0.221 mV | 0.195 mV | 0.132 mV | 0.114 mV | factor 1.5 |
+| static intercept | 0.858 mV | 0.689 mV | 1.066 mV | 0.980 mV | factor 2 |
 
 The settling and reset predictions are upper estimates, so a prediction under its bench fails as well as one over twice (2.5 times for the reset) its bench. The predicted settling at a tenth of the bias is 861 ns for the reference chip and 751 ns for the second, above the 250 ns pulse, and the bias_tenth fault fails the settling row of each.
 
-With the smaller reset switches three figures that were listed misses on commit 06c3302 now agree for both chips. The static bench's gain error against equation (1) is -0.73% on the reference chip, where the equal-share design read -0.38%, so the divider's own slope over equation (1) fell from 0.54% to 0.18%. The intercept falls from 2.04 to 0.86 mV predicted and from 0.78 to 0.68 mV on the bench. The droop bench reads 0.44 mV where it read 0.70 mV. The path of the roughly 2 pA that the droop step did not model was not traced, and what in the reset switches carried it was not traced either.
+With the smaller reset switches three figures that were listed misses on commit 06c3302 now agree for both chips. The static bench's gain error against equation (1) is -0.74% on the reference chip, where the equal-share design read -0.38%, so the divider's own slope over equation (1) fell from 0.54% to 0.18%. The intercept falls from 2.04 to 0.86 mV predicted and from 0.78 to 0.69 mV on the bench. The droop bench reads 0.44 mV where it read 0.70 mV. The path of the roughly 2 pA that the droop step did not model was not traced, and what in the reset switches carried it was not traced either.
 
-The reset prediction starts the slow mode from V_IN C_max / (2 (C_S + C_max)), which holds for equal switches. With M3 3.8 times as resistive as M2 the second chip starts it from about a sixth of that, so the prediction reads 2.58 times its bench. It stays an upper estimate. The excursion model puts half of each switch's channel charge on VA and VB, and the benches show about 0.36 of it for the reference chip and 0.57 for the second.
+The reset prediction starts the slow mode from V_IN C_max / (2 (C_S + C_max)), which holds for equal switches. With M3 3.8 times as resistive as M2 the second chip starts it from about a sixth of that, so the prediction reads 2.57 times its bench. It stays an upper estimate. The excursion model puts half of each switch's channel charge on VA and VB, and the benches show about 0.41 of it for the reference chip and 0.59 for the second.
 
 The VA node of steps 2 and 4 is 20 fF plus 0.74 fF per um of M2, whose drain junction, gate overlap and strap sit on VA (how the node splits among them was not measured). AC runs of the extracted blocks at tt with M1, M2 and M4 off gave 32.6 fF for the reference chip (M2 18.74 um) and 26.5 fF for the second (15.82 um), both on commit 0838081, and 100.4 fF for the envelope chip env_cs100_a1p0_2p0 (115.32 um) of that commit, and the line lies 1.3, 5.2 and 4.9 fF over them. The 0.3 pF of the first design was ten times the first two, and it put the second chip's recharge prediction at 2.9 times its extracted bench. A fixed 50 fF, tried on commit 0838081, left the envelope chip's M1 sized for half its VA node, and its recharge row read 0.761 mV of 1 mV at ss 125 C against 0.377 mV predicted.
 
@@ -103,23 +103,23 @@ The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit 2ad01e6 on 2026-12-24, held to two cores with `taskset -c 0,1`. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The whole CI job took 1090 s, of which 107 s for pytest, 512 s for `signoff run` of the reference chip and 454 s for the second chip. The run of commit 0838081 before the VA and droop changes took 1080 s.
+From `.ci/run` on a clean clone of commit fb7dee4 on 2026-12-24, held to two cores with `taskset -c 0,1`. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The whole CI job took 1049 s, of which 84 s for pytest (528 passed, 8 listed misses), 447 s for `signoff run` of the reference chip and 503 s for the second chip. The same job took 1080 s on commit 0838081 and 1090 s on commit 2ad01e6.
 
 | Row | Reference, worst | Where | Second chip, worst | Where | Limit |
 |---|---|---|---|---|---|
-| gain_error | -1.228 % | ss, -40 C | -1.321 % | ss, -40 C | within 5 % |
-| nonlinearity | 0.512 % FS | ff, 125 C | 0.302 % FS | tt | at most 1 % FS |
-| reset | 0.471 mV | ss, 125 C | 0.416 mV | ss, 125 C | at most 1 mV |
-| droop | 0.513 mV | ss, 125 C | 0.514 mV | ss, 125 C | at most 2 mV |
-| pedestal | 0.277 mV | ff, -40 C | 0.350 mV | ff, -40 C | at most 5 mV |
+| gain_error | -1.236 % | ss, -40 C | -1.384 % | ss, 125 C | within 5 % |
+| nonlinearity | 0.518 % FS | ss, 125 C | 0.301 % FS | tt | at most 1 % FS |
+| reset | 0.295 mV | ss, 125 C | 0.187 mV | ss, 125 C | at most 1 mV |
+| droop | 0.512 mV | ss, 125 C | 0.514 mV | ss, 125 C | at most 2 mV |
+| pedestal | 0.273 mV | ff, -40 C | 0.347 mV | ff, -40 C | at most 5 mV |
 | quiescent | 37.4 uA | ff, -40 C | 37.5 uA | ff, -40 C | at most 100 uA |
-| settling | 91.8 ns | ss, 125 C | 84.8 ns | ss, 125 C | at most 250 ns |
-| pedestal over 40 samples | 0.373 mV | tt, sample 38 | 0.448 mV | tt, sample 13 | at most 5 mV |
-| recharge (our own row) | 0.330 mV | ss, 125 C | 0.424 mV | ss, 125 C | at most 1 mV |
+| settling | 91.6 ns | ss, 125 C | 84.5 ns | ss, 125 C | at most 250 ns |
+| pedestal over 40 samples | 0.370 mV | tt, sample 38 | 0.446 mV | tt, sample 13 | at most 5 mV |
+| recharge (our own row) | 0.309 mV | ss, 125 C | 0.399 mV | ss, 125 C | at most 1 mV |
 | offset, 3 sigma over 40 samples (stretch) | -8.72 mV | tt | -7.62 mV | tt | within 10 mV |
 | area (stretch) | 6748.6 um2 | bounding box | 6543.6 um2 | bounding box | at most 15000 um2 |
 
-Against the first design (CI of commit 719c38a) the reference chip's reset residual rose from 0.304 to 0.471 mV and its gain error from -0.858% to -1.228%, both at the corners named, while the droop fell from 0.967 to 0.513 mV and the pedestal from 0.351 to 0.277 mV. The block is 295.3 um2 smaller. The extracted residual is 2.7 times the schematic bench's. The extracted VB track adds about 90 ohm to the 335 ohm of R_on2 + R_on3, which lengthens the reset time constant by about a quarter (design review row C6).
+Against the first design (CI of commit 719c38a) the reference chip's reset residual fell from 0.304 to 0.295 mV, the droop from 0.967 to 0.512 mV and the pedestal from 0.351 to 0.273 mV, while the gain error rose from -0.858% to -1.236% (ss, -40 C). The block is 295.3 um2 smaller. Before the contact columns were made odd (CI of commit 2ad01e6) the reset row read 0.471 mV on the reference chip and 0.416 mV on the second, because of the 90 ohm that the extraction put at the switch terminals (design review rows C6 and L2).
 
 ## Envelope chips signed off outside CI
 
@@ -127,10 +127,10 @@ doc/envelope.md lists what the sizing makes of every grid chip. Two chips other 
 
 | Chip | Commit | Verdict | Sizes | Worst figures |
 |---|---|---|---|---|
-| env_cs100_a1p0_2p0 (C_S 100 pF, 1 to 2 pF) | 851002d | SIGNOFF PASS, six faults caught | M2 115.32/0.5, M3 35.04/3, M1 2.07 um | gain error -1.651% (ss, 125 C), nonlinearity 0.173% FS, reset 0.046 mV, droop 0.487 mV, pedestal 0.171 mV, settling 80.0 ns, recharge 0.543 mV (ss, 125 C), offset -7.19 mV, area 9109.8 um2 |
-| env_ref_p0500_r050 (the reference chip at a 500 ns pulse) | 851002d | SIGNOFF PASS, six faults caught | M2 8.86/0.5, M3 6.37/0.6, M1 1.88 um, followers 2.75 uA | gain error -1.319% (ss, -40 C), nonlinearity 0.507% FS, reset 0.269 mV (ss, 125 C), droop 0.402 mV, pedestal 0.316 mV, settling 202.8 ns, recharge 0.374 mV, area 5738.5 um2; the offset stretch row misses at -10.35 mV |
+| env_cs100_a1p0_2p0 (C_S 100 pF, 1 to 2 pF) | fb7dee4 | SIGNOFF PASS, six faults caught | M2 115.32/0.5, M3 35.04/3, M1 2.07 um | gain error -1.640% (ss, 125 C), nonlinearity 0.154% FS, reset 0.047 mV, droop 0.487 mV, pedestal 0.168 mV, settling 79.9 ns, recharge 0.515 mV (ss, 125 C), offset -7.19 mV, area 9109.8 um2 |
+| env_ref_p0500_r050 (the reference chip at a 500 ns pulse) | fb7dee4 | SIGNOFF PASS, six faults caught | M2 8.86/0.5, M3 6.37/0.6, M1 1.88 um, followers 2.75 uA | gain error -1.312% (ss, -40 C), nonlinearity 0.508% FS, reset 0.270 mV (ss, 125 C), droop 0.402 mV, pedestal 0.323 mV, settling 202.8 ns, recharge 0.369 mV, area 5738.5 um2; the offset stretch row misses at -10.35 mV |
 
-Earlier runs of the same chips found two faults of the block, both mended before the runs above:
+Both also passed on commit 851002d, before the benches took gear, with each figure within 0.03 mV, 0.03% or 0.1 ns of these. Earlier runs of the same chips found two faults of the block, both mended before the runs above:
 
 - On commit 0838081 the droop bench of env_cs100_a1p0_2p0 stopped with "timestep too small" at the first R edge at ss, 125 C, so the droop row had no value (SIGNOFF FAIL). The droop bench integrates with gear from commit d5b1adf on, and every bench from the commit after 851002d on (design review row C7). With a fixed 50 fF on VA the same chip's recharge read 0.761 mV of 1 mV.
 - On commit d5b1adf env_ref_p0500_r050 failed the reset row on its extracted block, 1.130 mV at ss, 125 C against 0.174 mV on the schematic (SIGNOFF FAIL). Its reset time constant was 106 ns extracted against 69 ns on the schematic, because Magic's resistance extraction put about 90 ohm between each pin and the small reset switches (design review rows C6, C9 and L2). With odd contact columns (commit fe5b15b) it reads 0.269 mV.
