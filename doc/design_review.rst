@@ -332,13 +332,15 @@ the notes are wrong.
        second run.
      - ``signoff run`` of both chips in ``.ci/run``; tests/test_benches.py allows that one option
    * - C8
-     - The envelope chip env_ref_p0100_r050 (100 ns pulse, M2 163.7 um, M3 119.4/3 um, M1 10.8 um)
-       had not finished the spec stage of its signoff run after 22 minutes on six cores (commit
-       0838081) nor after 14 minutes (commit d5b1adf), with single static and reset runs at 18 minutes
-       each, and both runs were stopped.
-     - low
-     - None. Its verdict is unknown, and it stands in signoff/pending.
-     - none
+     - The envelope chip env_ref_p0100_r050 (100 ns pulse, M2 163.7 um, M3 119.4/3 um, followers
+       137.9 um at 13.75 uA, C_H 57 fF) fails sign-off on commit 851002d. The droop row reads 2.011 mV
+       at ss 125 C (limit 2 mV), where step 5 sized C_H for a third of the limit and predicts
+       0.32 mV, and the static bench stopped at
+       three corners with the trapezoidal rule. Its spec stage takes 30 minutes on six cores.
+     - high
+     - None yet. Why the droop reads three times the step's figure on this chip was not traced. It
+       stands in signoff/pending, and the chip was not run again with the gear benches.
+     - signoff run of env_ref_p0100_r050 outside CI (doc/sizing.md)
    * - C9
      - The envelope chip env_ref_p0500_r050 failed the reset row on its extracted block, 1.130 mV at
        ss 125 C against 0.174 mV on the schematic (signoff run of commit d5b1adf outside CI). Its

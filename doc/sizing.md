@@ -135,8 +135,8 @@ Both also passed on commit 851002d, before the benches took gear, with each figu
 - On commit 0838081 the droop bench of env_cs100_a1p0_2p0 stopped with "timestep too small" at the first R edge at ss, 125 C, so the droop row had no value (SIGNOFF FAIL). The droop bench integrates with gear from commit d5b1adf on, and every bench from the commit after 851002d on (design review row C7). With a fixed 50 fF on VA the same chip's recharge read 0.761 mV of 1 mV.
 - On commit d5b1adf env_ref_p0500_r050 failed the reset row on its extracted block, 1.130 mV at ss, 125 C against 0.174 mV on the schematic (SIGNOFF FAIL). Its reset time constant was 106 ns extracted against 69 ns on the schematic, because Magic's resistance extraction put about 90 ohm between each pin and the small reset switches (design review rows C6, C9 and L2). With odd contact columns (commit fe5b15b) it reads 0.269 mV.
 
-The 100 ns pulse chip env_ref_p0100_r050 (M2 163.71/0.5, M3 119.4/3, M1 10.8 um) has no verdict. Its runs on commits 0838081 and d5b1adf were stopped after 22 and 14 minutes in the spec stage, with single static and reset runs at 18 minutes each.
+The 100 ns pulse chip env_ref_p0100_r050 (M2 163.71/0.5, M3 119.4/3, M1 11.04 um, followers 137.9 um at 13.75 uA, C_H 57 fF set by the droop) fails sign-off on commit 851002d, before the benches took gear. Its spec stage took 1806 s on six cores. The droop row reads 2.011 mV at ss, 125 C against the 2 mV limit, where step 5 sized C_H for a third of the limit at the leakiest corner and predicts 0.32 mV. The static bench stopped with "timestep too small" at the first R edge at three corners, so the gain and nonlinearity rows have no value there, and the area is 19548.7 um2 against the 15000 um2 stretch row. Its runs on commits 0838081 and d5b1adf were stopped after 22 and 14 minutes in the spec stage. It was not run with the gear benches.
 
 ## Mismatch and run time
 
-`make mc CHIP=cs47` on commit 0838081 (M1 1.97 um, the trapezoidal droop bench, which the mismatch rows do not read), held to cores 2 to 7 with `taskset -c 2-7` while the sign-off of two envelope chips shared them, gave 0.562 mV for the largest pedestal over 300 samples (tt, sample 77) and -8.13 mV for the offset at 3 sigma over 300 samples, in 8 min 33 s. The reference chip's figures of commit 719c38a, 0.539 mV and -8.53 mV, are from the first design and were not run again.
+`make mc CHIP=cs47` on commit 4e777b9 (the block of fb7dee4), held to cores 2 to 7 with `taskset -c 2-7` while the faults of an envelope chip's sign-off shared them, gave 0.483 mV for the largest pedestal over 300 samples (tt, sample 93) and -8.14 mV for the offset at 3 sigma over 300 samples, in 11 min 29 s. A first run on commit 0838081, before the VA node, the contact columns and gear, gave 0.562 mV (sample 77) and -8.13 mV in 8 min 33 s. The reference chip's figures of commit 719c38a, 0.539 mV and -8.53 mV, are from the first design and were not run again.
