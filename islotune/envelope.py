@@ -9,9 +9,8 @@ from pathlib import Path
 from islotune import chip as chipfile
 from islotune import devices, sizing
 
-ROOT = Path(__file__).resolve().parent.parent
-GRID = ROOT / "tests" / "cases" / "envelope"
-NOTE = ROOT / "doc" / "envelope.md"
+GRID = chipfile.ROOT / "tests" / "cases" / "envelope"
+NOTE = chipfile.ROOT / "doc" / "envelope.md"
 
 # TIMING OF THE MAP
 MAP_PULSE = 250.0   # ns

@@ -175,12 +175,11 @@ def reset_switches(chip, phases, tables, length=LENGTH_MIN, ratio=1.0):
             "c_drain": c_drain, "injection_offset_mv": 1e3 * offset, "excursion_mv": 1e3 * excursion}
 
 
-def _least_ratio(chip, phases, tables, length, w3_max):
+def _least_ratio(chip, r_sum_max, tables, length, w3_max):
     """Least k = W2 / W3, on the RATIO_STEP grid and at least RATIO_MIN, with W3 at most w3_max; None if none.
 
     W3 = (R_on3 W + R_on2 W / k) / R_sum at every corner gives k >= R_on2 W / (w3_max R_sum - R_on3 W).
     """
-    _, r_sum_max = _reset_resistance(chip, phases)
     least = RATIO_MIN
     for corner in tables.corners:
         room = w3_max * r_sum_max - tables.ron_w("nfet", corner, length, chip.vbuf)
@@ -209,7 +208,7 @@ def track_drift(chip, phases, tables):
     candidates, floors, best = [], [], None
     for length in sorted(M3_LENGTHS):
         ioff, leaky = _worst(tables, lambda corner: tables.ioff("nfet", corner, length, chip.vin))
-        ratio = _least_ratio(chip, phases, tables, length, target * held / (ioff * float_time))
+        ratio = _least_ratio(chip, r_sum_max, tables, length, target * held / (ioff * float_time))
         if ratio is None:
             # with k unbounded, W3 = R_on3 W / R_sum
             least = max(tables.ron_w("nfet", corner, length, chip.vbuf) for corner in tables.corners) / r_sum_max

@@ -176,10 +176,10 @@ def test_track_drift_solves_the_least_ratio_at_every_length(reference, tables):
 
 def test_least_ratio_rounds_the_solved_ratio_up(reference, tables):
     # W3 <= 16.916 um at L3 = 0.8 um gives k >= 2347.0 / (16.916 * 335.78 - 3551.4) = 1.1026, rounded up
-    phases = sizing.phase_budget(reference)
-    assert sizing._least_ratio(reference, phases, tables, 0.8, 16.916) == pytest.approx(1.11, abs=1e-9)
-    assert sizing._least_ratio(reference, phases, tables, 0.8, 100.0) == sizing.RATIO_MIN
-    assert sizing._least_ratio(reference, phases, tables, 0.8, 3551.4 / 335.78 * 0.999) is None
+    _, r_sum_max = sizing._reset_resistance(reference, sizing.phase_budget(reference))
+    assert sizing._least_ratio(reference, r_sum_max, tables, 0.8, 16.916) == pytest.approx(1.11, abs=1e-9)
+    assert sizing._least_ratio(reference, r_sum_max, tables, 0.8, 100.0) == sizing.RATIO_MIN
+    assert sizing._least_ratio(reference, r_sum_max, tables, 0.8, 3551.4 / 335.78 * 0.999) is None
 
 
 def test_track_drift_takes_the_least_channel_charge(reference, tables):
