@@ -23,12 +23,17 @@ def _print_steps(steps):
     rows = [("2, 3 reset switches M2, M3", f"W/L {reset['m2']['w']:g}/{reset['m2']['l']:g} and "
                                            f"{reset['m3']['w']:g}/{reset['m3']['l']:g} um, drift "
                                            f"{reset['drift_mv']:.3f} mV of {reset['drift_budget_mv']:.3f} mV"),
-            ("4 recharge switch M1", f"W {steps['recharge']['w']:g} um each half, VA short of VIN by "
-                                     f"{steps['recharge']['residual_mv']:.3f} mV at {steps['recharge']['residual_corner']}"),
+            ("4 recharge switch M1", f"W {steps['recharge']['w']:g} um each half, set at {steps['recharge']['slow_corner']} "
+                                     f"and {steps['recharge']['slow_supply']:g} V, VA short of VIN by "
+                                     f"{steps['recharge']['residual_mv']:.3f} mV at {steps['recharge']['residual_corner']}, "
+                                     f"{max(steps['recharge']['residual_low_by_corner_mv'].values()):.3f} mV at "
+                                     f"{steps['follower']['supply_low']:g} V"),
             ("5 hold M4, M5 and C_H", f"W {hold['w']:g} um, C_H {1e15 * hold['c_hold']:.0f} fF, "
                                       f"sized by {hold['sized_by']}"),
             ("6 follower M6, M7", f"W {follower['w']:g} um, {1e6 * follower['current']:.2f} uA, "
-                                  f"headroom {follower['headroom_v']:.2f} V at {follower['headroom_corner']}"),
+                                  f"L {follower['l']:g} um, headroom {follower['headroom_v']:.2f} V at "
+                                  f"{follower['headroom_corner']}"),
+            ("6 least VBUF", ", ".join(f"{corner} {vbuf:.2f} V" for corner, vbuf in follower["least_vbuf"].items())),
             ("7 bias resistor", f"{bias['resistance'] / 1e3:.0f} kohm in {bias['segments']} segments"),
             ("8 predicted settling", f"{predicted['settle_ns']:.0f} ns, {predicted['settle_tenth_ns']:.0f} ns "
                                      f"at a tenth of the bias"),

@@ -37,7 +37,7 @@ WIDTH = 10.0
 LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)
 CHARGE_LENGTHS = (0.5, 1.0)
 VGS_SWEEP = np.round(np.arange(0.0, 5.001, 0.25), 6)
-VGS_ON = VGS_SWEEP[VGS_SWEEP >= 1.5]
+VGS_ON = VGS_SWEEP[VGS_SWEEP >= 1.0]
 VGS_CHARGE = VGS_SWEEP[VGS_SWEEP >= 0.5]
 VSB = (0.0, 0.85, 1.7, 2.55, 3.4)
 V_ON = 0.05                      # V across a switch for its on-resistance
@@ -47,7 +47,7 @@ VDS_OFF = (0.5, 1.0, 2.0, 3.0, 3.3, 4.0, 5.0)
 VR = np.round(np.arange(0.0, 5.001, 0.5), 6)
 JUNCTION_STEP = 100.0            # um2 of ad and um of pd between the junction devices
 FOLLOWER_LENGTHS = (0.5, 1.0, 2.0, 4.0)
-DENSITY_DECADES = np.round(np.arange(-9.0, -4.999, 0.2), 6)
+DENSITY_DECADES = np.round(np.arange(-10.0, -4.999, 0.2), 6)
 VSD = (0.3, 0.5, 1.0, 2.0, 3.0, 4.5)
 GMIN = 1e-12                     # S, ngspice's default, put across every junction
 RES_LENGTH = 20.0

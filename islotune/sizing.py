@@ -48,13 +48,16 @@ RATIO_MIN = 1.0           # M2 is never narrower than M3
 RATIO_STEP = 0.01         # the solved W2 / W3 is rounded up to this
 MAX_RATIO_STEPS = 1000    # steps of RATIO_STEP that step 3 takes while the drawn W3 is over its target
 HOLD_WIDTHS = (0.42, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)  # um, tried from the narrowest
-FOLLOWER_L = 2.0          # um, long for follower matching, which the offset stretch row reads
+FOLLOWER_LENGTHS = devices.FOLLOWER_LENGTHS  # um, every follower length of the device tables is tried
 FOLLOWER_VSD = 4.0        # V, source to drain of a follower with its output near 4.4 V
 SOURCE_VSD = 0.5          # V, source to drain of M8 and M9 at the top of the output range
 SOURCE_L = 2.0            # um, long for output resistance and matching of M8, M9 and MB
 FOLLOWER_GM_OVER_I = 12.0 # 1/V, moderate inversion at the hot corners, where weak inversion gives only 15
 MIRROR_RATIO = 4          # bias branch current over one follower's
 DENSITIES = np.logspace(-8, -6, 41)  # A, drain current per square scanned for the followers and sources
+# The block must keep every row down to this share of vbuf (4.5 V of 5.0 V, the low supply of the
+# crossings study), and the follower headroom binds there at ss and -40 C.
+SUPPLY_LOW = 0.9
 WIRE_LOAD = 0.2e-12       # F, output wiring and drains besides the load
 # VA to ground with M1, M2 and M4 off grows with M2, whose drain junction, gate overlap and strap
 # sit on VA. AC runs of the extracted blocks at tt gave 32.6 fF with an 18.74 um M2 (reference
@@ -241,20 +244,24 @@ def recharge_switch(chip, phases, tables, m2_width):
 
     M1 is a transmission gate of equal nfet and pfet widths at V_IN, so R_on W = 1 / (1/R_n + 1/R_p),
     with the nfet's gate drive VBUF - V_IN over a source at V_IN and the pfet's V_IN over a well at
-    VBUF. The D inverter then drives the M1 nfet gate within a fifth of t_gap at the slowest corner.
-    C_VA grows with the width of step 3's M2. The step predicts the recharge row at every corner,
-    V_IN exp(-t / (R_on C)) with t the time from D falling to the bench's reading, render.READ_LEAD
-    before H falls.
+    VBUF. R_on is taken at the slowest corner at vbuf and at SUPPLY_LOW times vbuf. The D inverter
+    then drives the M1 nfet gate within a fifth of t_gap at the slowest corner. C_VA grows with the
+    width of step 3's M2. The step predicts the recharge row at every corner, V_IN exp(-t / (R_on C))
+    with t the time from D falling to the bench's reading, render.READ_LEAD before H falls.
     """
     c_series = chip.cs * chip.actuator_max / (chip.cs + chip.actuator_max) * 1e-12 + va_parasitic(m2_width)
     r_on_max = phases["t_recharge"] * 1e-9 / (c_series * math.log(MARGIN * chip.vin / RESET_MAX))
+    supplies = (chip.vbuf, SUPPLY_LOW * chip.vbuf)
 
-    def gate(corner):
-        nfet = tables.ron_w("nfet", corner, LENGTH_MIN, chip.vbuf - chip.vin, chip.vin)
-        pfet = tables.ron_w("pfet", corner, LENGTH_MIN, chip.vin, chip.vbuf - chip.vin)
+    # At 4.5 V the nfet half has only 1.2 V of gate drive over its source at V_IN, and the pfet
+    # half carries most of the recharge.
+    def gate(corner, supply=chip.vbuf):
+        nfet = tables.ron_w("nfet", corner, LENGTH_MIN, supply - chip.vin, chip.vin)
+        pfet = tables.ron_w("pfet", corner, LENGTH_MIN, chip.vin, supply - chip.vin)
         return 1.0 / (1.0 / nfet + 1.0 / pfet)
 
-    ron_w, slow = _worst(tables, gate)
+    ron_w, slow = _worst(tables, lambda corner: max(gate(corner, supply) for supply in supplies))
+    slow_supply = max(supplies, key=lambda supply: gate(slow, supply))
     size = _fingers(ron_w / r_on_max)
 
     # RESIDUAL AT THE READING
@@ -262,6 +269,8 @@ def recharge_switch(chip, phases, tables, m2_width):
     residual = {corner: 1e3 * equations.rc_residual(chip.vin, gate(corner) / size["w"], c_series, read)
                 for corner in tables.corners}
     worst = max(residual, key=residual.get)
+    residual_low = {corner: 1e3 * equations.rc_residual(chip.vin, gate(corner, supplies[1]) / size["w"], c_series, read)
+                    for corner in tables.corners}
 
     gate_cap = tables.gate_cap("nfet", "tt", LENGTH_MIN, chip.vbuf) * size["w"] * LENGTH_MIN
     delay = INVERTER_DELAY_SHARE * phases["t_gap"] * 1e-9
@@ -269,8 +278,9 @@ def recharge_switch(chip, phases, tables, m2_width):
     inverter_p, _ = _worst(tables, lambda corner: tables.ron_w("pfet", corner, LENGTH_MIN, chip.vbuf))
     inverter = {"n": _fingers(inverter_n * gate_cap * math.log(2.0) / delay),
                 "p": _fingers(inverter_p * gate_cap * math.log(2.0) / delay)}
-    return {**size, "l": LENGTH_MIN, "ron_w": ron_w, "slow_corner": slow, "r_on_max": r_on_max,
-            "r_on": ron_w / size["w"], "c_series": c_series, "residual_by_corner_mv": residual,
+    return {**size, "l": LENGTH_MIN, "ron_w": ron_w, "slow_corner": slow, "slow_supply": slow_supply,
+            "r_on_max": r_on_max, "r_on": ron_w / size["w"], "c_series": c_series, "residual_by_corner_mv": residual,
+            "residual_low_by_corner_mv": residual_low,
             "residual_mv": residual[worst], "residual_corner": worst, "gate_cap": gate_cap,
             "inverter": inverter}
 
@@ -331,62 +341,75 @@ def hold(chip, phases, tables, follower):
     raise SizingError(5, f"no hold switch settles its gate within a tenth of the pulse ({', '.join(tried)})")
 
 
-def _follower_density(tables):
-    """Largest current per square whose gm/I holds FOLLOWER_GM_OVER_I at the worst corner."""
-    best = None
-    for density in DENSITIES:
-        gm_over_i, _ = _worst(tables, lambda corner: tables.pfet_dc(corner, FOLLOWER_L, density, FOLLOWER_VSD)["gm_over_i"],
-                              min)
-        if gm_over_i >= FOLLOWER_GM_OVER_I:
-            best = (density, gm_over_i)
-    if best is None:
-        raise SizingError(6, f"no follower current density reaches gm/I = {FOLLOWER_GM_OVER_I:g} /V")
-    return best
+def _follower_candidates(chip, tables, gm, low):
+    """Every follower length and density that meets FOLLOWER_GM_OVER_I, with the source density that its room allows.
+
+    Each candidate is (gate area, length, density, gm/I, source density). A refused one, whose room at
+    the low supply leaves no current source its V_dsat, is (least room, length, density, its corner).
+    """
+    vdsat = {corner: np.array([tables.pfet_dc(corner, SOURCE_L, density, SOURCE_VSD)["vdsat"] for density in DENSITIES])
+             for corner in tables.corners}
+    candidates, refused = [], []
+    for length in FOLLOWER_LENGTHS:
+        for density in DENSITIES:
+            points = {corner: tables.pfet_dc(corner, length, density, FOLLOWER_VSD) for corner in tables.corners}
+            gm_over_i = min(point["gm_over_i"] for point in points.values())
+            if gm_over_i < FOLLOWER_GM_OVER_I:
+                continue
+            room = {corner: low - chip.vin - point["vsg"] for corner, point in points.items()}
+            fits = np.all([vdsat[corner] <= room[corner] / MARGIN for corner in tables.corners], axis=0)
+            if not fits.any():
+                tight = min(room, key=room.get)
+                refused.append((room[tight], length, float(density), tight))
+                continue
+            source_density = float(DENSITIES[np.nonzero(fits)[0][-1]])
+            current = gm / gm_over_i
+            area = 2.0 * current * length ** 2 / density + (2 + MIRROR_RATIO) * current * SOURCE_L ** 2 / source_density
+            candidates.append((area, length, float(density), gm_over_i, source_density))
+    return candidates, refused
 
 
 def follower_bias(chip, tables):
-    """Step 6: f_3dB >= m ln(100) / (2 pi t_p), and I = 2 pi f_3dB C_load / (gm/I).
+    """Step 6: f_3dB >= m ln(100) / (2 pi t_p), I = 2 pi f_3dB C_load / (gm/I), and V_IN + |V_GS| + V_dsat(M8) <= V_BUF.
 
-    gm/I is taken at the worst corner at the largest current density that still gives
-    FOLLOWER_GM_OVER_I, and W = I L / density. M8 and M9 take the largest density whose V_dsat is at
-    most a third of the headroom left at the worst corner. The headroom check
-    V_IN + |V_GS| + V_dsat(M8) <= V_BUF fails the step at any corner where it does not hold.
+    Every follower length of the device tables and every density whose gm/I holds
+    FOLLOWER_GM_OVER_I at the worst corner is tried. M8 and M9 take the largest density whose V_dsat
+    is at most a third of the room that the follower leaves at SUPPLY_LOW times vbuf, at every
+    corner. The pair with the least gate area of M6 to M9 and MB is taken, and W = I L / density.
+    The step fails where no pair leaves that room, naming the tight corner, so the headroom check
+    holds at every corner at vbuf and at the low supply. It reports the least V_BUF at which the
+    check holds at each corner.
     """
     c_load = chip.load * 1e-12 + WIRE_LOAD
     f3db = MARGIN * equations.settle_bandwidth(chip.pulse * 1e-9, SETTLE_ACCURACY)
     gm = 2.0 * math.pi * f3db * c_load
-    density, gm_over_i = _follower_density(tables)
+    low = SUPPLY_LOW * chip.vbuf
+    candidates, refused = _follower_candidates(chip, tables, gm, low)
+    if not candidates:
+        if not refused:
+            raise SizingError(6, f"no follower current density reaches gm/I = {FOLLOWER_GM_OVER_I:g} /V")
+        room, length, density, tight = max(refused)
+        raise SizingError(6, f"headroom at {tight}: at {low:.3g} V the best follower of gm/I {FOLLOWER_GM_OVER_I:g} /V "
+                             f"(L = {length:g} um, {density:.3g} A per square) leaves {room:.3f} V, too little for "
+                             f"three times the V_dsat of any current source")
+    _, length, density, gm_over_i, source_density = min(candidates)
     current = math.ceil(1e8 * gm / gm_over_i) / 1e8
-    size = _fingers(current * FOLLOWER_L / density)
-    density = current * FOLLOWER_L / size["w"]
+    size = _fingers(current * length / density)
+    density = current * length / size["w"]
+    source = _fingers(current * SOURCE_L / source_density)
+    source_density = current * SOURCE_L / source["w"]
 
     # HEADROOM
-    v_out = {corner: chip.vin + tables.pfet_dc(corner, FOLLOWER_L, density, FOLLOWER_VSD)["vsg"]
-             for corner in tables.corners}
+    v_out = {corner: chip.vin + tables.pfet_dc(corner, length, density, FOLLOWER_VSD)["vsg"] for corner in tables.corners}
+    least_vbuf = {corner: v_out[corner] + tables.pfet_dc(corner, SOURCE_L, source_density, SOURCE_VSD)["vdsat"]
+                  for corner in tables.corners}
     room = {corner: chip.vbuf - v_out[corner] for corner in tables.corners}
-    tight = min(room, key=room.get)
-    if room[tight] <= 0.0:
-        raise SizingError(6, f"headroom at {tight}: V_IN + |V_GS| = {v_out[tight]:.3f} V reaches vbuf {chip.vbuf:g} V")
-    source_density = None
-    for candidate in DENSITIES:
-        vdsat, _ = _worst(tables, lambda corner: tables.pfet_dc(corner, SOURCE_L, candidate, SOURCE_VSD)["vdsat"])
-        if vdsat <= room[tight] / MARGIN:
-            source_density = candidate
-    if source_density is None:
-        raise SizingError(6, f"headroom at {tight}: {room[tight]:.3f} V leaves no current source a third of it "
-                             f"for V_dsat")
-    for corner in tables.corners:
-        vdsat = tables.pfet_dc(corner, SOURCE_L, source_density, SOURCE_VSD)["vdsat"]
-        need = v_out[corner] + vdsat
-        if need > chip.vbuf:
-            raise SizingError(6, f"headroom at {corner}: V_IN + |V_GS| + V_dsat = {need:.3f} V exceeds vbuf "
-                                 f"{chip.vbuf:g} V")
-    source = _fingers(current * SOURCE_L / source_density)
+    tight = max(least_vbuf, key=least_vbuf.get)
     load_side, _ = _mim(chip.load * 1e-12, tables)
-    return {**size, "l": FOLLOWER_L, "current": current, "gm_needed": gm, "f3db": f3db, "density": density,
+    return {**size, "l": length, "current": current, "gm_needed": gm, "f3db": f3db, "density": density,
             "gm_over_i": gm_over_i, "c_load": c_load, "load_side": load_side,
-            "headroom_v": room[tight], "headroom_corner": tight,
-            "source": {**source, "l": SOURCE_L, "density": current * SOURCE_L / source["w"]}}
+            "headroom_v": room[tight], "headroom_corner": tight, "supply_low": low, "least_vbuf": least_vbuf,
+            "source": {**source, "l": SOURCE_L, "density": source_density}}
 
 
 def bias_branch(chip, follower, tables, ratio=MIRROR_RATIO):
@@ -432,17 +455,17 @@ def predictions(chip, steps, tables):
     follower, bias, reset, hold_step = steps["follower"], steps["bias"], steps["reset"], steps["hold"]
     span = equations.full_scale(chip.vin, chip.cs, chip.actuator_min, chip.actuator_max)
     current = follower["current"]
-    dc = tables.pfet_dc("tt", FOLLOWER_L, follower["density"], FOLLOWER_VSD)
+    dc = tables.pfet_dc("tt", follower["l"], follower["density"], FOLLOWER_VSD)
     source = tables.pfet_dc("tt", SOURCE_L, follower["source"]["density"], SOURCE_VSD)
     gm = dc["gm_over_i"] * current
     gain = gm / (gm + (dc["gds_over_i"] + source["gds_over_i"]) * current)
     spread = bias["current_spread"]
     least_corner = min(spread, key=spread.get)
     least = spread[least_corner]
-    gm_least = tables.pfet_dc("tt", FOLLOWER_L, follower["density"] * least / current, FOLLOWER_VSD)["gm_over_i"] * least
+    gm_least = tables.pfet_dc("tt", follower["l"], follower["density"] * least / current, FOLLOWER_VSD)["gm_over_i"] * least
     settle = _settle(span, follower["c_load"], least, gm_least)
     tenth = 0.1 * least
-    gm_tenth = tables.pfet_dc("tt", FOLLOWER_L, follower["density"] * 0.1 * least / current, FOLLOWER_VSD)["gm_over_i"] * tenth
+    gm_tenth = tables.pfet_dc("tt", follower["l"], follower["density"] * 0.1 * least / current, FOLLOWER_VSD)["gm_over_i"] * tenth
     intercept = (chip.vin * reset["c_drain"] / (chip.cs * 1e-12)
                  + reset["q3"] / ((chip.cs + chip.actuator_mid) * 1e-12))
     return {"full_scale_mv": 1e3 * span,
@@ -451,6 +474,7 @@ def predictions(chip, steps, tables):
             "reset_residual_mv": reset["residual_mv"],
             "recharge_mv": steps["recharge"]["residual_mv"],
             "recharge_tt_mv": steps["recharge"]["residual_by_corner_mv"]["tt"],
+            "recharge_low_tt_mv": steps["recharge"]["residual_low_by_corner_mv"]["tt"],
             "drift_mv": reset["drift_mv"],
             "injection_offset_mv": reset["injection_offset_mv"],
             "intercept_mv": 1e3 * gain * intercept,

@@ -59,11 +59,12 @@ def operating_point(folder, corner, body, results):
     return direct_run(folder, "op", corner, body, [("op", results)])
 
 
-def simulate(folder, chip, steps, table, name, corner="tt", extra="", netlist=None):
+def simulate(folder, chip, steps, table, name, corner="tt", extra="", netlist=None, vdd=None):
     """Run one rendered bench at a corner, then its post script; return every printed figure.
 
     The block is the schematic unless netlist gives another text of the same subcircuit, such as
     the extracted one. extra holds control lines that run after the bench's own, before .endc.
+    vdd replaces the sign-off supply of the header, which the bench applies to VBUF, R, D and H.
     """
     folder.mkdir()
     bench = render.bench(name, chip, steps, table)
@@ -71,7 +72,12 @@ def simulate(folder, chip, steps, table, name, corner="tt", extra="", netlist=No
         bench = bench.replace("\n.endc\n", f"\n{extra}\n.endc\n")
     title, body = bench.split("\n", 1)
     block = netlist if netlist is not None else render.netlist(chip, steps, table)
-    deck = "\n".join([title, devices.header(corner), block, body])
+    header = devices.header(corner)
+    if vdd is not None:
+        if header.count(".param vdd=5.0") != 1:
+            raise AssertionError("the device header holds no single .param vdd=5.0 to replace")
+        header = header.replace(".param vdd=5.0", f".param vdd={vdd:g}")
+    deck = "\n".join([title, header, block, body])
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder),

@@ -179,15 +179,16 @@ def test_predicted_single_branch_step_within_a_factor_of_two_of_the_bench(bench)
 # RECHARGE
 @pytest.mark.parametrize("built", ["extracted_reference", "extracted_second"])
 def test_predicted_recharge_within_a_factor_of_two_of_the_extracted_bench(request, built, tmp_path):
-    """At tt on the extracted block, where the VA wiring that the prediction estimates is drawn.
+    """At tt and 4.5 V on the extracted block, where the VA wiring that the prediction estimates is drawn.
 
-    The figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so a factor of 2 in it holds
-    the recharge time constant within about 5%.
+    M1 is sized at the low supply, so at 5.0 V the residual is microvolts and no test of the time
+    constant. At 4.5 V the figure is V_IN exp(-t / (R_on C)) after about 12 time constants, so a
+    factor of 2 in it holds the recharge time constant within about 6%.
     """
     built = request.getfixturevalue(built)
     figures = simulate(tmp_path / "recharge", built["chip"], built["steps"], built["table"], "recharge", "tt",
-                       netlist=built["netlist"].read_text())
-    predicted = built["steps"]["predictions"]["recharge_tt_mv"]
+                       netlist=built["netlist"].read_text(), vdd=4.5)
+    predicted = built["steps"]["predictions"]["recharge_low_tt_mv"]
     assert figures["recharge_mv"] > 0.0
     assert 0.5 <= predicted / figures["recharge_mv"] <= 2.0, (predicted, figures["recharge_mv"])
 

@@ -158,7 +158,7 @@ INSIDE = [
     ("junction", {"kind": "nfet", "vr": 5.0}),
     ("channel_charge", {"kind": "nfet", "length": 0.5, "vgs": 0.5, "vsb": 3.4}),
     ("gate_cap", {"kind": "pfet", "length": 1.0, "vgs": 5.0, "vsb": 0.0}),
-    ("pfet_dc", {"length": 0.5, "density": 1e-9, "vsd": 0.3}),
+    ("pfet_dc", {"length": 0.5, "density": 1e-10, "vsd": 0.3}),
     ("pfet_dc", {"length": 4.0, "density": 1e-5, "vsd": 4.5}),
     ("nfet_vth", {"length": 4.0, "vsb": 3.4}),
 ]
@@ -181,7 +181,7 @@ OUTSIDE = [
     ("gate_cap", {"kind": "nfet", "length": 0.49, "vgs": 3.0}, "length = 0.49"),
     ("gate_cap", {"kind": "pfet", "length": 1.0, "vgs": 5.01}, "vgs = 5.01"),
     ("pfet_dc", {"length": 1.0, "density": 1.01e-5, "vsd": 1.0}, "density = 1.01e-05"),
-    ("pfet_dc", {"length": 1.0, "density": 0.99e-9, "vsd": 1.0}, "density = 9.9e-10"),
+    ("pfet_dc", {"length": 1.0, "density": 0.99e-10, "vsd": 1.0}, "density = 9.9e-11"),
     ("pfet_dc", {"length": 1.0, "density": 1e-7, "vsd": 0.29}, "vsd = 0.29"),
     ("pfet_dc", {"length": 1.0, "density": 1e-7, "vsd": 4.51}, "vsd = 4.51"),
     ("pfet_dc", {"length": 4.01, "density": 1e-7, "vsd": 1.0}, "length = 4.01"),

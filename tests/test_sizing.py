@@ -73,12 +73,12 @@ class _Hold:
 
 
 class _FollowerVsg:
-    """Two corners of the device tables, with the follower's |V_GS| set by corner."""
+    """Two corners of the device tables, with the follower's |V_GS| set by corner and every source V_dsat by vdsat."""
 
     corners = _Corners.corners
 
-    def __init__(self, tables, vsg):
-        self.tables, self.vsg = tables, vsg
+    def __init__(self, tables, vsg, vdsat=0.05):
+        self.tables, self.vsg, self.vdsat = tables, vsg, vdsat
 
     def __getattr__(self, name):
         return getattr(self.tables, name)
@@ -87,6 +87,8 @@ class _FollowerVsg:
         values = dict(self.tables.pfet_dc(corner, length, density, vsd))
         if vsd == sizing.FOLLOWER_VSD:
             values["vsg"] = self.vsg[corner]
+        if vsd == sizing.SOURCE_VSD:
+            values["vdsat"] = self.vdsat
         return values
 
 
@@ -284,27 +286,57 @@ def test_recharge_switch_hand_calculation(reference, tables):
     assert step["r_on"] <= step["r_on_max"]
 
 
-def test_transmission_gate_takes_both_halves_at_the_slowest_corner(reference, tables):
+def test_transmission_gate_takes_both_halves_at_the_slowest_corner_and_supply(reference, tables):
     step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
-    parallel = {corner: 1.0 / (1.0 / tables.ron_w("nfet", corner, 0.5, 1.7, 3.3)
-                               + 1.0 / tables.ron_w("pfet", corner, 0.5, 3.3, 1.7))
-                for corner in tables.corners}
+    parallel = {(corner, vbuf): 1.0 / (1.0 / tables.ron_w("nfet", corner, 0.5, vbuf - 3.3, 3.3)
+                                       + 1.0 / tables.ron_w("pfet", corner, 0.5, 3.3, vbuf - 3.3))
+                for corner in tables.corners for vbuf in (5.0, 4.5)}
     slow = max(parallel, key=parallel.get)
-    assert step["slow_corner"] == slow
+    assert slow == ("ss_hot", 4.5)
+    assert (step["slow_corner"], step["slow_supply"]) == slow
     assert step["ron_w"] == pytest.approx(parallel[slow], rel=1e-9, abs=0.0)
-    assert step["ron_w"] < 0.8 * tables.ron_w("nfet", slow, 0.5, 1.7, 3.3)
+    # with 1.2 V of gate drive the nfet half carries almost nothing
+    assert step["ron_w"] > 0.95 * tables.ron_w("pfet", "ss_hot", 0.5, 3.3, 1.2)
+    assert step["ron_w"] < 0.8 * tables.ron_w("nfet", "ss_hot", 0.5, 1.7, 3.3)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed in tests/misses.md: the table's R_on W reads 5% over the 3.89 um gate")
-def test_transmission_gate_matches_a_direct_operating_point(reference, tables, tmp_path):
-    # both halves of M1 at its drawn size, VIN at 3.3 V on one side and 50 mV less on the other
+class _SlowAtVbuf:
+    """The device tables with both halves of M1 ten times more resistive at 5.0 V than measured."""
+
+    def __init__(self, tables):
+        self.tables = tables
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def ron_w(self, kind, corner, length, vgs, vsb=0.0):
+        value = self.tables.ron_w(kind, corner, length, vgs, vsb)
+        at_vbuf = (vgs if kind == "nfet" else vsb) == pytest.approx(1.7)
+        return 10.0 * value if at_vbuf else value
+
+
+def test_transmission_gate_takes_the_supply_of_more_resistance_in_both_orders(reference, tables):
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), _SlowAtVbuf(tables), REFERENCE_M2)
+    assert step["slow_supply"] == 5.0
+    assert step["slow_corner"] == "ss_hot"
+    low = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
+    assert low["slow_supply"] == 4.5
+    assert step["ron_w"] > low["ron_w"]
+
+
+@pytest.mark.parametrize("vbuf", [
+    4.5, pytest.param(5.0, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                   reason="listed in tests/misses.md: the table's R_on W reads 5% high at 5.0 V"))])
+def test_transmission_gate_matches_a_direct_operating_point(reference, tables, tmp_path, vbuf):
+    # both halves of M1 at its drawn size at ss 125 C, VIN at 3.3 V on one side and 50 mV less on the other
     step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
     size = f"W={step['w']:g} L=0.5 nf={step['nf']}"
-    body = (f"Vbuf b 0 dc 5\nVin s 0 dc 3.3\nVa a 0 dc 3.25\n"
+    body = (f"Vbuf b 0 dc {vbuf:g}\nVin s 0 dc 3.3\nVa a 0 dc 3.25\n"
             f"XN s b a 0 sky130_fd_pr__nfet_g5v0d10v5 {size}\nXP s 0 a b sky130_fd_pr__pfet_g5v0d10v5 {size}")
-    values = operating_point(tmp_path, step["slow_corner"], body, {"ron": "0.05 / abs(i(vin))"})
-    assert step["r_on"] == pytest.approx(values["ron"], rel=0.03, abs=0.0)
+    values = operating_point(tmp_path, "ss_hot", body, {"ron": "0.05 / abs(i(vin))"})
+    ron_w = 1.0 / (1.0 / tables.ron_w("nfet", "ss_hot", 0.5, vbuf - 3.3, 3.3)
+                   + 1.0 / tables.ron_w("pfet", "ss_hot", 0.5, 3.3, vbuf - 3.3))
+    assert ron_w / step["w"] == pytest.approx(values["ron"], rel=0.03, abs=0.0)
 
 
 @pytest.mark.parametrize("factors", [(1.0, 1.2), (1.2, 1.0)])
@@ -423,8 +455,9 @@ def test_hold_figures_by_hand(reference, tables):
     v_b = 3.3 * 100.0 / 104.0
     charge = tables.channel_charge("pfet", "tt", 0.5, v_b, 5.0 - v_b)
     assert step["single_pedestal_tt_mv"] == pytest.approx(1e3 * 0.5 * 0.42 * 0.5 * charge / node, rel=1e-6, abs=0.0)
-    # C_gate of a 55.14/2 follower, 8.5 fF scaled from 40/1
-    assert step["c_gate"] == pytest.approx(8.5e-15 * follower["w"] * 2.0 / 40.0, rel=1e-9, abs=0.0)
+    # C_gate of a 199.8/0.5 follower, 8.5 fF scaled from 40/1
+    assert (follower["w"], follower["l"]) == (pytest.approx(199.8, abs=1e-9), 0.5)
+    assert step["c_gate"] == pytest.approx(8.5e-15 * 199.8 * 0.5 / 40.0, rel=1e-9, abs=0.0)
 
 
 def test_hold_fails_when_no_switch_settles_its_gate(reference, tables):
@@ -453,22 +486,59 @@ def test_follower_headroom_fails_the_step_with_its_corner(reference, tables):
         sizing.follower_bias(low, tables)
     assert error.value.step == 6
     assert "ss_cold" in str(error.value)
+    assert "4.14 V" in str(error.value)
 
 
-@pytest.mark.parametrize("vsg", [(1.1, 1.3), (1.3, 1.1)])
+@pytest.mark.parametrize("vsg", [(0.9, 1.0), (1.0, 0.9)])
 def test_follower_headroom_takes_the_corner_of_least_room_in_both_orders(reference, tables, vsg):
     stub = _FollowerVsg(tables, dict(zip(_Corners.corners, vsg)))
     step = sizing.follower_bias(reference, stub)
-    assert step["headroom_corner"] == _Corners.corners[vsg.index(1.3)]
-    assert step["headroom_v"] == pytest.approx(5.0 - 3.3 - 1.3, rel=1e-6, abs=0.0)
+    tight = _Corners.corners[vsg.index(1.0)]
+    other = _Corners.corners[vsg.index(0.9)]
+    assert step["headroom_corner"] == tight
+    assert step["headroom_v"] == pytest.approx(5.0 - 3.3 - 1.0, rel=1e-6, abs=0.0)
+    # V_IN + |V_GS| + V_dsat at each corner
+    assert step["least_vbuf"][tight] == pytest.approx(4.35, rel=1e-9, abs=0.0)
+    assert step["least_vbuf"][other] == pytest.approx(4.25, rel=1e-9, abs=0.0)
+    assert step["supply_low"] == pytest.approx(4.5, rel=1e-9, abs=0.0)
 
 
-def test_follower_headroom_just_holds_and_just_fails(reference, tables):
+@pytest.mark.parametrize("vsg", [(0.9, 1.0), (1.0, 0.9)])
+def test_follower_headroom_just_holds_and_just_fails(reference, tables, vsg):
+    """At 0.9 vbuf the follower must leave three times V_dsat: 3.3 + 1.0 + 3 * 0.05 = 4.45 V, so vbuf 4.9444 V."""
+    stub = _FollowerVsg(tables, dict(zip(_Corners.corners, vsg)))
+    sizing.follower_bias(dataclasses.replace(reference, vbuf=4.95), stub)
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.follower_bias(dataclasses.replace(reference, vbuf=4.94), stub)
+    assert error.value.step == 6
+    assert f"headroom at {_Corners.corners[vsg.index(1.0)]}" in str(error.value)
+
+
+def test_follower_headroom_least_vbuf_of_the_reference_chip(reference, tables):
     step = sizing.follower_bias(reference, tables)
-    need = reference.vbuf - step["headroom_v"]
-    sizing.follower_bias(dataclasses.replace(reference, vbuf=need * 1.2), tables)
-    with pytest.raises(sizing.SizingError):
-        sizing.follower_bias(dataclasses.replace(reference, vbuf=need + 0.01), tables)
+    source = step["source"]
+    for corner in tables.corners:
+        vsg = tables.pfet_dc(corner, 0.5, step["density"], 4.0)["vsg"]
+        vdsat = tables.pfet_dc(corner, 2.0, source["density"], 0.5)["vdsat"]
+        assert step["least_vbuf"][corner] == pytest.approx(3.3 + vsg + vdsat, rel=1e-9, abs=0.0)
+        # the step's rule: three times V_dsat fits under 4.5 V
+        assert 3.3 + vsg + 3.0 * vdsat <= 4.5
+    assert step["headroom_corner"] == "ss_cold"
+    assert 4.2 < step["least_vbuf"]["ss_cold"] < 4.5
+
+
+@pytest.mark.parametrize("lengths", [(0.5, 2.0), (2.0, 0.5)])
+def test_follower_step_takes_the_least_gate_area_in_both_orders(reference, tables, monkeypatch, lengths):
+    """At L = 2 um the same gm/I needs more than eight times the gate area of M6 to M9 and MB."""
+    def area(step):
+        return 2.0 * step["w"] * step["l"] + (2 + sizing.MIRROR_RATIO) * step["source"]["w"] * step["source"]["l"]
+
+    monkeypatch.setattr(sizing, "FOLLOWER_LENGTHS", (2.0,))
+    long = sizing.follower_bias(reference, tables)
+    monkeypatch.setattr(sizing, "FOLLOWER_LENGTHS", lengths)
+    step = sizing.follower_bias(reference, tables)
+    assert (long["l"], step["l"]) == (2.0, 0.5)
+    assert area(step) < 1200.0 < 8.0 * area(step) < area(long)
 
 
 # STEP 7
@@ -495,13 +565,13 @@ def test_settling_is_predicted_at_the_least_corner_current_in_both_orders(refere
     predicted = sizing.predictions(reference, steps, tables)
     least = _Corners.corners[spread.index(4e-6)]
     follower = steps["follower"]
-    gm = tables.pfet_dc("tt", 2.0, follower["density"] * 4e-6 / follower["current"], 4.0)["gm_over_i"] * 4e-6
+    gm = tables.pfet_dc("tt", 0.5, follower["density"] * 4e-6 / follower["current"], 4.0)["gm_over_i"] * 4e-6
     span = 3.3 * (1.0 - 100.0 / 104.0) - 3.3 * (1.0 - 100.0 / 100.5)
     hand = 1e9 * (span * 1.2e-12 / 4e-6 + 1.2e-12 / gm * math.log(100.0))
     assert predicted["least_current_corner"] == least
     assert predicted["settle_ns"] == pytest.approx(hand, rel=1e-3, abs=0.0)
     # and again at a tenth of the least current, 0.4 uA
-    gm_tenth = tables.pfet_dc("tt", 2.0, follower["density"] * 0.4e-6 / follower["current"], 4.0)["gm_over_i"] * 0.4e-6
+    gm_tenth = tables.pfet_dc("tt", 0.5, follower["density"] * 0.4e-6 / follower["current"], 4.0)["gm_over_i"] * 0.4e-6
     tenth = 1e9 * (span * 1.2e-12 / 0.4e-6 + 1.2e-12 / gm_tenth * math.log(100.0))
     assert predicted["settle_tenth_ns"] == pytest.approx(tenth, rel=1e-3, abs=0.0)
 
@@ -509,10 +579,10 @@ def test_settling_is_predicted_at_the_least_corner_current_in_both_orders(refere
 def test_quiescent_current_and_gain_by_hand(reference, tables):
     steps = sizing.size(reference, tables)
     predicted = steps["predictions"]
-    # 4 * 5.5 uA in the bias branch and 5.5 uA in each follower
-    assert steps["follower"]["current"] == pytest.approx(5.5e-6, rel=1e-6, abs=0.0)
-    assert predicted["quiescent_ua"] == pytest.approx(6 * 5.5, rel=1e-6, abs=0.0)
-    follower = tables.pfet_dc("tt", 2.0, steps["follower"]["density"], 4.0)
+    # 4 * 4.48 uA in the bias branch and 4.48 uA in each follower
+    assert steps["follower"]["current"] == pytest.approx(4.48e-6, rel=1e-6, abs=0.0)
+    assert predicted["quiescent_ua"] == pytest.approx(6 * 4.48, rel=1e-6, abs=0.0)
+    follower = tables.pfet_dc("tt", 0.5, steps["follower"]["density"], 4.0)
     source = tables.pfet_dc("tt", 2.0, steps["follower"]["source"]["density"], 0.5)
     loss = (follower["gds_over_i"] + source["gds_over_i"]) / follower["gm_over_i"]
     assert predicted["gain_error_pct"] == pytest.approx(-100.0 * loss / (1.0 + loss), rel=1e-6, abs=0.0)
