@@ -2,8 +2,9 @@ CHIP ?= ref
 CHIPS ?= ref cs47
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 2
 
-.PHONY: all build netlist size tables envelope test signoff mc check clean
+.PHONY: all build netlist size tables envelope test signoff mc crossings check clean
 
 all: build
 
@@ -31,6 +32,10 @@ signoff: build
 # 300 mismatch samples of the pedestal and offset rows at tt, outside CI
 mc: build
 	$(SIGNOFF) sim signoff/dacea.toml pedestal offset --corner tt --samples 300 -D variant=$(CHIP) --out build/signoff/mc-$(CHIP)
+
+# every bench at the crossings of corner, passives and supply, into doc/crossings.md, outside CI
+crossings: build
+	$(PYTHON) -m islotune.crossings $(CHIP) --jobs $(JOBS)
 
 # THE PROJECT'S TEST COMMAND
 # Every chip of CHIPS is built, pytest runs once, and then signoff runs whole for each chip. A failed
