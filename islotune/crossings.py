@@ -1,5 +1,6 @@
 import argparse
 import csv
+import fcntl
 import io
 import math
 import re
@@ -366,12 +367,15 @@ def main(argv=None):
         for chip in arguments.chips:
             if not (ROOT / "chips" / f"{chip}.toml").is_file():
                 raise CrossingsError(f"chip {chip}: no chips/{chip}.toml")
-        records = load()
         for chip in arguments.chips:
-            records = merge(records, study(chip, arguments.jobs))
-            save(records)
-        NOTE.write_text(note(records))
-        plot(records)
+            new = study(chip, arguments.jobs)
+            # a lock, so that the study of another chip may run beside this one
+            with open(DATA.with_suffix(".lock"), "w") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                records = merge(load(), new)
+                save(records)
+                NOTE.write_text(note(records))
+                plot(records)
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
