@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from islotune import devices, equations
+from islotune import devices, equations, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FILE = ROOT / "signoff" / "dacea.limits.toml"
@@ -143,6 +143,7 @@ def _table_quantities(chip):
     """
     v_b = chip.vin - equations.divider_difference(chip.vin, chip.cs, chip.actuator_max)
     drive = chip.vbuf - chip.vin
+    low = sizing.SUPPLY_LOW * chip.vbuf - chip.vin
     return (
         ("vbuf", None, chip.vbuf, "the M2, M3 and inverter gate drive",
          (("ron_w", "vgs"), ("channel_charge", "vgs"), ("gate_cap", "vgs"))),
@@ -153,6 +154,8 @@ def _table_quantities(chip):
         ("vbuf", "vbuf - vin", drive, "the M1 nfet gate drive", (("ron_w", "vgs"),)),
         ("vbuf", "vbuf - vin", drive, "the M1 pfet and M4 well bias",
          (("ron_w", "vsb"), ("channel_charge", "vsb"), ("junction", "vr"))),
+        ("vbuf", f"{sizing.SUPPLY_LOW:g} vbuf - vin", low, "the M1 nfet gate drive at the low supply", (("ron_w", "vgs"),)),
+        ("vbuf", f"{sizing.SUPPLY_LOW:g} vbuf - vin", low, "the M1 pfet well bias at the low supply", (("ron_w", "vsb"),)),
         ("vbuf", "vbuf - V_B", chip.vbuf - v_b, "the M5 well bias", (("ron_w", "vsb"), ("channel_charge", "vsb"))),
         ("vin", "V_B while tracking", v_b, "the M5 gate drive", (("ron_w", "vgs"), ("channel_charge", "vgs"))),
     )
@@ -224,12 +227,15 @@ def parse(data, tables=None, supply=None):
         raise ChipError("actuator_max", f"{chip.actuator_max:g} pF is not above actuator_min {chip.actuator_min:g} pF")
     if chip.pulse > 0.1 * chip.period:
         raise ChipError("pulse", f"{chip.pulse:g} ns is longer than a tenth of the {chip.period:g} ns period")
-    if chip.vbuf <= chip.vin:
+    low = sizing.SUPPLY_LOW * chip.vbuf
+    if low <= chip.vin:
         # charged to vin at the sign-off supply, as in the table checks
         supply = signoff_supply(LIMITS_FILE) if supply is None else supply
         if _is_supply(chip.vbuf, supply):
-            raise ChipError("vin", f"{chip.vin:g} V is not below vbuf, the sign-off supply of {chip.vbuf:g} V")
-        raise ChipError("vbuf", f"{chip.vbuf:g} V is not above vin {chip.vin:g} V")
+            raise ChipError("vin", f"{chip.vin:g} V is not below the low supply of {low:g} V, "
+                                   f"{sizing.SUPPLY_LOW:g} of the sign-off supply of {chip.vbuf:g} V")
+        raise ChipError("vbuf", f"{chip.vbuf:g} V gives a low supply of {low:g} V ({sizing.SUPPLY_LOW:g} vbuf), "
+                                f"which is not above vin {chip.vin:g} V")
 
     # PMOS HOLD SWITCHES
     vb_track = chip.vin * chip.cs / (chip.cs + chip.actuator_max)

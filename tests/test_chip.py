@@ -233,8 +233,9 @@ def test_non_finite_value_is_named(key, value):
 # VBUF
 @pytest.mark.parametrize("vbuf, bound", [(12.0, "over the 5.5 V rating"), (5.51, "over the 5.5 V rating"),
                                          (5.5, "over the largest V_GS of 5 V"), (5.01, "over the largest V_GS of 5 V"),
-                                         (4.79, "vbuf - vin = 1.49 V, the M1 nfet gate drive, is under the least "
-                                                "V_GS of 1.5 V"),
+                                         (4.77, "0.9 vbuf - vin = 0.993 V, the M1 nfet gate drive at the low supply, "
+                                                "is under the least V_GS of 1 V"),
+                                         (4.78, "not the sign-off supply of 5 V"),
                                          (4.99, "not the sign-off supply of 5 V"), (4.9, "not the sign-off supply of 5 V")])
 def test_vbuf_past_a_bound_names_vbuf_and_that_bound(vbuf, bound):
     with pytest.raises(chipfile.ChipError) as error:
@@ -263,40 +264,41 @@ def test_vbuf_past_a_bound_fails_whatever_the_later_checks_allow():
         chipfile.parse({**REFERENCE, "vbuf": 5.51}, _WideTables(), 5.51)
     with pytest.raises(chipfile.ChipError, match="largest V_GS of 5 V"):
         chipfile.parse({**REFERENCE, "vbuf": 5.01}, supply=5.01)
-    # with the supply at 4.79 V only vin can move, so the gate drive is charged to vin
-    with pytest.raises(chipfile.ChipError, match="least V_GS of 1.5 V") as error:
-        chipfile.parse({**REFERENCE, "vbuf": 4.79}, supply=4.79)
+    # with the supply at 4.77 V only vin can move, so the gate drive is charged to vin
+    with pytest.raises(chipfile.ChipError, match="least V_GS of 1 V") as error:
+        chipfile.parse({**REFERENCE, "vbuf": 4.77}, supply=4.77)
     assert error.value.key == "vin"
 
 
-def test_vbuf_at_or_below_vin_names_vbuf():
-    for vbuf in (3.3, 3.2):
+def test_vbuf_whose_low_supply_is_not_above_vin_names_vbuf():
+    # 0.9 vbuf must stay above vin: 3.3 / 0.9 = 3.667 V
+    for vbuf, low in ((3.3, "2.97"), (3.2, "2.88"), (3.66, "3.294")):
         with pytest.raises(chipfile.ChipError) as error:
             parsed(vbuf=vbuf)
         assert error.value.key == "vbuf"
-        assert f"{vbuf:g} V is not above vin 3.3 V" in str(error.value)
+        assert f"{vbuf:g} V gives a low supply of {low} V (0.9 vbuf), which is not above vin 3.3 V" in str(error.value)
 
 
-def test_vbuf_just_above_vin_gets_past_that_check():
-    # the M1 nfet gate drive, vbuf - vin, is the next bound that 3.31 V meets
+def test_vbuf_just_above_vin_over_the_low_supply_gets_past_that_check():
+    # the M1 nfet gate drive, vbuf - vin, is the next bound that 3.67 V meets
     with pytest.raises(chipfile.ChipError) as error:
-        parsed(vbuf=3.31)
+        parsed(vbuf=3.67)
     assert error.value.key == "vbuf"
-    assert "vbuf - vin = 0.01 V, the M1 nfet gate drive" in str(error.value)
-    assert chipfile.parse({**REFERENCE, "vbuf": 3.31}, _WideTables(), 3.31).vbuf == 3.31
+    assert "vbuf - vin = 0.37 V, the M1 nfet gate drive" in str(error.value)
+    assert chipfile.parse({**REFERENCE, "vbuf": 3.67}, _WideTables(), 3.67).vbuf == 3.67
 
 
-def test_vin_at_or_above_the_signoff_supply_names_vin():
+def test_vin_at_or_above_the_low_supply_names_vin():
     # vbuf is the supply and cannot move, so the bound is charged to vin as in the table checks
-    for vin in (5.0, 5.2):
+    for vin in (4.5, 5.0, 5.2):
         with pytest.raises(chipfile.ChipError) as error:
             parsed(vin=vin)
         assert error.value.key == "vin"
-        assert f"{vin:g} V is not below vbuf, the sign-off supply of 5 V" in str(error.value)
+        assert f"{vin:g} V is not below the low supply of 4.5 V, 0.9 of the sign-off supply of 5 V" in str(error.value)
     with pytest.raises(chipfile.ChipError) as error:
         chipfile.parse({**REFERENCE, "vbuf": 3.3}, _WideTables(), 3.3)
     assert error.value.key == "vin"
-    assert chipfile.parse({**REFERENCE, "vin": 4.99}, _WideTables()).vin == 4.99
+    assert chipfile.parse({**REFERENCE, "vin": 4.49}, _WideTables()).vin == 4.49
 
 
 def test_vbuf_defaults_to_the_signoff_supply():
@@ -322,7 +324,7 @@ def test_vin_past_and_inside_the_m1_nfet_gate_drive():
     with pytest.raises(chipfile.ChipError) as error:
         chipfile.parse({**REFERENCE, "vin": 3.51}, tables)
     assert error.value.key == "vin"
-    assert "vbuf - vin = 1.49 V, the M1 nfet gate drive, is under the least V_GS of 1.5 V" in str(error.value)
+    assert "0.9 vbuf - vin = 0.99 V, the M1 nfet gate drive at the low supply, is under the least V_GS of 1 V" in str(error.value)
 
 
 @pytest.mark.parametrize("table, axis, least, largest", [("ron_w", "vgs", 3.4, 5.0), ("ron_w", "vsb", 0.0, 3.2),
