@@ -3,6 +3,8 @@ import csv
 import fcntl
 import io
 import math
+import os
+import pty
 import re
 import subprocess
 import sys
@@ -109,13 +111,11 @@ def read_values(path, known):
     for number, line in enumerate(reader, start=2):
         match = WHERE.match(line.get("where") or "")
         try:
-            value = float(line["value"])
+            value, vdd = float(line["value"]), float(match[2])
         except (ValueError, TypeError):
-            match = None
-        if match is None:
-            raise CrossingsError(f"values file {path}, line {number}: cannot read {dict(line)}")
+            raise CrossingsError(f"values file {path}, line {number}: cannot read {dict(line)}") from None
         if line["row"] in known:
-            values.setdefault((line["row"], match[1], float(match[2])), []).append(value)
+            values.setdefault((line["row"], match[1], vdd), []).append(value)
     return values
 
 
@@ -137,15 +137,35 @@ def least_supply(holds):
 
 
 def _run(command, label):
-    """Run signoff, passing on each line with its time, and fail where signoff itself failed."""
+    """Run signoff, passing on each line with its time, and fail where signoff itself failed.
+
+    signoff's output goes through a pseudo-terminal, because through a pipe it is buffered to the end
+    of the run and the progress lines would all come at once.
+    """
     start = time.monotonic()
     print(f"crossings: {label}: {' '.join(command)}", flush=True)
+    controller, terminal = pty.openpty()
     try:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=terminal, stderr=terminal)
     except OSError as error:
         raise CrossingsError(f"{label}: {error}") from None
-    for line in process.stdout:
-        print(f"  [{time.monotonic() - start:5.0f} s] {line.rstrip()}", flush=True)
+    finally:
+        os.close(terminal)
+    pending = b""
+    while True:
+        try:
+            chunk = os.read(controller, 4096)
+        except OSError:   # EIO once signoff has closed its side
+            chunk = b""
+        if not chunk:
+            break
+        pending += chunk
+        *lines, pending = pending.split(b"\n")
+        for line in lines:
+            print(f"  [{time.monotonic() - start:5.0f} s] {line.decode(errors='replace').rstrip()}", flush=True)
+    os.close(controller)
+    if pending.strip():
+        print(f"  [{time.monotonic() - start:5.0f} s] {pending.decode(errors='replace').rstrip()}", flush=True)
     if process.wait() not in SIM_FINDINGS:
         raise CrossingsError(f"{label}: signoff ended with {process.returncode}")
 
@@ -210,8 +230,9 @@ def study(chip, jobs=JOBS, out=None):
 
 
 # DATA AND NOTE
-def load(path=DATA):
+def load(path=None):
     """The records of doc/crossings.csv; a garbled line fails."""
+    path = path or DATA
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -234,7 +255,8 @@ def load(path=DATA):
     return records
 
 
-def save(records, path=DATA):
+def save(records, path=None):
+    path = path or DATA
     def text(value):
         return "" if value is None else f"{value:.7g}" if isinstance(value, float) else str(value)
 
@@ -290,7 +312,8 @@ def note(records, known=None):
         main = [record for record in mine if not record["run"].startswith(("sweep", "mismatch"))]
         columns = sorted({(record["corner"], record["vdd"]) for record in main},
                          key=lambda key: (CORNERS.index(key[0]) if key[0] in CORNERS else len(CORNERS), key[1]))
-        names = [name for name in known if any(record["row"] == name for record in main)]
+        names = [name for name in known if any(record["row"] == name for record in mine)
+                 and known[name].samples == 0]
         by_key = {(record["row"], record["corner"], record["vdd"]): record for record in main}
         lines += ["| Corner | VBUF (V) | " + " | ".join(f"{name} ({known[name].unit})" for name in names) + " | Run |",
                   "|---|---|" + "---|" * len(names) + "---|"]
@@ -307,7 +330,10 @@ def note(records, known=None):
                              f"{record['vdd']:g} V: {_cell(record)} {record['unit']} ({known[record['row']].limit()}), "
                              f"run {runs[record['run']]}")
         lines += ["", f"Least VBUF from which each row holds at every higher supply that was run (sweep of "
-                      f"{SWEEP[0]:g} to {SWEEP[-1]:g} V and the crossings at 4.5 and 5.0 V):", "",
+                      f"{SWEEP[0]:g} to {SWEEP[-1]:g} V and the crossings at 4.5 and 5.0 V). Below the least VBUF "
+                      f"of the gain error the outputs are pinned near VBUF, so a row such as the droop can hold "
+                      f"there only because the outputs no longer move. The block holds every row from the "
+                      f"greatest figure of its column.", "",
                   "| Row | " + " | ".join(SWEEP_CORNERS) + " |", "|---|" + "---|" * len(SWEEP_CORNERS)]
         for name in names:
             cells = []
@@ -317,14 +343,21 @@ def note(records, known=None):
                              "misses at the highest supply run" if value is None else
                              f"{value:g} V or less" if value == SWEEP[0] else f"{value:g} V")
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        block = []
+        for corner in SWEEP_CORNERS:
+            figures = [least.get((chip, corner, name)) for name in names if (chip, corner, name) in least]
+            block.append("not run" if not figures else "misses at the highest supply run" if None in figures
+                         else f"{max(figures):g} V")
+        lines.append("| every row | " + " | ".join(block) + " |")
         lines += ["", "Runs:", ""]
         lines += [f"- {key}: {run}" for run, key in runs.items()]
         lines.append("")
     return "\n".join(lines)
 
 
-def plot(records, path=PLOT):
+def plot(records, path=None):
     """Gain error and nonlinearity against VBUF at the swept corners, one line per chip and corner."""
+    path = path or PLOT
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -358,10 +391,21 @@ def plot(records, path=PLOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islotune.crossings",
                                      description="the crossings study of each chip, into doc/crossings.md")
-    parser.add_argument("chips", nargs="+", metavar="CHIP")
+    parser.add_argument("chips", nargs="*", metavar="CHIP")
     parser.add_argument("--jobs", type=int, default=JOBS, help="signoff sim runs at once")
+    parser.add_argument("--note", action="store_true", help="only write the note and plot again from the data")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.note:
+            records = load()
+            if not records:
+                raise CrossingsError(f"{DATA} holds no records")
+            NOTE.write_text(note(records))
+            plot(records)
+            print(f"crossings: wrote {NOTE} and {PLOT} from {DATA}")
+            return 0
+        if not arguments.chips:
+            raise CrossingsError("no chip named")
         if arguments.jobs < 1:
             raise CrossingsError(f"--jobs {arguments.jobs}: at least 1")
         for chip in arguments.chips:
@@ -379,7 +423,7 @@ def main(argv=None):
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    print(f"crossings: wrote {NOTE.relative_to(ROOT)}, {DATA.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+    print(f"crossings: wrote {NOTE}, {DATA} and {PLOT}")
     return 0
 
 
