@@ -41,6 +41,7 @@ VGS_ON = VGS_SWEEP[VGS_SWEEP >= 1.0]
 VGS_CHARGE = VGS_SWEEP[VGS_SWEEP >= 0.5]
 VSB = (0.0, 0.85, 1.7, 2.55, 3.4)
 V_ON = 0.05                      # V across a switch for its on-resistance
+RON_W_OFF = 1e10                 # ohm um, over which a switch counts as off in the table check
 VTH_VGS = 1.0                    # V, gate drive at which the model's vth is read
 V_SWEEP = np.round(np.arange(0.0, 5.001, 0.1), 6)
 VDS_OFF = (0.5, 1.0, 2.0, 3.0, 3.3, 4.0, 5.0)
@@ -246,9 +247,18 @@ def _passive_tables(corner, folder):
     return {"res_sheet": 0.1 / abs(traces["i(vr)"][0]) / RES_LENGTH, "mim_density": [area, perimeter]}
 
 
+def _falls_or_off(ron_w):
+    """Each step along V_GS falls, or stays where both ends are over RON_W_OFF."""
+    step = np.diff(ron_w, axis=1)
+    off = (ron_w[:, :-1] >= RON_W_OFF) & (ron_w[:, 1:] >= RON_W_OFF)
+    return (step < 0.0) | ((step == 0.0) & off)
+
+
 def _check(corner, tables):
     """Refuse a corner whose sweeps went astray, for example to a false operating point."""
-    rules = [(f"ron_w {kind}", np.diff(tables["ron_w"][kind], axis=1) < 0.0, "falls with vgs") for kind in KINDS]
+    # A switch that is off at the least gate drive with the most body bias (the pfet at 1.0 V and
+    # 3.4 V) sits at the model's floor, where two neighbours may read alike.
+    rules = [(f"ron_w {kind}", _falls_or_off(np.asarray(tables["ron_w"][kind])), "falls with vgs") for kind in KINDS]
     rules += [(f"ioff {kind}", np.asarray(tables["ioff"][kind]) > 0.0, "is positive") for kind in KINDS]
     rules += [(f"channel_charge {kind}", np.diff(tables["channel_charge"][kind], axis=1) > 0.0, "grows with vgs")
               for kind in KINDS]

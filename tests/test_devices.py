@@ -150,7 +150,7 @@ def test_nfet_vth_matches_a_direct_operating_point(tmp_path, tables):
 
 # GRID LIMITS
 INSIDE = [
-    ("ron_w", {"kind": "nfet", "length": 0.5, "vgs": 1.5, "vsb": 0.0}),
+    ("ron_w", {"kind": "nfet", "length": 0.5, "vgs": 1.0, "vsb": 0.0}),
     ("ron_w", {"kind": "pfet", "length": 4.0, "vgs": 5.0, "vsb": 3.4}),
     ("ioff", {"kind": "nfet", "length": 4.0, "vds": 0.5}),
     ("ioff", {"kind": "pfet", "length": 0.5, "vds": 5.0}),
@@ -165,7 +165,7 @@ INSIDE = [
 
 OUTSIDE = [
     ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 5.01}, "vgs = 5.01"),
-    ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 1.49}, "vgs = 1.49"),
+    ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 0.99}, "vgs = 0.99"),
     ("ron_w", {"kind": "pfet", "length": 0.49, "vgs": 3.0}, "length = 0.49"),
     ("ron_w", {"kind": "pfet", "length": 4.01, "vgs": 3.0}, "length = 4.01"),
     ("ron_w", {"kind": "nfet", "length": 1.0, "vgs": 3.0, "vsb": 3.41}, "vsb = 3.41"),
@@ -214,7 +214,7 @@ def test_a_bulk_other_than_the_source_raises(tables):
 
 
 def test_span_gives_the_measured_ends_of_an_axis(tables):
-    assert tables.span("ron_w", "vgs") == (1.5, 5.0)
+    assert tables.span("ron_w", "vgs") == (1.0, 5.0)
     assert tables.span("ron_w", "vsb") == (0.0, 3.4)
     assert tables.span("ioff", "vds") == (0.5, 5.0)
 
@@ -283,6 +283,9 @@ GARBLED = [
     ("channel_charge", "nfet", (0, 8, 1), lambda table: table[0, 7, 1], "channel_charge nfet grows with vgs"),
     ("channel_charge", "pfet", (1, 0, 4), lambda table: table[1, 1, 4] * 1.01, "channel_charge pfet grows with vgs"),
     ("pfet_dc", "vsg", (2, 10, 3), lambda table: table[2, 9, 3] - 0.001, "pfet_dc vsg grows with density"),
+    # at the off floor a step may stay level but never rise, and a level step under the floor fails
+    ("ron_w", "pfet", (3, 1, 4), lambda table: table[3, 0, 4] * 1.01, "ron_w pfet falls with vgs"),
+    ("ron_w", "nfet", (3, 1, 2), lambda table: table[3, 0, 2], "ron_w nfet falls with vgs"),
 ]
 
 
