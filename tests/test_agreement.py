@@ -166,8 +166,7 @@ def test_predicted_droop_within_a_factor_of_two_of_the_bench(bench):
     assert 0.5 <= predicted / measured <= 2.0, (predicted, measured)
 
 
-@chips(ref="each output moves about twice the first model's step",
-       cs47="each output moves about twice the first model's step")
+@chips()
 def test_predicted_single_branch_step_within_a_factor_of_two_of_the_bench(bench):
     steps, figures = bench
     predicted = steps["predictions"]["single_pedestal_tt_mv"]
@@ -197,3 +196,23 @@ def test_predicted_recharge_within_a_factor_of_two_of_the_extracted_bench(reques
 def test_predicted_settling_at_a_tenth_of_the_bias_exceeds_the_pulse(bench):
     steps, _ = bench
     assert steps["predictions"]["settle_tenth_ns"] > 250.0
+
+
+# LEAST VBUF
+def test_predicted_least_vbuf_splits_the_static_bench_at_slow_and_cold(tmp_path):
+    """Step 6 gives V_IN + |V_GS| + V_dsat(M8) at ss, -40 C. 0.1 V above it the gain error row holds,
+    and 0.15 V below it M8 is in triode and the gain error is past 5%."""
+    chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
+    steps = sizing.size(chip)
+    table = sizing.device_table(chip, steps)
+    least = steps["follower"]["least_vbuf"]["ss_cold"]
+    assert 4.2 < least < 4.5
+    supplies = {"above": round(least + 0.1, 3), "below": round(least - 0.15, 3)}
+
+    def run(label):
+        return label, simulate(tmp_path / label, chip, steps, table, "static", "ss_cold", vdd=supplies[label])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        figures = dict(pool.map(run, supplies))
+    assert abs(figures["above"]["gain_error_pct"]) < 5.0, (supplies, figures["above"]["gain_error_pct"])
+    assert abs(figures["below"]["gain_error_pct"]) > 5.0, (supplies, figures["below"]["gain_error_pct"])

@@ -326,7 +326,7 @@ def test_transmission_gate_takes_the_supply_of_more_resistance_in_both_orders(re
 
 @pytest.mark.parametrize("vbuf", [
     4.5, pytest.param(5.0, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                                   reason="listed in tests/misses.md: the table's R_on W reads 5% high at 5.0 V"))])
+                                                   reason="listed in tests/misses.md: the table's R_on W reads 7% high at 5.0 V"))])
 def test_transmission_gate_matches_a_direct_operating_point(reference, tables, tmp_path, vbuf):
     # both halves of M1 at its drawn size at ss 125 C, VIN at 3.3 V on one side and 50 mV less on the other
     step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)

@@ -4,7 +4,6 @@ Test cases that fail and are kept, each marked xfail(strict=True) so that CI sti
 
 | Test | Why it fails |
 |---|---|
-| tests/test_agreement.py::test_predicted_single_branch_step_within_a_factor_of_two_of_the_bench[ref] and [cs47] | Sizing step 5's single-branch model, half of M5's channel charge over C_H + C_gate, gives 4.55 mV at tt for the reference chip and 4.53 mV for the second. Over the hold each output of the schematic moves 9.67 mV and 9.68 mV, rising for about 100 ns after H rises and again while VA and VB recharge (pedestal bench waves of commit 81b1431), so the model reads about half of the bench. The model has no term for either rise. |
 | tests/test_agreement.py::test_predicted_excursion_within_a_factor_of_two_at_the_charge_corner[ref] | Sizing step 2 puts half of the channel charge of M2 and M3 on the VA node when R falls and predicts a 228 mV swing of VB at ff 125 C for the reference chip. The reset bench on the schematic at that corner swings 94 mV (ratio 2.4). With R's 1 ns edge much of the channel charge leaves through the source to VSS while the switch still conducts, which the half split does not model. For the second chip the same model reads 83 mV against 49 mV (ratio 1.7) and passes. |
 | tests/test_devices.py::test_channel_charge_matches_the_charge_through_the_gate | Tables.channel_charge is documented with the overlap charge included, but islotune/devices.py fills it from the model's qg, which holds the intrinsic gate charge only (the gate_cap table, the model's cgg, is its derivative and has no overlap either). The charge integrated through the gate source while the gate ramps is 10.27 fC/um2 for the nfet (ff_cold, L = 0.5 um, V_GS = 3.3 V, V_SB = 1.2 V) against 5.87 in the table, and 5.50 fC/um2 for the pfet (ss_hot, L = 1 um, V_GS = 2.6 V, V_SB = 0.6 V) against 4.45. The gap is the overlap capacitance of a 10 um device times V_GS, about 6.7 fF for the nfet and 4.0 fF for the pfet. Sizing steps 2 and 5 read this table for the charge that M3 and M5 inject. |
 | tests/test_agreement.py::test_predicted_reset_residual_bounds_the_bench_within_a_factor_of_2_5[cs47] | Sizing step 2 starts the slow reset mode at V_IN C_max / (2 (C_S + C_max)), 67 mV for the second chip, and predicts 0.333 mV at ss 125 C. The reset bench reads 0.130 mV (ratio 2.57). Read 2 ns into the reset, VB is already at -11 mV and then decays with a 30 ns time constant, against 33 ns predicted. With M3 3.8 times as resistive as M2, the actuator's charge leaves mostly through C_S and M2 while both nodes fall, which empties C_S of most of its difference before the slow mode starts. The equal-switch start of the step does not model that, so it reads high. The reference chip, with R_on3 / R_on2 = 1.7, reads 0.333 mV against 0.176 mV (ratio 1.9) and passes. |
