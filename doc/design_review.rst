@@ -349,3 +349,57 @@ the notes are wrong.
      - high
      - Mended by row L2. The chip signed off on commit 851002d with 0.269 mV.
      - signoff run of env_ref_p0500_r050 outside CI (doc/sizing.md)
+   * - X1
+     - Slow transistors at -40 C with VBUF = 4.5 V: the followers lose their current sources. On the
+       extracted reference block of commit 81b1431 VOUTP sat 33 to 38 mV under VBUF with M8 in triode,
+       and the gain error read -18.9% (passives high) and -27.0% (passives low), the nonlinearity
+       3.33% and 3.76% FS. V_IN + |V_GS| of the 2 um follower was 3.3 + 1.16 to 1.20 V.
+     - high
+     - Step 6 tries every follower length and takes the least gate area that leaves M8 three times
+       its V_dsat at 0.9 vbuf at every corner, so the followers are 199.8/0.5 at 4.48 uA. The step
+       reports the least VBUF of each corner (4.34 V at ss, -40 C). The attempts at L = 2 um are in
+       doc/sizing.md. The crossings study gives -1.95% and -1.96% at 4.5 V for the reference chip,
+       and the gain error holds from 4.3 V (passives high) and 4.4 V (passives low).
+     - the rows NAME_low_supply at ss_cold and ss_cold_plow in ``signoff run``; the headroom tests of
+       tests/test_sizing.py; tests/test_agreement.py, least VBUF against the static bench at ss,
+       -40 C; doc/crossings.md
+   * - X2
+     - At VBUF = 4.5 V the nfet half of M1 has 1.2 V of gate drive and the 3.89 um M1 of the reference
+       chip left VA 1.03 to 2.12 mV short of VIN at ss -40 C, tt and ff 125 C, against the 1 mV
+       recharge row (signoff sim on the working tree of commit 9d7114d).
+     - medium
+     - Step 4 takes R_on at the slower of 5.0 V and 4.5 V, which is 4.5 V at ss, 125 C, and M1 grows
+       to 6.28 um (3.16 um for the second chip). The device tables measure R_on from 1.0 V of gate
+       drive. The recharge then reads at most 0.295 mV and 0.338 mV at 4.5 V (doc/crossings.md).
+     - recharge_low_supply row; tests/test_sizing.py, the transmission gate at both supplies;
+       tests/test_agreement.py, the recharge at tt and 4.5 V on the extracted blocks
+   * - X3
+     - The passives at the other extreme of their transistors' corner (ss -40 C with the passives
+       low, ff 125 C with them high, tt with them high and low) were never simulated, in CI or out.
+     - medium
+     - The four corners are [[corner]] entries of signoff/dacea.toml, so every row runs there at
+       5.0 V, and ss_cold_plow and ff_hot_phigh also carry the rows at 4.5 V. Every row holds there
+       for both chips. The settling is slowest at ff, 125 C with the passives high (133.7 ns at
+       4.5 V) and the quiescent current largest at ss, -40 C with them low (31.7 uA).
+     - ``signoff run`` of both chips; doc/crossings.md
+   * - X4
+     - The mismatch rows at 4.5 V are not in CI, because signoff runs a mismatch row at the typical
+       corner and its 40 samples would add about 10 minutes a chip on two cores.
+     - low
+     - None in CI. The crossings study runs both at tt and 4.5 V: offset -8.30 mV and -7.46 mV at
+       3 sigma, largest pedestal 0.448 mV and 0.369 mV.
+     - doc/crossings.md, run R2 of each chip
+   * - X5
+     - The chip checks let vin go up to vbuf, while the block must keep its rows at 0.9 vbuf, and the
+       M1 nfet gate drive at the low supply could fall outside the device tables and stop step 4.
+     - medium
+     - vin must be under 0.9 vbuf, charged to vin at the sign-off supply, and the gate drive and
+       well bias of M1 at the low supply are checked against the tables like the others.
+     - tests/test_chip.py, cases just past and inside each bound
+   * - X6
+     - Below about 4.3 V at ss, -40 C the outputs are pinned near VBUF, and the droop bench reads
+       0 to 0.03 mV at 3.9 to 4.1 V, so a row can hold there only because the outputs no longer move.
+     - low
+     - The crossings note gives each row's least VBUF and, for the block, the greatest of them,
+       with that caveat. No row of CI runs below 4.5 V.
+     - doc/crossings.md; tests/test_crossings.py, the block's least VBUF

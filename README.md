@@ -28,10 +28,14 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     make tables                                 # remeasure the device tables (islotune/tables/)
     make envelope                               # size every chip of tests/cases/envelope/ into doc/envelope.md
     make mc CHIP=ref                            # pedestal and offset over 300 mismatch samples, outside CI
+    make crossings CHIP=ref JOBS=4              # every bench at the crossings of corner, passives and VBUF, outside CI
+    python3 -m islotune.crossings --note        # doc/crossings.md and its plot again from doc/crossings.csv
+
+`make crossings` runs every bench of one chip through `signoff sim` at each sign-off corner and at the four crossing corners of signoff/dacea.toml, at VBUF = 4.5 V and 5.0 V, then the mismatch rows at tt and 4.5 V, and a VBUF sweep from 3.9 to 4.4 V at ss and -40 C with the passives high and low. It prints each run's lines as they come, keeps each chip's figures in doc/crossings.csv, and writes doc/crossings.md and a plot of the gain error and nonlinearity against VBUF, for which matplotlib must be installed (`pip install -e ".[plot]"`). A run cut off part way is resumed, because a run whose folder holds the values of the same command is read again. With JOBS=4 for each chip and both chips at once on eight cores, the study of commit 032630d took 42 minutes for each chip. The crossings that must hold are also rows of signoff/dacea.toml, so CI runs them.
 
 The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`, in a folder that replaces the whole of `build/CHIP`, so that no netlist or layout of an earlier sizing is left beside it. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist in the hold state (M5 off), with the offset that C_P adds by equation (2). The hold node that M5 joins to VB while tracking is printed apart, because CHB is never reset and adds no offset.
 
-The chip file's vbuf must equal the sign-off supply, which is the vdd of every `[[corner]]` in `signoff/dacea.limits.toml` (5.0 V), and a chip file without vbuf takes that value. The benches apply signoff's `{vdd}` to VBUF and to the high level of R, D and H, whatever the chip file says, so a block sized for another vbuf would be signed off at a supply it was not sized for. A vbuf over the 5.5 V rating of the g5v0d10v5 devices, or one that puts a gate drive or bias outside the range that the device tables measure, is refused with that bound before the supply is compared. A bound on vbuf less vin (vbuf above vin, or a gate drive or bias that both set) is charged to vin when vbuf is the sign-off supply, because vbuf cannot move, and to vbuf otherwise. The actuator range is compared as the benches write it (`%g`, in pF), so ends that print as one value are refused under actuator_max.
+The chip file's vbuf must equal the sign-off supply, which is the vdd of every `[[corner]]` in `signoff/dacea.limits.toml` (5.0 V), and a chip file without vbuf takes that value. The benches apply signoff's `{vdd}` to VBUF and to the high level of R, D and H, whatever the chip file says, so a block sized for another vbuf would be signed off at a supply it was not sized for. A vbuf over the 5.5 V rating of the g5v0d10v5 devices, or one that puts a gate drive or bias outside the range that the device tables measure, is refused with that bound before the supply is compared. The block must keep every row down to a low supply of 0.9 vbuf (4.5 V), so vin must stay under it, and the gate drive of M1's nfet half at the low supply must lie inside the tables too. A bound on vbuf less vin (the low supply above vin, or a gate drive or bias that both set) is charged to vin when vbuf is the sign-off supply, because vbuf cannot move, and to vbuf otherwise. The actuator range is compared as the benches write it (`%g`, in pF), so ends that print as one value are refused under actuator_max.
 
 A chip file that fails its checks stops the command with one line that names the key, and nothing is written to `build/`. A sizing step that cannot be met stops with the step and its numbers. In both cases an earlier build of that chip stays as it was, because every build is made in a staging folder and swapped in only when it is whole.
 
@@ -44,4 +48,4 @@ A chip file that fails its checks stops the command with one line that names the
 | `chips/` | chip parameter files (`ref.toml` is the reference chip, `cs47.toml` the second chip of 47 pF with a 1 to 2 pF actuator) |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
-| `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`) and the design review table (`design_review.rst`) |
+| `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`), the generated crossings study (`crossings.md`, from `crossings.csv`, with `crossings_vbuf.png`) and the design review table (`design_review.rst`) |

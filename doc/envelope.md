@@ -42,30 +42,30 @@ Widths and lengths are in um and k is W2 / W3. The drift of step 3 is given agai
 | env_cs022_a1p0_3p0 | 22.0 | 1.0 to 3.0 | 250 | 50 | chip file (cs) |  |  |  |  |  |  |  | cs: cs = 22 pF with actuator_max = 3 pF: equation (1) alone deviates 1.212% of full scale from a line, over the 0.5% half of the nonlinearity budget |
 | env_cs033_a0p5_2p0 | 33.0 | 0.5 to 2.0 | 250 | 50 | chip file (cs) |  |  |  |  |  |  |  | cs: cs = 33 pF with actuator_max = 2 pF: equation (1) alone deviates 0.632% of full scale from a line, over the 0.5% half of the nonlinearity budget |
 | env_cs033_a0p5_4p0 | 33.0 | 0.5 to 4.0 | 250 | 50 | chip file (cs) |  |  |  |  |  |  |  | cs: cs = 33 pF with actuator_max = 4 pF: equation (1) alone deviates 1.449% of full scale from a line, over the 0.5% half of the nonlinearity budget |
-| env_cs033_a1p0_2p0 | 33.0 | 1.0 to 2.0 | 250 | 50 | sized | 12.08/0.50 | 4.73/0.80 | 2.55 | 0.183 of 0.229 | 1.92 | 80.6 | 5.50 |  |
+| env_cs033_a1p0_2p0 | 33.0 | 1.0 to 2.0 | 250 | 50 | sized | 12.08/0.50 | 4.73/0.80 | 2.55 | 0.183 of 0.229 | 3.10 | 80.6 | 4.48 |  |
 | env_cs033_a1p0_3p0 | 33.0 | 1.0 to 3.0 | 250 | 50 | chip file (cs) |  |  |  |  |  |  |  | cs: cs = 33 pF with actuator_max = 3 pF: equation (1) alone deviates 0.826% of full scale from a line, over the 0.5% half of the nonlinearity budget |
-| env_cs047_a0p5_2p0 | 47.0 | 0.5 to 2.0 | 250 | 50 | sized | 10.92/0.50 | 7.23/0.80 | 1.51 | 0.200 of 0.250 | 1.95 | 83.2 | 5.50 |  |
+| env_cs047_a0p5_2p0 | 47.0 | 0.5 to 2.0 | 250 | 50 | sized | 10.92/0.50 | 7.23/0.80 | 1.51 | 0.200 of 0.250 | 3.15 | 85.8 | 4.48 |  |
 | env_cs047_a0p5_4p0 | 47.0 | 0.5 to 4.0 | 250 | 50 | chip file (cs) |  |  |  |  |  |  |  | cs: cs = 47 pF with actuator_max = 4 pF: equation (1) alone deviates 1.031% of full scale from a line, over the 0.5% half of the nonlinearity budget |
-| env_cs047_a1p0_2p0 | 47.0 | 1.0 to 2.0 | 250 | 50 | sized | 15.82/0.50 | 7.75/1.00 | 2.04 | 0.132 of 0.165 | 1.96 | 83.2 | 5.50 |  |
+| env_cs047_a1p0_2p0 | 47.0 | 1.0 to 2.0 | 250 | 50 | sized | 15.82/0.50 | 7.75/1.00 | 2.04 | 0.132 of 0.165 | 3.16 | 85.8 | 4.48 |  |
 | env_cs047_a1p0_3p0 | 47.0 | 1.0 to 3.0 | 250 | 50 | chip file (cs) |  |  |  |  |  |  |  | cs: cs = 47 pF with actuator_max = 3 pF: equation (1) alone deviates 0.588% of full scale from a line, over the 0.5% half of the nonlinearity budget |
-| env_cs068_a0p5_2p0 | 68.0 | 0.5 to 2.0 | 250 | 50 | sized | 15.16/0.50 | 11.74/1.00 | 1.29 | 0.140 of 0.175 | 1.98 | 85.8 | 5.50 |  |
+| env_cs068_a0p5_2p0 | 68.0 | 0.5 to 2.0 | 250 | 50 | sized | 15.16/0.50 | 11.74/1.00 | 1.29 | 0.140 of 0.175 | 3.20 | 88.4 | 4.48 |  |
 | env_cs068_a0p5_4p0 | 68.0 | 0.5 to 4.0 | 250 | 50 | chip file (cs) |  |  |  |  |  |  |  | cs: cs = 68 pF with actuator_max = 4 pF: equation (1) alone deviates 0.719% of full scale from a line, over the 0.5% half of the nonlinearity budget |
-| env_cs068_a1p0_2p0 | 68.0 | 1.0 to 2.0 | 250 | 50 | sized | 58.62/0.50 | 17.70/2.00 | 3.31 | 0.093 of 0.116 | 2.01 | 85.8 | 5.50 |  |
-| env_cs068_a1p0_3p0 | 68.0 | 1.0 to 3.0 | 250 | 50 | sized | 20.31/0.50 | 9.62/0.80 | 2.11 | 0.183 of 0.229 | 2.92 | 83.2 | 5.50 |  |
-| env_cs100_a0p5_2p0 | 100.0 | 0.5 to 2.0 | 250 | 50 | sized | 75.12/0.50 | 15.20/1.25 | 4.94 | 0.096 of 0.121 | 2.04 | 85.8 | 5.50 |  |
-| env_cs100_a0p5_4p0 | 100.0 | 0.5 to 4.0 | 250 | 50 | sized | 18.74/0.50 | 16.88/0.80 | 1.11 | 0.221 of 0.276 | 3.89 | 83.2 | 5.50 |  |
-| env_cs100_a1p0_2p0 | 100.0 | 1.0 to 2.0 | 250 | 50 | sized | 115.32/0.50 | 35.04/3.00 | 3.29 | 0.064 of 0.080 | 2.07 | 85.8 | 5.50 |  |
-| env_cs100_a1p0_3p0 | 100.0 | 1.0 to 3.0 | 250 | 50 | sized | 29.82/0.50 | 15.68/1.00 | 1.90 | 0.127 of 0.159 | 2.96 | 85.8 | 5.50 |  |
-| env_cs150_a0p5_2p0 | 150.0 | 0.5 to 2.0 | 250 | 50 | sized | 59.76/0.50 | 52.86/3.00 | 1.13 | 0.065 of 0.081 | 2.04 | 88.4 | 5.50 |  |
-| env_cs150_a0p5_4p0 | 150.0 | 0.5 to 4.0 | 250 | 50 | sized | 27.78/0.50 | 27.48/1.00 | 1.01 | 0.149 of 0.187 | 3.94 | 85.8 | 5.50 |  |
+| env_cs068_a1p0_2p0 | 68.0 | 1.0 to 2.0 | 250 | 50 | sized | 58.62/0.50 | 17.70/2.00 | 3.31 | 0.093 of 0.116 | 3.25 | 88.4 | 4.48 |  |
+| env_cs068_a1p0_3p0 | 68.0 | 1.0 to 3.0 | 250 | 50 | sized | 20.31/0.50 | 9.62/0.80 | 2.11 | 0.183 of 0.229 | 4.71 | 85.8 | 4.48 |  |
+| env_cs100_a0p5_2p0 | 100.0 | 0.5 to 2.0 | 250 | 50 | sized | 75.12/0.50 | 15.20/1.25 | 4.94 | 0.096 of 0.121 | 3.30 | 88.4 | 4.48 |  |
+| env_cs100_a0p5_4p0 | 100.0 | 0.5 to 4.0 | 250 | 50 | sized | 18.74/0.50 | 16.88/0.80 | 1.11 | 0.221 of 0.276 | 6.28 | 85.8 | 4.48 |  |
+| env_cs100_a1p0_2p0 | 100.0 | 1.0 to 2.0 | 250 | 50 | sized | 115.32/0.50 | 35.04/3.00 | 3.29 | 0.064 of 0.080 | 3.35 | 88.4 | 4.48 |  |
+| env_cs100_a1p0_3p0 | 100.0 | 1.0 to 3.0 | 250 | 50 | sized | 29.82/0.50 | 15.68/1.00 | 1.90 | 0.127 of 0.159 | 4.78 | 88.4 | 4.48 |  |
+| env_cs150_a0p5_2p0 | 150.0 | 0.5 to 2.0 | 250 | 50 | sized | 59.76/0.50 | 52.86/3.00 | 1.13 | 0.065 of 0.081 | 3.30 | 91.1 | 4.48 |  |
+| env_cs150_a0p5_4p0 | 150.0 | 0.5 to 4.0 | 250 | 50 | sized | 27.78/0.50 | 27.48/1.00 | 1.01 | 0.149 of 0.187 | 6.37 | 88.4 | 4.48 |  |
 | env_cs150_a1p0_2p0 | 150.0 | 1.0 to 2.0 | 250 | 50 | step 3 |  |  |  |  |  |  |  | step 3: no length of M3 keeps the track drift under 0.043 mV (0.8 of the 0.054 mV budget) at any W2 / W3; the least drift at each length, with M2 taking none of R_on, is L 0.5: 0.348 mV, L 0.6: 0.226 mV, L 0.8: 0.110 mV, L 1: 0.083 mV, L 1.25: 0.081 mV, L 1.5: 0.081 mV, L 2: 0.073 mV, L 3: 0.056 mV, L 4: 0.055 mV |
-| env_cs150_a1p0_3p0 | 150.0 | 1.0 to 3.0 | 250 | 50 | sized | 133.42/0.50 | 35.76/2.00 | 3.73 | 0.086 of 0.107 | 3.07 | 85.8 | 5.50 |  |
+| env_cs150_a1p0_3p0 | 150.0 | 1.0 to 3.0 | 250 | 50 | sized | 133.42/0.50 | 35.76/2.00 | 3.73 | 0.086 of 0.107 | 4.95 | 88.4 | 4.48 |  |
 | env_cs220_a0p5_2p0 | 220.0 | 0.5 to 2.0 | 250 | 50 | step 3 |  |  |  |  |  |  |  | step 3: no length of M3 keeps the track drift under 0.044 mV (0.8 of the 0.056 mV budget) at any W2 / W3; the least drift at each length, with M2 taking none of R_on, is L 0.5: 0.318 mV, L 0.6: 0.206 mV, L 0.8: 0.100 mV, L 1: 0.076 mV, L 1.25: 0.074 mV, L 1.5: 0.074 mV, L 2: 0.067 mV, L 3: 0.051 mV, L 4: 0.050 mV |
-| env_cs220_a0p5_4p0 | 220.0 | 0.5 to 4.0 | 250 | 50 | sized | 101.75/0.50 | 27.78/1.00 | 3.66 | 0.103 of 0.129 | 4.03 | 85.8 | 5.50 |  |
+| env_cs220_a0p5_4p0 | 220.0 | 0.5 to 4.0 | 250 | 50 | sized | 101.75/0.50 | 27.78/1.00 | 3.66 | 0.103 of 0.129 | 6.51 | 88.4 | 4.48 |  |
 | env_cs220_a1p0_2p0 | 220.0 | 1.0 to 2.0 | 250 | 50 | step 3 |  |  |  |  |  |  |  | step 3: no length of M3 keeps the track drift under 0.030 mV (0.8 of the 0.037 mV budget) at any W2 / W3; the least drift at each length, with M2 taking none of R_on, is L 0.5: 0.317 mV, L 0.6: 0.206 mV, L 0.8: 0.100 mV, L 1: 0.076 mV, L 1.25: 0.074 mV, L 1.5: 0.073 mV, L 2: 0.066 mV, L 3: 0.051 mV, L 4: 0.050 mV |
-| env_cs220_a1p0_3p0 | 220.0 | 1.0 to 3.0 | 250 | 50 | sized | 249.00/0.50 | 70.48/3.00 | 3.53 | 0.059 of 0.074 | 3.17 | 88.4 | 5.50 |  |
-| env_ref_p0100_r050 | 100.0 | 0.5 to 4.0 | 100 | 50 | sized | 163.71/0.50 | 119.40/3.00 | 1.37 | 0.221 of 0.276 | 11.04 | 57.2 | 13.75 |  |
+| env_cs220_a1p0_3p0 | 220.0 | 1.0 to 3.0 | 250 | 50 | sized | 249.00/0.50 | 70.48/3.00 | 3.53 | 0.059 of 0.074 | 5.12 | 91.1 | 4.48 |  |
+| env_ref_p0100_r050 | 100.0 | 0.5 to 4.0 | 100 | 50 | sized | 163.71/0.50 | 119.40/3.00 | 1.37 | 0.221 of 0.276 | 17.84 | 57.2 | 11.19 |  |
 | env_ref_p0250_r010 | 100.0 | 0.5 to 4.0 | 250 | 10 | step 3 |  |  |  |  |  |  |  | step 3: no length of M3 keeps the track drift under 0.221 mV (0.8 of the 0.276 mV budget) at any W2 / W3; the least drift at each length, with M2 taking none of R_on, is L 0.5: 2.214 mV, L 0.6: 1.436 mV, L 0.8: 0.698 mV, L 1: 0.528 mV, L 1.25: 0.514 mV, L 1.5: 0.512 mV, L 2: 0.463 mV, L 3: 0.353 mV, L 4: 0.350 mV |
-| env_ref_p0250_r200 | 100.0 | 0.5 to 4.0 | 250 | 200 | sized | 13.98/0.50 | 13.98/0.50 | 1.00 | 0.211 of 0.276 | 3.88 | 83.2 | 5.50 |  |
-| env_ref_p0500_r050 | 100.0 | 0.5 to 4.0 | 500 | 50 | sized | 8.86/0.50 | 6.37/0.60 | 1.39 | 0.221 of 0.276 | 1.88 | 93.8 | 2.75 |  |
-| env_ref_p1000_r050 | 100.0 | 0.5 to 4.0 | 1000 | 50 | sized | 3.34/0.50 | 3.34/0.50 | 1.00 | 0.202 of 0.276 | 0.93 | 102.2 | 1.38 |  |
+| env_ref_p0250_r200 | 100.0 | 0.5 to 4.0 | 250 | 200 | sized | 13.98/0.50 | 13.98/0.50 | 1.00 | 0.211 of 0.276 | 6.27 | 85.8 | 4.48 |  |
+| env_ref_p0500_r050 | 100.0 | 0.5 to 4.0 | 500 | 50 | sized | 8.86/0.50 | 6.37/0.60 | 1.39 | 0.221 of 0.276 | 3.04 | 96.6 | 2.24 |  |
+| env_ref_p1000_r050 | 100.0 | 0.5 to 4.0 | 1000 | 50 | sized | 3.34/0.50 | 3.34/0.50 | 1.00 | 0.202 of 0.276 | 1.50 | 102.2 | 1.12 |  |

@@ -1,24 +1,53 @@
 # Sizing of the two chips
 
-The blocks in CI are the ones that `islotune size chips/ref.toml` and `islotune size chips/cs47.toml` derive from the device tables, with no per-chip edit anywhere. The reference chip has C_S = 100 pF with a 0.5 to 4 pF actuator, and the second chip C_S = 47 pF with a 1 to 2 pF actuator. Both run V_IN = 3.3 V, a 250 ns pulse at 50 kHz and a 1 pF load. This note gives what each step chose, the attempts that led to the reset switches of both chips, and how the predictions compare with the benches. The sizes come from `build/CHIP/sizing.json` of commit d5b1adf, and the layouts are drawn as doc/layout.md describes.
+The blocks in CI are the ones that `islotune size chips/ref.toml` and `islotune size chips/cs47.toml` derive from the device tables, with no per-chip edit anywhere. The reference chip has C_S = 100 pF with a 0.5 to 4 pF actuator, and the second chip C_S = 47 pF with a 1 to 2 pF actuator. Both run V_IN = 3.3 V, a 250 ns pulse at 50 kHz and a 1 pF load. This note gives what each step chose, the attempts that led to the reset switches of both chips, and how the predictions compare with the benches. The sizes come from `build/CHIP/sizing.json` of commit 00b4a7a, and the layouts are drawn as doc/layout.md describes.
 
 ## Devices
 
 | Device | Reference, W / L (um) | Second chip, W / L (um) | Set by |
 |---|---|---|---|
-| M1 (each half) | 3.89 / 0.5 | 1.96 / 0.5 | step 4, recharge of C_S in series with C_max |
+| M1 (each half) | 6.28 / 0.5 | 3.16 / 0.5 | step 4, recharge of C_S in series with C_max at 4.5 V and ss, 125 C |
 | D inverter | 0.42 / 0.5 | 0.42 / 0.5 | step 4, the M1 nfet gate within a fifth of t_gap |
 | M2 | 18.74 / 0.5, 2 fingers | 15.82 / 0.5, 2 fingers | steps 2 and 3, k = 1.11 and 2.04 times M3 |
 | M3 | 16.88 / 0.8, 2 fingers | 7.75 / 1.0 | steps 2 and 3, track drift |
 | M4, M5 | 0.42 / 0.5 | 0.42 / 0.5 | step 5, the narrowest switch that settles its gate |
-| CHA, CHB | 6.3 x 6.3 MIM, 83 fF | the same | step 5, the single-branch rule of the first charge model |
-| M6, M7 | 55.14 / 2.0, 6 fingers | the same | step 6, gm/I of 12 at the worst corner, 5.50 uA |
-| M8, M9 | 31.04 / 2.0, 4 fingers | the same | step 6, V_dsat at most a third of the headroom left at ss, -40 C |
-| MB | 124.28 / 2.0, 13 fingers | the same | step 7, four times M8 |
-| bias resistor | 176 kohm, 7 segments | the same | step 7 |
+| CHA, CHB | MIM, 86 fF | the same | step 5, the single-branch rule of the first charge model |
+| M6, M7 | 199.8 / 0.5, 20 fingers | the same | step 6, gm/I of 12 at the worst corner, 4.48 uA, the least gate area that leaves M8 its room at 4.5 V |
+| M8, M9 | 63.49 / 2.0, 7 fingers | the same | step 6, V_dsat at most a third of the room left at 4.5 V at every corner |
+| MB | 254.02 / 2.0, 26 fingers | the same | step 7, four times M8 |
+| bias resistor | 220 kohm, 9 segments | the same | step 7 |
 | CLP, CLN | 22.3 x 22.3 MIM | the same | the chip file's 1 pF load |
 
 The follower, bias and hold steps depend on the pulse, the load and the supplies, which both chips share, so only M1 to M3 differ.
+
+## Follower headroom at the low supply
+
+The crossings study runs every bench at VBUF = 4.5 V as well as 5.0 V (doc/crossings.md). On the extracted reference block of commit 81b1431, with 55.14/2 followers at 5.5 uA, slow transistors at -40 C and 4.5 V gave a gain error of -18.9% with the passives high and -27.0% with them low. The follower's V_IN + |V_GS| was 3.3 + 1.16 to 1.20 V, which left M8 and M9 in triode at about half their current. Step 6 now checks V_IN + |V_GS| + 3 V_dsat(M8) against 0.9 of vbuf (4.5 V) at every corner, and reports V_IN + |V_GS| + V_dsat(M8), the least VBUF at which the headroom check holds, for each corner.
+
+| Corner | tt | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| least VBUF of step 6 (V) | 4.15 | 4.34 | 4.02 | 4.22 | 3.89 |
+
+A lower |V_GS| can come only from a lower current density or a lower threshold, since the gate drive above threshold is already small at gm/I = 12. We tried three ways before taking the short follower:
+
+1. **A wider follower in deeper weak inversion at L = 2 um.** Each halving of the density lowers |V_GS| by only n U_T ln 2, about 20 mV at -40 C. At 0.1 uA per square |V_GS| at ss, -40 C is 1.178 V at L = 2 um and 1.067 V at L = 0.5 um (device tables of commit 00b4a7a), because the short channel has the lower threshold. Step 6 restricted to L = 2 um needs 8275 um2 of gate for M6 to M9 and MB, against 960 um2 at L = 0.5 um (tests/test_sizing.py holds the ratio over 8).
+2. **A current source of smaller V_dsat with the old follower.** The old follower alone took V_IN + |V_GS| = 4.52 V at ss, -40 C, over the 4.5 V supply, so no current source fits under it.
+3. **A lower follower current.** The follower current is set by the gm that the settling needs at gm/I = 12, and halving the density at the same current only gives the 20 mV of the first attempt.
+
+The follower lengths of the device tables (0.5, 1, 2 and 4 um) are all tried by step 6, which takes the least gate area. L = 1 um is worse than L = 2 um at ss, -40 C, and L = 0.5 um wins. Two short-follower designs were run on the extracted reference block in a copy of commit 9d7114d with step 6 changed by hand, with `signoff sim signoff/dacea.toml static --corner ss_cold --at vdd=4.5,5.0` and `offset --corner tt` over 40 samples:
+
+| Follower | Room rule for M8 | Gain error at ss, -40 C, 4.5 V and 5.0 V | Offset at 3 sigma, 40 samples |
+|---|---|---|---|
+| 55.14 / 2, as before | a third of the room at 5.0 V | -19.39% and -1.24% | -8.72 mV (CI of commit fb7dee4) |
+| 59.46 / 0.5, gm/I of 14 | a third at 4.5 V | -2.19% and -1.72% | -12.97 mV, misses the 10 mV stretch row |
+| 110 / 0.5 | a half at 4.5 V | -1.97% and -1.78% | -8.35 mV |
+| 199.8 / 0.5, as built | a third at 4.5 V | doc/crossings.md | -8.01 mV (`signoff run` of the working tree of commit 9d7114d with this step 6) |
+
+The short follower needs a wide gate for matching, because the offset stretch row reads the follower pair's threshold mismatch, so step 6 goes on to the largest width of least area that meets the room rule. The larger wells make the block 10887 um2 for the reference chip, against 6733 um2 before.
+
+The low supply also slows the recharge. At 4.5 V the nfet half of M1 has 1.2 V of gate drive over its source at V_IN and carries almost nothing, and the reference chip's 3.89 um M1 left VA 1.03 to 2.12 mV short of V_IN against the 1 mV row (`signoff sim` at ss, -40 C, ff, 125 C and tt at 4.5 V on the working tree of commit 9d7114d). Step 4 now takes R_on at the slower of 5.0 V and 4.5 V, which is 4.5 V at ss, 125 C for both chips, and M1 grows to 6.28 um (3.16 um for the second chip). The device tables measure R_on from 1.0 V of gate drive for this.
+
+The crossings are kept as rows of our own in signoff/dacea.toml. The four crossing corners (ss at -40 C with the passives low, ff at 125 C with them high, tt with them high and low) are [[corner]] entries, so every row runs there at 5.0 V. Each row runs again at 4.5 V at ss, -40 C with either passives, ss, 125 C and ff, 125 C with either passives (the rows NAME_low_supply). The other corners at 4.5 V are read by the crossings study only.
 
 ## Reset switches and track drift
 
@@ -54,7 +83,7 @@ Attempt 2 sizes the second chip with 1% in hand, and with a predicted excursion 
 
 - **Unequal reset switches.** With M2 = M3 and equal shares no channel length keeps the track drift under a quarter of the 1% band short of L = 2 um, because the off current per um and the on-resistance per um trade almost one for one. Step 3's own arithmetic with W2 = W3 gives 0.314 mV at L = 1 um, 0.304 mV at 1.5 um and 0.275 mV at 2 um against 0.276 mV (commit 719c38a). That 76.48/2 pair met the static and reset rows on its extracted netlist, but its channel charge moved VB by 525 to 587 mV when R fell, and the gain error reached 3.77% (ff, 125 C) and the nonlinearity 0.935% FS (tt). The reset switches above replace it.
 - **Follower inversion level.** At 125 C a pfet_g5v0d10v5 of L = 2 um reaches only about 16 /V of gm/I at the lowest density of the device tables' scan, so 15 /V at the worst corner would need a follower of 279.7 um (step 6 on commit 719c38a with FOLLOWER_GM_OVER_I = 15). Step 6 takes 12 /V.
-- **Follower length.** With 1 um followers (19.6/1) the offset stretch row misses, -13.68 mV at 3 sigma over 40 samples and over 300 samples. The 2 um followers read -7.69 mV over 40 samples. The longer follower raises the worst droop from 0.390 mV (ff, 125 C) to 0.967 mV (ss, 125 C), which is still under half of the 2 mV row.
+- **Follower length.** With 1 um followers (19.6/1) the offset stretch row misses, -13.68 mV at 3 sigma over 40 samples and over 300 samples. The 2 um followers of commit 30e5c5e read -7.69 mV over 40 samples. The longer follower raised the worst droop from 0.390 mV (ff, 125 C) to 0.967 mV (ss, 125 C), which is still under half of the 2 mV row. The low supply then made the follower short and wide (above).
 
 The figures of the rejected designs come from `signoff sim` runs on commit 30e5c5e, each in a copy of the project with one line of islotune/sizing.py changed and the copy rebuilt with `python3 -m islotune build chips/ref.toml`:
 
@@ -70,7 +99,7 @@ The "as built" row of that table is the design of commit 30e5c5e, before the sec
 
 ## Predictions against the benches
 
-tests/test_agreement.py runs the benches on the schematic of each chip and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit fb7dee4, whose benches integrate with gear.
+tests/test_agreement.py runs the benches on the schematic of each chip and holds each prediction within the stated window of its bench, at tt unless the table says otherwise. The recharge is read on the extracted block. The figures below are from those benches run by the same code (tests/benchrun.py) on commit fb7dee4, whose benches integrate with gear, with the 55.14/2 followers and the 3.89 um M1 of that commit. The tests hold the predictions of commit 00b4a7a in the same windows, and the table was not run again for them.
 
 | Figure | Reference, predicted | Reference, bench | Second chip, predicted | Second chip, bench | Held within |
 |---|---|---|---|---|---|
@@ -83,13 +112,13 @@ tests/test_agreement.py runs the benches on the schematic of each chip and holds
 | quiescent current at ss, 125 C, the least corner current | 29.17 uA | 29.30 uA | 29.17 uA | 29.31 uA | 5% |
 | quiescent current at ff, 125 C | 37.01 uA | 37.30 uA | 37.01 uA | 37.31 uA | 5% |
 | pedestal, largest step over the hold | 0.341 mV | 0.365 mV | 0.362 mV | 0.390 mV | factor 1.5 |
-| each output's own step over the hold | 4.55 mV | 9.67 mV | 4.53 mV | 9.68 mV | factor 2, fails (tests/misses.md) |
+| each output's own step over the hold | 4.55 mV | 9.67 mV | 4.53 mV | 9.68 mV | factor 2, failed on fb7dee4 and passes on 00b4a7a |
 | recharge, extracted | 0.00977 mV | 0.00810 mV | 0.00947 mV | 0.01063 mV | factor 2 |
 | droop | 0.348 mV | 0.442 mV | 0.348 mV | 0.444 mV | factor 2 |
 | track drift at ff, 125 C | 0.221 mV | 0.195 mV | 0.132 mV | 0.114 mV | factor 1.5 |
 | static intercept | 0.858 mV | 0.689 mV | 1.066 mV | 0.980 mV | factor 2 |
 
-The settling and reset predictions are upper estimates, so a prediction under its bench fails as well as one over twice (2.5 times for the reset) its bench. The predicted settling at a tenth of the bias is 861 ns for the reference chip and 751 ns for the second, above the 250 ns pulse, and the bias_tenth fault fails the settling row of each.
+With the short followers of commit 00b4a7a each output's own step over the hold reads 7.23 mV for the reference chip and 7.30 mV for the second on the extracted block at tt (pedestal bench of the crossings study), and the single-branch test passes on the schematic, so it is no longer a listed miss. The settling and reset predictions are upper estimates, so a prediction under its bench fails as well as one over twice (2.5 times for the reset) its bench. The predicted settling at a tenth of the bias is 861 ns for the reference chip and 751 ns for the second, above the 250 ns pulse, and the bias_tenth fault fails the settling row of each.
 
 With the smaller reset switches three figures that were listed misses on commit 06c3302 now agree for both chips. The static bench's gain error against equation (1) is -0.74% on the reference chip, where the equal-share design read -0.38%, so the divider's own slope over equation (1) fell from 0.54% to 0.18%. The intercept falls from 2.04 to 0.86 mV predicted and from 0.78 to 0.69 mV on the bench. The droop bench reads 0.44 mV where it read 0.70 mV. The path of the roughly 2 pA that the droop step did not model was not traced, and what in the reset switches carried it was not traced either.
 
@@ -97,9 +126,9 @@ The reset prediction starts the slow mode from V_IN C_max / (2 (C_S + C_max)), w
 
 The VA node of steps 2 and 4 is 20 fF plus 0.74 fF per um of M2, whose drain junction, gate overlap and strap sit on VA (how the node splits among them was not measured). AC runs of the extracted blocks at tt with M1, M2 and M4 off gave 32.6 fF for the reference chip (M2 18.74 um) and 26.5 fF for the second (15.82 um), both on commit 0838081, and 100.4 fF for the envelope chip env_cs100_a1p0_2p0 (115.32 um) of that commit, and the line lies 1.3, 5.2 and 4.9 fF over them. The 0.3 pF of the first design was ten times the first two, and it put the second chip's recharge prediction at 2.9 times its extracted bench. A fixed 50 fF, tried on commit 0838081, left the envelope chip's M1 sized for half its VA node, and its recharge row read 0.761 mV of 1 mV at ss 125 C against 0.377 mV predicted.
 
-Where the prediction is a product of table values and no bench reads it alone, tests/test_sizing.py holds it to a value worked by hand from the tables. These are the drift pair of each chip, q2 and q3 (q3 also against the drawn M3's gate charge in an ngspice run, within 5%), the injection offset, the excursion, the intercept, the droop, the single-branch step, the inverter width and the transmission gate's R_on. The last is also held against an ngspice run of M1 at its size within 3%, which now fails at 3.89 um and is a listed miss.
+Where the prediction is a product of table values and no bench reads it alone, tests/test_sizing.py holds it to a value worked by hand from the tables. These are the drift pair of each chip, q2 and q3 (q3 also against the drawn M3's gate charge in an ngspice run, within 5%), the injection offset, the excursion, the intercept, the droop, the single-branch step, the inverter width and the transmission gate's R_on. The last is also held against an ngspice run of M1 at its size at ss, 125 C within 3%. At 4.5 V, which sets M1, it agrees, and at 5.0 V it reads 7.4% high on the 6.28 um gate and is a listed miss.
 
-The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so it moves by a factor of 2 for a 5% change of the time constant.
+The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so it moves by a factor of 2 for a 5% change of the time constant. Since M1 is sized at 4.5 V (commit 00b4a7a), the residual at 5.0 V is a few microvolts, and tests/test_agreement.py reads the recharge at tt and 4.5 V, 0.023 mV predicted for each chip.
 
 ## Sign-off figures
 
