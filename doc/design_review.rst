@@ -360,7 +360,7 @@ the notes are wrong.
        reports the least VBUF of each corner (4.34 V at ss, -40 C). The attempts at L = 2 um are in
        doc/sizing.md. The crossings study gives -1.95% and -1.96% at 4.5 V for the reference chip,
        and the gain error holds from 4.3 V (passives high) and 4.4 V (passives low).
-     - the rows NAME_low_supply at ss_cold and ss_cold_plow in ``signoff run``; the headroom tests of
+     - gain_error_low_supply and nonlinearity_low_supply at ss_cold in ``signoff run``; the headroom tests of
        tests/test_sizing.py; tests/test_agreement.py, least VBUF against the static bench at ss,
        -40 C; doc/crossings.md
    * - X2
@@ -377,11 +377,11 @@ the notes are wrong.
      - The passives at the other extreme of their transistors' corner (ss -40 C with the passives
        low, ff 125 C with them high, tt with them high and low) were never simulated, in CI or out.
      - medium
-     - The four corners are [[corner]] entries of signoff/dacea.toml, so every row runs there at
-       5.0 V, and ss_cold_plow and ff_hot_phigh also carry the rows at 4.5 V. Every row holds there
-       for both chips. The settling is slowest at ff, 125 C with the passives high (133.7 ns at
+     - The four corners are in signoff/crossings.toml, which ``make crossings`` runs at 4.5 V and
+       5.0 V. Every row holds there for both chips. CI does not run them, because the benches of the
+       larger block take most of its two-core hour already, and they stand in signoff/pending. The settling is slowest at ff, 125 C with the passives high (133.7 ns at
        4.5 V) and the quiescent current largest at ss, -40 C with them low (31.7 uA).
-     - ``signoff run`` of both chips; doc/crossings.md
+     - doc/crossings.md, run R1 of each chip
    * - X4
      - The mismatch rows at 4.5 V are not in CI, because signoff runs a mismatch row at the typical
        corner and its 40 samples would add about 10 minutes a chip on two cores.

@@ -17,6 +17,7 @@ from islotune import chip as chipfile
 
 ROOT = chipfile.ROOT
 CONFIG = ROOT / "signoff" / "dacea.toml"
+SIM_CONFIG = ROOT / "signoff" / "crossings.toml"   # dacea.toml and the crossing corners
 DATA = ROOT / "doc" / "crossings.csv"
 NOTE = ROOT / "doc" / "crossings.md"
 PLOT = ROOT / "doc" / "crossings_vbuf.png"
@@ -210,7 +211,7 @@ def study(chip, jobs=JOBS, out=None):
     records = []
     for label, (benches, corners, supplies, samples) in plan().items():
         folder = out / label
-        command = [SIGNOFF, "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
+        command = [SIGNOFF, "sim", str(SIM_CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
                    "--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in supplies), "--samples", str(samples),
                    "-D", f"variant={chip}", "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
         # A run whose folder holds the values of this very command is read again and not repeated, so

@@ -319,8 +319,6 @@ def sealed(monkeypatch, tmp_path):
     def refused(*arguments, **keywords):
         raise AssertionError("main went on to run the study")
 
-    # load and save took doc/crossings.csv as their default when the module was imported, so moving DATA
-    # alone would not keep them out of doc/; they refuse as well.
     for name in ("study", "load", "save", "plot"):
         monkeypatch.setattr(crossings, name, refused)
     for name, file in (("DATA", "crossings.csv"), ("NOTE", "crossings.md"), ("PLOT", "crossings_vbuf.png")):
@@ -341,14 +339,24 @@ def test_low_supply_rows_keep_the_limits_of_their_rows():
     locked = tomllib.loads((crossings.CONFIG.parent / "dacea.limits.toml").read_text())
     corners = {corner["name"] for corner in own.get("corner", []) + locked["corner"]}
     every = {spec["name"]: spec for spec in locked["spec"] + own["spec"] if "at" not in spec}
-    low = [spec for spec in own["spec"] if spec.get("at") == {"vdd": 4.5}]
-    assert {spec["name"] for spec in low} == {f"{name}_low_supply" for name in (
-        "gain_error", "nonlinearity", "reset", "droop", "pedestal", "quiescent", "settling", "recharge")}
-    for spec in low:
-        twin = every[spec["name"].removesuffix("_low_supply")]
+    low = {spec["name"]: spec for spec in own["spec"] if spec.get("at") == {"vdd": 4.5}}
+    assert {name: spec["corners"] for name, spec in low.items()} == {
+        "gain_error_low_supply": ["ss_cold"], "nonlinearity_low_supply": ["ss_cold"],
+        "recharge_low_supply": ["ss_hot"]}
+    for name, spec in low.items():
+        twin = every[name.removesuffix("_low_supply")]
         assert (spec["figure"], spec.get("min"), spec.get("max")) == (twin["figure"], twin.get("min"), twin.get("max"))
-        assert set(spec["corners"]) <= corners and "ss_cold" in spec["corners"]
+        assert set(spec["corners"]) <= corners
         assert spec["reason"]
+
+
+def test_crossing_corners_are_for_the_study_alone():
+    study = tomllib.loads(crossings.SIM_CONFIG.read_text())
+    own = tomllib.loads(crossings.CONFIG.read_text())
+    assert study["include"] == "signoff/dacea.toml"
+    assert [corner["name"] for corner in study["corner"]] == ["ss_cold_plow", "ff_hot_phigh", "tt_phigh", "tt_plow"]
+    assert "corner" not in own
+    assert set(crossings.CORNERS) >= {corner["name"] for corner in study["corner"]}
 
 
 # SIGNOFF RUNS
