@@ -403,3 +403,15 @@ the notes are wrong.
      - The crossings note gives each row's least VBUF and, for the block, the greatest of them,
        with that caveat. No row of CI runs below 4.5 V.
      - doc/crossings.md; tests/test_crossings.py, the block's least VBUF
+   * - X7
+     - With the 199.8/0.5 followers, their 63.49/2 sources, the 254.02/2 mirror and the 6.28 um M1,
+       every bench runs about three times longer on the extracted block than on that of commit
+       fb7dee4 (static 87 s and droop 80 s a corner on one core). ``.ci/run`` of commit 91a1dd0 on
+       a clean clone, held to two cores, passed but took 4424 s: 335 s for pytest, 2118 s for the
+       reference chip's ``signoff run`` (1448 s spec, 669 s faults) and 1946 s for the second
+       chip's. A sign-off of the second chip shared the machine's other cores for the first 26
+       minutes.
+     - high
+     - None yet. The benches must be made shorter (issue 14) or the wide devices drawn in fewer
+       fingers, and the time measured again.
+     - ``.ci/run`` of commit 91a1dd0 (doc/sizing.md)

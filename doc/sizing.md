@@ -132,23 +132,28 @@ The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit fb7dee4 on 2026-12-24, held to two cores with `taskset -c 0,1`. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The whole CI job took 1049 s, of which 84 s for pytest (528 passed, 8 listed misses), 447 s for `signoff run` of the reference chip and 503 s for the second chip. The same job took 1080 s on commit 0838081 and 1090 s on commit 2ad01e6.
+From `.ci/run` on a clean clone of commit 91a1dd0 on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The job passed but took 4424 s, which is over the 60 minute budget (review row X7). Of that, pytest took 335 s (604 passed, 6 listed misses), `signoff run` of the reference chip 2118 s (spec 1448 s, faults 669 s) and the second chip 1946 s (spec 1362 s). For the first 26 minutes a sign-off of the second chip ran on the machine's other cores. On commit fb7dee4, before the short followers, the same job took 1049 s.
 
 | Row | Reference, worst | Where | Second chip, worst | Where | Limit |
 |---|---|---|---|---|---|
-| gain_error | -1.236 % | ss, -40 C | -1.384 % | ss, 125 C | within 5 % |
-| nonlinearity | 0.518 % FS | ss, 125 C | 0.301 % FS | tt | at most 1 % FS |
-| reset | 0.295 mV | ss, 125 C | 0.187 mV | ss, 125 C | at most 1 mV |
-| droop | 0.512 mV | ss, 125 C | 0.514 mV | ss, 125 C | at most 2 mV |
-| pedestal | 0.273 mV | ff, -40 C | 0.347 mV | ff, -40 C | at most 5 mV |
-| quiescent | 37.4 uA | ff, -40 C | 37.5 uA | ff, -40 C | at most 100 uA |
-| settling | 91.6 ns | ss, 125 C | 84.5 ns | ss, 125 C | at most 250 ns |
-| pedestal over 40 samples | 0.370 mV | tt, sample 38 | 0.446 mV | tt, sample 13 | at most 5 mV |
-| recharge (our own row) | 0.309 mV | ss, 125 C | 0.399 mV | ss, 125 C | at most 1 mV |
-| offset, 3 sigma over 40 samples (stretch) | -8.72 mV | tt | -7.62 mV | tt | within 10 mV |
-| area (stretch) | 6748.6 um2 | bounding box | 6543.6 um2 | bounding box | at most 15000 um2 |
+| gain_error | -2.110 % | ff, -40 C | -2.335 % | ff, 125 C | within 5 % |
+| nonlinearity | 0.521 % FS | ss, 125 C | 0.301 % FS | ss, -40 C | at most 1 % FS |
+| reset | 0.297 mV | ss, 125 C | 0.188 mV | ss, 125 C | at most 1 mV |
+| droop | 0.357 mV | ss, 125 C | 0.357 mV | ss, 125 C | at most 2 mV |
+| pedestal | 0.340 mV | ff, -40 C | 0.277 mV | ff, -40 C | at most 5 mV |
+| quiescent | 30.6 uA | ff, 125 C | 30.7 uA | ff, 125 C | at most 100 uA |
+| settling | 106.3 ns | ss, 125 C | 97.0 ns | ss, 125 C | at most 250 ns |
+| pedestal over 40 samples | 0.444 mV | tt, sample 8 | 0.381 mV | tt, sample 37 | at most 5 mV |
+| recharge (our own row) | 0.0058 mV | ff, 125 C | 0.0097 mV | ff, 125 C | at most 1 mV |
+| gain_error at 4.5 V (our own row) | -1.952 % | ss, -40 C | -2.040 % | ss, -40 C | within 5 % |
+| nonlinearity at 4.5 V (our own row) | 0.501 % FS | ss, -40 C | 0.295 % FS | ss, -40 C | at most 1 % FS |
+| recharge at 4.5 V (our own row) | 0.295 mV | ss, 125 C | 0.338 mV | ss, 125 C | at most 1 mV |
+| offset, 3 sigma over 40 samples (stretch) | -8.15 mV | tt | -7.28 mV | tt | within 10 mV |
+| area (stretch) | 10970 um2 | bounding box | 10610 um2 | bounding box | at most 15000 um2 |
 
-Against the first design (CI of commit 719c38a) the reference chip's reset residual fell from 0.304 to 0.295 mV, the droop from 0.967 to 0.512 mV and the pedestal from 0.351 to 0.273 mV, while the gain error rose from -0.858% to -1.236% (ss, -40 C). The block is 295.3 um2 smaller. Before the contact columns were made odd (CI of commit 2ad01e6) the reset row read 0.471 mV on the reference chip and 0.416 mV on the second, because of the 90 ohm that the extraction put at the switch terminals (design review rows C6 and L2).
+The figures of commit fb7dee4, with the 55.14/2 followers, were gain error -1.236% and -1.384%, droop 0.512 and 0.514 mV, and an area of 6748.6 and 6543.6 um2. The short follower costs about 0.9 points of gain error and 4200 um2, and it keeps every row at 4.5 V.
+
+On commit fb7dee4, against the first design (CI of commit 719c38a), the reference chip's reset residual fell from 0.304 to 0.295 mV, the droop from 0.967 to 0.512 mV and the pedestal from 0.351 to 0.273 mV, while the gain error rose from -0.858% to -1.236% (ss, -40 C). The block is 295.3 um2 smaller. Before the contact columns were made odd (CI of commit 2ad01e6) the reset row read 0.471 mV on the reference chip and 0.416 mV on the second, because of the 90 ohm that the extraction put at the switch terminals (design review rows C6 and L2).
 
 ## Envelope chips signed off outside CI
 
