@@ -27,7 +27,7 @@ def _print_steps(steps):
                                      f"and {steps['recharge']['slow_supply']:g} V, VA short of VIN by "
                                      f"{steps['recharge']['residual_mv']:.3f} mV at {steps['recharge']['residual_corner']}, "
                                      f"{max(steps['recharge']['residual_low_by_corner_mv'].values()):.3f} mV at "
-                                     f"{steps['follower']['supply_low']:g} V"),
+                                     f"{steps['recharge']['supply_low']:g} V"),
             ("5 hold M4, M5 and C_H", f"W {hold['w']:g} um, C_H {1e15 * hold['c_hold']:.0f} fF, "
                                       f"sized by {hold['sized_by']}"),
             ("6 follower M6, M7", f"W {follower['w']:g} um, {1e6 * follower['current']:.2f} uA, "

@@ -187,9 +187,8 @@ def plan():
             "sweep": (BENCHES, SWEEP_CORNERS, SWEEP, 0)}
 
 
-def records_of(chip, label, values, known, corners, supplies, samples, run):
+def records_of(chip, benches, values, known, corners, supplies, samples, run):
     """One record for each row of the run's benches at each corner and supply, the value None where none was printed."""
-    benches = plan()[label][0]
     records = []
     for row in known.values():
         if row.bench not in benches or (row.samples > 0) != (samples > 0):
@@ -226,7 +225,7 @@ def study(chip, jobs=JOBS, out=None):
             print(f"crossings: {chip} {label}: read again from {folder.relative_to(ROOT)}", flush=True)
         values = read_values(folder / "spec" / "values.csv", known)
         run = f"{label}: `{' '.join(command)}` on {commit}"
-        records += records_of(chip, label, values, known, corners, supplies, samples, run)
+        records += records_of(chip, benches, values, known, corners, supplies, samples, run)
     return records
 
 

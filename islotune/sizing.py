@@ -266,11 +266,9 @@ def recharge_switch(chip, phases, tables, m2_width):
 
     # RESIDUAL AT THE READING
     read = (phases["t_recharge"] - render.READ_LEAD) * 1e-9
-    residual = {corner: 1e3 * equations.rc_residual(chip.vin, gate(corner) / size["w"], c_series, read)
-                for corner in tables.corners}
+    residual, residual_low = ({corner: 1e3 * equations.rc_residual(chip.vin, gate(corner, supply) / size["w"], c_series, read)
+                               for corner in tables.corners} for supply in supplies)
     worst = max(residual, key=residual.get)
-    residual_low = {corner: 1e3 * equations.rc_residual(chip.vin, gate(corner, supplies[1]) / size["w"], c_series, read)
-                    for corner in tables.corners}
 
     gate_cap = tables.gate_cap("nfet", "tt", LENGTH_MIN, chip.vbuf) * size["w"] * LENGTH_MIN
     delay = INVERTER_DELAY_SHARE * phases["t_gap"] * 1e-9
@@ -280,7 +278,7 @@ def recharge_switch(chip, phases, tables, m2_width):
                 "p": _fingers(inverter_p * gate_cap * math.log(2.0) / delay)}
     return {**size, "l": LENGTH_MIN, "ron_w": ron_w, "slow_corner": slow, "slow_supply": slow_supply,
             "r_on_max": r_on_max, "r_on": ron_w / size["w"], "c_series": c_series, "residual_by_corner_mv": residual,
-            "residual_low_by_corner_mv": residual_low,
+            "supply_low": supplies[1], "residual_low_by_corner_mv": residual_low,
             "residual_mv": residual[worst], "residual_corner": worst, "gate_cap": gate_cap,
             "inverter": inverter}
 
