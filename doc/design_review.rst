@@ -360,7 +360,7 @@ the notes are wrong.
        reports the least VBUF of each corner (4.34 V at ss, -40 C). The attempts at L = 2 um are in
        doc/sizing.md. The crossings study gives -1.95% and -1.96% at 4.5 V for the reference chip,
        and the gain error holds from 4.3 V (passives high) and 4.4 V (passives low).
-     - gain_error_low_supply and nonlinearity_low_supply at ss_cold in ``signoff run``; the headroom tests of
+     - gain_error_low_supply and nonlinearity_low_supply in ``signoff run``; the headroom tests of
        tests/test_sizing.py; tests/test_agreement.py, least VBUF against the static bench at ss,
        -40 C; doc/crossings.md
    * - X2
@@ -377,14 +377,15 @@ the notes are wrong.
      - The passives at the other extreme of their transistors' corner (ss -40 C with the passives
        low, ff 125 C with them high, tt with them high and low) were never simulated, in CI or out.
      - medium
-     - The four corners are in signoff/crossings.toml, which ``make crossings`` runs at 4.5 V and
-       5.0 V. Every row holds there for both chips. CI does not run them, because the benches of the
-       larger block take most of its two-core hour already, and they stand in signoff/pending. The settling is slowest at ff, 125 C with the passives high (133.7 ns at
-       4.5 V) and the quiescent current largest at ss, -40 C with them low (31.7 uA).
-     - doc/crossings.md, run R1 of each chip
+     - The four corners are corners of signoff/dacea.toml, so every row runs there in CI at 5.0 V,
+       and the rows NAME_low_supply repeat every bench's rows at 4.5 V at ss, -40 C and ff, 125 C
+       with the passives at both extremes. Every row holds there for both chips. The settling is
+       slowest at ff, 125 C with the passives high (133.7 ns at 4.5 V) and the quiescent current
+       largest at ss, -40 C with them low (31.7 uA).
+     - ``signoff run`` of both chips; doc/crossings.md, run R1 of each chip
    * - X4
-     - The mismatch rows at 4.5 V are not in CI, because signoff runs a mismatch row at the typical
-       corner and its 40 samples would add about 10 minutes a chip on two cores.
+     - The mismatch rows at 4.5 V are not in CI, because their 40 samples at the typical corner
+       would add about 140 s a chip on two cores, which the crossing rows need more.
      - low
      - None in CI. The crossings study runs both at tt and 4.5 V: offset -8.30 mV and -7.46 mV at
        3 sigma, largest pedestal 0.448 mV and 0.369 mV.

@@ -17,7 +17,6 @@ from islotune import chip as chipfile
 
 ROOT = chipfile.ROOT
 CONFIG = ROOT / "signoff" / "dacea.toml"
-SIM_CONFIG = ROOT / "signoff" / "crossings.toml"   # dacea.toml and the crossing corners
 DATA = ROOT / "doc" / "crossings.csv"
 NOTE = ROOT / "doc" / "crossings.md"
 PLOT = ROOT / "doc" / "crossings_vbuf.png"
@@ -210,7 +209,7 @@ def study(chip, jobs=JOBS, out=None):
     records = []
     for label, (benches, corners, supplies, samples) in plan().items():
         folder = out / label
-        command = [SIGNOFF, "sim", str(SIM_CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
+        command = [SIGNOFF, "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
                    "--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in supplies), "--samples", str(samples),
                    "-D", f"variant={chip}", "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
         # A run whose folder holds the values of this very command is read again and not repeated, so
@@ -300,7 +299,10 @@ def note(records, known=None):
              "that the ranges allow: each sign-off corner and the passives at the other extreme of ss at -40 C "
              "and ff at 125 C, with tt and the passives high and low, each at VBUF = 4.5 V and 5.0 V. The "
              "mismatch rows ran over their samples at tt and 4.5 V. A figure that misses its limit is marked "
-             "missed, and a run that printed no figure counts as missed.", ""]
+             "missed, and a run that printed no figure counts as missed. CI runs every row at the same corners "
+             "at 5.0 V, and again at 4.5 V at ss, -40 C and ff, 125 C with the passives at both extremes, with "
+             "the recharge at ss, 125 C as well (the rows NAME_low_supply of signoff/dacea.toml). The other "
+             "points at 4.5 V, the mismatch rows at 4.5 V and the sweep run only here.", ""]
     chips = sorted({record["chip"] for record in records}, key=lambda chip: (chip != "ref", chip))
     least = least_vbuf(records)
     for chip in chips:

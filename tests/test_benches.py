@@ -207,8 +207,9 @@ def test_every_bench_leaves_models_cells_and_initial_conditions_to_signoff(decks
     deck = decks[name]
     assert not deck.startswith(".") and deck.split("\n")[0].startswith("*")
     assert not re.search(r"(?im)^\.(include|inc|lib|subckt|ic|nodeset|temp)\b", deck)
-    # the integration method is the only option a bench sets, for a stiff R edge
-    assert all(line.lower() == ".option method=gear" for line in re.findall(r"(?im)^\.option\b.*$", deck))
+    # a bench sets only the integration method, for a stiff R edge, and the solver, and no tolerance
+    assert sorted(line.lower() for line in re.findall(r"(?im)^\.option\b.*$", deck)) == [".option klu",
+                                                                                       ".option method=gear"]
     assert "num_threads" not in deck
     assert re.search(rf"(?m)^x\w* +VBUF +VIN +0 +R +D +H +VA +VB +VOUTP +VOUTN +dacea_{reference.name}$", deck)
     assert re.search(r"(?m)^v\w* +VBUF +0 +\{vdd\}$", deck)

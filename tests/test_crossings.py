@@ -334,6 +334,9 @@ def test_main_refuses_before_any_run(sealed, argv, capsys):
 
 
 # LOW-SUPPLY ROWS
+LOW_CORNERS = ["ss_cold", "ss_cold_plow", "ff_hot", "ff_hot_phigh"]
+
+
 def test_low_supply_rows_keep_the_limits_of_their_rows():
     own = tomllib.loads((crossings.CONFIG).read_text())
     locked = tomllib.loads((crossings.CONFIG.parent / "dacea.limits.toml").read_text())
@@ -341,22 +344,29 @@ def test_low_supply_rows_keep_the_limits_of_their_rows():
     every = {spec["name"]: spec for spec in locked["spec"] + own["spec"] if "at" not in spec}
     low = {spec["name"]: spec for spec in own["spec"] if spec.get("at") == {"vdd": 4.5}}
     assert {name: spec["corners"] for name, spec in low.items()} == {
-        "gain_error_low_supply": ["ss_cold"], "nonlinearity_low_supply": ["ss_cold"],
-        "recharge_low_supply": ["ss_hot"]}
+        **{f"{name}_low_supply": LOW_CORNERS for name in
+           ("gain_error", "nonlinearity", "reset", "droop", "pedestal", "quiescent", "settling")},
+        "recharge_low_supply": LOW_CORNERS + ["ss_hot"]}
     for name, spec in low.items():
         twin = every[name.removesuffix("_low_supply")]
-        assert (spec["figure"], spec.get("min"), spec.get("max")) == (twin["figure"], twin.get("min"), twin.get("max"))
+        keys = ("figure", "min", "max", "samples", "statistic", "stretch")
+        assert {key: spec.get(key) for key in keys} == {key: twin.get(key) for key in keys}
         assert set(spec["corners"]) <= corners
         assert spec["reason"]
 
 
-def test_crossing_corners_are_for_the_study_alone():
-    study = tomllib.loads(crossings.SIM_CONFIG.read_text())
+def test_every_row_of_one_run_has_its_low_supply_twin():
+    known = {name for name, row in crossings.rows().items() if row.samples == 0}
     own = tomllib.loads(crossings.CONFIG.read_text())
-    assert study["include"] == "signoff/dacea.toml"
-    assert [corner["name"] for corner in study["corner"]] == ["ss_cold_plow", "ff_hot_phigh", "tt_phigh", "tt_plow"]
-    assert "corner" not in own
-    assert set(crossings.CORNERS) >= {corner["name"] for corner in study["corner"]}
+    low = {spec["name"].removesuffix("_low_supply") for spec in own["spec"] if spec.get("at") == {"vdd": 4.5}}
+    assert known == low
+
+
+def test_crossing_corners_run_in_ci():
+    own = tomllib.loads(crossings.CONFIG.read_text())
+    assert [corner["name"] for corner in own["corner"]] == ["ss_cold_plow", "ff_hot_phigh", "tt_phigh", "tt_plow"]
+    assert set(crossings.CORNERS) >= {corner["name"] for corner in own["corner"]}
+    assert not (crossings.CONFIG.parent / "crossings.toml").exists()
 
 
 # SIGNOFF RUNS

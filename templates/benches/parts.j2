@@ -13,6 +13,10 @@ PWL(0 0{% for pulse in pulses %} {{ ns(pulse[rise]) }} 0 {{ ns(pulse[rise] + t.e
 * cs47 after its contact columns were made odd).
 .option method=gear
 
+* KLU solves the extracted block's RC network about three times faster than ngspice's default sparse
+* solver, with the same iterations, time points and figures (static bench of ref, tt, commit 220723b).
+.option klu
+
 * BLOCK AND DIVIDER
 .param actuator={{ pf(actuator) }}
 xdut VBUF VIN 0 R D H VA VB VOUTP VOUTN {{ top }}

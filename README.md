@@ -31,7 +31,7 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     make crossings CHIP=ref JOBS=4              # every bench at the crossings of corner, passives and VBUF, outside CI
     python3 -m islotune.crossings --note        # doc/crossings.md and its plot again from doc/crossings.csv
 
-`make crossings` runs every bench of one chip through `signoff sim` at each sign-off corner and at the four crossing corners of signoff/crossings.toml, at VBUF = 4.5 V and 5.0 V, then the mismatch rows at tt and 4.5 V, and a VBUF sweep from 3.9 to 4.4 V at ss and -40 C with the passives high and low. It prints each run's lines as they come, keeps each chip's figures in doc/crossings.csv, and writes doc/crossings.md and a plot of the gain error and nonlinearity against VBUF, for which matplotlib must be installed (`pip install -e ".[plot]"`). A run cut off part way is resumed, because a run whose folder holds the values of the same command is read again. With JOBS=4 for each chip and both chips at once on eight cores, the study of commit 032630d took 42 minutes for each chip. The crossings where the low supply binds are also rows of signoff/dacea.toml, so CI runs them, and the others stand in signoff/pending.
+`make crossings` runs every bench of one chip through `signoff sim` at each corner of signoff/dacea.toml, the four crossing corners included, at VBUF = 4.5 V and 5.0 V, then the mismatch rows at tt and 4.5 V, and a VBUF sweep from 3.9 to 4.4 V at ss and -40 C with the passives high and low. It prints each run's lines as they come, keeps each chip's figures in doc/crossings.csv, and writes doc/crossings.md and a plot of the gain error and nonlinearity against VBUF, for which matplotlib must be installed (`pip install -e ".[plot]"`). A run cut off part way is resumed, because a run whose folder holds the values of the same command is read again. With JOBS=4 for each chip and both chips at once on eight cores, the study of commit 032630d took 42 minutes for each chip. CI runs every row at the crossing corners, and again at 4.5 V at ss, -40 C and ff, 125 C with the passives at both extremes (the rows NAME_low_supply of signoff/dacea.toml).
 
 The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`, in a folder that replaces the whole of `build/CHIP`, so that no netlist or layout of an earlier sizing is left beside it. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist in the hold state (M5 off), with the offset that C_P adds by equation (2). The hold node that M5 joins to VB while tracking is printed apart, because CHB is never reset and adds no offset.
 

@@ -47,7 +47,7 @@ The short follower needs a wide gate for matching, because the offset stretch ro
 
 The low supply also slows the recharge. At 4.5 V the nfet half of M1 has 1.2 V of gate drive over its source at V_IN and carries almost nothing, and the reference chip's 3.89 um M1 left VA 1.03 to 2.12 mV short of V_IN against the 1 mV row (`signoff sim` at ss, -40 C, ff, 125 C and tt at 4.5 V on the working tree of commit 9d7114d). Step 4 now takes R_on at the slower of 5.0 V and 4.5 V, which is 4.5 V at ss, 125 C for both chips, and M1 grows to 6.28 um (3.16 um for the second chip). The device tables measure R_on from 1.0 V of gate drive for this.
 
-The crossings that bind are kept as rows of our own in signoff/dacea.toml, with VBUF at 4.5 V: the gain error and nonlinearity at ss, -40 C, where the follower headroom binds, and the recharge at ss, 125 C (the rows NAME_low_supply). The four crossing corners (ss at -40 C with the passives low, ff at 125 C with them high, tt with them high and low) are in signoff/crossings.toml, which includes signoff/dacea.toml and which only `make crossings` runs. With the larger follower, mirror and M1 every bench runs about three times longer on the extracted block than on that of commit fb7dee4, so CI has no room for them, and they stand in signoff/pending.
+The crossings are kept as rows that CI runs. The four crossing corners (ss at -40 C with the passives low, ff at 125 C with them high, tt with them high and low) are corners of signoff/dacea.toml, so every row runs there at 5.0 V. Rows of our own repeat every bench's rows at 4.5 V at ss, -40 C and ff, 125 C with the passives at both extremes, and the recharge at ss, 125 C as well, where M1 is slowest (the rows NAME_low_supply). The mismatch rows at 4.5 V and the other points at 4.5 V run only in `make crossings`. The benches take KLU, ngspice's other sparse solver, which runs the static bench of the extracted reference block at tt about three times faster with the same iterations, time points and figures (14.5 s against 5.8 s for one actuator value, commit 220723b), and that makes room for the crossings in CI.
 
 ## Reset switches and track drift
 
