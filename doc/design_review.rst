@@ -384,8 +384,9 @@ the notes are wrong.
        largest at ss, -40 C with them low (31.7 uA).
      - ``signoff run`` of both chips; doc/crossings.md, run R1 of each chip
    * - X4
-     - The mismatch rows at 4.5 V are not in CI, because their 40 samples at the typical corner
-       would add about 140 s a chip on two cores, which the crossing rows need more.
+     - The mismatch rows at 4.5 V are not in CI. Their 40 samples at the typical corner took the
+       reference chip's spec stage from 906 s to 1017 s on two cores (``signoff run`` of the
+       working tree of commit ef38b4d with and without them), which the crossing rows need more.
      - low
      - None in CI. The crossings study runs both at tt and 4.5 V: offset -8.30 mV and -7.46 mV at
        3 sigma, largest pedestal 0.448 mV and 0.369 mV.
@@ -413,6 +414,11 @@ the notes are wrong.
        chip's. A sign-off of the second chip shared the machine's other cores for the first 26
        minutes.
      - high
-     - None yet. The benches must be made shorter (issue 14) or the wide devices drawn in fewer
-       fingers, and the time measured again.
-     - ``.ci/run`` of commit 91a1dd0 (doc/sizing.md)
+     - The benches take KLU (``.option klu``) in place of ngspice's default sparse solver. On the
+       extracted reference block the static bench at tt took 5.8 s against 14.5 s for one actuator
+       value, with the same iterations, time points and figures to seven digits. ``.ci/run`` of
+       commit ef38b4d, with every row at the four crossing corners as well and every bench's rows
+       at 4.5 V, took 2888 s held to two cores: 191 s for pytest, 1322 s and 1351 s for the two
+       chips' ``signoff run``.
+     - ``.ci/run`` of commits 91a1dd0 and ef38b4d (doc/sizing.md); tests/test_benches.py holds a
+       bench to the integration method and the solver, so that no tolerance is loosened

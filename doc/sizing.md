@@ -132,21 +132,26 @@ The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit 91a1dd0 on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught. The job passed but took 4424 s, which is over the 60 minute budget (review row X7). Of that, pytest took 335 s (604 passed, 6 listed misses), `signoff run` of the reference chip 2118 s (spec 1448 s, faults 669 s) and the second chip 1946 s (spec 1362 s). For the first 26 minutes a sign-off of the second chip ran on the machine's other cores. On commit fb7dee4, before the short followers, the same job took 1049 s.
+From `.ci/run` on a clean clone of commit ef38b4d on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught, and the job took 2888 s of the 60 minute budget. Of that, pytest took 191 s (605 passed, 6 listed misses), `signoff run` of the reference chip 1322 s (spec 906 s, faults 416 s) and the second chip 1351 s (spec 916 s, faults 434 s). Each row runs at the five sign-off corners and the four crossing corners, and the rows at 4.5 V at their own corners. The same job took 4424 s on commit 91a1dd0, with five corners, three rows at 4.5 V and ngspice's default solver (review row X7), and 1049 s on commit fb7dee4, before the short followers.
 
 | Row | Reference, worst | Where | Second chip, worst | Where | Limit |
 |---|---|---|---|---|---|
-| gain_error | -2.110 % | ff, -40 C | -2.335 % | ff, 125 C | within 5 % |
+| gain_error | -2.114 % | ff, 125 C, passives high | -2.359 % | ff, 125 C, passives high | within 5 % |
 | nonlinearity | 0.521 % FS | ss, 125 C | 0.301 % FS | ss, -40 C | at most 1 % FS |
 | reset | 0.297 mV | ss, 125 C | 0.188 mV | ss, 125 C | at most 1 mV |
-| droop | 0.357 mV | ss, 125 C | 0.357 mV | ss, 125 C | at most 2 mV |
-| pedestal | 0.340 mV | ff, -40 C | 0.277 mV | ff, -40 C | at most 5 mV |
-| quiescent | 30.6 uA | ff, 125 C | 30.7 uA | ff, 125 C | at most 100 uA |
-| settling | 106.3 ns | ss, 125 C | 97.0 ns | ss, 125 C | at most 250 ns |
+| droop | 0.372 mV | ff, 125 C, passives high | 0.374 mV | ff, 125 C, passives high | at most 2 mV |
+| pedestal | 0.349 mV | ss, -40 C, passives low | 0.286 mV | ss, -40 C, passives low | at most 5 mV |
+| quiescent | 31.7 uA | ss, -40 C, passives low | 31.7 uA | ss, -40 C, passives low | at most 100 uA |
+| settling | 111.7 ns | ff, 125 C, passives high | 102.8 ns | ff, 125 C, passives high | at most 250 ns |
 | pedestal over 40 samples | 0.444 mV | tt, sample 8 | 0.381 mV | tt, sample 37 | at most 5 mV |
 | recharge (our own row) | 0.0058 mV | ff, 125 C | 0.0097 mV | ff, 125 C | at most 1 mV |
-| gain_error at 4.5 V (our own row) | -1.952 % | ss, -40 C | -2.040 % | ss, -40 C | within 5 % |
-| nonlinearity at 4.5 V (our own row) | 0.501 % FS | ss, -40 C | 0.295 % FS | ss, -40 C | at most 1 % FS |
+| gain_error at 4.5 V (our own row) | -2.144 % | ff, 125 C, passives high | -2.409 % | ff, 125 C, passives high | within 5 % |
+| nonlinearity at 4.5 V (our own row) | 0.508 % FS | ff, 125 C, passives high | 0.299 % FS | ff, 125 C | at most 1 % FS |
+| reset at 4.5 V (our own row) | 0.292 mV | ff, 125 C, passives high | 0.196 mV | ff, 125 C, passives high | at most 1 mV |
+| droop at 4.5 V (our own row) | 0.401 mV | ff, 125 C, passives high | 0.403 mV | ff, 125 C, passives high | at most 2 mV |
+| pedestal at 4.5 V (our own row) | 0.367 mV | ss, -40 C, passives low | 0.250 mV | ss, -40 C, passives low | at most 5 mV |
+| quiescent at 4.5 V (our own row) | 27.1 uA | ss, -40 C, passives low | 27.1 uA | ss, -40 C, passives low | at most 100 uA |
+| settling at 4.5 V (our own row) | 133.8 ns | ff, 125 C, passives high | 123.4 ns | ff, 125 C, passives high | at most 250 ns |
 | recharge at 4.5 V (our own row) | 0.295 mV | ss, 125 C | 0.338 mV | ss, 125 C | at most 1 mV |
 | offset, 3 sigma over 40 samples (stretch) | -8.15 mV | tt | -7.28 mV | tt | within 10 mV |
 | area (stretch) | 10970 um2 | bounding box | 10610 um2 | bounding box | at most 15000 um2 |
