@@ -385,8 +385,9 @@ the notes are wrong.
      - ``signoff run`` of both chips; doc/crossings.md, run R1 of each chip
    * - X4
      - The mismatch rows at 4.5 V are not in CI. Their 40 samples at the typical corner took the
-       reference chip's spec stage from 906 s to 1017 s on two cores (``signoff run`` of the
-       working tree of commit ef38b4d with and without them), which the crossing rows need more.
+       reference chip's spec stage to 1017 s on two cores (``signoff run`` of the working tree of
+       commit 220723b with the crossing rows and them), against 906 s without them in CI of commit
+       ef38b4d. The crossing rows need that time more.
      - low
      - None in CI. The crossings study runs both at tt and 4.5 V: offset -8.30 mV and -7.46 mV at
        3 sigma, largest pedestal 0.448 mV and 0.369 mV.
