@@ -25,7 +25,6 @@ JOBS = 2
 
 # CROSSINGS
 BENCHES = ("static", "settle", "pedestal", "droop", "quiescent", "reset", "recharge")
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_plow", "ff_hot_phigh", "tt_phigh", "tt_plow")
 SUPPLIES = (4.5, 5.0)
 MISMATCH = ("pedestal", "offset")
 SAMPLES = 40
@@ -69,14 +68,30 @@ class Row:
         return f"at least {self.low:g}" if self.high is None else f"at most {self.high:g}"
 
 
-def rows(config=CONFIG):
-    """Every row of a bench that holds at every corner: the locked rows and ours without corners or at."""
-    config = Path(config)
+def _read(config):
+    """The locked file and our configuration that includes it."""
     try:
         own = tomllib.loads(config.read_text())
         locked = tomllib.loads((config.parent / Path(own["include"]).name).read_text())
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise CrossingsError(f"configuration {config}: {error}") from None
+    return locked, own
+
+
+def corners(config=CONFIG):
+    """Every corner of the configuration, the locked ones first, in the order that they are written."""
+    config = Path(config)
+    locked, own = _read(config)
+    try:
+        return tuple(corner["name"] for corner in locked.get("corner", []) + own.get("corner", []))
+    except (KeyError, TypeError):
+        raise CrossingsError(f"configuration {config}: a corner without a name") from None
+
+
+def rows(config=CONFIG):
+    """Every row of a bench that holds at every corner: the locked rows and ours without corners or at."""
+    config = Path(config)
+    locked, own = _read(config)
     found = {}
     for spec in locked.get("spec", []) + own.get("spec", []):
         if "corners" in spec or "at" in spec:
@@ -181,7 +196,7 @@ def _commit():
 
 def plan():
     """The signoff sim runs of the study, by label: benches, corners, supplies and samples."""
-    return {"corners": (BENCHES, CORNERS, SUPPLIES, 0),
+    return {"corners": (BENCHES, corners(), SUPPLIES, 0),
             "mismatch": (MISMATCH, ("tt",), (4.5,), SAMPLES),
             "sweep": (BENCHES, SWEEP_CORNERS, SWEEP, 0)}
 
@@ -304,6 +319,7 @@ def note(records, known=None):
              "the recharge at ss, 125 C as well (the rows NAME_low_supply of signoff/dacea.toml). The other "
              "points at 4.5 V, the mismatch rows at 4.5 V and the sweep run only here.", ""]
     chips = sorted({record["chip"] for record in records}, key=lambda chip: (chip != "ref", chip))
+    order = corners()
     least = least_vbuf(records)
     for chip in chips:
         mine = [record for record in records if record["chip"] == chip]
@@ -313,7 +329,7 @@ def note(records, known=None):
         lines += [f"## Chip {chip}", ""]
         main = [record for record in mine if not record["run"].startswith(("sweep", "mismatch"))]
         columns = sorted({(record["corner"], record["vdd"]) for record in main},
-                         key=lambda key: (CORNERS.index(key[0]) if key[0] in CORNERS else len(CORNERS), key[1]))
+                         key=lambda key: (order.index(key[0]) if key[0] in order else len(order), key[1]))
         names = [name for name in known if any(record["row"] == name for record in mine)
                  and known[name].samples == 0]
         by_key = {(record["row"], record["corner"], record["vdd"]): record for record in main}

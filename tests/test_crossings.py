@@ -101,6 +101,29 @@ def test_missing_files_fail(tmp_path):
         crossings.rows(tmp_path / "config.toml")
 
 
+CORNER = '\n[[corner]]\nname = "{}"\nprocess = "tt"\nvdd = 5.0\ntemp = 27\n'
+
+
+def test_corners_take_the_locked_ones_first_in_written_order(tmp_path):
+    config = configured(tmp_path, LIMITS + CORNER.format("tt") + CORNER.format("ss_cold"),
+                        OWN + CORNER.format("tt_plow"))
+    assert crossings.corners(config) == ("tt", "ss_cold", "tt_plow")
+
+
+@pytest.mark.parametrize("limits, own", [
+    (LIMITS + '\n[[corner]]\nprocess = "tt"\n', OWN),
+    (LIMITS, OWN + '\n[[corner]]\nname = \n'),
+], ids=["nameless", "garbled"])
+def test_corners_of_an_unreadable_configuration_fail(tmp_path, limits, own):
+    with pytest.raises(CrossingsError):
+        crossings.corners(configured(tmp_path, limits, own))
+
+
+def test_corners_without_the_configuration_fail(tmp_path):
+    with pytest.raises(CrossingsError):
+        crossings.corners(tmp_path / "config.toml")
+
+
 def test_rows_of_the_signoff_configuration():
     found = crossings.rows()
     assert list(found) == ["gain_error", "nonlinearity", "reset", "droop", "pedestal", "quiescent", "settling",
@@ -365,7 +388,9 @@ def test_every_row_of_one_run_has_its_low_supply_twin():
 def test_crossing_corners_run_in_ci():
     own = tomllib.loads(crossings.CONFIG.read_text())
     assert [corner["name"] for corner in own["corner"]] == ["ss_cold_plow", "ff_hot_phigh", "tt_phigh", "tt_plow"]
-    assert set(crossings.CORNERS) >= {corner["name"] for corner in own["corner"]}
+    assert crossings.corners() == ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot",
+                                   "ss_cold_plow", "ff_hot_phigh", "tt_phigh", "tt_plow")
+    assert crossings.plan()["corners"][1] == crossings.corners()
     assert not (crossings.CONFIG.parent / "crossings.toml").exists()
 
 
