@@ -82,23 +82,25 @@ def test_row_without_a_limit_fails(tmp_path):
         crossings.rows(configured(tmp_path, limits=limits))
 
 
+@pytest.mark.parametrize("reader", ["rows", "corners"])
 @pytest.mark.parametrize("limits, own", [
     (LIMITS, "include = \"signoff/limits.toml\"\n[[spec]\n"),
     ("[[spec]]\nname = \n", OWN),
     (LIMITS, "[[spec]]\nname = \"recharge\"\nfigure = \"recharge.recharge_mv\"\nmax = 1.0\n"),
 ], ids=["own", "limits", "include"])
-def test_unreadable_configuration_fails(tmp_path, limits, own):
+def test_unreadable_configuration_fails(tmp_path, limits, own, reader):
     with pytest.raises(CrossingsError):
-        crossings.rows(configured(tmp_path, limits, own))
+        getattr(crossings, reader)(configured(tmp_path, limits, own))
 
 
-def test_missing_files_fail(tmp_path):
+@pytest.mark.parametrize("reader", ["rows", "corners"])
+def test_missing_files_fail(tmp_path, reader):
     with pytest.raises(CrossingsError):
-        crossings.rows(tmp_path / "config.toml")
+        getattr(crossings, reader)(tmp_path / "config.toml")
 
     (tmp_path / "config.toml").write_text(OWN)
     with pytest.raises(CrossingsError):
-        crossings.rows(tmp_path / "config.toml")
+        getattr(crossings, reader)(tmp_path / "config.toml")
 
 
 CORNER = '\n[[corner]]\nname = "{}"\nprocess = "tt"\nvdd = 5.0\ntemp = 27\n'
@@ -110,18 +112,9 @@ def test_corners_take_the_locked_ones_first_in_written_order(tmp_path):
     assert crossings.corners(config) == ("tt", "ss_cold", "tt_plow")
 
 
-@pytest.mark.parametrize("limits, own", [
-    (LIMITS + '\n[[corner]]\nprocess = "tt"\n', OWN),
-    (LIMITS, OWN + '\n[[corner]]\nname = \n'),
-], ids=["nameless", "garbled"])
-def test_corners_of_an_unreadable_configuration_fail(tmp_path, limits, own):
-    with pytest.raises(CrossingsError):
-        crossings.corners(configured(tmp_path, limits, own))
-
-
-def test_corners_without_the_configuration_fail(tmp_path):
-    with pytest.raises(CrossingsError):
-        crossings.corners(tmp_path / "config.toml")
+def test_nameless_corner_fails(tmp_path):
+    with pytest.raises(CrossingsError, match="corner without a name"):
+        crossings.corners(configured(tmp_path, LIMITS + '\n[[corner]]\nprocess = "tt"\n'))
 
 
 def test_rows_of_the_signoff_configuration():
