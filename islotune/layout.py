@@ -66,6 +66,8 @@ WIDE = 3.0                    # metal wider than this in both directions keeps W
 WIDE_SPACING = {"m1": 0.28, "m2": 0.28, "m3": 0.4, "m4": 0.4}
 
 VIA_SIZE = {"via1": 0.26, "via2": 0.28, "via3": 0.32}
+M1_HALF = 0.115               # m1 over a row of contacts or a ring
+LI_HALF = 0.085               # li of a tap ring
 
 MIRRORED = (("GA", "GB"), ("VOUTP", "VOUTN"))   # nets of the two branches, drawn as mirror images about x = 0
 
@@ -328,221 +330,251 @@ def peak_currents(chip, table, tables):
     return currents
 
 
-def draw(chip, steps, table, tables=None):
-    """The plan of the block, checked; tables are the device tables, read from the package by default."""
-    tables = tables if tables is not None else device_tables.load()
-    devices = table["devices"]
-    caps = table["caps"]
-    resistor = table["resistors"]["RB"]
-    plan = Plan()
+@dataclass
+class Ring:
+    net: str
+    kind: str                 # tap type, "p" or "n"
+    box: tuple                # centreline (left, bottom, right, top)
 
-    def mos(name, even, odd, **placement):
+
+class Drawing:
+    """The block while its plan is drawn: devices, rows, channels, rings and places, one method to a stage."""
+
+    def __init__(self, chip, table, tables):
+        self.chip = chip
+        self.table = table
+        self.tables = tables
+        self.caps = table["caps"]
+        self.resistor = table["resistors"]["RB"]
+        self.plan = Plan()
+
+    def mos(self, name, even, odd, **placement):
         """A device whose contact columns alternate between two terminals, counted from its outer side."""
-        device = from_table(name, devices[name], **placement)
+        device = from_table(name, self.table["devices"][name], **placement)
         for index in range(device.fingers + 1):
             outer = device.fingers - index if device.exit == "right" else index
             device.columns[index] = even if outer % 2 == 0 else odd
         return device
 
-    # TERMINALS
-    m1p = mos("M1P", ("VIN", "down"), ("VA", "down"), exit="left", gate_row="bottom")
-    inverter_p = mos("MIP", ("DB", "down"), ("VBUF", "ring"), exit="left", gate_row="bottom")
-    m4 = mos("M4", ("VA", "down"), ("GA", "up"), exit="left", gate_row="bottom")
-    m5 = mos("M5", ("VB", "down"), ("GB", "up"), exit="right", gate_row="bottom")
-    m8 = mos("M8", ("VBUF", "ring"), ("VOUTP", "up"), exit="left", gate_row="top")
-    m9 = mos("M9", ("VBUF", "ring"), ("VOUTN", "up"), exit="right", gate_row="top")
-    mb = mos("MB", ("VBUF", "ring"), ("PBIAS", "up"), exit="none", gate_row="top")
-    m1n = mos("M1N", ("VIN", "up"), ("VA", "up"), exit="left", gate_row="top")
-    inverter_n = mos("MIN", ("DB", "up"), ("VSS", "ring"), exit="left", gate_row="top")
-    m2 = mos("M2", ("VA", "up"), ("VSS", "down"), exit="left", gate_row="bottom")
-    m3 = mos("M3", ("VB", "up"), ("VSS", "down"), exit="right", gate_row="bottom")
-    m6 = mos("M6", ("VOUTP", "up"), ("VSS", "up"), exit="left", gate_row="bottom", guard=True, bulk="VOUTP")
-    m7 = mos("M7", ("VOUTN", "up"), ("VSS", "up"), exit="right", gate_row="bottom", guard=True, bulk="VOUTN")
-    gates = {"M1P": "D", "MIP": "D", "M4": "H", "M5": "H", "M8": "PBIAS", "M9": "PBIAS", "MB": "PBIAS",
-             "M1N": "DB", "MIN": "D", "M2": "R", "M3": "R", "M6": "GA", "M7": "GB"}
+    def terminals(self):
+        mos = self.mos
+        self.m1p = mos("M1P", ("VIN", "down"), ("VA", "down"), exit="left", gate_row="bottom")
+        self.inverter_p = mos("MIP", ("DB", "down"), ("VBUF", "ring"), exit="left", gate_row="bottom")
+        self.m4 = mos("M4", ("VA", "down"), ("GA", "up"), exit="left", gate_row="bottom")
+        self.m5 = mos("M5", ("VB", "down"), ("GB", "up"), exit="right", gate_row="bottom")
+        self.m8 = mos("M8", ("VBUF", "ring"), ("VOUTP", "up"), exit="left", gate_row="top")
+        self.m9 = mos("M9", ("VBUF", "ring"), ("VOUTN", "up"), exit="right", gate_row="top")
+        self.mb = mos("MB", ("VBUF", "ring"), ("PBIAS", "up"), exit="none", gate_row="top")
+        self.m1n = mos("M1N", ("VIN", "up"), ("VA", "up"), exit="left", gate_row="top")
+        self.inverter_n = mos("MIN", ("DB", "up"), ("VSS", "ring"), exit="left", gate_row="top")
+        self.m2 = mos("M2", ("VA", "up"), ("VSS", "down"), exit="left", gate_row="bottom")
+        self.m3 = mos("M3", ("VB", "up"), ("VSS", "down"), exit="right", gate_row="bottom")
+        self.m6 = mos("M6", ("VOUTP", "up"), ("VSS", "up"), exit="left", gate_row="bottom", guard=True, bulk="VOUTP")
+        self.m7 = mos("M7", ("VOUTN", "up"), ("VSS", "up"), exit="right", gate_row="bottom", guard=True, bulk="VOUTN")
+        self.followers = [self.m6, self.m7]
+        self.gates = {"M1P": "D", "MIP": "D", "M4": "H", "M5": "H", "M8": "PBIAS", "M9": "PBIAS", "MB": "PBIAS",
+                      "M1N": "DB", "MIN": "D", "M2": "R", "M3": "R", "M6": "GA", "M7": "GB"}
 
-    # ROWS N AND P
-    mb.x = 0.0
-    m8.x = -(mb.half_width + GAP + m8.half_width)
-    m9.x = -m8.x
-    m4.x = m8.x - m8.half_width - EXIT_OUTLINE - GAP - m4.half_width
-    m5.x = -m4.x
-    inverter_p.x = m4.x - m4.half_width - EXIT_OUTLINE - GAP - inverter_p.half_width
-    m1p.x = inverter_p.x - inverter_p.half_width - EXIT_OUTLINE - GAP - m1p.half_width
+    def rows_n_and_p(self):
+        m1p, inverter_p, m4, m5, m8, m9, mb = self.m1p, self.inverter_p, self.m4, self.m5, self.m8, self.m9, self.mb
+        m1n, inverter_n, m2, m3 = self.m1n, self.inverter_n, self.m2, self.m3
+        mb.x = 0.0
+        m8.x = -(mb.half_width + GAP + m8.half_width)
+        m9.x = -m8.x
+        m4.x = m8.x - m8.half_width - EXIT_OUTLINE - GAP - m4.half_width
+        m5.x = -m4.x
+        inverter_p.x = m4.x - m4.half_width - EXIT_OUTLINE - GAP - inverter_p.half_width
+        m1p.x = inverter_p.x - inverter_p.half_width - EXIT_OUTLINE - GAP - m1p.half_width
 
-    # M2 and M3 close row N at both ends, under the VA and VB pins.
-    m2.x = m1p.outline()[0] + EXIT_OUTLINE + m2.half_width
-    m3.x = m5.outline()[1] - EXIT_OUTLINE - m3.half_width
+        # M2 and M3 close row N at both ends, under the VA and VB pins.
+        m2.x = m1p.outline()[0] + EXIT_OUTLINE + m2.half_width
+        m3.x = m5.outline()[1] - EXIT_OUTLINE - m3.half_width
 
-    # M1N and MIN stand clear of M4, whose stubs drop into channel NP; under M8 no stub does.
-    m1n.x = max(m2.outline()[1], m4.x + m4.half_width) + GAP + EXIT_OUTLINE + m1n.half_width
-    inverter_n.x = m1n.x + m1n.half_width + GAP + EXIT_OUTLINE + inverter_n.half_width
-    if inverter_n.x + inverter_n.half_width + GAP > m3.outline()[0]:
-        raise RuntimeError("layout: row N is too short for M2, M1N, MIN and M3 under row P")
-    row_p = [m1p, inverter_p, m4, m8, mb, m9, m5]
-    row_n = [m2, m1n, inverter_n, m3]
+        # M1N and MIN stand clear of M4, whose stubs drop into channel NP; under M8 no stub does.
+        m1n.x = max(m2.outline()[1], m4.x + m4.half_width) + GAP + EXIT_OUTLINE + m1n.half_width
+        inverter_n.x = m1n.x + m1n.half_width + GAP + EXIT_OUTLINE + inverter_n.half_width
+        if inverter_n.x + inverter_n.half_width + GAP > m3.outline()[0]:
+            raise RuntimeError("layout: row N is too short for M2, M1N, MIN and M3 under row P")
+        self.row_p = [m1p, inverter_p, m4, m8, mb, m9, m5]
+        self.row_n = [m2, m1n, inverter_n, m3]
 
-    # ROW F, FOLLOWERS AND HOLD CAPACITORS
-    hold = caps["CHA"]
-    hold_half = hold["w"] / 2 + CAP_BOTTOM_HALF
-    cha_x = -(FEED + hold_half)
-    follower_ring = m6.ring_half
-    block_half = (follower_ring[0] + OUTER_RING + 0.2,
-                  max(follower_ring[1] + OUTER_RING, hold["l"] / 2 + CAP_BOTTOM_GROWTH) + 0.2)
+    def row_f(self):
+        """Followers and hold capacitors."""
+        hold = self.caps["CHA"]
+        hold_half = hold["w"] / 2 + CAP_BOTTOM_HALF
+        self.cha_x = -(FEED + hold_half)
+        self.follower_ring = self.m6.ring_half
+        self.block_half = (self.follower_ring[0] + OUTER_RING + 0.2,
+                           max(self.follower_ring[1] + OUTER_RING, hold["l"] / 2 + CAP_BOTTOM_GROWTH) + 0.2)
 
-    # The VOUTP feedthrough steps left off the stubs that rise from row P to the GA track above it.
-    feed_x = cha_x - hold_half - FEED
-    rising = [device.column(index) for device in row_p for index, (net, direction) in device.columns.items()
-              if net == "GA" and direction == "up"]
-    while any(abs(feed_x - x) < STUB + SPACING["m2"] + 0.1 for x in rising):
-        feed_x -= 0.5
-    m6.x = feed_x - FEED - block_half[0]
-    m7.x = -m6.x
+        # The VOUTP feedthrough steps left off the stubs that rise from row P to the GA track above it.
+        feed_x = self.cha_x - hold_half - FEED
+        rising = [device.column(index) for device in self.row_p for index, (net, direction) in device.columns.items()
+                  if net == "GA" and direction == "up"]
+        while any(abs(feed_x - x) < STUB + SPACING["m2"] + 0.1 for x in rising):
+            feed_x -= 0.5
+        self.feed_x = feed_x
+        self.m6.x = feed_x - FEED - self.block_half[0]
+        self.m7.x = -self.m6.x
 
-    # ROW C, LOADS AND BIAS RESISTOR
-    load = caps["CLP"]
-    load_half = load["w"] / 2 + CAP_BOTTOM_HALF
-    segments = len(resistor["segments"])
-    res_pitch = resistor["w"] + RES_SPACING
-    res_ring = (((segments - 1) * res_pitch + resistor["w"] + RES_RING_X) / 2, resistor["l"] / 2 + RES_RING_Y)
-    clp_x = -(res_ring[0] + 0.2 + GAP + load_half)
+    def row_c(self):
+        """Loads and bias resistor."""
+        resistor = self.resistor
+        load = self.caps["CLP"]
+        load_half = load["w"] / 2 + CAP_BOTTOM_HALF
+        self.segments = len(resistor["segments"])
+        self.res_pitch = resistor["w"] + RES_SPACING
+        self.res_ring = (((self.segments - 1) * self.res_pitch + resistor["w"] + RES_RING_X) / 2,
+                         resistor["l"] / 2 + RES_RING_Y)
+        self.clp_x = -(self.res_ring[0] + 0.2 + GAP + load_half)
 
-    # CURRENTS OF THE WIDE NETS
-    currents = peak_currents(chip, table, tables)
-    widths = {net: wide_track(current) for net, (current, _) in currents.items()}
+    def currents(self):
+        """Peak currents of the wide nets, and the widths of their tracks."""
+        self.peaks = peak_currents(self.chip, self.table, self.tables)
+        self.widths = {net: wide_track(current) for net, (current, _) in self.peaks.items()}
 
-    # HEIGHTS
-    # The VSS trunk under row N takes the reset current from M2 to M3, which would otherwise cross the ring.
-    channel_r = Channel([["R"], ["VSS"]], {"VSS": widths["VSS"]})
-    top = channel_r.place(-TRACK / 2)
-    r_track = channel_r.y["R"]
-    ring_n_bottom = top + CHANNEL_MARGIN
-    half_n = max(device.half_height for device in row_n)
-    y_n = ring_n_bottom + RING_MARGIN + half_n
-    for device in row_n:
-        device.y = y_n
-    ring_n_top = y_n + half_n + RING_MARGIN
-    channel_np = Channel([["VA", "VB"], ["VIN"], ["DB"], ["D"], ["H"]],
-                         {net: widths[net] for net in ("VA", "VB", "VIN")})
-    top = channel_np.place(ring_n_top + CHANNEL_MARGIN)
-    ring_p_bottom = top + CHANNEL_MARGIN + 0.5
-    half_p = max(device.half_height for device in row_p)
-    y_p = ring_p_bottom + RING_MARGIN + half_p
-    for device in row_p:
-        device.y = y_p
-    ring_p_top = y_p + half_p + RING_MARGIN
-    channel_pf = Channel([["PBIAS"], ["VOUTP", "VOUTN"], ["GA", "GB"]], {})
-    top = channel_pf.place(ring_p_top + CHANNEL_MARGIN + 0.5)
-    y_f = top + CHANNEL_MARGIN + block_half[1]
-    m6.y = m7.y = y_f
-    channel_fc = Channel([["PBIAS"], ["VOUTP", "VOUTN"], ["VSS"]], {})
-    top = channel_fc.place(y_f + block_half[1] + CHANNEL_MARGIN)
-    row_c = top + CHANNEL_MARGIN
-    y_load = row_c + load["l"] / 2 + CAP_BOTTOM_GROWTH
-    y_res = row_c + 0.3 + res_ring[1]
+    def heights(self):
+        widths = self.widths
+        row_n, row_p = self.row_n, self.row_p
 
-    # DEVICES
-    for device in row_n + row_p + [m6, m7]:
-        extra = {"guard": 1, "viagt": 100} if device.guard else {"guard": 0}
-        if device.name in SWITCHES:
-            extra["diffcov"] = contact_cover(device.finger)
-        plan.devices.append({"name": device.name, "kind": "mos", "x": snap(device.x), "y": snap(device.y),
-                             "orient": "0", "extra": extra})
-    cap_places = {"CHA": (cha_x, y_f, "0"), "CHB": (-cha_x, y_f, "h"),
-                  "CLP": (clp_x, y_load, "0"), "CLN": (-clp_x, y_load, "h")}
-    for name, (x, y, orient) in cap_places.items():
-        plan.devices.append({"name": name, "kind": "cap", "x": snap(x), "y": snap(y), "orient": orient,
-                             "extra": {}})
-    plan.devices.append({"name": "RB", "kind": "res", "x": 0.0, "y": snap(y_res), "orient": "0",
-                         "extra": {"guard": 1, "hv_guard": 1, "viagt": 100, "viagb": 100}})
+        # The VSS trunk under row N takes the reset current from M2 to M3, which would otherwise cross the ring.
+        self.channel_r = Channel([["R"], ["VSS"]], {"VSS": widths["VSS"]})
+        top = self.channel_r.place(-TRACK / 2)
+        self.r_track = self.channel_r.y["R"]
+        ring_n_bottom = top + CHANNEL_MARGIN
+        half_n = max(device.half_height for device in row_n)
+        y_n = ring_n_bottom + RING_MARGIN + half_n
+        for device in row_n:
+            device.y = y_n
+        ring_n_top = y_n + half_n + RING_MARGIN
+        self.channel_np = Channel([["VA", "VB"], ["VIN"], ["DB"], ["D"], ["H"]],
+                                  {net: widths[net] for net in ("VA", "VB", "VIN")})
+        top = self.channel_np.place(ring_n_top + CHANNEL_MARGIN)
+        ring_p_bottom = top + CHANNEL_MARGIN + 0.5
+        half_p = max(device.half_height for device in row_p)
+        y_p = ring_p_bottom + RING_MARGIN + half_p
+        for device in row_p:
+            device.y = y_p
+        ring_p_top = y_p + half_p + RING_MARGIN
+        self.channel_pf = Channel([["PBIAS"], ["VOUTP", "VOUTN"], ["GA", "GB"]], {})
+        top = self.channel_pf.place(ring_p_top + CHANNEL_MARGIN + 0.5)
+        self.y_f = top + CHANNEL_MARGIN + self.block_half[1]
+        self.m6.y = self.m7.y = self.y_f
+        self.channel_fc = Channel([["PBIAS"], ["VOUTP", "VOUTN"], ["VSS"]], {})
+        top = self.channel_fc.place(self.y_f + self.block_half[1] + CHANNEL_MARGIN)
+        row_c_bottom = top + CHANNEL_MARGIN
+        self.y_load = row_c_bottom + self.caps["CLP"]["l"] / 2 + CAP_BOTTOM_GROWTH
+        self.y_res = row_c_bottom + 0.3 + self.res_ring[1]
+        self.ring_heights = {"N": (ring_n_bottom, ring_n_top), "P": (ring_p_bottom, ring_p_top)}
 
-    # RINGS
-    def outline_box(row):
+        # Channels beside each row
+        self.channel_below = {}
+        self.channel_above = {}
+        for device in row_n:
+            self.channel_above[device.name] = self.channel_np
+        for device in row_p:
+            self.channel_below[device.name] = self.channel_np
+            self.channel_above[device.name] = self.channel_pf
+        self.channel_below["M6"] = self.channel_below["M7"] = self.channel_pf
+        self.channel_above["M6"] = self.channel_above["M7"] = self.channel_fc
+        self.channel_below["M2"] = self.channel_below["M3"] = self.channel_r
+
+    def devices(self):
+        plan = self.plan
+        for device in self.row_n + self.row_p + self.followers:
+            extra = {"guard": 1, "viagt": 100} if device.guard else {"guard": 0}
+            if device.name in SWITCHES:
+                extra["diffcov"] = contact_cover(device.finger)
+            plan.devices.append({"name": device.name, "kind": "mos", "x": snap(device.x), "y": snap(device.y),
+                                 "orient": "0", "extra": extra})
+        self.cap_places = {"CHA": (self.cha_x, self.y_f, "0"), "CHB": (-self.cha_x, self.y_f, "h"),
+                           "CLP": (self.clp_x, self.y_load, "0"), "CLN": (-self.clp_x, self.y_load, "h")}
+        for name, (x, y, orient) in self.cap_places.items():
+            plan.devices.append({"name": name, "kind": "cap", "x": snap(x), "y": snap(y), "orient": orient,
+                                 "extra": {}})
+        plan.devices.append({"name": "RB", "kind": "res", "x": 0.0, "y": snap(self.y_res), "orient": "0",
+                             "extra": {"guard": 1, "hv_guard": 1, "viagt": 100, "viagb": 100}})
+
+    def outline_box(self, row):
         left = min(device.outline()[0] for device in row) - RING_MARGIN
         right = max(device.outline()[1] for device in row) + RING_MARGIN
         return left, right
 
-    n_left, n_right = outline_box(row_n)
-    p_left, p_right = outline_box(row_p)
-    ring_boxes = [("VSS", "p", (n_left, ring_n_bottom, n_right, ring_n_top)),
-                  ("VBUF", "n", (p_left, ring_p_bottom, p_right, ring_p_top))]
-    for device in (m6, m7):
-        half = (follower_ring[0] + OUTER_RING, follower_ring[1] + OUTER_RING)
-        ring_boxes.append(("VSS", "p",
-                           (device.x - half[0], device.y - half[1], device.x + half[0], device.y + half[1])))
-    for net, kind, ring in ring_boxes:
-        tap_ring(plan, net, kind, *ring)
-    ring_n = ring_boxes[0][2]
-    ring_p = ring_boxes[1][2]
-    outer = {"M6": ring_boxes[2][2], "M7": ring_boxes[3][2]}
+    def tap_rings(self):
+        n_left, n_right = self.outline_box(self.row_n)
+        p_left, p_right = self.outline_box(self.row_p)
+        n_bottom, n_top = self.ring_heights["N"]
+        p_bottom, p_top = self.ring_heights["P"]
+        self.rings = {"N": Ring("VSS", "p", (n_left, n_bottom, n_right, n_top)),
+                      "P": Ring("VBUF", "n", (p_left, p_bottom, p_right, p_top))}
+        for device in self.followers:
+            half = (self.follower_ring[0] + OUTER_RING, self.follower_ring[1] + OUTER_RING)
+            self.rings[device.name] = Ring("VSS", "p", (device.x - half[0], device.y - half[1],
+                                                        device.x + half[0], device.y + half[1]))
+        for ring in self.rings.values():
+            tap_ring(self.plan, ring.net, ring.kind, *ring.box)
 
-    # DEVICE METAL
-    for device in row_n + row_p + [m6, m7]:
-        gate = gates[device.name]
-        for index in range(device.fingers + 1):
-            net = device.columns[index][0]
-            x = device.column(index)
-            plan.rect("m1", net, x - 0.115, device.y - device.finger / 2, x + 0.115, device.y + device.finger / 2,
-                      draw=False)
-        for row in ("top", "bottom"):
-            for index in range(device.fingers):
-                x = device.finger_x(index)
-                half = device.length / 2 - 0.02
-                plan.rect("m1", gate, x - half, device.gate_y(row) - 0.115, x + half, device.gate_y(row) + 0.115,
-                          draw=False)
-        if device.guard:
-            ring_x, ring_y = device.ring_half
-            plan.rect("m1", device.bulk, device.x - ring_x + 0.085, device.y + ring_y - 0.115,
-                      device.x + ring_x - 0.085, device.y + ring_y + 0.115, draw=False)
+    def guard_side(self, net, x, half, y):
+        """The m1 over the mcon row that the kit draws along one side of a guard ring, for the spacing check.
 
-    # GATE STRAPS
-    for device in row_n + row_p + [m6, m7]:
-        gate = gates[device.name]
-        y = device.gate_y()
-        half = device.length / 2 - 0.02
-        left = device.finger_x(0) - half
-        right = device.finger_x(device.fingers - 1) + half
-        if device.exit != "none":
-            left = min(left, device.exit_x() - 0.18)
-            right = max(right, device.exit_x() + 0.18)
-        plan.rect("m1", gate, left, y - 0.115, right, y + 0.115)
+        The kit starts the row half a cut inside each corner of the centreline box.
+        """
+        self.plan.rect("m1", net, x - half + 0.085, y - M1_HALF, x + half - 0.085, y + M1_HALF, draw=False)
 
-    # CHANNEL STUBS
-    def column_via(device, index, direction):
+    def device_metal(self):
+        plan = self.plan
+        for device in self.row_n + self.row_p + self.followers:
+            gate = self.gates[device.name]
+            for index in range(device.fingers + 1):
+                net = device.columns[index][0]
+                x = device.column(index)
+                plan.rect("m1", net, x - M1_HALF, device.y - device.finger / 2, x + M1_HALF,
+                          device.y + device.finger / 2, draw=False)
+            for row in ("top", "bottom"):
+                for index in range(device.fingers):
+                    x = device.finger_x(index)
+                    half = device.length / 2 - 0.02
+                    plan.rect("m1", gate, x - half, device.gate_y(row) - M1_HALF, x + half,
+                              device.gate_y(row) + M1_HALF, draw=False)
+            if device.guard:
+                ring_x, ring_y = device.ring_half
+                self.guard_side(device.bulk, device.x, ring_x, device.y + ring_y)
+
+    def gate_straps(self):
+        for device in self.row_n + self.row_p + self.followers:
+            gate = self.gates[device.name]
+            y = device.gate_y()
+            half = device.length / 2 - 0.02
+            left = device.finger_x(0) - half
+            right = device.finger_x(device.fingers - 1) + half
+            if device.exit != "none":
+                left = min(left, device.exit_x() - 0.18)
+                right = max(right, device.exit_x() + 0.18)
+            self.plan.rect("m1", gate, left, y - M1_HALF, right, y + M1_HALF)
+
+    def column_via(self, device, index, direction):
         x = device.column(index)
         end = device.column_end(direction)
         y = end - 0.13 if direction == "up" else end + 0.13
-        plan.via("via1", device.columns[index][0], x, y)
+        self.plan.via("via1", device.columns[index][0], x, y)
         return x, y
 
-    def to_track(net, x, y, channel):
-        plan.stub(net, x, y, channel.y[net])
-        land(net, x, channel)
+    def to_track(self, net, x, y, channel):
+        self.plan.stub(net, x, y, channel.y[net])
+        self.land(net, x, channel)
 
-    def land(net, x, channel):
+    def land(self, net, x, channel):
         channel.touch(net, x)
         channel.landings.setdefault(net, []).append(x)
 
-    channel_below = {}
-    channel_above = {}
-    for device in row_n:
-        channel_above[device.name] = channel_np
-    for device in row_p:
-        channel_below[device.name] = channel_np
-        channel_above[device.name] = channel_pf
-    channel_below["M6"] = channel_below["M7"] = channel_pf
-    channel_above["M6"] = channel_above["M7"] = channel_fc
-    channel_below["M2"] = channel_below["M3"] = channel_r
-
-    # DRAIN AND SOURCE BUSES
-    # Via1 runs along every column of the switches, and M2 and M3 join their columns of one net in an
-    # m2 plate that reaches over the whole width of its track, on which a via2 array lands.
-    def strap(device, index):
+    def strap(self, device, index):
+        """Via1 along a whole column of a switch."""
         x = device.column(index)
-        plan.via_box("via1", device.columns[index][0], x - STRAP / 2, device.y - device.finger / 2,
-                     x + STRAP / 2, device.y + device.finger / 2)
+        self.plan.via_box("via1", device.columns[index][0], x - STRAP / 2, device.y - device.finger / 2,
+                          x + STRAP / 2, device.y + device.finger / 2)
 
-    def bus(device, net, channel):
+    def bus(self, device, net, channel):
+        plan = self.plan
         xs = [device.column(index) for index, (name, _) in device.columns.items() if name == net]
         middle = (min(xs) + max(xs)) / 2
         half_span = max((max(xs) - min(xs) + STRAP) / 2, VIA_SIZE["via2"] / 2 + 0.05)
@@ -559,72 +591,81 @@ def draw(chip, steps, table, tables=None):
         channel.buses.setdefault(net, []).append((left, right))
         return left, right
 
-    buses = {}
-    for device in (m2, m3):
-        for net, direction in sorted(set(device.columns.values())):
-            channel = channel_above[device.name] if direction == "up" else channel_below[device.name]
-            buses[(device.name, net)] = bus(device, net, channel)
-    for left, right in (buses[("M2", "VSS")], buses[("M3", "VSS")]):
-        plan.via_box("via1", "VSS", left, ring_n[1] - 0.13, right, ring_n[1] + 0.13)
+    def drain_and_source_buses(self):
+        # M2 and M3 join their columns of one net in an m2 plate that reaches over the whole width of its
+        # track, on which a via2 array lands.
+        self.buses = {}
+        for device in (self.m2, self.m3):
+            for net, direction in sorted(set(device.columns.values())):
+                channel = self.channel_above[device.name] if direction == "up" else self.channel_below[device.name]
+                self.buses[(device.name, net)] = self.bus(device, net, channel)
+        ring_bottom = self.rings["N"].box[1]
+        for left, right in (self.buses[("M2", "VSS")], self.buses[("M3", "VSS")]):
+            self.plan.via_box("via1", "VSS", left, ring_bottom - 0.13, right, ring_bottom + 0.13)
 
-    ring_rows = {**{device.name: ring_n for device in row_n}, **{device.name: ring_p for device in row_p}}
-    for device in row_n + row_p + [m6, m7]:
-        for index, (net, direction) in device.columns.items():
-            if device.name in SWITCHES:
-                strap(device, index)
-            if (device.name, net) in buses:
+    def channel_stubs(self):
+        plan = self.plan
+        row_rings = {**{device.name: "N" for device in self.row_n}, **{device.name: "P" for device in self.row_p}}
+        for device in self.row_n + self.row_p + self.followers:
+            for index, (net, direction) in device.columns.items():
+                if device.name in SWITCHES:
+                    self.strap(device, index)
+                if (device.name, net) in self.buses:
+                    continue
+                if device.name in SWITCHES:
+                    x = device.column(index)
+                    y = device.column_end(direction) + (-0.13 if direction == "up" else 0.13)
+                else:
+                    x, y = self.column_via(device, index, direction)
+                if direction == "ring":
+                    ring_y = self.rings[row_rings[device.name]].box[1]
+                    plan.stub(net, x, y, ring_y)
+                    plan.via("via1", net, x, ring_y)
+                elif direction == "up":
+                    self.to_track(net, x, y, self.channel_above[device.name])
+                else:
+                    self.to_track(net, x, y, self.channel_below[device.name])
+            gate = self.gates[device.name]
+            if device.exit == "none":
                 continue
-            if device.name in SWITCHES:
+            x, y = device.exit_x(), device.gate_y()
+            plan.via("via1", gate, x, y)
+            if gate == "R":
+                plan.stub(gate, x, y, self.r_track)
+                plan.via("via2", gate, x, self.r_track)
+            elif device.gate_row == "top":
+                self.to_track(gate, x, y, self.channel_above[device.name])
+            else:
+                self.to_track(gate, x, y, self.channel_below[device.name])
+
+    def diode_of_mb(self):
+        mb = self.mb
+        for index, (net, direction) in mb.columns.items():
+            if net == "PBIAS":
+                self.plan.via("via1", net, mb.column(index), mb.gate_y())
+
+    def follower_rings(self):
+        for device in self.followers:
+            ring_top = device.y + device.ring_half[1]
+            for index, (net, direction) in device.columns.items():
                 x = device.column(index)
-                y = device.column_end(direction) + (-0.13 if direction == "up" else 0.13)
-            else:
-                x, y = column_via(device, index, direction)
-            if direction == "ring":
-                ring_y = ring_rows[device.name][1]
-                plan.stub(net, x, y, ring_y)
-                plan.via("via1", net, x, ring_y)
-            elif direction == "up":
-                to_track(net, x, y, channel_above[device.name])
-            else:
-                to_track(net, x, y, channel_below[device.name])
-        gate = gates[device.name]
-        if device.exit == "none":
-            continue
-        x, y = device.exit_x(), device.gate_y()
-        plan.via("via1", gate, x, y)
-        if gate == "R":
-            plan.stub(gate, x, y, r_track)
-            plan.via("via2", gate, x, r_track)
-        elif device.gate_row == "top":
-            to_track(gate, x, y, channel_above[device.name])
-        else:
-            to_track(gate, x, y, channel_below[device.name])
+                if net == "VSS":
+                    self.plan.via("via1", net, x, self.rings[device.name].box[3])
+                else:
+                    self.plan.via("via1", net, x, ring_top)
 
-    # DIODE OF MB
-    for index, (net, direction) in mb.columns.items():
-        if net == "PBIAS":
-            plan.via("via1", net, mb.column(index), mb.gate_y())
+    def feedthroughs(self):
+        """Feedthroughs across row F."""
+        for net, x in (("VOUTP", self.feed_x), ("VOUTN", -self.feed_x), ("PBIAS", 0.0)):
+            self.plan.stub(net, x, self.channel_pf.y[net], self.channel_fc.y[net])
+            self.land(net, x, self.channel_pf)
+            self.land(net, x, self.channel_fc)
 
-    # FOLLOWER RINGS
-    for device in (m6, m7):
-        ring_top = device.y + device.ring_half[1]
-        for index, (net, direction) in device.columns.items():
-            x = device.column(index)
-            if net == "VSS":
-                plan.via("via1", net, x, outer[device.name][3])
-            else:
-                plan.via("via1", net, x, ring_top)
-
-    # FEEDTHROUGHS ACROSS ROW F
-    for net, x in (("VOUTP", feed_x), ("VOUTN", -feed_x), ("PBIAS", 0.0)):
-        plan.stub(net, x, channel_pf.y[net], channel_fc.y[net])
-        land(net, x, channel_pf)
-        land(net, x, channel_fc)
-
-    def capacitor(name, net, sign, channel):
+    def capacitor(self, name, net, sign, channel):
         """Draw a MIM and drop its top plate on m4 to the net's track in channel; return its place and size."""
-        x, y, _ = cap_places[name]
-        w, l = caps[name]["w"], caps[name]["l"]
+        plan = self.plan
+        x, y, _ = self.cap_places[name]
+        w, l = self.caps[name]["w"], self.caps[name]["l"]
         plate_x = x - sign * CAP_SHIFT
         cap_shapes(plan, net, x, y, w, l, sign)
         target = channel.y[net]
@@ -633,137 +674,180 @@ def draw(chip, steps, table, tables=None):
         channel.touch(net, plate_x)
         return x, y, w, l
 
-    # HOLD CAPACITORS
-    for name, net, sign in (("CHA", "GA", 1), ("CHB", "GB", -1)):
-        x, y, w, l = capacitor(name, net, sign, channel_pf)
-        strip = sorted(x + sign * offset for offset in (w / 2 + CAP_STRIP[0], w / 2 + CAP_STRIP[1]))
-        vss = channel_fc.y["VSS"]
-        plan.rect("m4", "VSS", strip[0], y + l / 2, strip[1], vss + 0.2)
-        plan.via("via3", "VSS", (strip[0] + strip[1]) / 2, vss)
-        channel_fc.touch("VSS", (strip[0] + strip[1]) / 2)
+    def hold_capacitors(self):
+        channel_fc = self.channel_fc
+        for name, net, sign in (("CHA", "GA", 1), ("CHB", "GB", -1)):
+            x, y, w, l = self.capacitor(name, net, sign, self.channel_pf)
+            strip = sorted(x + sign * offset for offset in (w / 2 + CAP_STRIP[0], w / 2 + CAP_STRIP[1]))
+            vss = channel_fc.y["VSS"]
+            self.plan.rect("m4", "VSS", strip[0], y + l / 2, strip[1], vss + 0.2)
+            self.plan.via("via3", "VSS", (strip[0] + strip[1]) / 2, vss)
+            channel_fc.touch("VSS", (strip[0] + strip[1]) / 2)
 
-    # LOAD CAPACITORS
-    for name, net, sign in (("CLP", "VOUTP", 1), ("CLN", "VOUTN", -1)):
-        x, y, w, l = capacitor(name, net, sign, channel_fc)
-        vss = channel_fc.y["VSS"]
-        half = w / 2 + CAP_BOTTOM_HALF
-        plan.rect("m3", "VSS", x - half, vss, x + half, y - l / 2 - CAP_BOTTOM_GROWTH + 0.1)
-        channel_fc.touch("VSS", x - half)
-        channel_fc.touch("VSS", x + half)
+    def load_capacitors(self):
+        channel_fc = self.channel_fc
+        for name, net, sign in (("CLP", "VOUTP", 1), ("CLN", "VOUTN", -1)):
+            x, y, w, l = self.capacitor(name, net, sign, channel_fc)
+            vss = channel_fc.y["VSS"]
+            half = w / 2 + CAP_BOTTOM_HALF
+            self.plan.rect("m3", "VSS", x - half, vss, x + half, y - l / 2 - CAP_BOTTOM_GROWTH + 0.1)
+            channel_fc.touch("VSS", x - half)
+            channel_fc.touch("VSS", x + half)
 
-    # BIAS RESISTOR
-    pad_x = [(index - (segments - 1) / 2) * res_pitch for index in range(segments)]
-    pad_half = resistor["w"] / 2 - 0.05
-
-    def pad(index, end):
+    def pad(self, index, end):
         low, high = RES_PAD
         if end == "top":
-            return y_res + resistor["l"] / 2 + low, y_res + resistor["l"] / 2 + high
-        return y_res - resistor["l"] / 2 - high, y_res - resistor["l"] / 2 - low
+            return self.y_res + self.resistor["l"] / 2 + low, self.y_res + self.resistor["l"] / 2 + high
+        return self.y_res - self.resistor["l"] / 2 - high, self.y_res - self.resistor["l"] / 2 - low
 
-    nets = ["PBIAS"] + [segment["b"] for segment in resistor["segments"]]
-    for index in range(segments):
-        for end in ("top", "bottom"):
+    def bias_resistor(self):
+        plan, resistor, pad = self.plan, self.resistor, self.pad
+        segments, res_ring, y_res = self.segments, self.res_ring, self.y_res
+        pad_x = [(index - (segments - 1) / 2) * self.res_pitch for index in range(segments)]
+        pad_half = resistor["w"] / 2 - 0.05
+
+        nets = ["PBIAS"] + [segment["b"] for segment in resistor["segments"]]
+        for index in range(segments):
+            for end in ("top", "bottom"):
+                low, high = pad(index, end)
+                net = nets[index] if end == "bottom" else nets[index + 1]
+                if index % 2 == 1:
+                    net = nets[index + 1] if end == "bottom" else nets[index]
+                plan.rect("m1", net, pad_x[index] - pad_half, low, pad_x[index] + pad_half, high, draw=False)
+        for index in range(segments - 1):
+            end = "top" if index % 2 == 0 else "bottom"
             low, high = pad(index, end)
-            net = nets[index] if end == "bottom" else nets[index + 1]
-            if index % 2 == 1:
-                net = nets[index + 1] if end == "bottom" else nets[index]
-            plan.rect("m1", net, pad_x[index] - pad_half, low, pad_x[index] + pad_half, high, draw=False)
-    for index in range(segments - 1):
-        end = "top" if index % 2 == 0 else "bottom"
-        low, high = pad(index, end)
-        middle = (low + high) / 2
-        plan.rect("m1", nets[index + 1], pad_x[index], middle - 0.15, pad_x[index + 1], middle + 0.15)
-    free_end = "top" if (segments - 1) % 2 == 0 else "bottom"
-    low, high = pad(segments - 1, free_end)
-    ring_y = y_res + (res_ring[1] if free_end == "top" else -res_ring[1])
-    plan.rect("m1", "VSS", pad_x[-1] - pad_half, min(low, ring_y), pad_x[-1] + pad_half, max(high, ring_y))
-    for y in (y_res - res_ring[1], y_res + res_ring[1]):
-        plan.rect("m1", "VSS", -res_ring[0] + 0.085, y - 0.115, res_ring[0] - 0.085, y + 0.115, draw=False)
-    low, high = pad(0, "bottom")
-    plan.via("via1", "PBIAS", pad_x[0], low + 0.2)
-    to_track("PBIAS", pad_x[0], low + 0.2, channel_fc)
-    ring_bottom = y_res - res_ring[1]
-    for x in (-res_ring[0] + 0.25, res_ring[0] - 0.25):
-        plan.via("via1", "VSS", x, ring_bottom)
-        to_track("VSS", x, ring_bottom, channel_fc)
+            middle = (low + high) / 2
+            plan.rect("m1", nets[index + 1], pad_x[index], middle - 0.15, pad_x[index + 1], middle + 0.15)
+        free_end = "top" if (segments - 1) % 2 == 0 else "bottom"
+        low, high = pad(segments - 1, free_end)
+        ring_y = y_res + (res_ring[1] if free_end == "top" else -res_ring[1])
+        plan.rect("m1", "VSS", pad_x[-1] - pad_half, min(low, ring_y), pad_x[-1] + pad_half, max(high, ring_y))
+        for y in (y_res - res_ring[1], y_res + res_ring[1]):
+            self.guard_side("VSS", 0.0, res_ring[0], y)
+        low, high = pad(0, "bottom")
+        plan.via("via1", "PBIAS", pad_x[0], low + 0.2)
+        self.to_track("PBIAS", pad_x[0], low + 0.2, self.channel_fc)
+        ring_bottom = y_res - res_ring[1]
+        for x in (-res_ring[0] + 0.25, res_ring[0] - 0.25):
+            plan.via("via1", "VSS", x, ring_bottom)
+            self.to_track("VSS", x, ring_bottom, self.channel_fc)
 
-    # VSS SPINE
-    spine_x = min(ring_n[0], ring_p[0] - 0.5, outer["M6"][0]) - SPINE
-    ring_n_middle = (ring_n[1] + ring_n[3]) / 2
-    plan.rect("m2", "VSS", spine_x - STUB / 2, ring_n_middle - STUB / 2, ring_n[0], ring_n_middle + STUB / 2)
-    plan.via("via1", "VSS", ring_n[0], ring_n_middle)
-    to_track("VSS", spine_x, ring_n_middle, channel_fc)
-    to_track("VSS", spine_x, ring_n_middle, channel_r)
+    def vss_spine(self):
+        ring_n = self.rings["N"].box
+        self.spine_x = min(ring_n[0], self.rings["P"].box[0] - 0.5, self.rings["M6"].box[0]) - SPINE
+        self.ring_n_middle = (ring_n[1] + ring_n[3]) / 2
+        spine_x, middle = self.spine_x, self.ring_n_middle
+        self.plan.rect("m2", "VSS", spine_x - STUB / 2, middle - STUB / 2, ring_n[0], middle + STUB / 2)
+        self.plan.via("via1", "VSS", ring_n[0], middle)
+        self.to_track("VSS", spine_x, middle, self.channel_fc)
+        self.to_track("VSS", spine_x, middle, self.channel_r)
 
-    # PIN REACH
-    left_edge = spine_x - PIN_REACH
-    for net in ("VIN", "D", "H"):
-        channel_np.touch(net, left_edge)
+    def pin_reach(self):
+        self.left_edge = self.spine_x - PIN_REACH
+        for net in ("VIN", "D", "H"):
+            self.channel_np.touch(net, self.left_edge)
 
-    # LANDINGS
-    # Stubs of one net that land close together share one via2 and an m2 bridge, since two
-    # via2 there would break the via spacing. The via2 takes the outer stub, so that the two branches
-    # stay mirrored.
-    for channel in (channel_r, channel_np, channel_pf, channel_fc):
-        for net, xs in channel.landings.items():
-            y = channel.y[net]
-            xs = sorted(set(xs))
+    def landings(self):
+        # Stubs of one net that land close together share one via2 and an m2 bridge, since two
+        # via2 there would break the via spacing. The via2 takes the outer stub, so that the two branches
+        # stay mirrored.
+        plan = self.plan
+        for channel in (self.channel_r, self.channel_np, self.channel_pf, self.channel_fc):
+            for net, xs in channel.landings.items():
+                y = channel.y[net]
+                xs = sorted(set(xs))
 
-            # A stub that lands on a bus or beside it is bridged to it on m2 and takes its via2.
-            for left, right in channel.buses.get(net, []):
-                near = [x for x in xs if left - BRIDGE < x < right + BRIDGE]
-                if near:
-                    plan.rect("m2", net, min(near + [left + STUB / 2]) - STUB / 2, y - 0.2,
-                              max(near + [right - STUB / 2]) + STUB / 2, y + 0.2)
-                xs = [x for x in xs if x not in near]
-            if not xs:
-                continue
-            cluster = [xs[0]]
-            for x in xs[1:] + [None]:
-                if x is not None and x - cluster[-1] < BRIDGE:
-                    cluster.append(x)
+                # A stub that lands on a bus or beside it is bridged to it on m2 and takes its via2.
+                for left, right in channel.buses.get(net, []):
+                    near = [x for x in xs if left - BRIDGE < x < right + BRIDGE]
+                    if near:
+                        plan.rect("m2", net, min(near + [left + STUB / 2]) - STUB / 2, y - 0.2,
+                                  max(near + [right - STUB / 2]) + STUB / 2, y + 0.2)
+                    xs = [x for x in xs if x not in near]
+                if not xs:
                     continue
-                plan.via("via2", net, max(cluster, key=abs), y)
-                if len(cluster) > 1:
-                    plan.rect("m2", net, cluster[0] - STUB / 2, y - 0.2, cluster[-1] + STUB / 2, y + 0.2)
-                cluster = [x]
+                cluster = [xs[0]]
+                for x in xs[1:] + [None]:
+                    if x is not None and x - cluster[-1] < BRIDGE:
+                        cluster.append(x)
+                        continue
+                    plan.via("via2", net, max(cluster, key=abs), y)
+                    if len(cluster) > 1:
+                        plan.rect("m2", net, cluster[0] - STUB / 2, y - 0.2, cluster[-1] + STUB / 2, y + 0.2)
+                    cluster = [x]
 
-    # TRACKS
-    track_shapes(plan, channel_r, stacked=("VSS",))
-    track_shapes(plan, channel_np, stacked=("VA", "VB", "VIN"))
-    track_shapes(plan, channel_pf)
-    track_shapes(plan, channel_fc)
-    r_reach = (m2.exit_x(), m3.exit_x())
-    plan.rect("m3", "R", r_reach[0] - 0.2, r_track - TRACK / 2, r_reach[1] + 0.2, r_track + TRACK / 2)
+    def tracks(self):
+        plan, r_track = self.plan, self.r_track
+        track_shapes(plan, self.channel_r, stacked=("VSS",))
+        track_shapes(plan, self.channel_np, stacked=("VA", "VB", "VIN"))
+        track_shapes(plan, self.channel_pf)
+        track_shapes(plan, self.channel_fc)
+        self.r_reach = (self.m2.exit_x(), self.m3.exit_x())
+        plan.rect("m3", "R", self.r_reach[0] - 0.2, r_track - TRACK / 2, self.r_reach[1] + 0.2, r_track + TRACK / 2)
 
-    # LABELS
-    for net in ("VIN", "D", "H"):
-        y, half = channel_np.y[net], channel_np.width(net) / 2
-        plan.label(net, "m3", left_edge, y - half, left_edge + 0.6, y + half)
-    for name, net in (("M2", "VA"), ("M3", "VB")):
-        middle = sum(buses[(name, net)]) / 2
-        y, half = channel_np.y[net], channel_np.width(net) / 2
-        plan.label(net, "m3", middle - 0.3, y - half, middle + 0.3, y + half)
-    plan.label("R", "m3", r_reach[0] - 0.2, r_track - TRACK / 2, r_reach[0] + 0.4, r_track + TRACK / 2)
-    plan.label("VSS", "m2", spine_x - STUB / 2, ring_n_middle, spine_x + STUB / 2, ring_n_middle + 0.6)
-    plan.label("VBUF", "m1", ring_p[0] - 0.115, ring_p[1] + 0.5, ring_p[0] + 0.115, ring_p[1] + 1.1)
-    for net in ("VOUTP", "VOUTN"):
-        low, high = channel_fc.reach[net]
-        y = channel_fc.y[net]
-        x = low if net == "VOUTP" else high - 0.6
-        plan.label(net, "m3", x, y - TRACK / 2, x + 0.6, y + TRACK / 2)
+    def labels(self):
+        plan, channel_np, channel_fc = self.plan, self.channel_np, self.channel_fc
+        left_edge, r_reach, r_track = self.left_edge, self.r_reach, self.r_track
+        spine_x, ring_n_middle, ring_p = self.spine_x, self.ring_n_middle, self.rings["P"].box
+        for net in ("VIN", "D", "H"):
+            y, half = channel_np.y[net], channel_np.width(net) / 2
+            plan.label(net, "m3", left_edge, y - half, left_edge + 0.6, y + half)
+        for name, net in (("M2", "VA"), ("M3", "VB")):
+            middle = sum(self.buses[(name, net)]) / 2
+            y, half = channel_np.y[net], channel_np.width(net) / 2
+            plan.label(net, "m3", middle - 0.3, y - half, middle + 0.3, y + half)
+        plan.label("R", "m3", r_reach[0] - 0.2, r_track - TRACK / 2, r_reach[0] + 0.4, r_track + TRACK / 2)
+        plan.label("VSS", "m2", spine_x - STUB / 2, ring_n_middle, spine_x + STUB / 2, ring_n_middle + 0.6)
+        plan.label("VBUF", "m1", ring_p[0] - M1_HALF, ring_p[1] + 0.5, ring_p[0] + M1_HALF, ring_p[1] + 1.1)
+        for net in ("VOUTP", "VOUTN"):
+            low, high = channel_fc.reach[net]
+            y = channel_fc.y[net]
+            x = low if net == "VOUTP" else high - 0.6
+            plan.label(net, "m3", x, y - TRACK / 2, x + 0.6, y + TRACK / 2)
 
-    # REPORT
-    plan.tracks = {net: {"current_ma": round(current, 2), "corner": corner, "width": widths[net],
-                         "layers": ["m3", "m4"]} for net, (current, corner) in currents.items()}
-    places = {device.name: (snap(device.x), snap(device.y)) for device in (m4, m5, m6, m7)}
-    places.update({name: (snap(x), snap(y)) for name, (x, y, _) in cap_places.items()})
-    plan.pairs = {f"{first}/{second}": (places[first], places[second])
-                  for first, second in (("M4", "M5"), ("M6", "M7"), ("CHA", "CHB"), ("CLP", "CLN"))}
-    plan.buses = {f"{name} {net}": (snap(left), snap(right)) for (name, net), (left, right) in buses.items()}
-    plan.unmirrored = {f"{first}/{second}": len(unmirrored(plan, first, second)) for first, second in MIRRORED}
+    def report(self):
+        plan = self.plan
+        plan.tracks = {net: {"current_ma": round(current, 2), "corner": corner, "width": self.widths[net],
+                             "layers": ["m3", "m4"]} for net, (current, corner) in self.peaks.items()}
+        places = {device.name: (snap(device.x), snap(device.y)) for device in (self.m4, self.m5, self.m6, self.m7)}
+        places.update({name: (snap(x), snap(y)) for name, (x, y, _) in self.cap_places.items()})
+        plan.pairs = {f"{first}/{second}": (places[first], places[second])
+                      for first, second in (("M4", "M5"), ("M6", "M7"), ("CHA", "CHB"), ("CLP", "CLN"))}
+        plan.buses = {f"{name} {net}": (snap(left), snap(right)) for (name, net), (left, right) in self.buses.items()}
+        plan.unmirrored = {f"{first}/{second}": len(unmirrored(plan, first, second)) for first, second in MIRRORED}
 
+
+def draw(chip, steps, table, tables=None):
+    """The plan of the block, checked; tables are the device tables, read from the package by default."""
+    tables = tables if tables is not None else device_tables.load()
+    drawing = Drawing(chip, table, tables)
+    drawing.terminals()
+    drawing.rows_n_and_p()
+    drawing.row_f()
+    drawing.row_c()
+    drawing.currents()
+    drawing.heights()
+    drawing.devices()
+    drawing.tap_rings()
+    drawing.device_metal()
+    drawing.gate_straps()
+    drawing.drain_and_source_buses()
+    drawing.channel_stubs()
+    drawing.diode_of_mb()
+    drawing.follower_rings()
+    drawing.feedthroughs()
+    drawing.hold_capacitors()
+    drawing.load_capacitors()
+    drawing.bias_resistor()
+    drawing.vss_spine()
+    drawing.pin_reach()
+    drawing.landings()
+    drawing.tracks()
+    drawing.labels()
+    drawing.report()
+
+    plan = drawing.plan
     plan.check()
     return plan
 
@@ -785,14 +869,14 @@ def tap_ring(plan, net, kind, x1, y1, x2, y2):
         plan.paint.append({"layer": "nwell", "box": box(x1 - reach, y1 - reach, x2 + reach, y2 + reach)})
     for ax, ay, bx, by in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
         if ay == by:
-            contact_box = box(ax + 0.3, ay - 0.085, bx - 0.3, ay + 0.085)
+            contact_box = box(ax + 0.3, ay - CONTACT / 2, bx - 0.3, ay + CONTACT / 2)
         else:
-            contact_box = box(ax - 0.085, ay + 0.3, ax + 0.085, by - 0.3)
+            contact_box = box(ax - CONTACT / 2, ay + 0.3, ax + CONTACT / 2, by - 0.3)
         plan.paint.append({"layer": tap, "box": box(ax - TAP / 2, ay - TAP / 2, bx + TAP / 2, by + TAP / 2)})
-        plan.paint.append({"layer": "li", "box": box(ax - 0.085, ay - 0.085, bx + 0.085, by + 0.085)})
+        plan.paint.append({"layer": "li", "box": box(ax - LI_HALF, ay - LI_HALF, bx + LI_HALF, by + LI_HALF)})
         plan.paint.append({"layer": contact, "box": contact_box})
         plan.vias.append({"kind": "mcon", "box": contact_box})
-        plan.rect("m1", net, ax - 0.115, ay - 0.115, bx + 0.115, by + 0.115)
+        plan.rect("m1", net, ax - M1_HALF, ay - M1_HALF, bx + M1_HALF, by + M1_HALF)
 
 
 def cap_shapes(plan, net, x, y, w, l, sign):
