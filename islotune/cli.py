@@ -58,11 +58,12 @@ def _stage(chip, staging, with_layout):
         return
     top = render.top_name(chip)
     (staging / f"{top}.spice").write_text(render.netlist(chip, steps, table))
+    (staging / f"{top}.sym").write_text(render.symbol(chip, steps, table))
     benches = staging / "benches"
     benches.mkdir()
     for name in render.BENCHES:
         (benches / f"{name}.sp").write_text(render.bench(name, chip, steps, table))
-    _progress(f"netlist and {len(render.BENCHES)} benches rendered")
+    _progress(f"netlist, symbol and {len(render.BENCHES)} benches rendered")
     if with_layout:
         from islotune import layout
         started = time.monotonic()

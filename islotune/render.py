@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from islotune import equations
+from islotune import equations, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -55,7 +55,8 @@ def top_name(chip):
 
 
 def context(chip, steps, table):
-    return {"chip": chip, "top": top_name(chip), "steps": _wrap(steps),
+    return {"chip": chip, "top": top_name(chip), "ports": ports.PORTS, "bench_nets": ports.BENCH_NETS,
+            "steps": _wrap(steps),
             "d": _wrap(table["devices"]), "c": _wrap(table["caps"]), "r": _wrap(table["resistors"])}
 
 
@@ -150,3 +151,60 @@ def _schedule(pulses, stop, pulse_width):
     coarse = stop / TSTOP_SHARE
     points = sum((segment["end"] - segment["start"]) / (STEP if segment["fine"] else coarse) for segment in segments)
     return {"segments": segments, "end": stop, "coarse_step": coarse, "points": round(points)}
+
+
+# SYMBOL GEOMETRY, xschem units
+SIDE_PITCH = 20           # between the pins on the left and on the right
+END_PITCH = 40            # between the pins at the top and at the bottom, whose labels sit side by side
+PIN_STUB = 20
+BOX_MARGIN = 30           # from a side's outer pins to the box corners
+BOX_HALF_WIDTH = 100
+LABEL_INSET = 5
+GRID = 10
+# Outward unit step of each side. xschem's y axis points down, so the top pins have the least y.
+OUTWARD = {"left": (-1, 0), "right": (1, 0), "top": (0, -1), "bottom": (0, 1)}
+PIN_DIRECTIONS = {"input": "in", "output": "out"}   # supplies, ground and the divider pins are inout
+
+
+def _spread(count, pitch):
+    """Offsets of count pins, pitch apart and centred on 0."""
+    return [pitch * index - pitch * (count - 1) // 2 for index in range(count)]
+
+
+def _on_grid(value):
+    return -(-value // GRID) * GRID
+
+
+def symbol_geometry(port_table=ports.PORTS):
+    """Box and pins of the xschem symbol, the pins in port order and numbered from 1."""
+    sides = {side: [port for port in port_table if port.side == side] for side in OUTWARD}
+    rows = max(len(sides["left"]), len(sides["right"]))
+    columns = max(len(sides["top"]), len(sides["bottom"]))
+    half_height = _on_grid(SIDE_PITCH * (rows - 1) // 2 + BOX_MARGIN)
+    half_width = max(BOX_HALF_WIDTH, _on_grid(END_PITCH * (columns - 1) // 2 + BOX_MARGIN))
+
+    placed = {}
+    for side, (step_x, step_y) in OUTWARD.items():
+        pitch = SIDE_PITCH if step_x else END_PITCH
+        for port, offset in zip(sides[side], _spread(len(sides[side]), pitch)):
+            edge_x, edge_y = (step_x * half_width, offset) if step_x else (offset, step_y * half_height)
+            placed[port.name] = {
+                "name": port.name, "dir": PIN_DIRECTIONS.get(port.direction, "inout"),
+                "x": edge_x + step_x * PIN_STUB, "y": edge_y + step_y * PIN_STUB,
+                "stub": (min(edge_x, edge_x + step_x * PIN_STUB), min(edge_y, edge_y + step_y * PIN_STUB),
+                         max(edge_x, edge_x + step_x * PIN_STUB), max(edge_y, edge_y + step_y * PIN_STUB)),
+                "label_x": edge_x - step_x * LABEL_INSET, "label_y": edge_y - 2 * step_y * LABEL_INSET,
+                "flip": int(step_x > 0), "align": "vcenter=true" if step_x else "hcenter=true vcenter=true"}
+    pins = [{**placed[port.name], "number": number} for number, port in enumerate(port_table, 1)]
+    return {"half_width": half_width, "half_height": half_height, "pins": pins}
+
+
+def symbol(chip, steps, table):
+    """The xschem symbol of the block, its pins numbered in the subcircuit's port order.
+
+    The symbol's spice_sym_def includes the netlist beside it, because xschem would otherwise look
+    for a schematic of the same name and, finding none, write an empty .subckt into the testbench.
+    """
+    values = context(chip, steps, table)
+    values["shape"] = symbol_geometry()
+    return environment().get_template("dacea.sym.j2").render(values)

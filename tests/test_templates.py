@@ -30,7 +30,7 @@ def _render_all(chip, monkeypatch):
         keep_trailing_newline=True, cache_size=0))
     steps = sizing.size(chip)
     table = sizing.device_table(chip, steps)
-    texts = {"netlist": render.netlist(chip, steps, table),
+    texts = {"netlist": render.netlist(chip, steps, table), "symbol": render.symbol(chip, steps, table),
              "magic": render.magic_script(chip, steps, table, layout.compute(chip, steps, table))}
     for name in render.BENCHES:
         texts[name] = render.bench(name, chip, steps, table)

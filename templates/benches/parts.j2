@@ -19,7 +19,7 @@ PWL(0 0{% for pulse in pulses %} {{ ns(pulse[rise]) }} 0 {{ ns(pulse[rise] + t.e
 
 * BLOCK AND DIVIDER
 .param actuator={{ pf(actuator) }}
-xdut VBUF VIN 0 R D H VA VB VOUTP VOUTN {{ top }}
+xdut {{ bench_nets|join(' ') }} {{ top }}
 cs VA VB {{ pf(chip.cs) }}
 cact VB 0 {actuator}
 

@@ -39,6 +39,23 @@ The chip file's vbuf must equal the sign-off supply, which is the vdd of every `
 
 A chip file that fails its checks stops the command with one line that names the key, and nothing is written to `build/`. A sizing step that cannot be met stops with the step and its numbers. In both cases an earlier build of that chip stays as it was, because every build is made in a staging folder and swapped in only when it is whole.
 
+## Ports and views
+
+The block has ten ports. Their names and order are those of the subcircuit, the benches' instance, the layout's labels, and the xschem symbol, which are all rendered from the table in `islotune/ports.py`. The controls swing between VSS and VBUF.
+
+| Port | Direction | Domain | Level | Function |
+|---|---|---|---|---|
+| VBUF | supply | VBUF | vbuf of the chip file (5.0 V) | follower supply, control inverter and bias branch |
+| VIN | supply | VIN | vin of the chip file (3.3 V) | actuation voltage, the top level of the divider |
+| VSS | ground | VSS | 0 V | substrate and return |
+| R | input | VBUF | 0 or VBUF | Reset, M2 and M3 pull VA and VB to VSS while it is high |
+| D | input | VBUF | 0 or VBUF | Disconnect, M1 opens VIN from VA while it is high |
+| H | input | VBUF | 0 or VBUF | Hold, M4 and M5 open and the follower gates hold while it is high |
+| VA | inout | VIN | 0 to VIN | top plate of C_S |
+| VB | inout | VIN | 0 to VIN | bottom plate of C_S and top plate of the actuator |
+| VOUTP | output | VBUF | VA + V_SG of M6 | follower of VA |
+| VOUTN | output | VBUF | VB + V_SG of M7 | follower of VB |
+
 ## Layout of the repository
 
 | Path | Contents |
