@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= 2
 
-.PHONY: all build netlist size tables envelope test signoff mc crossings check clean
+.PHONY: all build netlist size tables envelope views test signoff mc crossings check clean
 
 all: build
 
@@ -22,6 +22,11 @@ netlist:
 
 build:
 	$(PYTHON) -m islotune build chips/$(CHIP).toml
+
+# the chip's netlist, symbol and LEF abstract, committed; sign-off's rebuilt check compares them with a new build
+views: build
+	mkdir -p views
+	cp build/$(CHIP)/dacea_$(CHIP).spice build/$(CHIP)/dacea_$(CHIP).sym build/$(CHIP)/dacea_$(CHIP).lef views/
 
 test:
 	$(PYTHON) -m pytest -q

@@ -2,10 +2,10 @@ Design review
 =============
 
 We keep one row for each case that a review found, whether the plan's first round, its second round,
-the review of the R/D/H generator plan or the review of the signed-off reference block. A case is
-closed only by the test or run named in its row. Severity is high where a defective block could
-sign off, medium where a figure is read or reported wrongly or a check can crash, and low where only
-the notes are wrong.
+the review of the R/D/H generator plan, the review of the signed-off reference block or the work
+on the views. A case is closed only by the test or run named in its row. Severity is high where a
+defective block could sign off, medium where a figure is read or reported wrongly or a check can
+crash, and low where only the notes are wrong.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ the notes are wrong.
      - Slow transistors at -40 C with VBUF = 4.5 V: the followers lose their current sources. On the
        extracted reference block of commit 81b1431 VOUTP sat 33 to 38 mV under VBUF with M8 in triode,
        and the gain error read -18.9% (passives high) and -27.0% (passives low), the nonlinearity
-       3.33% and 3.76% FS. V_IN + |V_GS| of the 2 um follower was 3.3 + 1.16 to 1.20 V.
+       3.33% and 3.76% FS. V_IN + V_SG of the 2 um follower was 3.3 + 1.16 to 1.20 V.
      - high
      - Step 6 tries every follower length and takes the least gate area that leaves M8 three times
        its V_dsat at 0.9 vbuf at every corner, so the followers are 199.8/0.5 at 4.48 uA. The step
@@ -423,3 +423,34 @@ the notes are wrong.
        chips' ``signoff run``.
      - ``.ci/run`` of commits 91a1dd0 and ef38b4d (doc/sizing.md); tests/test_benches.py holds a
        bench to the integration method and the solver, so that no tolerance is loosened
+   * - V1
+     - The port list was written in four places (signoff/dacea.toml, islotune/layout.py, the netlist
+       template and the benches' instance), so a port added or moved in one of them would give a
+       symbol or LEF of another order than the netlist, which no locked row reads.
+     - medium
+     - One port table (islotune/ports.py) renders the subcircuit line, the benches' instance, the
+       order of the layout's labels (and so of the LEF pins), the symbol and the README's table.
+       The build stops where the LEF's pins, their direction or their use differ from it.
+     - tests/test_ports.py (sign-off configuration, netlist, benches, README); tests/test_layout.py
+       (LEF pins, a swapped and a shortened list); tests/test_symbol.py (xschem netlist of a
+       testbench, and a symbol with VA and VB swapped)
+   * - V2
+     - A subcircuit symbol without a schematic of its own makes xschem write an empty ``.subckt``
+       of the block into the testbench's netlist, which clashes with the block's netlist when a chip
+       team includes it.
+     - low
+     - The symbol's spice_sym_def includes the netlist of the same name from the symbol's folder,
+       so the netlist is committed in views/ beside the symbol and the LEF.
+     - tests/test_symbol.py, which keeps the netlist out of the testbench's folder so that the pin
+       order comes from the symbol alone; ``rebuilt`` in ``signoff run``
+   * - V3
+     - Six of the ten LEF pins reach no edge of the block (VBUF, VSS, VA, VB, VOUTP, VOUTN), and
+       VBUF lies on met1 and met2 only, on the p-row ring, so a router must reach it from above
+       through the gaps that the met3 and met4 obstructions leave. Found by reading the pin
+       rectangles of views/dacea_ref.lef against its SIZE.
+     - low
+     - None in the views work. VSS, VA, VB, VOUTP and VOUTN have met4 in their pins, which a met5
+       route reaches with one via. VBUF keeps its met1 and met2 pin until a met3 strap is drawn
+       for it, which the assembly of the next release needs, because it joins VBUF to more blocks.
+     - signoff's ``lef`` check passes (pins on their own nets, every metal under PIN or OBS); pin
+       access is not judged there or by a test of ours

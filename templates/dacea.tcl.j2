@@ -37,13 +37,17 @@ sky130::{{ via.kind }}_draw
 
 # PORTS
 {%- for label in plan.labels %}
+{%- set port = ports|selectattr("name", "equalto", label.net)|first %}
 box values {% for value in label.box %}{{ value }}um {% endfor %}
 label {{ label.net }} c {{ label.layer }}
 port make
+port class {{ port.magic_class }}
+port use {{ port.lef_use|lower }}
 {%- endfor %}
 
 select top cell
 gds write {{ top }}.gds
+lef write {{ top }}.lef
 } problem]} {
     puts stderr "{{ top }}: $problem"
 }

@@ -41,7 +41,7 @@ A chip file that fails its checks stops the command with one line that names the
 
 ## Ports and views
 
-The block has ten ports. Their names and order are those of the subcircuit, the benches' instance, the layout's labels, and the xschem symbol, which are all rendered from the table in `islotune/ports.py`. The controls swing between VSS and VBUF.
+The block has ten ports. Their names and order are those of the subcircuit, the benches' instance, the layout's labels, the xschem symbol and the LEF abstract, which are all rendered from the table in `islotune/ports.py`. The controls swing between VSS and VBUF.
 
 | Port | Direction | Domain | Level | Function |
 |---|---|---|---|---|
@@ -56,6 +56,8 @@ The block has ten ports. Their names and order are those of the subcircuit, the 
 | VOUTP | output | VBUF | VA + V_SG of M6 | follower of VA |
 | VOUTN | output | VBUF | VB + V_SG of M7 | follower of VB |
 
+`islotune build` writes the netlist (`dacea_NAME.spice`), the symbol (`dacea_NAME.sym`, with the inputs and the divider pins on the left, the outputs on the right, the supplies at the top and VSS at the bottom) and the LEF abstract (`dacea_NAME.lef`) into `build/NAME/`. Magic writes the LEF from the drawn layout as a CLASS BLOCK macro, with each pin on its own metal and every other metal under OBS, and the build stops where its pins are not those of the table, in order, with their direction and use. The symbol includes the netlist of the same name from its own folder, so that xschem writes no empty subcircuit for it. `make views CHIP=NAME` copies the three views into `views/`, where they are committed for each chip, and sign-off fails where a committed view differs from the one just built.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -63,6 +65,7 @@ The block has ten ports. Their names and order are those of the subcircuit, the 
 | `islotune/` | chip file checks, equations (1) and (2), device tables, sizing steps, rendering, layout, bench post scripts, command line |
 | `templates/` | the block netlist, the Magic script and the benches, as Jinja2 templates |
 | `chips/` | chip parameter files (`ref.toml` is the reference chip, `cs47.toml` the second chip of 47 pF with a 1 to 2 pF actuator) |
+| `views/` | the generated netlist, xschem symbol and LEF abstract of each chip's block |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
 | `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`), the generated crossings study (`crossings.md`, from `crossings.csv`, with `crossings_vbuf.png`) and the design review table (`design_review.rst`) |
