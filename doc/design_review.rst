@@ -454,3 +454,13 @@ crash, and low where only the notes are wrong.
        for it, which the assembly of the next release needs, because it joins VBUF to more blocks.
      - signoff's ``lef`` check passes (pins on their own nets, every metal under PIN or OBS); pin
        access is not judged there or by a test of ours
+   * - V4
+     - The build's own LEF check stopped the va_vb_short fault's build, because Magic merges the
+       shorted VA and VB into one pin, and signoff counts a fault whose build fails as no catch
+       (``.ci/run`` of commit f114f06, the reference chip's faults check).
+     - medium
+     - ``islotune build --no-extraction``, which the fault's build uses for a layout that is meant
+       to fail LVS, writes such a LEF with a note instead of stopping, so that lvs judges the
+       layout. Every other build still stops on it.
+     - tests/test_layout.py, a LEF without VB noted under --no-extraction and refused otherwise;
+       the faults check of ``signoff run``, va_vb_short caught by lvs

@@ -49,7 +49,7 @@ def _sizing_record(chip, steps, table):
             "devices": table}
 
 
-def _stage(chip, staging, with_layout):
+def _stage(chip, staging, with_layout, with_extraction=True):
     steps = sizing.size(chip)
     table = sizing.device_table(chip, steps)
     _print_steps(steps)
@@ -68,7 +68,7 @@ def _stage(chip, staging, with_layout):
         from islotune import layout
         started = time.monotonic()
         _progress("Magic draws the layout")
-        layout.build(chip, steps, table, staging)
+        layout.build(chip, steps, table, staging, lef_must_match=with_extraction)
         _progress(f"layout written in {time.monotonic() - started:.0f} s")
 
 
@@ -87,7 +87,7 @@ def run(chip_path, with_layout, with_extraction=True):
         shutil.rmtree(staging)
     staging.mkdir(parents=True)
     try:
-        _stage(chip, staging, with_layout)
+        _stage(chip, staging, with_layout, with_extraction)
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
         raise
@@ -117,7 +117,8 @@ def main(argv=None):
     parser.add_argument("chip", help="chip parameter file, such as chips/ref.toml")
     parser.add_argument("--no-layout", action="store_true", help="build: netlist and benches only")
     parser.add_argument("--no-extraction", action="store_true",
-                        help="build: leave out signoff extract and the C_P report, as for a layout that fails LVS")
+                        help="build: leave out signoff extract and the C_P report, and write a LEF of other pins "
+                             "with a note rather than stop, as for a layout that fails LVS")
     args = parser.parse_args(argv)
     with_layout = None if args.command == "size" else not args.no_layout
     try:

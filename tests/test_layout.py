@@ -113,6 +113,16 @@ def test_build_raises_on_a_lef_of_other_pins(reference, tmp_path, monkeypatch):
         layout.build(*reference, tmp_path)
 
 
+def test_build_for_a_layout_that_fails_lvs_notes_a_lef_of_other_pins(reference, tmp_path, monkeypatch, capsys):
+    lef = tmp_path / "written.lef"
+    lef.write_text(abstract([port for port in ports.PORTS if port.name != "VB"]))
+    monkeypatch.setenv("PATH", fake_magic(tmp_path, f": > dacea_ref.gds; {shutil.which('cp')} {lef} dacea_ref.lef"))
+    monkeypatch.setattr(layout.rings, "require", lambda gds: [])
+    layout.build(*reference, tmp_path, lef_must_match=False)
+    assert "dacea_ref.lef has the pins" in capsys.readouterr().out
+    assert (tmp_path / "dacea_ref.lef").read_text().startswith("# dacea_ref, generated")
+
+
 def test_build_raises_when_magic_fails(reference, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_magic(tmp_path, "echo broken; exit 3"))
     with pytest.raises(RuntimeError, match="exited with 3"):
