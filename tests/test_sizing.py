@@ -655,7 +655,7 @@ def test_missing_device_tables_stop_the_build(tmp_path, monkeypatch, capsys):
 def test_failed_extraction_puts_the_earlier_build_back(tmp_path, monkeypatch, capsys):
     from islotune import layout, parasitics
 
-    def no_layout(chip, steps, table, folder):
+    def no_layout(chip, steps, table, folder, lef_must_match=True):
         (folder / f"dacea_{chip.name}.gds").write_text("new layout\n")
 
     def failing(chip, folder, root=None):
