@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= 2
 
-.PHONY: all build netlist size tables envelope views test signoff mc crossings check clean
+.PHONY: all build netlist size tables envelope views test signoff mc crossings datasheet check clean model model-check
 
 all: build
 
@@ -42,10 +42,28 @@ mc: build
 crossings: build
 	$(PYTHON) -m islotune.crossings $(CHIP) --jobs $(JOBS)
 
+# doc/datasheet_CHIP.md and its transfer plot from the chip's sign-off run and build, with --run, --build or
+# --commit in DATASHEET_OPTIONS
+datasheet:
+	$(PYTHON) -m islotune datasheet chips/$(CHIP).toml $(DATASHEET_OPTIONS)
+
+# the behavioural model's .model cards, one for each corner, fitted against a complete sign-off run
+RUN ?= build/signoff/dacea-$(CHIP)
+CORES ?=
+MODEL_CORNERS ?=
+MODEL_JOBS = $(if $(CORES),--cores $(CORES),--jobs $(JOBS))
+
+model:
+	$(PYTHON) -m islotune.model parameters chips/$(CHIP).toml --run $(RUN) $(MODEL_JOBS)
+
+# the model against the extracted block over an actuator staircase, into doc/model.md; CI runs it without the note
+model-check:
+	$(PYTHON) -m islotune.model check chips/$(CHIP).toml $(if $(MODEL_CORNERS),--corners $(MODEL_CORNERS)) $(MODEL_JOBS)
+
 # THE PROJECT'S TEST COMMAND
-# Every chip of CHIPS is built, pytest runs once, and then signoff runs whole for each chip. A failed
-# chip does not stop the next one, and check fails at the end if any stage failed. Each stage prints
-# its time, so that CI's budget can be read per stage.
+# Every chip of CHIPS is built, pytest runs once, the behavioural model is held to each extracted block,
+# and then signoff runs whole for each chip. A failed chip does not stop the next one, and check fails at
+# the end if any stage failed. Each stage prints its time, so that CI's budget can be read per stage.
 check:
 	@status=0; \
 	for chip in $(CHIPS); do \
@@ -54,6 +72,10 @@ check:
 	done; \
 	start=$$(date +%s); $(PYTHON) -m pytest -q || status=1; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; \
+	for chip in $(CHIPS); do \
+	    start=$$(date +%s); $(PYTHON) -m islotune.model check chips/$$chip.toml --no-note --jobs $(JOBS) || status=1; \
+	    echo "stage model check $$chip: $$(( $$(date +%s) - start )) s"; \
+	done; \
 	echo "open items in signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'; \
 	for chip in $(CHIPS); do \
 	    start=$$(date +%s); $(SIGNOFF) run signoff/dacea.toml -D variant=$$chip || status=1; \

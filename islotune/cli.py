@@ -1,4 +1,4 @@
-"""Command line: islotune size | build CHIP.toml."""
+"""Command line: islotune size | build | datasheet CHIP.toml."""
 
 import argparse
 import json
@@ -111,15 +111,43 @@ def run(chip_path, with_layout, with_extraction=True):
     _progress(f"build/{chip.name} written")
 
 
+def _datasheet(args):
+    from islotune import datasheet
+    options = [f"--{name} {value}" for name, value in (("run", args.run), ("build", args.build),
+                                                       ("commit", args.commit), ("out", args.out)) if value]
+    invocation = " ".join(["python3 -m islotune datasheet", args.chip] + options)
+    try:
+        written = datasheet.write(args.chip, run=args.run, build=args.build, commit=args.commit, out=args.out,
+                                  invocation=invocation)
+    except datasheet.DatasheetError as error:
+        print(f"islotune: {args.chip}: {error}", file=sys.stderr)
+        return 5
+    for path in written:
+        _progress(f"{path} written")
+    if len(written) == 1:
+        _progress("matplotlib is not installed, so the datasheet has no plot (pip install -e '.[plot]')")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="islotune")
-    parser.add_argument("command", choices=["size", "build"])
+    parser.add_argument("command", choices=["size", "build", "datasheet"])
     parser.add_argument("chip", help="chip parameter file, such as chips/ref.toml")
     parser.add_argument("--no-layout", action="store_true", help="build: netlist and benches only")
     parser.add_argument("--no-extraction", action="store_true",
                         help="build: leave out signoff extract and the C_P report, and write a LEF of other pins "
                              "with a note rather than stop, as for a layout that fails LVS")
+    parser.add_argument("--run", help="datasheet: sign-off run folder (default build/signoff/dacea-NAME)")
+    parser.add_argument("--build", help="datasheet: the chip's build folder with sizing.json (default build/NAME)")
+    parser.add_argument("--commit", help="datasheet: the commit that made the run (default HEAD of a clean tree)")
+    parser.add_argument("--out", help="datasheet: markdown file (default doc/datasheet_NAME.md), the plot beside it")
     args = parser.parse_args(argv)
+    if args.command == "datasheet":
+        try:
+            return _datasheet(args)
+        except chipfile.ChipError as error:
+            print(f"islotune: {args.chip}: {error}", file=sys.stderr)
+            return 2
     with_layout = None if args.command == "size" else not args.no_layout
     try:
         run(args.chip, with_layout, not args.no_extraction)

@@ -4,7 +4,7 @@ import jinja2
 import pytest
 
 from islotune import chip as chipfile
-from islotune import layout, render, sizing
+from islotune import layout, model, render, sizing
 
 CHIP_FILES = sorted((render.ROOT / "chips").glob("*.toml"))
 STATEMENT = re.compile(r"{%-?(.*?)-?%}", re.DOTALL)
@@ -34,6 +34,7 @@ def _render_all(chip, monkeypatch):
              "magic": render.magic_script(chip, steps, table, layout.compute(chip, steps, table))}
     for name in render.BENCHES:
         texts[name] = render.bench(name, chip, steps, table)
+    texts.update({f"model_{name}": text for name, text in model.texts(chip, steps, table).items()})
     return texts, loaded
 
 

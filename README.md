@@ -14,7 +14,7 @@ Pass the tests (this is the project's test command, which CI runs through `.ci/r
 
 ## Tools
 
-The machine's own tools are used where they lie: ngspice 45, Magic 8.3 with the kit's device generators, netgen, KLayout and `signoff`, with the sky130A kit in `$PDK_ROOT`. `signoff` is a tool that this project needs. It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, fault, chip and view that is not built or not met yet, with its reason.
+The machine's own tools are used where they lie: ngspice 45, Magic 8.3 with the kit's device generators, netgen, KLayout, OpenVAF (for the behavioural model), xschem (for the symbol test) and `signoff`, with the sky130A kit in `$PDK_ROOT`. `signoff` is a tool that this project needs. It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, fault, chip and view that is not built or not met yet, with its reason.
 
 The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the guard-ring check and pytest for the tests. Every one of them is served by PyPI, so none is replaced.
 
@@ -30,6 +30,9 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     make mc CHIP=ref                            # pedestal and offset over 300 mismatch samples, outside CI
     make crossings CHIP=ref JOBS=4              # every bench at the crossings of corner, passives and VBUF, outside CI
     python3 -m islotune.crossings --note        # doc/crossings.md and its plot again from doc/crossings.csv
+    make datasheet CHIP=ref                     # doc/datasheet_ref.md and its transfer plot from the chip's sign-off run
+    make model CHIP=ref RUN=FOLDER              # models/dacea_ref.model, the behavioural model's cards, fitted to a sign-off run
+    make model-check CHIP=ref                   # the model against the extracted block over an actuator staircase, into doc/model.md
 
 `make crossings` runs every bench of one chip through `signoff sim` at each corner of signoff/dacea.toml, the four crossing corners included, at VBUF = 4.5 V and 5.0 V, then the mismatch rows at tt and 4.5 V, and a VBUF sweep from 3.9 to 4.4 V at ss and -40 C with the passives high and low. It prints each run's lines as they come, keeps each chip's figures in doc/crossings.csv, and writes doc/crossings.md and a plot of the gain error and nonlinearity against VBUF, for which matplotlib must be installed (`pip install -e ".[plot]"`). A run cut off part way is resumed, because a run whose folder holds the values of the same command is read again. With JOBS=4 for each chip and both chips at once on eight cores, the study of commit 032630d took 42 minutes for each chip. CI runs every row at the crossing corners, and again at 4.5 V at ss, -40 C and ff, 125 C with the passives at both extremes (the rows NAME_low_supply of signoff/dacea.toml).
 
@@ -58,6 +61,8 @@ The block has ten ports. Their names and order are those of the subcircuit, the 
 
 `islotune build` writes the netlist (`dacea_NAME.spice`), the symbol (`dacea_NAME.sym`, with the inputs and the divider pins on the left, the outputs on the right, the supplies at the top and VSS at the bottom) and the LEF abstract (`dacea_NAME.lef`) into `build/NAME/`. Magic writes the LEF from the drawn layout as a CLASS BLOCK macro, with each pin on its own metal and every other metal under OBS, and the build stops where its pins are not those of the table, in order, with their direction and use. The symbol includes the netlist of the same name from its own folder, so that xschem writes no empty subcircuit for it. `make views CHIP=NAME` copies the three views into `views/`, where they are committed for each chip, and sign-off fails where a committed view differs from the one just built.
 
+The behavioural view, `models/dacea_divider.va`, has the same ports. OpenVAF compiles it and ngspice loads it as OSDI, with one `.model` card for each sign-off corner in `models/dacea_NAME.model`, fitted to the rows of a sign-off run. `make check` holds it to each chip's extracted block over a staircase of six actuator values at tt and at ff and 125 C, within 1% of full scale at every sampling instant and 20% on every settling time, and doc/model.md records the figures. The datasheet of each chip, `doc/datasheet_NAME.md`, is generated from a whole sign-off run, and names its commit and run.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -66,6 +71,7 @@ The block has ten ports. Their names and order are those of the subcircuit, the 
 | `templates/` | the block netlist, the Magic script and the benches, as Jinja2 templates |
 | `chips/` | chip parameter files (`ref.toml` is the reference chip, `cs47.toml` the second chip of 47 pF with a 1 to 2 pF actuator) |
 | `views/` | the generated netlist, xschem symbol and LEF abstract of each chip's block |
+| `models/` | the behavioural Verilog-A view and its generated parameter cards for each chip |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
-| `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`), the generated crossings study (`crossings.md`, from `crossings.csv`, with `crossings_vbuf.png`) and the design review table (`design_review.rst`) |
+| `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`), the generated crossings study (`crossings.md`, from `crossings.csv`, with `crossings_vbuf.png`), the generated datasheets (`datasheet_NAME.md` with `datasheet_NAME_transfer.png`), the generated record of the model check (`model.md`) and the design review table (`design_review.rst`) |
