@@ -464,3 +464,14 @@ crash, and low where only the notes are wrong.
        layout. Every other build still stops on it.
      - tests/test_layout.py, a LEF without VB noted under --no-extraction and refused otherwise;
        the faults check of ``signoff run``, va_vb_short caught by lvs
+   * - V5
+     - In the behavioural model, once i_droop is not zero, a held output falls as if 1 pS drained
+       its hold node to VSS, which the Verilog-A does not write. In the model's droop bench at ff
+       and -40 C the output falls by 0.68 mV over the 20 us, less 0.21 mV for each pA of i_droop,
+       and not at all with i_droop at 0. The cause was not found. A separate run showed that it is
+       not gmin on the OSDI nodes.
+     - low
+     - The droop fit runs the model's own droop bench and corrects i_droop once by what it shows,
+       so every card gives its run's droop row (0.254 mV against 0.254 mV at tt for ref). A deck
+       that sets i_droop by hand inherits the extra drain.
+     - the header of models/dacea_NAME.model, each card's droop against the run's; doc/model.md
