@@ -29,7 +29,7 @@ def case(tmp_path):
 
 
 def generate(folder, out, with_plot=False):
-    return datasheet.write(CHIP, run=folder / "run", build=folder / "build", commit=COMMIT, out=out,
+    return datasheet.write(CHIP, run=folder / "run", build=folder / "built", commit=COMMIT, out=out,
                            config=folder / "dacea.toml", pending=folder / "pending",
                            crossings_path=folder / "crossings.csv", with_plot=with_plot)
 
@@ -54,8 +54,8 @@ def test_missing_values_file_fails_and_keeps_the_old_datasheet(case):
 
 @pytest.mark.parametrize("path, message", [
     ("run/report.json", r"run/report\.json: missing"),
-    ("build/sizing.json", r"build/sizing\.json: missing"),
-    ("build/parasitics/parasitics.log", r"parasitics\.log: missing"),
+    ("built/sizing.json", r"built/sizing\.json: missing"),
+    ("built/parasitics/parasitics.log", r"parasitics\.log: missing"),
     ("crossings.csv", r"crossings\.csv: missing"),
     ("pending", r"pending: missing"),
     ("run/spec/static/tt/static.txt", r"tt/static\.txt: missing"),
@@ -70,7 +70,7 @@ def test_missing_input_is_named(case, path, message):
 
 def test_sizing_of_another_chip_is_refused(case):
     folder, out = case
-    path = folder / "build" / "sizing.json"
+    path = folder / "built" / "sizing.json"
     path.write_text(path.read_text().replace('"cs": 100.0', '"cs": 47.0'))
     with pytest.raises(DatasheetError, match=r"sizing\.json: chip cs 47\.0 differs from the chip file's 100\.0"):
         generate(folder, out)
@@ -270,7 +270,7 @@ def test_build_that_differs_from_the_run_is_said_so(case):
     folder, out = case
     generate(folder, out)
     assert "that the run read are the same in the build" in out.read_text()
-    (folder / "build" / "dacea_ref.spice").write_text("* another netlist\n")
+    (folder / "built" / "dacea_ref.spice").write_text("* another netlist\n")
     generate(folder, out)
     assert "dacea_ref.spice differ from the files that the run read" in out.read_text()
 
