@@ -475,3 +475,10 @@ crash, and low where only the notes are wrong.
        so every card gives its run's droop row (0.254 mV against 0.254 mV at tt for ref). A deck
        that sets i_droop by hand inherits the extra drain.
      - the header of models/dacea_NAME.model, each card's droop against the run's; doc/model.md
+   * - V6
+     - The datasheet tests passed in the working tree and failed on a clean clone, because their
+       fixture's build folder and its parasitics.log matched .gitignore and were never committed
+       (``.ci/run`` of commit e43e026, ten tests of tests/test_datasheet.py).
+     - medium
+     - The fixture folder is tests/cases/datasheet/built/, and its log is added with ``git add -f``.
+     - tests/test_datasheet.py on a clean clone of 93ec659 (42 passed), and in ``.ci/run``

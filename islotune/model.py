@@ -496,7 +496,7 @@ def staircase_timing(chip, steps, levels=LEVELS, warm_up=2, warm_up_level=WARM_U
         if level != previous:
             points += [(move, previous), (move + render.EDGE, level)]
             previous = level
-    schedule = render._schedule(pulses, samples[-1], chip.pulse)
+    schedule = render._schedule(pulses, samples[-1], chip.pulse, tailed=len(measured))
     return {"edge": render.EDGE, "step": render.STEP, "pulses": pulses, "whole": schedule,
             "h_falls": [pulse["h_fall"] for pulse in measured], "samples": samples,
             "stairs": {"points": points, "size": (chip.actuator_max - chip.actuator_min) / STEP_COUNT, "count": STEP_COUNT,

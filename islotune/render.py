@@ -102,7 +102,6 @@ def bench_timing(chip, steps):
     measured = pulses[-1]
     held = pulses[:-1] + [_pulse(measured["h_rise"], phases, HOLD)]
     held_end = held[-1]["end"]
-    hold_step = held_end / TSTOP_SHARE
     droop = (measured["r_fall"], measured["r_fall"] + HOLD)
     sample_at = measured["h_rise"] + chip.period - SAMPLE_LEAD
     offset = (measured["h_rise"] - OFFSET_WINDOW, measured["h_rise"])
@@ -114,28 +113,31 @@ def bench_timing(chip, steps):
         "injection": (measured["r_fall"], measured["d_fall"]),
         "pedestal": (measured["h_rise"], measured["h_fall"]),
         "recharge_at": measured["h_fall"] - READ_LEAD,
-        "held": held, "held_end": held_end, "droop": droop, "hold_step": hold_step,
-        "held_points": round(droop[0] / STEP) + round((held_end - droop[0]) / hold_step),
+        "held": held, "held_end": held_end, "droop": droop,
         "sample_at": sample_at, "switch_at": round(0.5 * (measured["r_rise"] + measured["r_fall"])),
         "tracked": _schedule(pulses, sample_at, chip.pulse), "offset": offset,
+        "settled": _schedule(pulses, sample_at, chip.pulse, tailed=1),
+        "held_schedule": _schedule(held[:-1] + [{**held[-1], "end": droop[0]}], held_end, chip.pulse),
         "late": _schedule(pulses, offset[1], chip.pulse),
         "whole": _schedule(pulses, measured["end"], chip.pulse),
     }
 
 
-def _schedule(pulses, stop, pulse_width):
+def _schedule(pulses, stop, pulse_width, tailed=0):
     """Step limits of a transient up to stop: segments with a 1 ns limit and segments with the coarse limit.
 
-    A fine segment runs from FINE_LEAD before each pulse to FINE_TAIL pulse widths past its H fall. In
-    between, nostepsizelimit leaves ngspice a limit of stop / TSTOP_SHARE. A bench switches between the
-    two at each segment boundary with a stop and a resume.
+    A fine segment runs from FINE_LEAD before each pulse to its end, and for the last tailed pulses on
+    to FINE_TAIL pulse widths past H fall, where a bench reads the settling. In between,
+    nostepsizelimit leaves ngspice a limit of stop / TSTOP_SHARE. A bench switches between the two at
+    each segment boundary with a stop and a resume.
     """
     fine = []
-    for pulse in pulses:
+    for index, pulse in enumerate(pulses):
         if pulse["h_rise"] >= stop:
             continue
         start = max(0.0, pulse["h_rise"] - FINE_LEAD)
-        end = min(stop, pulse["h_fall"] + FINE_TAIL * pulse_width)
+        tail = pulse["h_fall"] + FINE_TAIL * pulse_width if index >= len(pulses) - tailed else pulse["end"]
+        end = min(stop, tail)
         if fine and start <= fine[-1][1]:
             fine[-1] = (fine[-1][0], max(end, fine[-1][1]))
         else:

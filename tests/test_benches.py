@@ -1,4 +1,6 @@
+import csv
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -215,15 +217,17 @@ def test_every_bench_leaves_models_cells_and_initial_conditions_to_signoff(decks
     assert re.search(r"(?m)^v\w* +VBUF +0 +\{vdd\}$", deck)
 
 
-def test_droop_lifts_the_step_limit_only_in_the_hold(decks):
-    lines = _control(decks["droop"]).strip().split("\n")
-    commands = [line for line in lines if line and not line.startswith("*")]
-    stop = next(line for line in commands if line.startswith("stop when time = "))
-    tran = next(line for line in commands if line.startswith("tran "))
-    assert len(tran.split()) == 3
-    assert commands.index(stop) < commands.index(tran) < commands.index("set nostepsizelimit") < commands.index("resume")
-    start = next(line for line in commands if line.startswith("meas tran voutp_start"))
-    assert _ns(stop.split("=")[-1].strip()) == pytest.approx(_ns(start.split("at=")[1]))
+def test_droop_steps_1_ns_only_through_the_pulses_up_to_the_hold(decks, reference):
+    deck = decks["droop"]
+    h_rises, _ = _edges(deck, "vh")
+    start = _ns(re.search(r"(?m)^meas tran voutp_start find v\(VOUTP\) at=(\S+)$", deck)[1])
+    (run,) = _runs(deck)
+    for h_rise in h_rises[:2]:
+        assert _fine_over(run, h_rise - 1.0, h_rise + reference.pulse)
+    assert _fine_over(run, h_rises[2] - 1.0, start)
+    fine = [(low, high) for low, high, is_fine in run["segments"] if is_fine]
+    assert max(high for _, high in fine) == pytest.approx(start, abs=0.1)
+    assert sum(high - low for low, high in fine) < 3 * (reference.pulse + 20.0)
 
 
 # STEP LIMITS OF THE TRANSIENT BENCHES
@@ -289,7 +293,11 @@ def test_new_benches_step_1_ns_around_every_pulse_and_coarse_in_the_tracks(decks
         assert [segment[0] for segment in run["segments"]] == sorted(segment[0] for segment in run["segments"])
         for h_rise, h_fall in zip(h_rises, h_falls):
             if h_rise < run["stop"]:
-                assert _fine_over(run, h_rise - 1.0, min(run["stop"], h_fall + 1.5 * reference.pulse))
+                assert _fine_over(run, h_rise - 1.0, min(run["stop"], h_fall + 1.0))
+        # only the settle bench reads past H fall, in its measured pulse
+        tail = h_falls[2] + 1.5 * reference.pulse
+        assert _fine_over(run, h_falls[2], tail) == (name == "settle")
+        assert not any(_fine_over(run, h_fall + 10.0, h_fall + 20.0) for h_fall in h_falls[:2])
         coarse = [end - start for start, end, fine in run["segments"] if not fine]
         fine = [end - start for start, end, fine in run["segments"] if fine]
         assert sum(coarse) > 0.8 * run["stop"]
@@ -381,3 +389,81 @@ def test_offset_is_averaged_late_in_the_track_at_mid_range(decks, reference):
         assert _ns(start) > h_falls[1] + 0.9 * (h_rises[2] - h_falls[1])
     assert "alterparam" not in deck
     assert re.search(r"(?m)^let offset_mv = 1e3 \* \(out_late - divider_late\)$", deck)
+
+
+# OLD AGAINST NEW BENCHES
+# Every row at every corner, and the mismatch rows over 40 samples, of the reference block from one GDS,
+# simulated with the benches of commit 93ec659 (old) and with the benches that step 1 ns only through each
+# pulse (new), by signoff sim on cores of their own at the same time. The figures must agree within 1%
+# of the old one, plus one printed digit of the droop rows, which signoff reads in 1 uV steps.
+SPEED_CASES = Path(__file__).resolve().parent / "cases" / "bench_speed"
+AGREEMENT = 0.01
+QUANTUM = {"droop": 0.001, "droop_low_supply": 0.001}
+
+
+def read_figures(path):
+    """The figures of a signoff values.csv by row, place and order of appearance, refusing a garbled line."""
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise ValueError(f"{path}: not a signoff values.csv")
+    figures, seen = {}, {}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: value {fields[2]!r}") from None
+        key = (fields[0], fields[1], seen.setdefault((fields[0], fields[1]), 0))
+        seen[(fields[0], fields[1])] += 1
+        figures[key] = value
+    return figures
+
+
+def disagreements(old, new):
+    """Figures of old and new benches that differ by more than the stated agreement, or that one of them lacks."""
+    missing = sorted(set(old) ^ set(new))
+    apart = [(key, old[key], new[key]) for key in sorted(set(old) & set(new))
+             if abs(new[key] - old[key]) > AGREEMENT * abs(old[key]) + QUANTUM.get(key[0], 1e-12)]
+    return missing, apart
+
+
+def test_new_benches_give_the_old_figures():
+    old = read_figures(SPEED_CASES / "old_values.csv")
+    new = read_figures(SPEED_CASES / "new_values.csv")
+    assert len(old) == 186
+    assert disagreements(old, new) == ([], [])
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, 1.02, 0.98])
+def test_a_figure_moved_past_the_agreement_is_seen_in_either_direction(factor):
+    old = read_figures(SPEED_CASES / "old_values.csv")
+    for key, value in old.items():
+        if abs(value) * abs(factor - 1.0) <= QUANTUM.get(key[0], 1e-12):
+            continue
+        new = {**old, key: value * factor}
+        assert disagreements(old, new)[1] == [(key, value, value * factor)]
+        assert disagreements(new, old)[1]
+
+
+def test_a_figure_just_inside_the_agreement_passes():
+    old = {("settling", "tt", 0): 100.0}
+    assert disagreements(old, {("settling", "tt", 0): 100.99}) == ([], [])
+    assert disagreements(old, {("settling", "tt", 0): 101.01})[1]
+
+
+def test_a_missing_or_garbled_figure_fails(tmp_path):
+    old = read_figures(SPEED_CASES / "old_values.csv")
+    fewer = dict(old)
+    fewer.pop(("settling", "tt", 0))
+    assert disagreements(old, fewer)[0] == [("settling", "tt", 0)]
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\nsettling,tt,fast,ns,layout\n")
+    with pytest.raises(ValueError, match="value 'fast'"):
+        read_figures(garbled)
+    garbled.write_text("settling,tt,1,ns,layout\n")
+    with pytest.raises(ValueError, match="not a signoff values.csv"):
+        read_figures(garbled)
+    with pytest.raises(FileNotFoundError):
+        read_figures(tmp_path / "missing.csv")

@@ -1,17 +1,11 @@
 {%- import "benches/parts.j2" as parts with context -%}
 * {{ top }} hold droop, H and R held {{ '%g' % ((t.droop[1] - t.droop[0]) / 1000) }} us in the measured pulse with the divider at 0 V
-* time step at most {{ '%g' % t.step }} ns up to the hold, then at most {{ '%g' % t.hold_step }} ns, over {{ '%g' % t.held_end }} ns, about {{ t.held_points }} points
+* time step at most {{ '%g' % t.step }} ns around each pulse up to the hold, at most {{ '%g' % t.held_schedule.coarse_step }} ns in the tracks and the hold, over {{ '%g' % t.held_end }} ns, about {{ t.held_schedule.points }} points
 
 {{ parts.block(chip.actuator_max, t.held) }}
 
 .control
-* Stop at the hold and resume with nostepsizelimit set: ngspice then limits the step to a fiftieth
-* of the run instead of tstep, so the long hold costs tens of points, not thousands. This works
-* only while the tran line gives no tmax.
-stop when time = {{ parts.ns(t.droop[0]) }}
-tran {{ parts.ns(t.step) }} {{ parts.ns(t.held_end) }}
-set nostepsizelimit
-resume
+{{ parts.stepped(t.held_schedule) | trim }}
 
 * DROOP OF EITHER OUTPUT
 meas tran voutp_start find v(VOUTP) at={{ parts.ns(t.droop[0]) }}

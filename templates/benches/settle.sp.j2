@@ -1,6 +1,6 @@
 {%- import "benches/parts.j2" as parts with context -%}
 * {{ top }} settling after H falls, the actuator stepped across its range during the measured reset, both directions
-* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.tracked.coarse_step }} ns in the tracks, over {{ '%g' % t.tracked.end }} ns, about {{ t.tracked.points }} points in each of two runs
+* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.settled.coarse_step }} ns in the tracks, over {{ '%g' % t.settled.end }} ns, about {{ t.settled.points }} points in each of two runs
 
 {{ parts.block(chip.actuator_min, t.pulses) }}
 
@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ACTUATOR_MIN TO ACTUATOR_MAX
-{{ parts.stepped(t.tracked) | trim }}
+{{ parts.stepped(t.settled) | trim }}
 let out = v(VOUTP) - v(VOUTN)
 meas tran final_up find out at={{ parts.ns(t.sample_at) }}
 wrdata settle_up.txt out
@@ -31,7 +31,7 @@ wrdata settle_up.txt out
 alterparam before=1
 alterparam after=0
 reset
-{{ parts.stepped(t.tracked) | trim }}
+{{ parts.stepped(t.settled) | trim }}
 let out = v(VOUTP) - v(VOUTN)
 meas tran final_down find out at={{ parts.ns(t.sample_at) }}
 wrdata settle_down.txt out

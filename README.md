@@ -74,4 +74,4 @@ The behavioural view, `models/dacea_divider.va`, has the same ports. OpenVAF com
 | `models/` | the behavioural Verilog-A view and its generated parameter cards for each chip |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
-| `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`), the generated crossings study (`crossings.md`, from `crossings.csv`, with `crossings_vbuf.png`), the generated datasheets (`datasheet_NAME.md` with `datasheet_NAME_transfer.png`), the generated record of the model check (`model.md`) and the design review table (`design_review.rst`) |
+| `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`), the generated crossings study (`crossings.md`, from `crossings.csv`, with `crossings_vbuf.png`), the generated datasheets (`datasheet_NAME.md` with `datasheet_NAME_transfer.png`), the generated record of the model check (`model.md`), the bench run time (`benches.md`) and the design review table (`design_review.rst`) |
