@@ -78,7 +78,7 @@ A case that misses its tolerance stays in the table as a listed miss, with an xf
 <!-- chip ref -->
 ### ref
 
-Checked at commit ccee4fc with `models/dacea_ref.model`, whose cards come from `/tmp/clone2/build/ref/sizing.json` and the sign-off run /tmp/clone2/build/signoff/dacea-ref, commit 51b0906, verdict PASS, spec check pass. Full scale is 110.51 mV by equation (1).
+Checked at commit 923f801 with `models/dacea_ref.model`, whose cards come from `/tmp/clone2/build/ref/sizing.json` and the sign-off run /tmp/clone2/build/signoff/dacea-ref, commit 51b0906, verdict PASS, spec check pass. Full scale is 110.51 mV by equation (1).
 
 | Corner | Worst sample error | At pulse | Worst settling ratio | At pulse | Result |
 |---|---|---|---|---|---|
@@ -109,19 +109,19 @@ Each measured pulse, VOUTP - VOUTN at its sampling instant in mV and the settlin
 | ff_hot | 5 | 2.833 | 90.896 | 90.838 | -0.053 | 45.3 | 44.1 | 0.975 |
 | ff_hot | 6 | 1.667 | 54.847 | 54.865 | +0.016 | 45.7 | 44.5 | 0.975 |
 
-Wall time of each ngspice run, one thread each, 2 at once, 38 s for the whole check:
+Wall time of each ngspice run, one thread each, 2 at once, 31 s for the whole check:
 
 | Corner | Transistor block (s) | Model (s) |
 |---|---|---|
-| tt | 12.2 | 0.15 |
-| ss_cold | 12.7 | 0.12 |
-| ff_hot | 12.5 | 0.12 |
+| tt | 10.5 | 0.08 |
+| ss_cold | 10.4 | 0.08 |
+| ff_hot | 10.5 | 0.08 |
 <!-- end ref -->
 
 <!-- chip cs47 -->
 ### cs47
 
-Checked at commit ccee4fc with `models/dacea_cs47.model`, whose cards come from `/tmp/clone2/build/cs47/sizing.json` and the sign-off run /tmp/clone2/build/signoff/dacea-cs47, commit 51b0906, verdict PASS, spec check pass. Full scale is 65.94 mV by equation (1).
+Checked at commit 923f801 with uncommitted changes with `models/dacea_cs47.model`, whose cards come from `/tmp/clone2/build/cs47/sizing.json` and the sign-off run /tmp/clone2/build/signoff/dacea-cs47, commit 51b0906, verdict PASS, spec check pass. Full scale is 65.94 mV by equation (1).
 
 | Corner | Worst sample error | At pulse | Worst settling ratio | At pulse | Result |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ Each measured pulse, VOUTP - VOUTN at its sampling instant in mV and the settlin
 | Corner | Pulse | Actuator (pF) | Transistor (mV) | Model (mV) | Error (% FS) | Transistor (ns) | Model (ns) | Ratio |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1 | 1 | 69.289 | 69.234 | -0.083 | 62.4 | 62.3 | 0.998 |
-| tt | 2 | 1.333 | 90.817 | 90.813 | -0.007 | 40.7 | 40.7 | 1.002 |
+| tt | 2 | 1.333 | 90.817 | 90.813 | -0.006 | 40.7 | 40.7 | 1.002 |
 | tt | 3 | 1.667 | 112.327 | 112.302 | -0.037 | 40.5 | 40.7 | 1.004 |
 | tt | 4 | 2 | 133.543 | 133.498 | -0.069 | 40.3 | 40.5 | 1.006 |
 | tt | 5 | 1.667 | 112.471 | 112.407 | -0.098 | 45.8 | 44.3 | 0.966 |
@@ -152,11 +152,11 @@ Each measured pulse, VOUTP - VOUTN at its sampling instant in mV and the settlin
 | ff_hot | 5 | 1.667 | 112.484 | 112.428 | -0.086 | 44.0 | 41.9 | 0.952 |
 | ff_hot | 6 | 1.333 | 91.023 | 90.989 | -0.051 | 44.3 | 42.1 | 0.952 |
 
-Wall time of each ngspice run, one thread each, 2 at once, 40 s for the whole check:
+Wall time of each ngspice run, one thread each, 2 at once, 30 s for the whole check:
 
 | Corner | Transistor block (s) | Model (s) |
 |---|---|---|
-| tt | 11.7 | 0.16 |
-| ss_cold | 14.2 | 0.16 |
-| ff_hot | 13.9 | 0.09 |
+| tt | 9.9 | 0.07 |
+| ss_cold | 10.3 | 0.10 |
+| ff_hot | 10.1 | 0.07 |
 <!-- end cs47 -->
