@@ -102,23 +102,15 @@ class Configuration:
     corners: tuple
 
 
-def _shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def _toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise DatasheetError(f"{_shown(path)}: missing") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{_shown(path)}: cannot be read ({error})") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
     except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{_shown(path)}: not TOML ({error})") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: not TOML ({error})") from None
 
 
 def _expand(text, variables):
@@ -132,7 +124,7 @@ def _limit(path, spec, key):
     if value is None:
         return None
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DatasheetError(f"{_shown(path)}: spec {spec.get('name')} {key} {value!r} is not a number")
+        raise DatasheetError(f"{chipfile._shown(path)}: spec {spec.get('name')} {key} {value!r} is not a number")
     return float(value)
 
 
@@ -141,7 +133,7 @@ def configuration(chip_name, config=CONFIG):
     config = Path(config)
     own = _toml(config)
     if "include" not in own:
-        raise DatasheetError(f"{_shown(config)}: no include key naming the locked limits file")
+        raise DatasheetError(f"{chipfile._shown(config)}: no include key naming the locked limits file")
     locked_path = config.parent / Path(own["include"]).name
     locked = _toml(locked_path)
     variables = {**own.get("vars", {}), "variant": chip_name}
@@ -152,11 +144,11 @@ def configuration(chip_name, config=CONFIG):
     for path, source in ((locked_path, locked), (config, own)):
         for spec in source.get("spec", []):
             if "name" not in spec or "figure" not in spec:
-                raise DatasheetError(f"{_shown(path)}: a [[spec]] without name or figure")
+                raise DatasheetError(f"{chipfile._shown(path)}: a [[spec]] without name or figure")
             name = spec["name"]
             low, high = _limit(path, spec, "min"), _limit(path, spec, "max")
             if low is None and high is None:
-                raise DatasheetError(f"{_shown(path)}: spec {name} has neither min nor max")
+                raise DatasheetError(f"{chipfile._shown(path)}: spec {name} has neither min nor max")
             at = spec.get("at", {})
             rows[name] = Row(name=name, figure=_expand(spec["figure"], variables), unit=spec.get("unit", ""),
                              low=low, high=high, about=spec.get("about") or spec.get("reason", ""),
@@ -170,7 +162,7 @@ def configuration(chip_name, config=CONFIG):
     for path, source in ((locked_path, locked), (config, own)):
         for corner in source.get("corner", []):
             if "name" not in corner:
-                raise DatasheetError(f"{_shown(path)}: a [[corner]] without a name")
+                raise DatasheetError(f"{chipfile._shown(path)}: a [[corner]] without a name")
             corners.append(corner["name"])
     return Configuration(own=config, locked=locked_path, name=_expand(own.get("name", config.stem), variables),
                          top=variables.get("top", f"dacea_{chip_name}"), rows=rows, corners=tuple(corners))
@@ -198,48 +190,48 @@ def read_values(path, setup):
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise DatasheetError(f"{_shown(path)}: missing") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{_shown(path)}: cannot be read ({error})") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
     reader = csv.reader(io.StringIO(text))
     header = next(reader, None)
     if header is None or tuple(header) != VALUE_FIELDS:
-        raise DatasheetError(f"{_shown(path)}:1: header {','.join(header or [])!r}, expected {','.join(VALUE_FIELDS)}")
+        raise DatasheetError(f"{chipfile._shown(path)}:1: header {','.join(header or [])!r}, expected {','.join(VALUE_FIELDS)}")
 
     values = []
     while True:
         try:
             fields = next(reader, None)
         except csv.Error as error:
-            raise DatasheetError(f"{_shown(path)}:{reader.line_num}: {error}") from None
+            raise DatasheetError(f"{chipfile._shown(path)}:{reader.line_num}: {error}") from None
         if fields is None:
             break
         line = reader.line_num
         if not fields:
             continue
         if len(fields) != len(VALUE_FIELDS):
-            raise DatasheetError(f"{_shown(path)}:{line}: {len(fields)} fields, expected {len(VALUE_FIELDS)} "
+            raise DatasheetError(f"{chipfile._shown(path)}:{line}: {len(fields)} fields, expected {len(VALUE_FIELDS)} "
                                  f"({','.join(VALUE_FIELDS)})")
         name, where, raw, unit, netlist = fields
         row = setup.rows.get(name)
         if row is None:
-            raise DatasheetError(f"{_shown(path)}:{line}: row {name!r} is in neither {_shown(setup.locked)} "
-                                 f"nor {_shown(setup.own)}")
+            raise DatasheetError(f"{chipfile._shown(path)}:{line}: row {name!r} is in neither {chipfile._shown(setup.locked)} "
+                                 f"nor {chipfile._shown(setup.own)}")
         try:
             number = float(raw)
         except ValueError:
-            raise DatasheetError(f"{_shown(path)}:{line}: value {raw!r} of row {name} is not a number") from None
+            raise DatasheetError(f"{chipfile._shown(path)}:{line}: value {raw!r} of row {name} is not a number") from None
         if unit != row.unit:
-            raise DatasheetError(f"{_shown(path)}:{line}: unit {unit!r} of row {name}, which is in {row.unit!r}")
+            raise DatasheetError(f"{chipfile._shown(path)}:{line}: unit {unit!r} of row {name}, which is in {row.unit!r}")
         if row.layout:
             values.append(Value(name, where, number, unit, netlist, line))
             continue
         match = WHERE.match(where)
         if not match:
-            raise DatasheetError(f"{_shown(path)}:{line}: cannot read where {where!r} of row {name}")
+            raise DatasheetError(f"{chipfile._shown(path)}:{line}: cannot read where {where!r} of row {name}")
         if match["corner"] not in setup.corners:
-            raise DatasheetError(f"{_shown(path)}:{line}: corner {match['corner']!r} of row {name} is named by no "
-                                 f"[[corner]] of {_shown(setup.own)} or {_shown(setup.locked)}")
+            raise DatasheetError(f"{chipfile._shown(path)}:{line}: corner {match['corner']!r} of row {name} is named by no "
+                                 f"[[corner]] of {chipfile._shown(setup.own)} or {chipfile._shown(setup.locked)}")
         values.append(Value(name, where, number, unit, netlist, line, corner=match["corner"],
                             condition=match["condition"].strip(),
                             sample=int(match["sample"]) if match["sample"] else None,
@@ -259,36 +251,41 @@ def inside(row, value):
 
 
 # SIGN-OFF REPORT
+def read_json(path, missing=""):
+    """A JSON file, or one line naming it and what is wrong; missing is added where it is absent."""
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{chipfile._shown(path)}: missing{missing}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{chipfile._shown(path)}: not JSON ({error})") from None
+
+
 def read_report(path, expected_name, top):
     path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{_shown(path)}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{_shown(path)}: cannot be read ({error})") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{_shown(path)}: not JSON ({error})") from None
+    report = read_json(path)
     if not isinstance(report, dict):
-        raise DatasheetError(f"{_shown(path)}: not a report object")
+        raise DatasheetError(f"{chipfile._shown(path)}: not a report object")
     for key in REPORT_SECTIONS:
         if key not in report:
-            raise DatasheetError(f"{_shown(path)}: no {key} section")
+            raise DatasheetError(f"{chipfile._shown(path)}: no {key} section")
         if key != "verdict" and not isinstance(report[key], dict):
-            raise DatasheetError(f"{_shown(path)}: the {key} section is not an object")
+            raise DatasheetError(f"{chipfile._shown(path)}: the {key} section is not an object")
     # A run with --only or --early leaves checks out, and its figures are not those of the whole block.
     if report["verdict"] == "PARTIAL":
         left_out = ", ".join(report.get("not_run") or []) or "some checks"
-        raise DatasheetError(f"{_shown(path)}: verdict PARTIAL, the run left out {left_out}")
+        raise DatasheetError(f"{chipfile._shown(path)}: verdict PARTIAL, the run left out {left_out}")
     spec = report["checks"].get("spec")
     if not isinstance(spec, dict):
-        raise DatasheetError(f"{_shown(path)}: no checks.spec section")
+        raise DatasheetError(f"{chipfile._shown(path)}: no checks.spec section")
     if not isinstance(spec.get("items"), list):
-        raise DatasheetError(f"{_shown(path)}: no checks.spec.items section")
+        raise DatasheetError(f"{chipfile._shown(path)}: no checks.spec.items section")
     if report.get("name") != expected_name:
-        raise DatasheetError(f"{_shown(path)}: name {report.get('name')!r}, the run of this chip is {expected_name!r}")
+        raise DatasheetError(f"{chipfile._shown(path)}: name {report.get('name')!r}, the run of this chip is {expected_name!r}")
     if f"{top}.area_um2" not in report["figures"]:
-        raise DatasheetError(f"{_shown(path)}: no figures.{top}.area_um2")
+        raise DatasheetError(f"{chipfile._shown(path)}: no figures.{top}.area_um2")
     return report
 
 
@@ -313,9 +310,9 @@ def pending_items(path, run_name, config_name, rows):
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise DatasheetError(f"{_shown(path)}: missing") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{_shown(path)}: cannot be read ({error})") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
     by_row, benches = {}, []
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
@@ -354,35 +351,28 @@ def build_against_run(report, build, chip_name):
 # BUILD
 def read_sizing(path, chip):
     path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{_shown(path)}: missing; run islotune build first") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{_shown(path)}: cannot be read ({error})") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{_shown(path)}: not JSON ({error})") from None
+    record = read_json(path, "; run islotune build first")
     for key in ("chip", "steps", "devices"):
         if key not in record:
-            raise DatasheetError(f"{_shown(path)}: no {key} section")
+            raise DatasheetError(f"{chipfile._shown(path)}: no {key} section")
     for group, keys in TABLE_KEYS.items():
         if not isinstance(record["devices"].get(group), dict):
-            raise DatasheetError(f"{_shown(path)}: no devices.{group} section")
+            raise DatasheetError(f"{chipfile._shown(path)}: no devices.{group} section")
         for name, entry in record["devices"][group].items():
             missing = [key for key in keys if key not in entry]
             if missing:
-                raise DatasheetError(f"{_shown(path)}: no devices.{group}.{name}.{missing[0]}")
+                raise DatasheetError(f"{chipfile._shown(path)}: no devices.{group}.{name}.{missing[0]}")
     for key, value in chip.__dict__.items():
         if record["chip"].get(key) != value:
-            raise DatasheetError(f"{_shown(path)}: chip {key} {record['chip'].get(key)!r} differs from the chip "
+            raise DatasheetError(f"{chipfile._shown(path)}: chip {key} {record['chip'].get(key)!r} differs from the chip "
                                  f"file's {value!r}; build the chip again")
     steps = {step.get("function"): step.get("result", {}) for step in record["steps"]}
     for function, keys in STEP_KEYS.items():
         if function not in steps:
-            raise DatasheetError(f"{_shown(path)}: no step {function}")
+            raise DatasheetError(f"{chipfile._shown(path)}: no step {function}")
         missing = [key for key in keys if key not in steps[function]]
         if missing:
-            raise DatasheetError(f"{_shown(path)}: step {function} has no result {missing[0]}")
+            raise DatasheetError(f"{chipfile._shown(path)}: step {function} has no result {missing[0]}")
     return record, steps
 
 
@@ -394,18 +384,18 @@ def read_parasitics(folder, chip):
         text = log.read_text()
         title = deck.read_text().splitlines()[:1]
     except FileNotFoundError as error:
-        raise DatasheetError(f"{_shown(error.filename)}: missing; run islotune build with the extraction") from None
+        raise DatasheetError(f"{chipfile._shown(error.filename)}: missing; run islotune build with the extraction") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{_shown(log)}: cannot be read ({error})") from None
+        raise DatasheetError(f"{chipfile._shown(log)}: cannot be read ({error})") from None
     match = PARASITICS_CORNER.search(title[0] if title else "")
     if not match:
-        raise DatasheetError(f"{_shown(deck)}:1: the title line names no corner")
+        raise DatasheetError(f"{chipfile._shown(deck)}:1: the title line names no corner")
     try:
         figures = {name: float(value) for name, value in parasitics.FIGURE.findall(text)}
         hold, coupling, _ = parasitics._state(figures, "hold", folder)
         track, _, _ = parasitics._state(figures, "track", folder)
     except (ValueError, parasitics.ParasiticsError) as error:
-        raise DatasheetError(f"{_shown(log)}: {error}") from None
+        raise DatasheetError(f"{chipfile._shown(log)}: {error}") from None
     return {"cp_ff": hold, "c_vb_va_ff": coupling, "hold_node_ff": track - hold, "corner": match["corner"],
             "offset_mv": 1e3 * equations.parasitic_offset(chip.vin, chip.cs, 1e-3 * hold)}
 
@@ -414,7 +404,7 @@ def read_parasitics(folder, chip):
 def supply_range(path, chip_name):
     """Least VBUF of each row at the swept corners, the block's least VBUF and the sweep run that found them."""
     if not Path(path).is_file():
-        raise DatasheetError(f"{_shown(path)}: missing")
+        raise DatasheetError(f"{chipfile._shown(path)}: missing")
     try:
         records = [record for record in crossings.load(path) if record["chip"] == chip_name]
     except crossings.CrossingsError as error:
@@ -445,7 +435,7 @@ def transfers(run, setup):
     folder = Path(run) / "spec" / "static"
     typical = folder / TYPICAL / measure.STATIC_FILE
     if not typical.is_file():
-        raise DatasheetError(f"{_shown(typical)}: missing")
+        raise DatasheetError(f"{chipfile._shown(typical)}: missing")
     found = {}
     for corner in (TYPICAL,) + tuple(name for name in setup.corners if name != TYPICAL):
         path = folder / corner / measure.STATIC_FILE
@@ -752,7 +742,7 @@ def _supply_section(chip, supply, steps, crossings_path, order):
                   f"{'sets' if len(setting) == 1 else 'set'}.")
     lines += [f"The crossings study swept VBUF from {crossings.SWEEP[0]:g} to {crossings.SWEEP[-1]:g} V at "
               f"{' and '.join(crossings.SWEEP_CORNERS)} on commit {', '.join(commits) or 'unknown'} ({runs}, "
-              f"recorded in {_shown(crossings_path)}). {result} The sign-off supply is {chip.vbuf:g} V, and the "
+              f"recorded in {chipfile._shown(crossings_path)}). {result} The sign-off supply is {chip.vbuf:g} V, and the "
               f"g5v0d10v5 devices are rated to {chipfile.DEVICE_RATING_V:g} V. Each row's least VBUF is the least "
               f"supply from which it holds at every higher supply that was run.", ""]
     header = ["Row"] + list(crossings.SWEEP_CORNERS)
@@ -779,7 +769,7 @@ def _supply_section(chip, supply, steps, crossings_path, order):
 
 def _run_section(report, run, build, differ, missing):
     lines = ["## Sign-off run", "",
-             f"The run in {_shown(run)} ended with verdict {report['verdict']}. Its checks, as its report gives them:",
+             f"The run in {chipfile._shown(run)} ended with verdict {report['verdict']}. Its checks, as its report gives them:",
              ""]
     checks = []
     for name, check in report["checks"].items():
@@ -798,10 +788,10 @@ def _run_section(report, run, build, differ, missing):
             parts.append(f"{', '.join(differ)} differ from the files that the run read")
         if missing:
             parts.append(f"{', '.join(missing)} are missing")
-        lines += [f"Note that in {_shown(build)} {' and '.join(parts)}, so the device sizes and C_P may belong to "
+        lines += [f"Note that in {chipfile._shown(build)} {' and '.join(parts)}, so the device sizes and C_P may belong to "
                   f"another layout than the run's.", ""]
     else:
-        lines += [f"The files of {_shown(build)} that the run read are the same in the build, by their sha256 in "
+        lines += [f"The files of {chipfile._shown(build)} that the run read are the same in the build, by their sha256 in "
                   f"the report's inputs.", ""]
     return lines
 
@@ -859,15 +849,15 @@ def render(chip, setup, sources, readings, plotted, plot_name):
     record, steps = readings.sizing
     verdicts = row_verdicts(report, setup.rows)
     differ, missing = build_against_run(report, build, chip.name)
-    caption = f"{setup.name} run of commit {commit}, {_shown(run)}"
+    caption = f"{setup.name} run of commit {commit}, {chipfile._shown(run)}"
     lines = [f"# Datasheet of {setup.top}", "",
              f"Generated by `{sources.invocation}` (islotune/datasheet.py, `make datasheet CHIP={chip.name}`) from the "
-             f"sign-off run in {_shown(run)}, {_shown(Path(build) / 'sizing.json')}, "
-             f"{_shown(Path(build) / 'parasitics' / 'parasitics.log')}, {_shown(crossings_path)}, "
-             f"{_shown(setup.own)}, {_shown(setup.locked)} and {_shown(sources.pending)}. Do not edit.", "",
-             f"Every figure was made on commit {commit} by the sign-off run in {_shown(run)} "
-             f"(`signoff run {_shown(setup.own)} -D variant={chip.name}`, verdict {report['verdict']}) and the build "
-             f"in {_shown(build)}, except the supply range, which the crossings study measured.", "",
+             f"sign-off run in {chipfile._shown(run)}, {chipfile._shown(Path(build) / 'sizing.json')}, "
+             f"{chipfile._shown(Path(build) / 'parasitics' / 'parasitics.log')}, {chipfile._shown(crossings_path)}, "
+             f"{chipfile._shown(setup.own)}, {chipfile._shown(setup.locked)} and {chipfile._shown(sources.pending)}. Do not edit.", "",
+             f"Every figure was made on commit {commit} by the sign-off run in {chipfile._shown(run)} "
+             f"(`signoff run {chipfile._shown(setup.own)} -D variant={chip.name}`, verdict {report['verdict']}) and the build "
+             f"in {chipfile._shown(build)}, except the supply range, which the crossings study measured.", "",
              *_unsigned(report),
              f"{setup.top} reads the position of an electrostatic MEMS actuator through a pulse-driven capacitive "
              f"divider. C_S = {chip.cs:g} pF lies above the actuator C, which spans {chip.actuator_min:g} to "
@@ -908,10 +898,10 @@ def write(chip_path, run=None, build=None, commit=None, out=None, config=CONFIG,
     out = Path(out) if out else ROOT / "doc" / f"datasheet_{chip.name}.md"
     picture = out.with_name(f"{out.stem}_transfer.png")
     if not run.is_dir():
-        raise DatasheetError(f"{_shown(run)}: no run folder; give --run")
+        raise DatasheetError(f"{chipfile._shown(run)}: no run folder; give --run")
     sources = Sources(run=run, build=build, crossings=Path(crossings_path), pending=Path(pending),
                       commit=commit or head_commit(),
-                      invocation=invocation or f"python3 -m islotune datasheet {_shown(chip_path)}")
+                      invocation=invocation or f"python3 -m islotune datasheet {chipfile._shown(chip_path)}")
     readings = read(chip, setup, sources)
 
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -921,7 +911,7 @@ def write(chip_path, run=None, build=None, commit=None, out=None, config=CONFIG,
         if with_plot:
             image = out.with_name(f".{picture.name}.part.png")
             staged.append(image)
-            plotted = plot(readings.curves, image, f"{setup.name} run of commit {sources.commit}, {_shown(run)}")
+            plotted = plot(readings.curves, image, f"{setup.name} run of commit {sources.commit}, {chipfile._shown(run)}")
         text = render(chip, setup, sources, readings, plotted, picture.name)
         staged.append(_staged(text, out))
         if plotted:

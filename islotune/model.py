@@ -439,16 +439,11 @@ def write_parameters(chip_path, run, sizing_path=None, out=None, commit=None, co
 
     with ThreadPoolExecutor(max_workers=pool.jobs) as executor:
         cards = list(executor.map(one, corners))
-    source = {"sizing": _shown(sizing_path), "run": _shown(run), "commit": commit, "verdict": verdict}
+    source = {"sizing": chipfile._shown(sizing_path), "run": chipfile._shown(run), "commit": commit, "verdict": verdict}
     out = Path(out) if out else ROOT / "models" / f"dacea_{chip.name}.model"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(parameter_text(chip, cards, source))
     return out
-
-
-def _shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 # PARAMETER FILES
@@ -612,7 +607,7 @@ def check(chip_path, corners=CHECK_CORNERS, cores=None, jobs=JOBS, note=NOTE):
         results = list(executor.map(lambda corner: check_corner(chip, steps, table, corner, netlist, parameter_file,
                                                                  osdi, pool, WORK / chip.name / "check" / corner),
                                     corners))
-    record = {"chip": chip.name, "commit": _commit(), "parameters": _shown(parameter_file),
+    record = {"chip": chip.name, "commit": _commit(), "parameters": chipfile._shown(parameter_file),
               "source": dict(line.split(": ", 1) for line in header if line.startswith(("Sizing:", "Sign-off run:"))),
               "wall_s": time.monotonic() - started, "cores": pool.jobs, "results": results}
     (WORK / chip.name / "check" / "record.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -775,7 +770,7 @@ def main(argv=None):
         if arguments.command == "parameters":
             path = write_parameters(arguments.chip, arguments.run, arguments.sizing, commit=arguments.commit,
                                     cores=arguments.cores, jobs=arguments.jobs)
-            print(f"model: wrote {_shown(path)}")
+            print(f"model: wrote {chipfile._shown(path)}")
         else:
             record = check(arguments.chip, arguments.corners, arguments.cores, arguments.jobs,
                            None if arguments.no_note else NOTE)
