@@ -102,15 +102,20 @@ class Configuration:
     corners: tuple
 
 
-def _toml(path):
+def _parsed(path, parse, kind, garbled, missing=""):
+    """A file read by parse, or one line naming it and what is wrong; missing is added where it is absent."""
     try:
-        return tomllib.loads(Path(path).read_text())
+        return parse(Path(path).read_text())
     except FileNotFoundError:
-        raise DatasheetError(f"{chipfile._shown(path)}: missing") from None
+        raise DatasheetError(f"{chipfile._shown(path)}: missing{missing}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{chipfile._shown(path)}: not TOML ({error})") from None
+    except garbled as error:
+        raise DatasheetError(f"{chipfile._shown(path)}: not {kind} ({error})") from None
+
+
+def _toml(path):
+    return _parsed(path, tomllib.loads, "TOML", tomllib.TOMLDecodeError)
 
 
 def _expand(text, variables):
@@ -187,12 +192,7 @@ class Value:
 def read_values(path, setup):
     """Every line of signoff's spec/values.csv, each checked against the rows and corners of the configuration."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{chipfile._shown(path)}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
+    text = _parsed(path, str, "text", ValueError)
     reader = csv.reader(io.StringIO(text))
     header = next(reader, None)
     if header is None or tuple(header) != VALUE_FIELDS:
@@ -252,15 +252,7 @@ def inside(row, value):
 
 # SIGN-OFF REPORT
 def read_json(path, missing=""):
-    """A JSON file, or one line naming it and what is wrong; missing is added where it is absent."""
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{chipfile._shown(path)}: missing{missing}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{chipfile._shown(path)}: not JSON ({error})") from None
+    return _parsed(path, json.loads, "JSON", json.JSONDecodeError, missing)
 
 
 def read_report(path, expected_name, top):
@@ -307,12 +299,7 @@ def row_verdicts(report, rows):
 def pending_items(path, run_name, config_name, rows):
     """Reasons of the open items under the spec check of this run, by row, and the project's bench items."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{chipfile._shown(path)}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{chipfile._shown(path)}: cannot be read ({error})") from None
+    text = _parsed(path, str, "text", ValueError)
     by_row, benches = {}, []
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
