@@ -25,14 +25,16 @@ The seconds of each bench are the sum over its runs, from each run's deck to its
 
 ## Sign-off time
 
-`make signoff CHIP=ref` ran for both sets of benches in one session, each held to two cores of its own with `taskset` (2,3 for the old, 4,5 for the new) and timed with `/usr/bin/time -v`, while `.ci/run` held cores 0 and 1. Both ended in SIGNOFF PASS.
+`make signoff CHIP=ref` was timed with `/usr/bin/time -v` for both sets of benches in one session, twice. All four runs ended in SIGNOFF PASS.
 
-| Benches | Wall time, s | spec, s | faults, s |
-|---|---|---|---|
-| commit 93ec659 | 1321.7 | 923 | 384 |
-| this change | 663.8 | 430 | 220 |
+| Benches | Cores | Wall time, s | spec, s | faults, s |
+|---|---|---|---|---|
+| commit 93ec659 | 0 and 1, alone on them | 1223.3 | 838 | 375 |
+| this change | 0 and 1, right after | 634.3 | 385 | 238 |
+| commit 93ec659 | 2 and 3, beside the next run and `.ci/run` | 1321.7 | 923 | 384 |
+| this change | 4 and 5, at the same time | 663.8 | 430 | 220 |
 
-The new sign-off takes 0.502 of the old time, so the target of half is missed by 0.2%. The spec stage takes 0.47 of its old time. The faults stage takes 0.57, because the equation_exchange fault runs the static bench at all nine corners, one at a time.
+The new sign-off takes 0.519 of the old time on cores 0 and 1, and 0.502 side by side, so the target of half is not met yet. The spec stage takes 0.46 of its old time. The faults stage takes 0.63, because the equation_exchange fault runs the static bench at all nine corners, one at a time, and the static bench gained least.
 
 ## Attempts that moved a figure
 
