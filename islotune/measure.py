@@ -14,9 +14,10 @@ MIN_POINTS = 3
 SETTLE_BAND = 0.01          # of full scale
 STATIC_FILE = "static.txt"
 SETTLE_FILE = "settle.txt"
-SETTLE_WAVES = {"up": "settle_up.txt", "down": "settle_down.txt"}
+SETTLE_WAVE = "settle_wave.txt"
+SETTLE_DIRECTIONS = ("up", "down")
 STATIC_KEYS = {"vin": 1, "cs": 1, "count": 1}
-SETTLE_KEYS = {"h_fall": 1, "sample_at": 1}
+SETTLE_KEYS = {f"{name}_{direction}": 1 for direction in SETTLE_DIRECTIONS for name in ("h_fall", "sample_at")}
 
 
 class DataError(Exception):
@@ -179,30 +180,32 @@ def static(folder):
 def settle(folder):
     """Settling of both directions against a band of 1% of the run's own span.
 
-    The span is the output at the sampling instant after the step up less that after the step down,
-    so the band does not rest on equation (1) or on anything else outside the run.
+    Both steps lie in one wave, each read from its own H fall to its own sampling instant. The span
+    is the output at the sampling instant after the step up less that after the step down, so the
+    band does not rest on equation (1) or on anything else outside the run.
     """
     path = folder / SETTLE_FILE
     values, _ = _keyed(path, SETTLE_KEYS)
-    waves = {}
-    for direction, name in SETTLE_WAVES.items():
-        wave = folder / name
-        time, out = read_wave(wave)
-        if time[0] > values["sample_at"] or time[-1] < values["sample_at"]:
+    wave = folder / SETTLE_WAVE
+    time, out = read_wave(wave)
+    finals = {}
+    for direction in SETTLE_DIRECTIONS:
+        sample_at = values[f"sample_at_{direction}"]
+        if time[0] > sample_at or time[-1] < sample_at:
             raise DataError(f"{wave}: the wave covers {time[0]:g} to {time[-1]:g} s, not the sampling instant "
-                            f"{values['sample_at']:g} s")
-        waves[direction] = (wave, time, out, float(np.interp(values["sample_at"], time, out)))
-    span = waves["up"][3] - waves["down"][3]
+                            f"{sample_at:g} s of the step {direction}")
+        finals[direction] = float(np.interp(sample_at, time, out))
+    span = finals["up"] - finals["down"]
     if not span > 0.0:
-        raise DataError(f"{folder}: the output after the step up ({waves['up'][3]:g} V) is not above the output "
-                        f"after the step down ({waves['down'][3]:g} V)")
+        raise DataError(f"{folder}: the output after the step up ({finals['up']:g} V) is not above the output "
+                        f"after the step down ({finals['down']:g} V)")
     band = SETTLE_BAND * span
     figures = {}
-    for direction, (wave, time, out, _) in waves.items():
+    for direction in SETTLE_DIRECTIONS:
         try:
-            seconds = settle_time(time, out, values["h_fall"], values["sample_at"], band)
+            seconds = settle_time(time, out, values[f"h_fall_{direction}"], values[f"sample_at_{direction}"], band)
         except DataError as error:
-            raise DataError(f"{wave}: {error}") from None
+            raise DataError(f"{wave}: the step {direction}: {error}") from None
         figures[f"settle_{direction}_ns"] = 1e9 * seconds
     figures["settle_ns"] = max(figures.values())
     figures["settle_span_mv"] = 1e3 * span

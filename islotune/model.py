@@ -479,22 +479,10 @@ def staircase_timing(chip, steps, levels=LEVELS, warm_up=2, warm_up_level=WARM_U
     period after the one before. The actuator takes each measured pulse's level, in steps of a
     third of its range, in the middle of that pulse's reset.
     """
-    phases = steps["phases"]
-    starts = [render.LEAD + index * render.WARM_UP_SPACING for index in range(warm_up)]
-    starts += [starts[-1] + chip.period * (index + 1) for index in range(len(levels))]
-    pulses = [render._pulse(start, phases) for start in starts]
-    measured = pulses[warm_up:]
-    samples = [pulse["h_rise"] + chip.period - render.SAMPLE_LEAD for pulse in measured]
-    moves = [round(0.5 * (pulse["r_rise"] + pulse["r_fall"])) for pulse in measured]
-    points, previous = [(0.0, warm_up_level)], warm_up_level
-    for move, level in zip(moves, levels):
-        if level != previous:
-            points += [(move, previous), (move + render.EDGE, level)]
-            previous = level
-    schedule = render._schedule(pulses, samples[-1], chip.pulse, tailed=len(measured))
-    return {"edge": render.EDGE, "step": render.STEP, "pulses": pulses, "whole": schedule,
-            "h_falls": [pulse["h_fall"] for pulse in measured], "samples": samples,
-            "stairs": {"points": points, "size": (chip.actuator_max - chip.actuator_min) / STEP_COUNT, "count": STEP_COUNT,
+    run = render.moved_in_reset(chip, steps["phases"], levels, warm_up, warm_up_level)
+    return {"edge": render.EDGE, "step": render.STEP, "pulses": run["pulses"], "whole": run["schedule"],
+            "h_falls": [pulse["h_fall"] for pulse in run["measured"]], "samples": run["samples"],
+            "stairs": {"points": run["levels"], "size": (chip.actuator_max - chip.actuator_min) / STEP_COUNT, "count": STEP_COUNT,
                        "levels": list(levels), "wave": wave}}
 
 

@@ -67,7 +67,6 @@ def netlist(chip, steps, table):
 def bench(name, chip, steps, table):
     values = context(chip, steps, table)
     values["t"] = _wrap(bench_timing(chip, steps))
-    values["actuators"] = [float(value) for value in equations.actuator_points(chip.actuator_min, chip.actuator_max)]
     return environment().get_template(f"benches/{name}.sp.j2").render(values)
 
 
@@ -92,9 +91,8 @@ def bench_timing(chip, steps):
     The measured pulse comes one chip period after the second warm-up pulse, so that it starts from a
     track at the chip's rate. Each edge starts at its time and lasts EDGE. The droop bench lengthens
     the reset phase of its measured pulse by HOLD and takes the droop over the HOLD that follows the
-    normal end of the reset phase. The static and settle benches sample SAMPLE_LEAD before the pulse
-    that would follow the measured one, and the settle bench moves its actuator in the middle of the
-    measured reset phase, while VA and VB are near 0 V.
+    normal end of the reset phase. The static bench measures a staircase of actuator values in one
+    transient, and the settle bench steps the actuator up and then down in one transient.
     """
     phases = steps["phases"]
     starts = [LEAD, LEAD + WARM_UP_SPACING, LEAD + WARM_UP_SPACING + chip.period]
@@ -103,8 +101,10 @@ def bench_timing(chip, steps):
     held = pulses[:-1] + [_pulse(measured["h_rise"], phases, HOLD)]
     held_end = held[-1]["end"]
     droop = (measured["r_fall"], measured["r_fall"] + HOLD)
-    sample_at = measured["h_rise"] + chip.period - SAMPLE_LEAD
     offset = (measured["h_rise"] - OFFSET_WINDOW, measured["h_rise"])
+
+    static = staircase(chip, phases, equations.actuator_points(chip.actuator_min, chip.actuator_max))
+    static["schedule"] = _schedule(static["pulses"], static["samples"][-1], chip.pulse)
     return {
         "edge": EDGE, "step": STEP, "pulses": pulses, "measured": measured, "end": measured["end"],
         "points": round(measured["end"] / STEP),
@@ -113,14 +113,80 @@ def bench_timing(chip, steps):
         "injection": (measured["r_fall"], measured["d_fall"]),
         "pedestal": (measured["h_rise"], measured["h_fall"]),
         "recharge_at": measured["h_fall"] - READ_LEAD,
-        "held": held, "held_end": held_end, "droop": droop,
-        "sample_at": sample_at, "switch_at": round(0.5 * (measured["r_rise"] + measured["r_fall"])),
-        "tracked": _schedule(pulses, sample_at, chip.pulse), "offset": offset,
-        "settled": _schedule(pulses, sample_at, chip.pulse, tailed=1),
+        "held": held, "held_end": held_end, "droop": droop, "offset": offset,
         "held_schedule": _schedule(held[:-1] + [{**held[-1], "end": droop[0]}], held_end, chip.pulse),
         "late": _schedule(pulses, offset[1], chip.pulse),
         "whole": _schedule(pulses, measured["end"], chip.pulse),
+        "static": static, "settle": settling(chip, phases),
     }
+
+
+def settling(chip, phases):
+    """Pulses of the settle bench: the actuator steps up in the first measured pulse and down in the next.
+
+    Each measured pulse is sampled SAMPLE_LEAD before the pulse that follows it one period later. The
+    second measured pulse starts from the track that the first one left, whose output holds the
+    step's memory of about 0.2% of full scale, where a run of its own would start from warm-up
+    pulses at actuator_max.
+    """
+    run = moved_in_reset(chip, phases, levels=(1, 0), warm_up=2, warm_up_level=0)
+    return {**run, "steps": [float(chip.actuator_max - chip.actuator_min)]}
+
+
+def moved_in_reset(chip, phases, levels, warm_up, warm_up_level):
+    """Pulses of a run whose actuator takes each measured pulse's level in the middle of its reset.
+
+    The warm-up pulses come WARM_UP_SPACING apart and each measured pulse one period after the one
+    before. A move lands in the middle of the reset phase, while VA and VB are near 0 V, and each
+    measured pulse is sampled SAMPLE_LEAD before the next pulse would start. The levels are the
+    (time, level) corners of the level node's PWL that parts.stairs reads.
+    """
+    starts = [LEAD + index * WARM_UP_SPACING for index in range(warm_up)]
+    starts += [starts[-1] + chip.period * (index + 1) for index in range(len(levels))]
+    pulses = [_pulse(start, phases) for start in starts]
+    measured = pulses[warm_up:]
+    moves = [round(0.5 * (pulse["r_rise"] + pulse["r_fall"])) for pulse in measured]
+    samples = [pulse["h_rise"] + chip.period - SAMPLE_LEAD for pulse in measured]
+    corners, previous = [(0.0, warm_up_level)], warm_up_level
+    for move, level in zip(moves, levels):
+        if level != previous:
+            corners += [(move, previous), (move + EDGE, level)]
+            previous = level
+    return {"pulses": pulses, "measured": measured, "moves": moves, "samples": samples, "levels": corners,
+            "schedule": _schedule(pulses, samples[-1], chip.pulse, tailed=len(measured))}
+
+
+def staircase(chip, phases, actuators):
+    """Pulses of one transient that measures a pulse at each actuator value in turn, the values rising.
+
+    The first value has the two warm-up pulses and its measured pulse one period later, as every
+    bench has. Each later value is reached by joining a step capacitor at 0 V to VB at the instant
+    where the next pulse would start, SAMPLE_LEAD after the sampling instant of the one before, and
+    its own measured pulse follows WARM_UP_SPACING later. A capacitor joined at 0 V leaves the charge
+    of the VB node as it was, so VB moves to the divider's value at the new actuator, off only by the
+    difference between the charge that M3 injected and that leaked at the two values (1.1 mV at ss,
+    125 C from actuator_min to actuator_max of the reference block). The measured pulse resets VA and
+    VB, so that difference reaches its output only through the hold node's share of VB when H falls,
+    about 0.15% of it. A capacitor that left VB would take its charge away with it, so the values
+    only rise.
+    """
+    if any(later <= earlier for earlier, later in zip(actuators, actuators[1:])):
+        raise ValueError(f"the actuator values of a staircase must rise: {', '.join(f'{value:g}' for value in actuators)}")
+    starts = [LEAD, LEAD + WARM_UP_SPACING, LEAD + WARM_UP_SPACING + chip.period]
+    moves = []
+    for _ in actuators[1:]:
+        moves.append(starts[-1] + chip.period)
+        starts.append(moves[-1] + WARM_UP_SPACING)
+    pulses = [_pulse(start, phases) for start in starts]
+    measured = pulses[2:]
+    samples = [pulse["h_rise"] + chip.period - SAMPLE_LEAD for pulse in measured]
+    levels = [(0.0, 0)]
+    for level, move in enumerate(moves, 1):
+        levels += [(move, level - 1), (move + EDGE, level)]
+    return {"pulses": pulses, "measured": measured, "samples": samples, "moves": moves,
+            "actuators": [float(value) for value in actuators],
+            "steps": [float(later - earlier) for earlier, later in zip(actuators, actuators[1:])],
+            "levels": levels}
 
 
 def _schedule(pulses, stop, pulse_width, tailed=0):

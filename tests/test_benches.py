@@ -1,4 +1,5 @@
 import csv
+import math
 import re
 from pathlib import Path
 
@@ -105,7 +106,7 @@ def test_every_bench_measures_after_two_warm_up_pulses(decks, reference, name):
     h_rises, h_falls = _edges(deck, "vh")
     d_rises, d_falls = _edges(deck, "vd")
     r_rises, r_falls = _edges(deck, "vr")
-    assert len(h_rises) == len(d_rises) == len(r_rises) == 3
+    assert len(h_rises) == len(d_rises) == len(r_rises) == {"static": 10, "settle": 4}.get(name, 3)
     assert h_rises == d_rises
     for index in range(3):
         assert h_rises[index] < r_rises[index] < r_falls[index] < d_falls[index] < h_falls[index]
@@ -271,15 +272,20 @@ def _fine_over(run, start, end):
 
 
 @pytest.mark.parametrize("second", [False, True], ids=["ref", "cs47"])
-def test_sampling_instant_and_actuator_switch_of_the_timing(reference, second):
+def test_sampling_instants_and_actuator_switches_of_the_settle_timing(reference, second):
     chip = chipfile.parse(SECOND_CHIP) if second else reference
     timing = render.bench_timing(chip, {"phases": sizing.phase_budget(chip)})
-    measured = timing["measured"]
-    assert timing["sample_at"] == pytest.approx(measured["h_rise"] + chip.period - 10.0)
-    assert measured["r_rise"] + timing["edge"] <= timing["switch_at"]
-    assert timing["switch_at"] + timing["edge"] <= measured["r_fall"]
-    for name, stop in (("tracked", timing["sample_at"]), ("late", measured["h_rise"])):
-        segments = timing[name]["segments"]
+    settle = timing["settle"]
+    first, second_pulse = settle["measured"]
+    assert second_pulse["h_rise"] - first["h_rise"] == pytest.approx(chip.period)
+    assert settle["samples"] == pytest.approx([first["h_rise"] + chip.period - 10.0,
+                                               second_pulse["h_rise"] + chip.period - 10.0])
+    for pulse, switch in zip(settle["measured"], settle["moves"]):
+        assert pulse["r_rise"] + timing["edge"] <= switch and switch + timing["edge"] <= pulse["r_fall"]
+    assert settle["levels"] == [(0.0, 0), (settle["moves"][0], 0), (settle["moves"][0] + 1.0, 1),
+                                (settle["moves"][1], 1), (settle["moves"][1] + 1.0, 0)]
+    for schedule, stop in ((timing["late"], timing["measured"]["h_rise"]), (settle["schedule"], settle["samples"][-1])):
+        segments = schedule["segments"]
         assert segments[0]["start"] == 0.0 and segments[-1]["end"] == stop
         assert all(one["end"] == two["start"] and one["fine"] != two["fine"] for one, two in zip(segments, segments[1:]))
 
@@ -305,7 +311,7 @@ def test_new_benches_step_1_ns_around_every_pulse_and_coarse_in_the_tracks(decks
         assert stated == pytest.approx(counted, rel=0.02)
 
 
-@pytest.mark.parametrize("name, runs", [("static", 8), ("settle", 2), ("offset", 1)])
+@pytest.mark.parametrize("name, runs", [("static", 1), ("settle", 1), ("offset", 1)])
 def test_every_run_of_the_new_benches_starts_over_with_both_warm_up_pulses(decks, name, runs):
     deck = decks[name]
     h_rises, h_falls = _edges(deck, "vh")
@@ -322,60 +328,120 @@ def test_every_run_of_the_new_benches_starts_over_with_both_warm_up_pulses(decks
         assert run["stop"] >= h_rises[2] > h_falls[1]
 
 
-def test_static_bench_samples_10_ns_before_the_next_pulse(decks, reference):
+def _stairs(deck):
+    """The level steps of node STAIRS as (start, level before, level after), and the step capacitors by level."""
+    times, levels = _pwl_times(deck, "vstairs")
+    levels = [float(level) for level in levels]
+    moves = [(times[index], levels[index], levels[index + 1]) for index in range(len(times) - 1)
+             if levels[index + 1] != levels[index]]
+    joins = {}
+    for number, threshold in re.findall(r"(?m)^vlevel(\d+) +LEVEL\1 +0 +(\S+)$", deck):
+        size = re.search(rf"(?m)^cstep{number} +STEP{number} +0 +(\S+)$", deck)[1]
+        assert re.search(rf"(?m)^sjoin{number} +VB +STEP{number} +STAIRS +LEVEL{number} +actuator_switch$", deck)
+        assert re.search(rf"(?m)^sshort{number} +STEP{number} +0 +LEVEL{number} +STAIRS +actuator_switch$", deck)
+        joins[float(threshold)] = _pf(size)
+    return moves, joins
+
+
+def test_static_bench_samples_each_value_10_ns_before_the_next_pulse_would_start(decks, reference):
     deck = decks["static"]
-    h_rises, _ = _edges(deck, "vh")
-    instant = h_rises[2] + reference.period - 10.0
-    times = _measure_times(deck)
-    assert len(times) == 16 and all(time == pytest.approx(instant) for time in times)
-    assert all(run["stop"] == pytest.approx(instant) for run in _runs(deck))
-    assert len(re.findall(r"(?m)^meas tran out\d+ find out at=", deck)) == 8
+    h_rises, h_falls = _edges(deck, "vh")
+    measured = h_rises[2:]
+    samples = [_ns(word) for word in re.findall(r"(?m)^meas tran out\d+ find out at=(\S+)$", deck)]
+    dividers = [_ns(word) for word in re.findall(r"(?m)^meas tran divider\d+ find divider at=(\S+)$", deck)]
+    # hand values for the reference chip: 20 us period, measured pulses 22 us apart from 22.1 us
+    assert measured == pytest.approx([22100.0 + 22000.0 * index for index in range(8)])
+    assert samples == dividers == pytest.approx([42090.0 + 22000.0 * index for index in range(8)])
+    assert samples == pytest.approx([start + reference.period - 10.0 for start in measured])
+    for sample, later in zip(samples, measured[1:] + [math.inf]):
+        assert sample < later
+    (run,) = _runs(deck)
+    assert run["stop"] == pytest.approx(samples[-1])
     assert re.search(r"(?m)^let out = v\(VOUTP\) - v\(VOUTN\)$", deck)
     assert re.search(r"(?m)^let divider = v\(VA\) - v\(VB\)$", deck)
 
 
-def test_static_bench_steps_c_over_8_values_from_actuator_min_to_actuator_max(decks, reference):
+def test_static_bench_joins_one_step_capacitor_in_each_track_between_sampling_and_the_next_pulse(decks, reference):
     deck = decks["static"]
-    values = [_pf(line.split("=")[1]) for line in _commands(deck) if line.startswith("alterparam actuator=")]
-    assert values == pytest.approx(list(np.linspace(reference.actuator_min, reference.actuator_max, 8)), rel=1e-9)
+    h_rises, _ = _edges(deck, "vh")
+    samples = [_ns(word) for word in re.findall(r"(?m)^meas tran out\d+ find out at=(\S+)$", deck)]
+    moves, joins = _stairs(deck)
+    assert [(before, after) for _, before, after in moves] == [(level, level + 1.0) for level in range(7)]
+    assert [start for start, _, _ in moves] == pytest.approx([42100.0 + 22000.0 * index for index in range(7)])
+    for (start, _, _), sample, later in zip(moves, samples, h_rises[3:]):
+        assert sample < start and start + 1.0 <= later - 1000.0
+    assert sorted(joins) == [level + 0.5 for level in range(7)]
+    assert list(joins.values()) == pytest.approx([0.5] * 7)
+    assert _pf(re.search(r"(?m)^\.param actuator=(\S+)$", deck)[1]) == pytest.approx(reference.actuator_min)
     assert re.search(r"(?m)^c\w* +VB +0 +\{actuator\}$", deck)
-    lines = re.findall(r'(?m)^echo "point (\S+) \$&out\d+ \$&divider\d+" >> static\.txt$', deck)
-    written = [float(word) * 1e12 for word in lines]
-    assert written == pytest.approx(values, rel=1e-9)
+    assert re.search(r"(?m)^\.model actuator_switch sw vt=0 vh=0 ron=1 roff=1e16$", deck)
+    assert "alterparam" not in deck
+
+
+def test_static_bench_writes_the_value_of_each_point(decks, reference):
+    deck = decks["static"]
+    lines = re.findall(r'(?m)^echo "point (\S+) \$&out(\d+) \$&divider(\d+)" >> static\.txt$', deck)
+    assert [float(value) * 1e12 for value, _, _ in lines] == pytest.approx(
+        list(np.linspace(reference.actuator_min, reference.actuator_max, 8)), rel=1e-9)
+    assert [(out, divider) for _, out, divider in lines] == [(str(index), str(index)) for index in range(1, 9)]
     assert re.search(rf'(?m)^echo "vin {reference.vin:g}" > static\.txt$', deck)
     assert re.search(r'(?m)^echo "cs (\S+)" >> static\.txt$', deck)[1] == f"{1e-12 * reference.cs:.9g}"
     assert 'echo "count 8" >> static.txt' in deck
 
 
-def test_settle_switch_moves_the_actuator_inside_the_measured_reset(decks, reference):
+def test_a_staircase_of_three_values_joins_two_steps_at_hand_times():
+    chip = chipfile.parse(SECOND_CHIP)
+    stairs = render.staircase(chip, sizing.phase_budget(chip), [1.0, 1.5, 2.0])
+    assert stairs["steps"] == pytest.approx([0.5, 0.5])
+    assert stairs["levels"] == [(0.0, 0), (42100.0, 0), (42101.0, 1), (64100.0, 1), (64101.0, 2)]
+    assert stairs["samples"] == pytest.approx([42090.0, 64090.0, 86090.0])
+
+
+def test_edges_are_written_exactly_at_the_end_of_the_longest_bench(decks, reference):
+    timing = render.bench_timing(reference, {"phases": sizing.phase_budget(reference)})
+    last = timing["static"]["pulses"][-1]
+    assert last["d_fall"] == pytest.approx(176286.25, abs=1e-9)
+    rises, falls = _edges(decks["static"], "vd")
+    assert falls[-1] == last["d_fall"]
+    assert rises[-1] == last["d_rise"]
+    assert re.search(r"(?m)^vr .* 176281\.25n \{vdd\} 176282\.25n 0\)$", decks["static"])
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 1.5], [2.0, 1.0], [1.0, 1.0, 2.0]], ids=["falls", "down", "equal"])
+def test_a_staircase_that_does_not_rise_is_refused(reference, values):
+    with pytest.raises(ValueError, match="must rise"):
+        render.staircase(reference, sizing.phase_budget(reference), values)
+
+
+def test_settle_switch_moves_the_actuator_up_in_the_third_reset_and_down_in_the_fourth(decks, reference):
     deck = decks["settle"]
     r_rises, r_falls = _edges(deck, "vr")
-    for source, levels in (("vjoin", ["{before}", "{before}", "{after}"]),
-                           ("vshort", ["{1-before}", "{1-before}", "{1-after}"])):
-        times, values = _pwl_times(deck, source)
-        assert values == levels and times[0] == 0.0
-        assert r_rises[2] + 1.0 <= times[1] and times[2] <= r_falls[2] and times[2] - times[1] == pytest.approx(1.0)
-    assert re.search(r"(?m)^\.param before=0 after=1$", deck)
-    step = re.search(r"(?m)^cstep +STEP +0 +(\S+)$", deck)[1]
-    assert _pf(step) == pytest.approx(reference.actuator_max - reference.actuator_min)
+    moves, joins = _stairs(deck)
+    assert [(before, after) for _, before, after in moves] == [(0.0, 1.0), (1.0, 0.0)]
+    for (start, _, _), rise, fall in zip(moves, r_rises[2:], r_falls[2:]):
+        assert rise + 1.0 <= start and start + 1.0 <= fall
+    assert joins == {0.5: pytest.approx(reference.actuator_max - reference.actuator_min)}
     assert _pf(re.search(r"(?m)^\.param actuator=(\S+)$", deck)[1]) == pytest.approx(reference.actuator_min)
-    assert re.search(r"(?m)^s\w+ +VB +STEP +JOIN +0 +\w+$", deck)
-    assert re.search(r"(?m)^s\w+ +STEP +0 +SHORT +0 +\w+$", deck)
-    commands = _commands(deck)
-    trans = [index for index, line in enumerate(commands) if line.startswith("tran ")]
-    between = commands[trans[0]:trans[1]]
-    assert "alterparam before=1" in between and "alterparam after=0" in between
+    assert re.search(r"(?m)^\.model actuator_switch sw vt=0 vh=0 ron=1 roff=1e16$", deck)
+    assert len(_runs(deck)) == 1 and "alterparam" not in deck
 
 
-def test_settle_bench_writes_h_fall_and_the_static_sampling_instant(decks, reference):
+def test_settle_bench_writes_each_h_fall_and_the_static_sampling_instant_after_it(decks, reference):
     deck = decks["settle"]
     h_rises, h_falls = _edges(deck, "vh")
     echoed = dict(re.findall(r'(?m)^echo "(\w+) (\S+)" >>? settle\.txt$', deck))
-    assert float(echoed["h_fall"]) * 1e9 == pytest.approx(h_falls[2])
-    assert float(echoed["sample_at"]) * 1e9 == pytest.approx(h_rises[2] + reference.period - 10.0)
-    assert sorted(echoed) == ["h_fall", "sample_at"]
-    assert all(run["stop"] == pytest.approx(h_rises[2] + reference.period - 10.0) for run in _runs(deck))
-    assert re.findall(r"(?m)^wrdata (\S+) out$", deck) == ["settle_up.txt", "settle_down.txt"]
+    assert sorted(echoed) == ["h_fall_down", "h_fall_up", "sample_at_down", "sample_at_up"]
+    assert float(echoed["h_fall_up"]) * 1e9 == pytest.approx(h_falls[2])
+    assert float(echoed["h_fall_down"]) * 1e9 == pytest.approx(h_falls[3])
+    assert float(echoed["sample_at_up"]) * 1e9 == pytest.approx(h_rises[2] + reference.period - 10.0)
+    assert float(echoed["sample_at_down"]) * 1e9 == pytest.approx(h_rises[3] + reference.period - 10.0)
+    # hand values for the reference chip
+    assert float(echoed["sample_at_up"]) == pytest.approx(42.09e-6) and float(echoed["sample_at_down"]) == pytest.approx(62.09e-6)
+    (run,) = _runs(deck)
+    assert run["stop"] == pytest.approx(float(echoed["sample_at_down"]) * 1e9)
+    for h_fall in h_falls[2:]:
+        assert _fine_over(run, h_fall, h_fall + 2.0 * reference.pulse)
+    assert re.findall(r"(?m)^wrdata (\S+) out$", deck) == ["settle_wave.txt"]
 
 
 def test_offset_is_averaged_late_in_the_track_at_mid_range(decks, reference):
@@ -393,9 +459,13 @@ def test_offset_is_averaged_late_in_the_track_at_mid_range(decks, reference):
 
 # OLD AGAINST NEW BENCHES
 # Every row at every corner, and the mismatch rows over 40 samples, of the reference block from one GDS,
-# simulated with the benches of commit 93ec659 (old) and with the benches that step 1 ns only through each
-# pulse (new), by signoff sim on cores of their own at the same time. The figures must agree within 1%
-# of the old one, plus one printed digit of the droop rows, which signoff reads in 1 uV steps.
+# simulated by signoff sim on four cores each at the same time. The old benches are those of commit
+# 93ec659, eight static runs and two settle runs a corner, with each instant written to twelve digits
+# as the new ones are; the new benches step 1 ns only through each pulse, measure the static staircase
+# in one transient and both settling steps in another. The figures must agree within 1% of the old one,
+# plus one printed digit of the droop rows, which signoff reads in 1 uV steps. The nonlinearity is the
+# closest: 0.502158 against 0.507167 %FS at tt_plow (0.997%), where VB at the second actuator value
+# sits 10 uV higher and the output follows it to 1 uV.
 SPEED_CASES = Path(__file__).resolve().parent / "cases" / "bench_speed"
 AGREEMENT = 0.01
 QUANTUM = {"droop": 0.001, "droop_low_supply": 0.001}
@@ -432,7 +502,7 @@ def disagreements(old, new):
 def test_new_benches_give_the_old_figures():
     old = read_figures(SPEED_CASES / "old_values.csv")
     new = read_figures(SPEED_CASES / "new_values.csv")
-    assert len(old) == 186
+    assert len(old) == 147
     assert disagreements(old, new) == ([], [])
 
 

@@ -112,11 +112,10 @@ def test_settling_band_is_1_percent_of_the_run_s_own_span(capsys, monkeypatch):
 @pytest.mark.parametrize("up, down", [(0.02, 0.1), (0.06, 0.06)], ids=["swapped", "flat"])
 def test_settling_refuses_a_span_that_does_not_rise(capsys, tmp_path, up, down):
     folder = _copy("settle_up_late", tmp_path)
-    for name, final in (("settle_up.txt", up), ("settle_down.txt", down)):
-        path = folder / name
-        lines = path.read_text().splitlines()
-        lines[-1] = f" 3e-06  {final:g} "
-        path.write_text("\n".join(lines) + "\n")
+    path = folder / "settle_wave.txt"
+    text = path.read_text().replace(" 3e-06  0.1 ", f" 3e-06  {up:g} ").replace(" 6e-06  0.02 ", f" 6e-06  {down:g} ")
+    assert text.count(f" 3e-06  {up:g} ") == text.count(f" 6e-06  {down:g} ") == 1
+    path.write_text(text)
     status, figures, printed = _run(capsys, "settle", folder)
     assert status != 0 and not figures and not printed.out
     assert "is not above" in printed.err
@@ -250,12 +249,14 @@ def test_missing_static_file_fails(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("name, edit, words", [
-    ("settle_down.txt", lambda text: "", "empty"),
-    ("settle_up.txt", lambda text: text.replace("time", "tim"), "settle_up.txt:1"),
-    ("settle_up.txt", lambda text: text.replace("0.0995", "nan", 1), "settle_up.txt:5"),
-    ("settle.txt", lambda text: text.replace("h_fall 1e-06", "h_fall"), "settle.txt:1"),
-    ("settle.txt", lambda text: text.replace("sample_at 3e-06", "sample_at 9e-06"), "settle_up.txt"),
-], ids=["empty_wave", "garbled_header", "nan", "garbled_key", "short_wave"])
+    ("settle_wave.txt", lambda text: "", "empty"),
+    ("settle_wave.txt", lambda text: text.replace("time", "tim"), "settle_wave.txt:1"),
+    ("settle_wave.txt", lambda text: text.replace("0.0995", "nan", 1), "settle_wave.txt:5"),
+    ("settle.txt", lambda text: text.replace("h_fall_up 1e-06", "h_fall_up"), "settle.txt:1"),
+    ("settle.txt", lambda text: text.replace("sample_at_down 6e-06", "sample_at_down 9e-06"), "settle_wave.txt"),
+    ("settle.txt", lambda text: text.replace("sample_at_up 3e-06\n", ""), "no sample_at_up line"),
+    ("settle.txt", lambda text: text.replace("h_fall_down 4e-06", "h_fall_down 7e-06"), "the step down"),
+], ids=["empty_wave", "garbled_header", "nan", "garbled_key", "short_wave", "missing_key", "h_fall_after_sample"])
 def test_broken_settle_data_fails_naming_the_file(capsys, tmp_path, name, edit, words):
     folder = _copy("settle_up_late", tmp_path)
     path = folder / name
@@ -267,25 +268,38 @@ def test_broken_settle_data_fails_naming_the_file(capsys, tmp_path, name, edit, 
 
 def test_settle_wave_of_two_points_fails_and_of_three_passes(capsys, tmp_path):
     folder = _copy("settle_up_late", tmp_path)
-    wave = folder / "settle_up.txt"
-    wave.write_text(" time out\n 0 0.02\n 3e-06 0.1\n")
+    wave = folder / "settle_wave.txt"
+    wave.write_text(" time out\n 0 0.02\n 6e-06 0.02\n")
     status, figures, printed = _run(capsys, "settle", folder)
     assert status != 0 and not figures and not printed.out
     assert f"{wave}: 2 points, at least 3 needed" in printed.err
 
-    # a straight ramp from H falling at 1 us to 3 us is within 0.8 mV of 100 mV at 3 us - 20 ns
-    wave.write_text(" time out\n 0 0.02\n 1e-06 0.02\n 3e-06 0.1\n")
+    # straight ramps from each H fall to its sampling instant come within 0.8 mV of the final value 20 ns early
+    wave.write_text(" time out\n 0 0.02\n 1e-06 0.02\n 3e-06 0.1\n 4e-06 0.1\n 6e-06 0.02\n")
     status, figures, printed = _run(capsys, "settle", folder)
     assert status == 0, printed.err
     assert figures["settle_up_ns"] == pytest.approx(2000.0 - 20.0, rel=1e-9)
+    assert figures["settle_down_ns"] == pytest.approx(2000.0 - 20.0, rel=1e-9)
+
+
+def test_each_step_is_read_from_its_own_h_fall(capsys, tmp_path):
+    # An H fall 30 ns later for the step down shortens that step's figure by 30 ns and leaves the step up alone
+    folder = _copy("settle_up_late", tmp_path)
+    status, figures, printed = _run(capsys, "settle", folder)
+    assert status == 0, printed.err
+    assert figures["settle_down_ns"] == pytest.approx(40.0 + 20.0 * (2.0 - BAND_MV) / 1.5, rel=1e-5)
+    (folder / "settle.txt").write_text("h_fall_up 1e-06\nsample_at_up 3e-06\nh_fall_down 4.03e-06\nsample_at_down 6e-06\n")
+    _, moved, _ = _run(capsys, "settle", folder)
+    assert moved["settle_down_ns"] == pytest.approx(figures["settle_down_ns"] - 30.0, rel=1e-5)
+    assert moved["settle_up_ns"] == figures["settle_up_ns"]
 
 
 def test_missing_settle_wave_fails(capsys, tmp_path):
     folder = _copy("settle_up_late", tmp_path)
-    (folder / "settle_down.txt").unlink()
+    (folder / "settle_wave.txt").unlink()
     status, figures, printed = _run(capsys, "settle", folder)
     assert status != 0 and not figures
-    assert "settle_down.txt: missing" in printed.err
+    assert "settle_wave.txt: missing" in printed.err
 
 
 def test_no_run_folder_fails(capsys):

@@ -1,4 +1,5 @@
-{%- macro ns(value) %}{{ '%g' % value }}n{% endmacro -%}
+{#- Times to the femtosecond. %g kept six digits, which moved an edge by up to 0.05 ns past 10 us and 0.5 ns past 100 us. -#}
+{%- macro ns(value) %}{{ '%.12g' % value }}n{% endmacro -%}
 
 {%- macro pf(value) %}{{ '%g' % value }}p{% endmacro -%}
 
@@ -43,5 +44,18 @@ tran {{ ns(t.step) }} {{ ns(schedule.end) }}
 {%- for segment in schedule.segments[1:] %}
 {{ 'unset' if segment.fine else 'set' }} nostepsizelimit
 resume
+{%- endfor %}
+{%- endmacro -%}
+
+
+{#- Step capacitors that join VB one after another as the level of node STAIRS passes theirs -#}
+{%- macro stairs(levels, sizes, roff) -%}
+.model actuator_switch sw vt=0 vh=0 ron=1 roff={{ roff }}
+vstairs STAIRS 0 PWL({% for time, level in levels %}{{ ' ' if not loop.first }}{{ ns(time) }} {{ level }}{% endfor %})
+{%- for size in sizes %}
+vlevel{{ loop.index }} LEVEL{{ loop.index }} 0 {{ loop.index - 0.5 }}
+cstep{{ loop.index }} STEP{{ loop.index }} 0 {{ '%.9g' % size }}p
+sjoin{{ loop.index }} VB STEP{{ loop.index }} STAIRS LEVEL{{ loop.index }} actuator_switch
+sshort{{ loop.index }} STEP{{ loop.index }} 0 LEVEL{{ loop.index }} STAIRS actuator_switch
 {%- endfor %}
 {%- endmacro -%}

@@ -11,14 +11,7 @@
 * bench's 1e16, because 1e16 stopped the behavioural block at its first D fall with KLU (timestep
 * too small at the step node). ngspice's capacitor of a given expression read the same samples
 * within 10 uV but made the transistor block ten times slower.
-.model actuator_switch sw vt=0 vh=0 ron=1 roff=1e12
-vstairs STAIRS 0 PWL({% for time, level in stairs.points %}{{ ' ' if not loop.first }}{{ parts.ns(time) }} {{ level }}{% endfor %})
-{%- for step in range(1, stairs.count + 1) %}
-vlevel{{ step }} LEVEL{{ step }} 0 {{ step - 0.5 }}
-cstep{{ step }} STEP{{ step }} 0 {{ parts.pf(stairs.size) }}
-sjoin{{ step }} VB STEP{{ step }} STAIRS LEVEL{{ step }} actuator_switch
-sshort{{ step }} STEP{{ step }} 0 LEVEL{{ step }} STAIRS actuator_switch
-{%- endfor %}
+{{ parts.stairs(stairs.points, [stairs.size] * stairs.count, '1e12') }}
 
 .control
 set wr_singlescale
