@@ -2,8 +2,8 @@ Design review
 =============
 
 We keep one row for each case that a review found, whether the plan's first round, its second round,
-the review of the R/D/H generator plan, the review of the signed-off reference block or the work
-on the views. A case is closed only by the test or run named in its row. Severity is high where a
+the review of the R/D/H generator plan, the review of the signed-off reference block, the work
+on the views or the faster benches. A case is closed only by the test or run named in its row. Severity is high where a
 defective block could sign off, medium where a figure is read or reported wrongly or a check can
 crash, and low where only the notes are wrong.
 
@@ -482,3 +482,26 @@ crash, and low where only the notes are wrong.
      - medium
      - The fixture folder is tests/cases/datasheet/built/, and its log is added with ``git add -f``.
      - tests/test_datasheet.py on a clean clone of 93ec659 (42 passed), and in ``.ci/run``
+   * - V7
+     - The benches wrote every instant with six digits, so past 10 us an edge, a step limit's bound or
+       a sampling instant sat up to 0.05 ns from where the timing put it. On one GDS of the reference
+       block, the benches of commit 93ec659 with six digits against the same benches with twelve moved
+       the nonlinearity at tt_plow by 1.46% (0.509608 against 0.502158 %FS), the recharge at 4.5 V at
+       ss_cold by 1.14% and at ss_hot by 0.45%, and the gain error and reset residual by up to 0.22%.
+     - medium
+     - Every instant of a deck is written to twelve digits (commit f20f4c8).
+     - tests/test_benches.py, the edges at the end of the longest bench read back exactly from the
+       deck
+   * - V8
+     - A static bench that steps the actuator between pulses in one transient could carry the last
+       value's output into the next (the settle bench shows about 0.2% of full scale of memory after
+       a step), which the nonlinearity row cannot afford.
+     - medium
+     - Each value is reached by a step capacitor joined at 0 V to VB, and its measured pulse resets VA
+       and VB before it reads them. Before it was chosen, the output less the divider's value at the
+       sampling instant was compared at each value and corner with eight separate runs on one GDS: it
+       agreed within 1 uV (10 uV where values above 0.1 V print in 10 uV steps). The divider itself
+       moved by up to 12 uV at the second to sixth value, which moves the nonlinearity by up to 1%
+       (doc/benches.md).
+     - tests/test_benches.py, 147 figures of old and new benches within 1% and a staircase that does
+       not rise refused

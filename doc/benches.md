@@ -1,40 +1,69 @@
 # Bench run time
 
-Every transient bench runs two warm-up pulses and the measured pulse, with a 1 ns step limit where the block switches and ngspice's own limit of a fiftieth of the run in the tracks. Up to commit 93ec659 the 1 ns limit ran on for two pulse widths past every H fall, warm-up pulses included, and the droop bench kept it from time zero up to its hold, through both 20 us tracks. At tt the droop bench took 22589 time points, and the static bench about 2650 for each of its eight actuator values.
+Every transient bench runs two warm-up pulses and the measured pulse, with a 1 ns step limit where the block switches and ngspice's own limit of a fiftieth of the run in the tracks. Up to commit 93ec659 the 1 ns limit ran on for two pulse widths past every H fall, warm-up pulses included, and the droop bench kept it from time zero up to its hold, through both 20 us tracks. Each of the eight actuator values of the static bench had a run of its own, and so had each of the settle bench's two steps.
 
-The step limit now covers each pulse from 20 ns before H rises to its end. Only the settle bench, which reads the output after H falls, keeps the two pulse widths past the H fall of its measured pulse, and the model check keeps them past every measured pulse. The droop bench takes the same limits up to its hold, so at tt it now takes 1117 time points, and the static bench about 1180 for each actuator value.
+Since commit 923f801 the step limit covers each pulse from 20 ns before H rises to its end. Only the settle bench, which reads the output after H falls, keeps the two pulse widths past the H fall of each measured pulse, and the model check keeps them past every measured pulse. The droop bench takes the same limits up to its hold, so at tt it takes 1117 time points where it took 22589.
+
+Since commit f20f4c8 two benches run in one transient each:
+
+- The static bench measures a staircase. The first actuator value has the two warm-up pulses and its measured pulse one period later. Each later value is reached at the instant where the next pulse would start: a step capacitor at 0 V joins VB, which leaves the charge of the VB node as it was, and the value's own measured pulse follows after the warm-up spacing. The values only rise, because a capacitor that left VB would take its charge with it. A staircase whose values do not rise is refused when the deck is rendered.
+- The settle bench steps the actuator up in the middle of the reset phase of its first measured pulse and down in the middle of the reset phase of the next, and reads each step from its own H fall to its own sampling instant. The step down now starts from the track that the step up left, where a run of its own started from warm-up pulses at actuator_max.
+
+Every instant of a deck is written to twelve digits. Before commit f20f4c8 the instants were written to six, so past 10 us an edge could sit up to 0.05 ns from where the timing put it (design review row V7).
+
+## The staircase's memory
+
+The settle bench shows that the output after an actuator step carries about 0.2% of full scale of the pulse before it, which the nonlinearity row cannot afford. A staircase keeps its memory off the output in two ways: the measured pulse resets VA and VB before it reads them, and the step capacitor moves VB to the divider's value at the new actuator, off only by the difference between the charge that M3 injected and leaked at the two values. That difference is 1.1 mV at ss, 125 C from actuator_min to actuator_max of the reference block, and it reaches the output only through the hold node's share of VB when H falls, about 0.15% of it.
+
+Before choosing the staircase, the output less the divider's own value (VA - VB at the sampling instant) was compared at each actuator value and each corner, staircase against eight separate runs of the old bench on one GDS of the reference block. It agreed within 1 uV at every point, and within 10 uV where the values above 0.1 V are printed in steps of 10 uV. The divider itself moved by up to 12 uV at the second to the sixth value, in a sense that changes with the corner (10 uV higher at tt, 12 uV lower at ss, 125 C), and the output followed it. That is the solver's sensitivity at VB, not memory reaching the output, and it is what moves the nonlinearity by up to 1% in the comparison below. The first value, which is reached as every bench's is, moved by nothing.
 
 ## Figures
 
-Both sets of benches ran on the reference block of one GDS, with `signoff sim` on three cores each at the same time: every bench at the nine corners of signoff/dacea.toml and at 4.5 V where a row names it, then the pedestal and offset rows over 40 mismatch samples at tt. Every figure of the new benches lies within 0.33% of the old one (droop at ff, 125 C, 0.301 against 0.302 mV, which is one printed digit). The static, settling, reset and quiescent figures agree to the fifth digit. tests/test_benches.py holds the two runs' values (tests/cases/bench_speed/) to 1% of each old figure plus one printed digit of the droop rows, and shows that a figure moved by 2% or by a factor of 2 either way is seen.
+The old benches (those of commit 93ec659, with each instant written to twelve digits so that only the structure of the benches differs) and the new ones ran on the reference block of one GDS, with `signoff sim` on four cores each at the same time: every bench at the nine corners of signoff/dacea.toml and at 4.5 V at the four corners where a row names it, the recharge at 4.5 V at five, and the pedestal and offset rows over 40 mismatch samples at tt. That is 147 figures. tests/test_benches.py holds the two runs' values (tests/cases/bench_speed/) to 1% of each old figure plus one printed digit of the droop rows, and shows that a figure moved by 2% or by a factor of 2 either way is seen.
+
+| Row | Largest move, new against old | Where |
+|---|---|---|
+| nonlinearity | +0.997% (0.507167 against 0.502158 %FS) | tt_plow |
+| gain_error | -0.317% (-1.98155 against -1.97529%) | tt_plow |
+| settling | -0.268% (106.045 against 106.33 ns) | ss_hot |
+| droop | -0.280% (0.356 against 0.357 mV, one printed digit) | ss_hot |
+| pedestal | -0.023% | ss_hot |
+| pedestal_mismatch | -0.013% | tt, sample 18 |
+| recharge, reset, quiescent | 0.005% or less | |
+| offset | 0.0001% | tt, 40 samples |
+| settling_low_supply | -0.287% (133.373 against 133.757 ns) | ff_hot_phigh |
+| droop_low_supply | +0.518% (0.194 against 0.193 mV, one printed digit) | ss_cold_plow |
+| gain_error_low_supply | -0.148% | ff_hot_phigh |
+| nonlinearity_low_supply | +0.069% | ff_hot |
+| pedestal_low_supply | +0.020% | ff_hot_phigh |
+| recharge_low_supply, reset_low_supply, quiescent_low_supply | 0.0001% or less | |
+
+The seconds of each bench are the sum over its runs, from each run's deck to its log, in the same two runs.
 
 | Bench | Runs | Old, s | New, s |
 |---|---|---|---|
-| static | 18 | 689 | 350 |
-| droop | 18 | 700 | 63 |
-| settle | 18 | 201 | 134 |
-| reset | 18 | 149 | 110 |
-| recharge | 18 | 104 | 65 |
-| pedestal | 18 | 92 | 58 |
-| quiescent | 18 | 78 | 43 |
-| offset | 9 | 37 | 28 |
-| all, wall time on three cores | | 697 | 296 |
-| pedestal and offset, 40 samples each, wall time on three cores | | 136 | 90 |
-
-The seconds of each bench are the sum over its runs, from each run's deck to its log.
+| static | 13 | 529 | 127 |
+| droop | 13 | 448 | 43 |
+| settle | 13 | 127 | 78 |
+| reset | 13 | 119 | 75 |
+| recharge | 14 | 59 | 37 |
+| pedestal | 13 | 54 | 40 |
+| quiescent | 13 | 50 | 34 |
+| pedestal, 40 samples | 40 | 191 | 139 |
+| offset, 40 samples | 40 | 145 | 98 |
 
 ## Sign-off time
 
-`make signoff CHIP=ref` was timed with `/usr/bin/time -v` for both sets of benches in one session, twice. All four runs ended in SIGNOFF PASS.
+`make signoff` of each chip, old and new, from a clean clone with an empty HOME, each held to two cores with `taskset` and timed with `/usr/bin/time -v`. The four runs started together on 2026-12-25 on an eight-core machine, each on two cores of its own (the old reference on cores 0 and 1), and nothing else ran until the last had ended. The old benches are those of commit 93ec659, with the level shifter's locked limits copied into the clone as the lock now holds them, and the new ones those of commit f20f4c8. Every run ended in SIGNOFF PASS with the six faults caught; the spec and faults seconds are those that signoff printed.
 
-| Benches | Cores | Wall time, s | spec, s | faults, s |
-|---|---|---|---|---|
-| commit 93ec659 | 0 and 1, alone on them | 1223.3 | 838 | 375 |
-| this change | 0 and 1, right after | 634.3 | 385 | 238 |
-| commit 93ec659 | 2 and 3, beside the next run and `.ci/run` | 1321.7 | 923 | 384 |
-| this change | 4 and 5, at the same time | 663.8 | 430 | 220 |
+| Benches | Chip | Cores | Wall, s | Spec, s | Faults, s | sha256 of report.json |
+|---|---|---|---|---|---|---|
+| 93ec659 | ref | 0, 1 | 978.2 | 688 | 281 | 55ab3deb3585a04fe5b4ae3491c2d0497fa012f231905898cb23d4f9c84b3292 |
+| f20f4c8 | ref | 2, 3 | 406.5 | 260 | 138 | d6541f66327cb8e31962a000ad196e546f282b3dbdbf13230471c68e0f8df085 |
+| 93ec659 | cs47 | 4, 5 | 944.7 | 661 | 276 | 8f03e8364a02b1003fca1a6d5779ff9150e7f652921948d239e3622d457e9860 |
+| f20f4c8 | cs47 | 6, 7 | 397.1 | 252 | 136 | 6c243ac3db223df32dfc50c513c37e5c053b2eb80f99ebfc059ed476a2e0a6d4 |
 
-The new sign-off takes 0.519 of the old time on cores 0 and 1, and 0.502 side by side, so the target of half is not met yet. The spec stage takes 0.46 of its old time. The faults stage takes 0.63, because the equation_exchange fault runs the static bench at all nine corners, one at a time, and the static bench gained least.
+The new benches take 0.416 of the old wall time for the reference chip and 0.420 for the second, so both take less than half of the old time. An earlier timing on cores 0 and 1 of the benches of commit 923f801, with the step limit changed and the staircase not yet built, gave 634.3 s against 1223.3 s for the reference chip (0.519, commit f6884be).
 
 ## Attempts that moved a figure
 
@@ -43,3 +72,4 @@ Each of these was run against the same old figures and kept out, because a figur
 - Warm-up pulses with no 1 ns limit: 202 s for every bench on three cores, but the reset row at 4.5 V and ss, 125 C read 0.3792 mV against 0.3835 mV (1.12%).
 - A 1 ns limit only around the control edges of every pulse: the gain error at ss, 125 C moved from -1.879% to -1.975%, and the static bench took as long as before.
 - 5 ns instead of 20 ns of fine steps ahead of H rise: 281 s for every bench, and the nonlinearity at ff, 125 C moved by 1.6%.
+- The reset bench's two runs in one transient: the residual moved by -0.8% to -2.3% across the corners, so the reset bench keeps its two runs.
