@@ -132,7 +132,7 @@ The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit ef38b4d on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught, and the job took 2888 s of the 60 minute budget. Of that, pytest took 191 s (605 passed, 6 listed misses), `signoff run` of the reference chip 1322 s (spec 906 s, faults 416 s) and the second chip 1351 s (spec 916 s, faults 434 s). Each row runs at the five sign-off corners and the four crossing corners, and the rows at 4.5 V at their own corners. The same job took 4424 s on commit 91a1dd0, with five corners, three rows at 4.5 V and ngspice's default solver (review row X7), and 1049 s on commit fb7dee4, before the short followers. With the benches that step 1 ns only through each pulse (doc/benches.md), `.ci/run` of commit 7c64d2d took 1434 s, held to cores 2 and 3: pytest 160 s (736 passed, 6 listed misses), the model check 45 s, and `signoff run` 618 s for the reference chip and 583 s for the second, both SIGNOFF PASS. With the staircase and the settling steps in one transient each (doc/benches.md), `.ci/run` of commit ee06af8 on 2026-12-25 took 967 s, held to cores 0 and 1 with an empty HOME while other work ran on the other six cores: pytest 133 s (745 passed, 6 listed misses), the model check 41 s for both chips, and `signoff run` 387 s for the reference chip (spec 283 s, faults 102 s, report.json sha256 f0b7656d4694a76da2c7cbde2930a808fb747e1f65dd64ac976beeea9713c613) and 377 s for the second (spec 261 s, faults 115 s, report.json sha256 1df4e2bc16dfd03f9caf2161b57c7d24b8f08bc424b492a41cbab12782f0544e).
+From `.ci/run` on a clean clone of commit ef38b4d on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught, and the job took 2888 s of the 60 minute budget. Of that, pytest took 191 s (605 passed, 6 listed misses), `signoff run` of the reference chip 1322 s (spec 906 s, faults 416 s) and the second chip 1351 s (spec 916 s, faults 434 s). Each row runs at the five sign-off corners and the four crossing corners, and the rows at 4.5 V at their own corners. The same job took 4424 s on commit 91a1dd0, with five corners, three rows at 4.5 V and ngspice's default solver (review row X7), and 1049 s on commit fb7dee4, before the short followers. With the benches that step 1 ns only through each pulse (doc/benches.md), `.ci/run` of commit 7c64d2d took 1434 s, held to cores 2 and 3: pytest 160 s (736 passed, 6 listed misses), the model check 45 s, and `signoff run` 618 s for the reference chip and 583 s for the second, both SIGNOFF PASS. With the staircase and the settling steps in one transient each (doc/benches.md), `.ci/run` of commit ee06af8 on 2026-12-25 took 967 s, held to cores 0 and 1 with an empty HOME while other work ran on the other six cores: pytest 133 s (745 passed, 6 listed misses), the model check 41 s for both chips, and `signoff run` 387 s for the reference chip (spec 283 s, faults 102 s, report.json sha256 f0b7656d4694a76da2c7cbde2930a808fb747e1f65dd64ac976beeea9713c613) and 377 s for the second (spec 261 s, faults 115 s, report.json sha256 1df4e2bc16dfd03f9caf2161b57c7d24b8f08bc424b492a41cbab12782f0544e), both SIGNOFF PASS.
 
 | Row | Reference, worst | Where | Second chip, worst | Where | Limit |
 |---|---|---|---|---|---|
