@@ -1,5 +1,6 @@
 """Chip parameter files and their checks."""
 
+import codecs
 import functools
 import math
 import re
@@ -24,7 +25,18 @@ UNITS = {
     "vbuf": "V",
     "load": "pF",
 }
-DEFAULTS = {"load": 1.0}   # vbuf defaults to the sign-off supply
+# PLAUSIBLE RANGES
+# Each range spans no more than a factor of 1000, so that a value given in a unit a thousand times off
+# (fF for pF, Hz for kHz, us for ns) or in farads falls outside it and is refused under its own key,
+# before a check of two keys can blame the other one. vin and vbuf have bounds of their own below.
+PLAUSIBLE = {
+    "cs": (1.0, 1000.0),
+    "actuator_min": (0.01, 10.0),
+    "actuator_max": (0.01, 10.0),
+    "pulse": (10.0, 10000.0),
+    "rate": (1.0, 1000.0),
+    "load": (0.1, 100.0),
+}
 
 # The electronics get the other half of the 1% nonlinearity row.
 CURVATURE_BUDGET_PCT = 0.5
@@ -39,11 +51,18 @@ NAME_PATTERN = re.compile(r"[a-z][a-z0-9_]*")
 VALUE_PATTERN = re.compile(r"\s*([-+0-9.eE]+)\s*([A-Za-z]*)\s*")
 
 
+FILE = "file"              # key of a refusal of the chip file as a whole
+
+
 class ChipError(ValueError):
-    """A chip file that cannot be used; key names the entry at fault."""
+    """A chip file that cannot be used; key names the entry at fault.
+
+    A refusal of the whole file reads as a sentence about it, without the key, so that a caller
+    that names the file names it once.
+    """
 
     def __init__(self, key, message):
-        super().__init__(f"{key}: {message}")
+        super().__init__(message if key == FILE else f"{key}: {message}")
         self.key = key
 
 
@@ -93,6 +112,16 @@ def _finite(key, raw):
     if not math.isfinite(value):
         raise ChipError(key, f"{raw!r} is not a finite number in {UNITS[key]}")
     return value
+
+
+def _plausible(key, value):
+    least, largest = PLAUSIBLE[key]
+    unit = UNITS[key]
+    if value < least:
+        raise ChipError(key, f"{value:.12g} is under the least plausible value of {least:g} {unit} (the key is in {unit})")
+    if value > largest:
+        raise ChipError(key, f"{value:.12g} is over the largest plausible value of {largest:g} {unit} "
+                             f"(the key is in {unit})")
 
 
 def _shown(path):
@@ -192,7 +221,7 @@ def parse(data, tables=None, supply=None):
     read once.
     """
     if not isinstance(data, dict):
-        raise ChipError("file", "holds no table of keys")
+        raise ChipError(FILE, "holds no table of keys")
     unknown = sorted(set(data) - set(UNITS) - {"name"})
     if unknown:
         raise ChipError(unknown[0], "unknown key")
@@ -210,13 +239,12 @@ def parse(data, tables=None, supply=None):
                 supply = signoff_supply(LIMITS_FILE) if supply is None else supply
                 values[key] = supply
                 continue
-            if key in DEFAULTS:
-                values[key] = DEFAULTS[key]
-                continue
             raise ChipError(key, "missing")
         value = _finite(key, data[key])
         if not value > 0.0:
             raise ChipError(key, f"must be positive, got {value:g} {UNITS[key]}")
+        if key in PLAUSIBLE:
+            _plausible(key, value)
         values[key] = value
     chip = Chip(name=name, **values)
 
@@ -266,18 +294,28 @@ def parse(data, tables=None, supply=None):
 
 
 def load(path, tables=None, supply=None):
-    """Read and check a chip file."""
+    """Read and check a chip file, whose name must be its file's stem."""
     path = Path(path)
     try:
         raw = path.read_bytes()
     except OSError as error:
-        raise ChipError("file", f"cannot read {path}: {error.strerror}") from None
+        raise ChipError(FILE, f"cannot be read ({error.strerror})") from None
+    if raw.startswith(codecs.BOM_UTF8):
+        raise ChipError(FILE, "starts with a UTF-8 byte order mark, which the TOML reader refuses "
+                              "(save it as UTF-8 without one)")
     try:
         text = raw.decode("utf-8")
     except UnicodeDecodeError as error:
-        raise ChipError("file", f"{path} is not a text file (byte {error.start} is not UTF-8)") from None
+        raise ChipError(FILE, f"is not a text file (byte {error.start} is not UTF-8)") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise ChipError("file", f"{path} is not TOML: {error}") from None
-    return parse(data, tables, supply)
+        raise ChipError(FILE, f"is not TOML ({error})") from None
+    chip = parse(data, tables, supply)
+
+    # Sign-off and its faults rebuild build/NAME from chips/NAME.toml, so a file of another stem would
+    # replace that build with a block of other values.
+    if chip.name != path.stem:
+        raise ChipError("name", f"{chip.name!r} is not the file's stem {path.stem!r}, and build/{chip.name} "
+                                f"must come from {chip.name}.toml only")
+    return chip

@@ -11,7 +11,7 @@ from islotune import render, sizing
 
 ORDER = ("h_rise", "r_rise", "r_fall", "d_fall", "h_fall", "end")
 SECOND_CHIP = {"name": "cs47", "vin": 3.3, "cs": 47.0, "actuator_min": 1.0, "actuator_max": 2.0,
-               "pulse": 250.0, "rate": 50.0}
+               "pulse": 250.0, "rate": 50.0, "load": 1.0}
 SUFFIXES = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 

@@ -1,8 +1,11 @@
+import codecs
 import copy
+import dataclasses
 import json
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,7 +16,7 @@ from islotune import cli, devices, sizing
 ROOT = Path(__file__).resolve().parent.parent
 
 REFERENCE = {"name": "ref", "vin": 3.3, "cs": 100.0, "actuator_min": 0.5, "actuator_max": 4.0,
-             "pulse": 250.0, "rate": 50.0}
+             "pulse": 250.0, "rate": 50.0, "load": 1.0}
 
 
 def parsed(**changes):
@@ -37,7 +40,7 @@ def test_second_chip_values_pass():
     assert chip.cs == 47.0
 
 
-@pytest.mark.parametrize("key", ["vin", "cs", "actuator_min", "actuator_max", "pulse", "rate", "name"])
+@pytest.mark.parametrize("key", ["vin", "cs", "actuator_min", "actuator_max", "pulse", "rate", "load", "name"])
 def test_missing_key_is_named(key):
     with pytest.raises(chipfile.ChipError) as error:
         parsed(**{key: None})
@@ -70,20 +73,18 @@ def test_zero_or_negative_is_named(key, value):
     assert "must be positive" in str(error.value)
 
 
-# a millionth of the unit gets past the sign check, and a later bound names what it moved
-@pytest.mark.parametrize("key, refused", [("vin", ("vin", "V_B falls")), ("cs", ("vin", "V_B falls")),
-                                          ("actuator_min", ("cs", "deviates")),
-                                          ("actuator_max", ("actuator_max", "not above actuator_min")),
-                                          ("pulse", None), ("rate", None), ("vbuf", ("vbuf", "not above vin")),
-                                          ("load", None)])
-def test_tiny_positive_value_gets_past_the_sign_check(key, refused):
-    if refused is None:
-        assert getattr(parsed(**{key: 1e-6}), key) == 1e-6
-        return
+# a millionth of the unit gets past the sign check and is refused under its own key, by its plausible
+# range or, for vin and vbuf, by the bound of each that it meets first
+@pytest.mark.parametrize("key, words", [("vin", "V_B falls"), ("cs", "under the least plausible value of 1 pF"),
+                                        ("actuator_min", "under the least plausible value of 0.01 pF"),
+                                        ("actuator_max", "under the least plausible value of 0.01 pF"),
+                                        ("pulse", "under the least plausible value of 10 ns"),
+                                        ("rate", "under the least plausible value of 1 kHz"),
+                                        ("vbuf", "not above vin"), ("load", "under the least plausible value of 0.1 pF")])
+def test_tiny_positive_value_is_named_under_its_own_key(key, words):
     with pytest.raises(chipfile.ChipError) as error:
         parsed(**{key: 1e-6})
-    named, words = refused
-    assert error.value.key == named
+    assert error.value.key == key
     assert words in str(error.value) and "must be positive" not in str(error.value)
 
 
@@ -152,11 +153,13 @@ def test_unreadable_and_non_toml_files(tmp_path):
     with pytest.raises(chipfile.ChipError) as error:
         chipfile.load(tmp_path / "none.toml")
     assert error.value.key == "file"
+    assert str(error.value) == "cannot be read (No such file or directory)"
     broken = tmp_path / "broken.toml"
     broken.write_text("cs = = 3\n")
     with pytest.raises(chipfile.ChipError) as error:
         chipfile.load(broken)
     assert error.value.key == "file"
+    assert str(error.value).startswith("is not TOML (")
 
 
 def test_bad_file_writes_nothing_and_keeps_the_last_build(tmp_path, monkeypatch, capsys):
@@ -200,7 +203,7 @@ def test_binary_file_is_named(tmp_path):
     with pytest.raises(chipfile.ChipError) as error:
         chipfile.load(binary)
     assert error.value.key == "file"
-    assert str(binary) in str(error.value)
+    assert str(error.value) == "is not a text file (byte 128 is not UTF-8)"
 
 
 def test_control_characters_are_not_toml(tmp_path):
@@ -462,17 +465,25 @@ def test_table_range_error_in_a_step_names_that_step(monkeypatch, query, kind, s
     assert str(error.value) == f"step {step}: {_step_name(step)}: {query}: outside the measured grid"
 
 
-def test_huge_series_capacitor_is_refused_by_the_curvature_check(capsys):
-    # equation (1) gives 0/0 at cs = 1e308 pF, and a nan curvature once passed the bound
+def test_huge_series_capacitor_is_refused_by_its_range(capsys):
     with pytest.raises(chipfile.ChipError) as error:
         parsed(cs=1e308)
-    assert error.value.key == "cs" and "no finite curvature" in str(error.value)
+    assert error.value.key == "cs" and "over the largest plausible value of 1000 pF" in str(error.value)
     assert not capsys.readouterr().err
 
 
+def test_curvature_that_is_not_finite_names_cs(monkeypatch):
+    # equation (1) gave 0/0 at cs = 1e308 pF before the ranges, and a nan curvature once passed the bound
+    monkeypatch.setattr(chipfile.equations, "divider_nonlinearity", lambda *arguments: float("nan"))
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed()
+    assert error.value.key == "cs" and "no finite curvature" in str(error.value)
+
+
 def test_arithmetic_that_overflows_in_a_step_names_that_step():
+    # a load this large is refused by the chip file, so the step's own guard is reached by a Chip made directly
     with pytest.raises(sizing.SizingError) as error:
-        sizing.size(parsed(load=1e308))
+        sizing.size(dataclasses.replace(parsed(), load=1e308))
     assert error.value.step == 6
     assert _step_name(6) in str(error.value)
 
@@ -528,4 +539,119 @@ def test_command_prints_one_line_and_no_traceback(tmp_path, content):
     assert run.returncode == 2
     lines = run.stderr.strip().splitlines()
     assert len(lines) == 1 and "Traceback" not in run.stderr
-    assert lines[0].startswith(f"islotune: {path}: ")
+    assert lines[0].startswith(f"islotune: {path}: ") and lines[0].count(path.name) == 1
+
+
+# PLAUSIBLE RANGES
+# key, bound, a value just past it, and the other keys that let a value just inside pass every check
+@pytest.mark.parametrize("key, bound, past, others", [
+    ("cs", 1.0, 0.999, {"actuator_min": 0.01, "actuator_max": 0.02}),
+    ("cs", 1000.0, 1000.1, {}),
+    ("actuator_min", 0.01, 0.00999, {"cs": 1000.0}),
+    ("actuator_max", 10.0, 10.01, {"cs": 1000.0}),
+    ("pulse", 10.0, 9.99, {}),
+    ("pulse", 10000.0, 10000.1, {"rate": 10.0}),
+    ("rate", 1.0, 0.999, {}),
+    ("rate", 1000.0, 1000.1, {"pulse": 100.0}),
+    ("load", 0.1, 0.0999, {}),
+    ("load", 100.0, 100.1, {}),
+])
+def test_value_on_and_just_past_each_plausible_bound(key, bound, past, others):
+    assert getattr(parsed(**others, **{key: bound}), key) == bound
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(**others, **{key: past})
+    assert error.value.key == key
+    side = "under the least" if past < bound else "over the largest"
+    unit = chipfile.UNITS[key]
+    assert str(error.value) == f"{key}: {past:g} is {side} plausible value of {bound:g} {unit} (the key is in {unit})"
+
+
+# the other actuator end cannot lie inside the range and past this one, so the range check
+# passes it on and the rising-range check names actuator_max
+@pytest.mark.parametrize("low, high, past", [(10.0, 10.0, {"actuator_min": 10.01, "actuator_max": 10.0}),
+                                             (0.01, 0.01, {"actuator_min": 0.01, "actuator_max": 0.00999})])
+def test_actuator_end_on_the_far_bound_meets_the_rising_range_check(low, high, past):
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(actuator_min=low, actuator_max=high)
+    assert error.value.key == "actuator_max" and "is not above actuator_min" in str(error.value)
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(**past)
+    named = "actuator_min" if past["actuator_min"] > 10.0 else "actuator_max"
+    assert error.value.key == named and "plausible value" in str(error.value)
+
+
+# the reference chip's values in another unit: F or fF for pF, s or us for ns, Hz or MHz for kHz
+@pytest.mark.parametrize("key, value", [("cs", 100e-12), ("cs", 100e3), ("actuator_min", 0.5e-12),
+                                        ("actuator_min", 500.0), ("actuator_max", 4e-12), ("actuator_max", 4e3),
+                                        ("pulse", 250e-9), ("pulse", 0.25), ("pulse", 250e3), ("rate", 50e3),
+                                        ("rate", 0.05), ("load", 1e-12), ("load", 1e3)])
+def test_value_in_another_unit_is_named_under_its_own_key(key, value):
+    with pytest.raises(chipfile.ChipError) as error:
+        parsed(**{key: value})
+    assert error.value.key == key
+    assert "plausible value of" in str(error.value) and f"(the key is in {chipfile.UNITS[key]})" in str(error.value)
+
+
+# NAME, LOAD AND ENCODING OF THE FILE
+def test_name_that_is_not_the_stem_is_named(tmp_path):
+    for stem in ("other", "Ref", "ref_2"):
+        path = tmp_path / f"{stem}.toml"
+        path.write_text(_chip_text())
+        with pytest.raises(chipfile.ChipError) as error:
+            chipfile.load(path)
+        assert error.value.key == "name"
+        assert f"'ref' is not the file's stem '{stem}'" in str(error.value)
+    path = tmp_path / "other.toml"
+    path.write_text(_chip_text(name="other"))
+    assert chipfile.load(path).name == "other"
+
+
+def test_byte_order_mark_is_named(tmp_path):
+    path = tmp_path / "ref.toml"
+    path.write_bytes(codecs.BOM_UTF8 + _chip_text().encode())
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.load(path)
+    assert error.value.key == "file"
+    assert str(error.value).startswith("starts with a UTF-8 byte order mark")
+    path.write_bytes(codecs.BOM_UTF16_LE + _chip_text().encode("utf-16-le"))
+    with pytest.raises(chipfile.ChipError) as error:
+        chipfile.load(path)
+    assert str(error.value) == "is not a text file (byte 0 is not UTF-8)"
+
+
+def test_every_committed_chip_file_gives_its_load_and_its_stem():
+    paths = sorted((ROOT / "chips").glob("*.toml")) + sorted((ROOT / "tests" / "cases" / "envelope").glob("*.toml"))
+    assert len(paths) >= 2 + 33
+    for path in paths:
+        data = tomllib.loads(path.read_text())
+        assert "load" in data and data.get("name") == path.stem, path.name
+
+
+# REFUSALS THROUGH THE COMMAND LINE
+def _without(key):
+    return "".join(line + "\n" for line in _chip_text().splitlines() if not line.startswith(f"{key} ="))
+
+
+@pytest.mark.parametrize("command", ["size", "build"])
+@pytest.mark.parametrize("stem, content, refusal", [
+    ("other", _chip_text().encode(), "name: 'ref' is not the file's stem 'other'"),
+    ("ref", _without("load").encode(), "load: missing"),
+    ("ref", _chip_text(cs=100e-12).encode(), "cs: 1e-10 is under the least plausible value of 1 pF (the key is in pF)"),
+    ("ref", _chip_text(rate=50000).encode(), "rate: 50000 is over the largest plausible value of 1000 kHz (the key is in kHz)"),
+    ("ref", _chip_text(actuator_min=1e-300).encode(),
+     "actuator_min: 1e-300 is under the least plausible value of 0.01 pF (the key is in pF)"),
+    ("ref", codecs.BOM_UTF8 + _chip_text().encode(), "starts with a UTF-8 byte order mark"),
+], ids=["name_not_stem", "no_load", "cs_in_farads", "rate_in_hertz", "actuator_min_tiny", "byte_order_mark"])
+def test_refusal_names_its_key_once_and_keeps_the_last_build(tmp_path, monkeypatch, capsys, command, stem, content,
+                                                             refusal):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    files = _earlier_build(tmp_path)
+    path = tmp_path / f"{stem}.toml"
+    path.write_bytes(content)
+    assert cli.main([command, str(path)]) == 2
+    printed = capsys.readouterr()
+    lines = printed.err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"islotune: {path}: {refusal}"), printed.err
+    assert lines[0].count(path.name) == 1 and not printed.out
+    assert _files(tmp_path / "build" / "ref") == files
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["ref"]
