@@ -18,9 +18,11 @@ def _progress(message):
 
 
 def _print_steps(steps):
-    reset, hold, follower, bias = steps["reset"], steps["hold"], steps["follower"], steps["bias"]
+    phases, reset, hold, follower, bias = (steps[name] for name in ("phases", "reset", "hold", "follower", "bias"))
     predicted = steps["predictions"]
-    rows = [("2, 3 reset switches M2, M3", f"W/L {reset['m2']['w']:g}/{reset['m2']['l']:g} and "
+    rows = [("1 phase budget", f"reset {phases['t_reset']:g} ns, recharge {phases['t_recharge']:g} ns, "
+                               f"three gaps of {phases['t_gap']:g} ns"),
+            ("2, 3 reset switches M2, M3", f"W/L {reset['m2']['w']:g}/{reset['m2']['l']:g} and "
                                            f"{reset['m3']['w']:g}/{reset['m3']['l']:g} um, drift "
                                            f"{reset['drift_mv']:.3f} mV of {reset['drift_budget_mv']:.3f} mV"),
             ("4 recharge switch M1", f"W {steps['recharge']['w']:g} um each half, set at {steps['recharge']['slow_corner']} "

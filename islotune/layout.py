@@ -304,6 +304,11 @@ def wide_track(current_ma, layers=("m3", "m4")):
     return max(TRACK, round(width, 3))
 
 
+PEAK_PHASES = {"VA": "reset", "VB": "reset", "VSS": "reset", "VIN": "recharge"}
+PEAK_WORDS = {"reset": "as the reset starts (V_IN / R_on of M2)",
+              "recharge": "as the recharge starts (V_IN / R_on of M1)"}
+
+
 def peak_currents(chip, table, tables):
     """Peak current in mA of each wide net, with the corner of the least on-resistance.
 
@@ -323,7 +328,7 @@ def peak_currents(chip, table, tables):
     except (KeyError, TypeError) as error:
         raise RuntimeError(f"layout: the device table holds no {error} for the peak currents") from None
     currents = {}
-    for net, phase in (("VA", "reset"), ("VB", "reset"), ("VSS", "reset"), ("VIN", "recharge")):
+    for net, phase in PEAK_PHASES.items():
         corner = max(per_corner, key=lambda name: per_corner[name][phase])
         currents[net] = (per_corner[corner][phase], corner)
     return currents
@@ -1023,8 +1028,8 @@ def build(chip, steps, table, outdir, lef_must_match=True):
         print(f"islotune: {line}", flush=True)
     print(f"islotune: layout {plan['width']:g} x {plan['height']:g} um, {plan['area']:g} um2", flush=True)
     for net, track in plan["tracks"].items():
-        print(f"  track {net:4s} {track['current_ma']:6.2f} mA peak at {track['corner']}, "
-              f"{track['width']:g} um on {' and '.join(track['layers'])}", flush=True)
+        print(f"  track {net:4s} {track['current_ma']:6.2f} mA peak at {track['corner']} "
+              f"{PEAK_WORDS[PEAK_PHASES[net]]}, {track['width']:g} um on {' and '.join(track['layers'])}", flush=True)
     for pair, ((x1, y1), (x2, y2)) in plan["pairs"].items():
         print(f"  pair {pair:8s} ({x1:g}, {y1:g}) and ({x2:g}, {y2:g}) um", flush=True)
     for nets, count in plan["unmirrored"].items():

@@ -24,6 +24,9 @@ REQUIRED = ("VB", "VA", "VSS")
 # C_P is read with H at VBUF, so that M5 is off. CHB is never reset: it holds the previous V_B and gives
 # its charge back when H falls, so the hold node adds no offset and the track run only reports it.
 STATES = ("hold", "track")       # H at VBUF, then H low
+# The hold run reads about 3e-5 aF from VB to VA on a block whose extraction joins them by no capacitor,
+# which is the AC solution's noise, so the coupling is printed in steps of 0.1 aF and a smaller one as none.
+COUPLING_STEP_AF = 0.1
 BENCH_NETS = {"VBUF": "VBUF", "VIN": "VIN", "VSS": "0", "R": "R", "D": "D", "H": "H",
               "VA": "VA", "VB": "VB", "VOUTP": "VOUTP", "VOUTN": "VOUTN"}
 
@@ -168,9 +171,18 @@ def extract(chip, folder, root=None):
     return netlist
 
 
+def coupling_words(coupling_ff):
+    """The VB to VA coupling as the build prints it, which counts with C_S rather than C_P."""
+    coupling_af = 1e3 * coupling_ff
+    if abs(coupling_af) < 0.5 * COUPLING_STEP_AF:
+        return f"no VB to VA coupling down to {COUPLING_STEP_AF:g} aF"
+    shown = f"{coupling_ff:.2f} fF" if abs(coupling_ff) >= 1.0 else f"{coupling_af:.1f} aF"
+    return f"VB to VA coupling {shown} (adds to C_S)"
+
+
 def summary(chip, figures):
     return (f"  {'C_P at VB, hold, ' + figures['corner']:28s} {figures['cp_ff']:.2f} fF, "
-            f"VB to VA {figures['c_vb_va_ff']:.2g} fF (part of C_S)\n"
+            f"{coupling_words(figures['c_vb_va_ff'])}\n"
             f"  {'hold node through M5':28s} {figures['hold_node_ff']:.2f} fF while tracking "
             f"(CHB, M7 gate, M5 channel), not part of C_P\n"
             f"  {'offset V_A C_P / C_S':28s} {figures['offset_mv']:.3f} mV at C_S {chip.cs:g} pF")
