@@ -4,9 +4,13 @@ islotune sizes, lays out and extracts the DACEA position read-out on SKY130 from
 
 ## Set-up on a fresh machine
 
+pip installs only the Python packages. These must already be on the machine: ngspice 45, Magic 8.3, netgen, KLayout, OpenVAF, xschem, `signoff`, the sky130A kit under `$PDK_ROOT`, and Python 3 with pip.
+
 Build and sign off the reference chip:
 
     python3 -m pip install -e ".[test]" && make signoff CHIP=ref
+
+The build takes about 12 s. The sign-off run after it takes about 8 minutes on two cores. `signoff run` prints one line for each check as the check ends. The spec check, which runs every bench at every corner, takes most of that time and prints nothing until it ends.
 
 Pass the tests (this is the project's test command, which CI runs through `.ci/run`; it builds both chips from source, runs pytest and then `signoff run` whole for each chip):
 
@@ -14,7 +18,7 @@ Pass the tests (this is the project's test command, which CI runs through `.ci/r
 
 ## Tools
 
-The machine's own tools are used where they lie: ngspice 45, Magic 8.3 with the kit's device generators, netgen, KLayout, OpenVAF (for the behavioural model), xschem (for the symbol test) and `signoff`, with the sky130A kit in `$PDK_ROOT`. `signoff` is a tool that this project needs. It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, fault, chip and view that is not built or not met yet, with its reason.
+The machine's own tools are used where they lie. Magic draws the layout with the kit's device generators, OpenVAF compiles the behavioural model, xschem is used by the symbol test, and netgen and KLayout are run by `signoff`. `signoff` is a tool that this project needs. It is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, fault, chip and view that is not built or not met yet, with its reason.
 
 The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the guard-ring check and pytest for the tests. Every one of them is served by PyPI, so none is replaced.
 
@@ -36,7 +40,24 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
 
 `make crossings` runs every bench of one chip through `signoff sim` at each corner of signoff/dacea.toml, the four crossing corners included, at VBUF = 4.5 V and 5.0 V, then the mismatch rows at tt and 4.5 V, and a VBUF sweep from 3.9 to 4.4 V at ss and -40 C with the passives high and low. It prints each run's lines as they come, keeps each chip's figures in doc/crossings.csv, and writes doc/crossings.md and a plot of the gain error and nonlinearity against VBUF, for which matplotlib must be installed (`pip install -e ".[plot]"`). A run cut off part way is resumed, because a run whose folder holds the values of the same command is read again. With JOBS=4 for each chip and both chips at once on eight cores, the study of commit 032630d took 42 minutes for each chip. CI runs every row at the crossing corners, and again at 4.5 V at ss, -40 C and ff, 125 C with the passives at both extremes (the rows NAME_low_supply of signoff/dacea.toml).
 
-The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`, in a folder that replaces the whole of `build/CHIP`, so that no netlist or layout of an earlier sizing is left beside it. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist in the hold state (M5 off), with the offset that C_P adds by equation (2). The hold node that M5 joins to VB while tracking is printed apart, because CHB is never reset and adds no offset.
+The sizing reads the device tables in `islotune/tables/g5v0d10v5.json`, which `make tables` measures with ngspice at the five sign-off corners and which are committed as a generated file. `islotune size` prints one line for each step and writes every step's equation, inputs and result to `build/CHIP/sizing.json`, in a folder that replaces the whole of `build/CHIP`, so that no netlist or layout of an earlier sizing is left beside it. `islotune build` then draws the layout, runs `signoff extract` on it and prints C_P at VB from an AC run of the extracted netlist in the hold state (M5 off), with the offset that C_P adds by equation (2). The hold node that M5 joins to VB while tracking is printed apart, because CHB is never reset and adds no offset. A VB to VA coupling counts with C_S. It is printed in steps of 0.1 aF, and as none where the run reads less, which is the AC solution's noise on a block with no capacitor between the two. Each wide track is printed with the peak current that it was sized for, V_IN / R_on of M2 as the reset starts (VA, VB and VSS) or of M1 as the recharge starts (VIN).
+
+## Chip file
+
+A chip file is TOML, and every key but vbuf must be given. A value may carry its unit (`cs = "100 pF"`).
+
+| Key | Unit | Accepted | Reference chip |
+|---|---|---|---|
+| name | | the file's stem | ref |
+| vin | V | below 0.9 vbuf, with V_B at least 2.5 V while tracking | 3.3 |
+| cs | pF | 1 to 1000, with equation (1) within 0.5% of full scale of a line over the actuator range | 100 |
+| actuator_min, actuator_max | pF | 0.01 to 10, rising | 0.5, 4 |
+| pulse | ns | 10 to 10000, at most a tenth of the period | 250 |
+| rate | kHz | 1 to 1000 | 50 |
+| vbuf | V | the sign-off supply, taken when the key is left out | 5.0 |
+| load | pF | 0.1 to 100 | 1 |
+
+The name must be the file's stem, because sign-off and its faults rebuild `build/NAME` from `chips/NAME.toml`. Each range of cs, the actuator, pulse, rate and load spans at most a factor of 1000, so a value given in farads or in a unit a thousand times off (fF, Hz, us) is refused under its own key with the unit named, before a check of two keys could blame the other one. A file that starts with a UTF-8 byte order mark is refused with that reason, because the TOML reader does not take it.
 
 The chip file's vbuf must equal the sign-off supply, which is the vdd of every `[[corner]]` in `signoff/dacea.limits.toml` (5.0 V), and a chip file without vbuf takes that value. The benches apply signoff's `{vdd}` to VBUF and to the high level of R, D and H, whatever the chip file says, so a block sized for another vbuf would be signed off at a supply it was not sized for. A vbuf over the 5.5 V rating of the g5v0d10v5 devices, or one that puts a gate drive or bias outside the range that the device tables measure, is refused with that bound before the supply is compared. The block must keep every row down to a low supply of 0.9 vbuf (4.5 V), so vin must stay under it, and the gate drive of M1's nfet half at the low supply must lie inside the tables too. A bound on vbuf less vin (the low supply above vin, or a gate drive or bias that both set) is charged to vin when vbuf is the sign-off supply, because vbuf cannot move, and to vbuf otherwise. The actuator range is compared as the benches write it (`%g`, in pF), so ends that print as one value are refused under actuator_max.
 
