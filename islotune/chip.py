@@ -118,7 +118,8 @@ def _plausible(key, value):
     least, largest = PLAUSIBLE[key]
     unit = UNITS[key]
     if value < least:
-        raise ChipError(key, f"{value:.12g} is under the least plausible value of {least:g} {unit} (the key is in {unit})")
+        raise ChipError(key, f"{value:.12g} is under the least plausible value of {least:g} {unit} "
+                             f"(the key is in {unit})")
     if value > largest:
         raise ChipError(key, f"{value:.12g} is over the largest plausible value of {largest:g} {unit} "
                              f"(the key is in {unit})")

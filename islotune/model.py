@@ -772,7 +772,10 @@ def main(argv=None):
             if missed:
                 print(f"model: {record['chip']} missed a tolerance at {', '.join(missed)}", file=sys.stderr)
                 return 1
-    except (ModelError, chipfile.ChipError, devices.DeviceTableError) as error:
+    except chipfile.ChipError as error:
+        print(f"model: {arguments.chip}: {error}", file=sys.stderr)
+        return 1
+    except (ModelError, devices.DeviceTableError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from islotune import cli, parasitics
+from islotune import cli, model, parasitics
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,6 +39,17 @@ def test_error_line_names_the_chip_file_once(tmp_path, monkeypatch, capsys, comm
     printed = capsys.readouterr()
     lines = printed.err.splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"islotune: {path}: {words}"), printed.err
+    assert lines[0].count("ref.toml") == 1
+
+
+@pytest.mark.parametrize("tool, arguments", [(model, ["check", "--no-note"]), (parasitics, [])],
+                         ids=["model", "parasitics"])
+def test_other_commands_name_the_chip_file_once(tmp_path, capsys, tool, arguments):
+    path = tmp_path / "ref.toml"
+    path.write_bytes(b"cs = = 3\n")
+    assert tool.main(arguments[:1] + [str(path)] + arguments[1:]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"{tool.__name__.split('.')[-1]}: {path}: is not TOML ("), lines
     assert lines[0].count("ref.toml") == 1
 
 
