@@ -10,7 +10,7 @@ Build and sign off the reference chip:
 
     python3 -m pip install -e ".[test]" && make signoff CHIP=ref
 
-The build takes about 12 s. The sign-off run after it takes about 8 minutes on two cores. `signoff run` prints one line for each check as the check ends. The spec check, which runs every bench at every corner, takes most of that time and prints nothing until it ends.
+The build takes about 12 s. The sign-off run after it takes about 8 minutes on two cores. `signoff run` prints one line for each check as the check ends. The spec check, which runs every bench at every corner, and the faults check, which rebuilds the block with each planted fault, take most of that time (about 5 and 2 minutes) and print nothing until they end.
 
 Pass the tests (this is the project's test command, which CI runs through `.ci/run`; it builds both chips from source, runs pytest and then `signoff run` whole for each chip):
 
