@@ -184,6 +184,119 @@ def test_least_ratio_rounds_the_solved_ratio_up(reference, tables):
     assert sizing._least_ratio(reference, r_sum_max, tables, 0.8, 3551.4 / 335.78 * 0.999) is None
 
 
+class _ResetTable:
+    """Two corners whose nfet R_on W at VBUF is fixed, M2's at the shortest length and M3's at any other."""
+
+    corners = _Corners.corners
+
+    def __init__(self, values):
+        self.values = values
+
+    def ron_w(self, kind, corner, length, vgs, vsb=0.0):
+        assert (kind, vgs, vsb) == ("nfet", 5.0, 0.0)
+        m2, m3 = self.values[corner]
+        return m2 if length == sizing.LENGTH_MIN else m3
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_least_ratio_takes_the_greatest_corner_in_both_orders(reference, order):
+    # W3 at most 20 um on 100 ohm leaves 2000 ohm um less R_on3 W: 1500 / 1000 = 1.5 at one corner and
+    # 1001 / 500 = 2.002 at the other, rounded up to 2.01
+    values = dict(zip(_Corners.corners, order(((1500.0, 1000.0), (1001.0, 1500.0)))))
+    assert sizing._least_ratio(reference, 100.0, _ResetTable(values), 0.8, 20.0) == pytest.approx(2.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_least_ratio_is_never_under_one_in_both_orders(reference, order):
+    # 500 / 1000 = 0.5 and 400 / 500 = 0.8, so M2 stays as wide as M3
+    values = dict(zip(_Corners.corners, order(((500.0, 1000.0), (400.0, 1500.0)))))
+    assert sizing._least_ratio(reference, 100.0, _ResetTable(values), 0.8, 20.0) == sizing.RATIO_MIN
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+@pytest.mark.parametrize("ron_w3, least", [(1999.0, 3.0), (2000.0, None)])
+def test_least_ratio_just_inside_and_at_the_room_of_one_corner(reference, order, ron_w3, least):
+    # 3 / (2000 - 1999) = 3.0 over the other corner's 1.5, and no k at all where R_on3 W takes the whole 2000 ohm um
+    values = dict(zip(_Corners.corners, order(((1500.0, 1000.0), (3.0, ron_w3)))))
+    assert sizing._least_ratio(reference, 100.0, _ResetTable(values), 0.8, 20.0) == least
+
+
+def test_track_drift_steps_the_ratio_by_a_hundredth(reference, tables, monkeypatch):
+    # Started at k = 1, the drawn W3 stays over 16.916 um up to k = 1.10, where
+    # (3551.4 + 2347.0 / 1.10) / 335.78 = 16.931 um is drawn as 2 x 8.47 um. At k = 1.11 the
+    # 16.874 um is drawn as 16.88 um and holds. Steps of 0.02 would end at 1.12.
+    monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
+    monkeypatch.setattr(sizing, "_least_ratio", lambda *arguments: sizing.RATIO_MIN)
+    phases = sizing.phase_budget(reference)
+    step = sizing.track_drift(reference, phases, tables)
+    assert step["ratio"] == pytest.approx(1.11, abs=1e-9)
+    assert step["m3"]["w"] == pytest.approx(16.88, abs=1e-9)
+    assert sizing.reset_switches(reference, phases, tables, 0.8, 1.10)["m3"]["w"] == pytest.approx(16.94, abs=1e-9)
+
+
+@pytest.mark.parametrize("steps, sizes", [
+    (10, False),
+    pytest.param(11, True, marks=pytest.mark.xfail(strict=True, raises=sizing.SizingError,
+                                                   reason="listed in tests/misses.md: the last step of k is never tried"))])
+def test_track_drift_ratio_steps_just_past_the_limit(reference, tables, monkeypatch, steps, sizes):
+    # eleven steps of 0.01 from k = 1 reach 1.11
+    monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
+    monkeypatch.setattr(sizing, "_least_ratio", lambda *arguments: sizing.RATIO_MIN)
+    monkeypatch.setattr(sizing, "MAX_RATIO_STEPS", steps)
+    if sizes:
+        step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+        assert step["ratio"] == pytest.approx(1.11, abs=1e-9)
+    else:
+        with pytest.raises(sizing.SizingError) as error:
+            sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+        assert error.value.step == 3
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed in tests/misses.md: the stop names a k one step past the drift it gives")
+def test_track_drift_stop_names_the_last_ratio_tried(reference, tables, monkeypatch):
+    # Ten steps from k = 1 end at 1.09: (3551.4 + 2347.0 / 1.09) / 335.78 = 16.989 um, drawn as
+    # 2 x 8.50 um, drifts 66.484 pA/um * 17.00 um * 19.75 us / 100.5 pF = 0.222 mV.
+    monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
+    monkeypatch.setattr(sizing, "_least_ratio", lambda *arguments: sizing.RATIO_MIN)
+    monkeypatch.setattr(sizing, "MAX_RATIO_STEPS", 10)
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    assert "L 0.8: 0.222 mV at k 1.09" in str(error.value)
+
+
+class _LeakyBelow:
+    """The device tables with the off current of every M3 shorter than length multiplied by a thousand."""
+
+    def __init__(self, tables, length):
+        self.tables, self.length = tables, length
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def ioff(self, kind, corner, length, vds):
+        factor = 1000.0 if length < self.length else 1.0
+        return factor * self.tables.ioff(kind, corner, length, vds)
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_track_drift_reaches_the_longest_m3(reference, tables, monkeypatch, order):
+    # Only L3 = 4 um holds the drift. There k = 1 and W3 = (17009.0 + 2347.0) ohm um / 335.78 ohm
+    # = 57.645 um, drawn as 6 x 9.61 um, which drifts 6.9518 pA/um * 57.66 um * 19.75 us / 100.5 pF = 0.0788 mV.
+    monkeypatch.setattr(sizing, "M3_LENGTHS", order(sizing.M3_LENGTHS))
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), _LeakyBelow(tables, 4.0))
+    assert (step["l"], step["ratio"]) == (4.0, 1.0)
+    assert step["m3"] == {"w": 57.66, "nf": 6, "finger": 9.61, "l": 4.0}
+    assert step["drift_mv"] == pytest.approx(0.0788, rel=1e-3, abs=0.0)
+    assert [candidate["l"] for candidate in step["candidates"]] == [4.0]
+
+
+def test_track_drift_tries_every_length_of_the_tables(reference, tables, monkeypatch):
+    # 20 times the budget is 5.53 mV, which even L3 = 0.5 um meets at k = 1 (0.877 mV)
+    monkeypatch.setattr(sizing, "DRIFT_TARGET", 20.0)
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    assert [candidate["l"] for candidate in step["candidates"]] == [0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0]
+
 def test_track_drift_takes_the_least_channel_charge(reference, tables):
     step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
     least = min(step["candidates"], key=lambda candidate: candidate["charge_pc"])
