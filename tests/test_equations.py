@@ -54,6 +54,12 @@ def test_rc_settle_and_bandwidth_hand_values():
     assert equations.settle_bandwidth(250e-9) == pytest.approx(2.9317e6, rel=1e-4)
 
 
+
+def test_rc_residual_hand_value():
+    # 3.3 V exp(-57.75 ns / (1639.34 ohm * 3.8800 pF)) = 3.3 V exp(-9.0792), and 2 ns later exp(-9.3936)
+    assert equations.rc_residual(3.3, 1639.34, 3.880021e-12, 57.75e-9) == pytest.approx(0.37624e-3, rel=1e-4, abs=0.0)
+    assert equations.rc_residual(3.3, 1639.34, 3.880021e-12, 59.75e-9) == pytest.approx(0.27473e-3, rel=1e-4, abs=0.0)
+
 def test_hold_equations_hand_values():
     assert equations.hold_capacitance(1.71e-12, 20e-6, 2e-3, 3.0) == pytest.approx(51.3e-15, rel=1e-6, abs=0.0)
     assert equations.droop(1.71e-12, 51.3e-15, 20e-6) == pytest.approx(0.6667e-3, rel=1e-3)

@@ -475,6 +475,74 @@ def test_inverter_width_by_hand_when_it_is_above_the_minimum(reference, tables):
         assert need <= inverter["w"] <= need + 0.01 * inverter["nf"], (kind, need, inverter)
 
 
+class _FixedGate:
+    """Two corners whose M1 and inverter R_on W are fixed by bias, 1.5 times higher at the slow corner.
+
+    At 5.0 V both halves of M1 give 2000 ohm um, 1000 ohm um in parallel. At 4.5 V the nfet gives
+    6000 and the pfet 3000 ohm um, 2000 ohm um in parallel. Any other bias is a KeyError.
+    """
+
+    corners = _Corners.corners
+    RON_W = {("nfet", 1.7, 3.3): 2000.0, ("pfet", 3.3, 1.7): 2000.0, ("nfet", 1.2, 3.3): 6000.0,
+             ("pfet", 3.3, 1.2): 3000.0, ("nfet", 5.0, 0.0): 1000.0, ("pfet", 5.0, 0.0): 1000.0}
+
+    def __init__(self, tables, slow):
+        self.tables, self.slow = tables, slow
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def ron_w(self, kind, corner, length, vgs, vsb=0.0):
+        assert length == sizing.LENGTH_MIN
+        factor = 1.5 if corner == self.slow else 1.0
+        return factor * self.RON_W[(kind, round(vgs, 6), round(vsb, 6))]
+
+
+@pytest.mark.parametrize("slow", _Corners.corners)
+def test_recharge_residual_by_hand_at_each_corner_and_supply(reference, tables, slow):
+    # C = 400 / 104 pF + 20 fF + 0.74 fF/um * 18.74 um = 3.8800 pF, and R_on may be at most
+    # 58.75 ns / (3.8800 pF ln 9900) = 1645.78 ohm. The slow corner at 4.5 V gives 3000 ohm um, so M1 is
+    # 1.823 um, drawn as 1.83 um. The bench reads 57.75 ns after D falls, 1 ns before H falls.
+    #   slow, 4.5 V: 1639.34 ohm, tau 6.3607 ns, 3.3 V exp(-9.0792) = 0.37624 mV
+    #   other, 4.5 V: 1092.90 ohm, tau 4.2405 ns, 3.3 V exp(-13.6188) = 4.0174e-3 mV
+    #   slow, 5.0 V: 819.67 ohm, tau 3.1803 ns, 3.3 V exp(-18.1584) = 4.2896e-5 mV
+    #   other, 5.0 V: 546.45 ohm, tau 2.1202 ns, 3.3 V exp(-27.2376) = 4.8907e-9 mV
+    # Read 2 ns later, the first would be 0.275 mV.
+    other = _Corners.corners[1 - _Corners.corners.index(slow)]
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), _FixedGate(tables, slow), REFERENCE_M2)
+    assert step["c_series"] == pytest.approx(3.880021e-12, rel=1e-6, abs=0.0)
+    assert step["r_on_max"] == pytest.approx(1645.78, rel=1e-5, abs=0.0)
+    assert (step["w"], step["nf"]) == (1.83, 1)
+    assert (step["slow_corner"], step["slow_supply"]) == (slow, 4.5)
+    low, high = step["residual_low_by_corner_mv"], step["residual_by_corner_mv"]
+    assert low[slow] == pytest.approx(0.37624, rel=1e-4, abs=0.0)
+    assert low[other] == pytest.approx(4.0174e-3, rel=1e-4, abs=0.0)
+    assert high[slow] == pytest.approx(4.2896e-5, rel=1e-4, abs=0.0)
+    assert high[other] == pytest.approx(4.8907e-9, rel=1e-4, abs=0.0)
+    assert (step["residual_corner"], step["residual_mv"]) == (slow, high[slow])
+
+
+def test_recharge_residual_of_the_reference_chip_by_hand(reference, tables):
+    # R_on W of 10327 ohm um at ss 125 C and 4.5 V over the drawn 6.28 um is 1644.4 ohm, whose time
+    # constant on 3.8800 pF is 6.380 ns, so 3.3 V exp(-57.75 ns / 6.380 ns) = 0.387 mV. The tight window
+    # holds the time of the reading, which moves it 27% per 2 ns.
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
+    assert step["w"] == pytest.approx(6.28, abs=1e-9)
+    assert step["residual_low_by_corner_mv"]["ss_hot"] == pytest.approx(0.387, rel=0.02, abs=0.0)
+    predicted = sizing.size(reference, tables)["predictions"]
+    assert predicted["recharge_low_tt_mv"] == step["residual_low_by_corner_mv"]["tt"]
+    assert predicted["recharge_mv"] == step["residual_mv"]
+
+
+@pytest.mark.parametrize("m2_width, c_series", [(18.74, 3.880021e-12), (1000.0, 4.606154e-12)])
+def test_recharge_node_adds_the_va_node(reference, tables, m2_width, c_series):
+    # 400 / 104 pF + 20 fF + 0.74 fF/um * W2: 3.8462 + 0.0339 pF, and with 1000 um of M2 3.8462 + 0.7600 pF,
+    # where taking the VA node away would leave 3.0862 pF
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, m2_width)
+    assert step["c_series"] == pytest.approx(c_series, rel=1e-6, abs=0.0)
+    assert step["r_on_max"] == pytest.approx(58.75e-9 / (c_series * math.log(9900.0)), rel=1e-6, abs=0.0)
+
+
 # STEP 5
 def test_hold_meets_droop_and_pedestal_with_margin(reference, tables):
     follower = sizing.follower_bias(reference, tables)
