@@ -109,3 +109,27 @@ def test_other_exception_stops_the_generator(tmp_path, tables, monkeypatch):
     monkeypatch.setattr(sizing, "size", broken)
     with pytest.raises(RuntimeError, match="sizing broke"):
         envelope.note(tmp_path, tables)
+
+
+def _hand_outcome(folder, c_hold):
+    """A sized outcome whose steps hold round figures, so that every cell of its row is known by hand."""
+    values = {"vin": 3.3, "cs": 100.0, "actuator_min": 0.5, "actuator_max": 4.0, "pulse": 250.0, "rate": 50.0,
+              "vbuf": 5.0, "load": 1.0}
+    steps = {"reset": {"m2": {"w": 18.74, "l": 0.5}, "m3": {"w": 16.88, "l": 0.8}, "ratio": 1.11,
+                       "drift_mv": 0.2207, "drift_budget_mv": 0.2763},
+             "recharge": {"w": 6.28}, "hold": {"c_hold": c_hold}, "follower": {"current": 4.48e-6}}
+    return envelope.Outcome(folder / "env_hand.toml", values, steps=steps)
+
+
+@pytest.mark.parametrize("c_hold, shown", [(86.4e-15, "86.4"), (1.25e-12, "1250.0")])
+def test_note_gives_every_size_in_its_unit(tmp_path, c_hold, shown):
+    text = envelope.render([_hand_outcome(tmp_path, c_hold)], tmp_path)
+    lines = text.splitlines()
+    header = next(line for line in lines if line.startswith("| Chip |"))
+    row = next(line for line in lines if line.startswith("| env_hand |"))
+    cells = dict(zip((cell.strip() for cell in header.strip("|").split("|")),
+                     (cell.strip() for cell in row.strip("|").split("|"))))
+    assert cells["C_H (fF)"] == shown
+    assert (cells["M2 W/L"], cells["M3 W/L"], cells["k"]) == ("18.74/0.50", "16.88/0.80", "1.11")
+    assert (cells["Drift (mV)"], cells["M1 W"], cells["Follower (uA)"]) == ("0.221 of 0.276", "6.28", "4.48")
+    assert cells["Outcome"] == "sized"
