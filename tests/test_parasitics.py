@@ -341,6 +341,61 @@ def test_a_cp_that_moves_over_the_decade_is_refused(reference, tmp_path, element
             parasitics.measure(reference, path, "tt", tmp_path / "run")
 
 
+# HOLD-STATE READING
+def _answers(hold_last, coupling_last=50.1):
+    """A stand-in for ngspice that answers every figure that the deck computes, in F.
+
+    C_P reads 100 fF and the VB to VA coupling 50 fF in the hold run at every frequency but 100 kHz,
+    where they read hold_last and coupling_last fF. The track run reads 200 and 50 fF throughout.
+    """
+    def simulate(text, folder):
+        figures = {}
+        for name, frequency in re.findall(r"^let (\w+) = .*\(2 \* pi \* ([0-9.e+]+)\)$", text, re.MULTILINE):
+            match = re.fullmatch(r"c_vb_(va_)?(hold|track)_\d+", name)
+            assert match, name
+            coupling, state = match.groups()
+            last = state == "hold" and float(frequency) == 1e5
+            cp = hold_last if last else 100.0 if state == "hold" else 200.0
+            between = coupling_last if last else 50.0
+            figures[name] = 1e-15 * (between if coupling else cp + between)
+        return figures
+
+    return simulate
+
+
+@pytest.mark.parametrize("hold_last", [100.3, 99.7])
+def test_hold_state_cp_is_read_at_the_top_of_the_decade(reference, tmp_path, monkeypatch, hold_last):
+    # offset 3.3 V * C_P / 100 pF, the hold node 200 fF less C_P, and a spread of 0.3 fF over C_P
+    monkeypatch.setattr(parasitics, "simulate", _answers(hold_last))
+    figures = parasitics.measure(reference, CASES / "parasitics_divider.spice", "tt", tmp_path)
+    assert figures["cp_ff"] == pytest.approx(hold_last, rel=1e-9, abs=0.0)
+    assert figures["c_vb_va_ff"] == pytest.approx(50.1, rel=1e-9, abs=0.0)
+    assert figures["offset_mv"] == pytest.approx(3.3 * hold_last / 100.0, rel=1e-9, abs=0.0)
+    assert figures["hold_node_ff"] == pytest.approx(200.0 - hold_last, rel=1e-9, abs=0.0)
+    assert figures["spread_pct"] == pytest.approx(100.0 * 0.3 / hold_last, rel=1e-6, abs=0.0)
+    assert figures["frequency_hz"] == 1e5
+
+
+def test_hold_state_cp_that_is_not_a_number_raises(reference, tmp_path, monkeypatch):
+    monkeypatch.setattr(parasitics, "simulate", _answers(math.nan))
+    with pytest.raises(parasitics.ParasiticsError, match="not finite in the hold state"):
+        parasitics.measure(reference, CASES / "parasitics_divider.spice", "tt", tmp_path)
+
+
+def test_hold_state_cp_missing_at_the_top_of_the_decade_raises(reference, tmp_path, monkeypatch):
+    answers = _answers(100.3)
+
+    def simulate(text, folder):
+        figures = answers(text, folder)
+        top = re.findall(r"^let (c_vb_hold_\d+) = .*\(2 \* pi \* 100000\)$", text, re.MULTILINE)
+        assert len(top) == 1, top
+        return {name: value for name, value in figures.items() if name != top[0]}
+
+    monkeypatch.setattr(parasitics, "simulate", simulate)
+    with pytest.raises(parasitics.ParasiticsError, match="printed no c_vb_hold_"):
+        parasitics.measure(reference, CASES / "parasitics_divider.spice", "tt", tmp_path)
+
+
 # INPUTS THAT MUST FAIL
 @pytest.mark.parametrize("case, message", [("parasitics_missing.spice", "no extracted netlist"),
                                            ("parasitics_no_vb.spice", "no port VB"),
