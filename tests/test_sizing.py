@@ -184,6 +184,119 @@ def test_least_ratio_rounds_the_solved_ratio_up(reference, tables):
     assert sizing._least_ratio(reference, r_sum_max, tables, 0.8, 3551.4 / 335.78 * 0.999) is None
 
 
+class _ResetTable:
+    """Two corners whose nfet R_on W at VBUF is fixed, M2's at the shortest length and M3's at any other."""
+
+    corners = _Corners.corners
+
+    def __init__(self, values):
+        self.values = values
+
+    def ron_w(self, kind, corner, length, vgs, vsb=0.0):
+        assert (kind, vgs, vsb) == ("nfet", 5.0, 0.0)
+        m2, m3 = self.values[corner]
+        return m2 if length == sizing.LENGTH_MIN else m3
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_least_ratio_takes_the_greatest_corner_in_both_orders(reference, order):
+    # W3 at most 20 um on 100 ohm leaves 2000 ohm um less R_on3 W: 1500 / 1000 = 1.5 at one corner and
+    # 1001 / 500 = 2.002 at the other, rounded up to 2.01
+    values = dict(zip(_Corners.corners, order(((1500.0, 1000.0), (1001.0, 1500.0)))))
+    assert sizing._least_ratio(reference, 100.0, _ResetTable(values), 0.8, 20.0) == pytest.approx(2.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_least_ratio_is_never_under_one_in_both_orders(reference, order):
+    # 500 / 1000 = 0.5 and 400 / 500 = 0.8, so M2 stays as wide as M3
+    values = dict(zip(_Corners.corners, order(((500.0, 1000.0), (400.0, 1500.0)))))
+    assert sizing._least_ratio(reference, 100.0, _ResetTable(values), 0.8, 20.0) == sizing.RATIO_MIN
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+@pytest.mark.parametrize("ron_w3, least", [(1999.0, 3.0), (2000.0, None)])
+def test_least_ratio_just_inside_and_at_the_room_of_one_corner(reference, order, ron_w3, least):
+    # 3 / (2000 - 1999) = 3.0 over the other corner's 1.5, and no k at all where R_on3 W takes the whole 2000 ohm um
+    values = dict(zip(_Corners.corners, order(((1500.0, 1000.0), (3.0, ron_w3)))))
+    assert sizing._least_ratio(reference, 100.0, _ResetTable(values), 0.8, 20.0) == least
+
+
+def test_track_drift_steps_the_ratio_by_a_hundredth(reference, tables, monkeypatch):
+    # Started at k = 1, the drawn W3 stays over 16.916 um up to k = 1.10, where
+    # (3551.4 + 2347.0 / 1.10) / 335.78 = 16.931 um is drawn as 2 x 8.47 um. At k = 1.11 the
+    # 16.874 um is drawn as 16.88 um and holds. Steps of 0.02 would end at 1.12.
+    monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
+    monkeypatch.setattr(sizing, "_least_ratio", lambda *arguments: sizing.RATIO_MIN)
+    phases = sizing.phase_budget(reference)
+    step = sizing.track_drift(reference, phases, tables)
+    assert step["ratio"] == pytest.approx(1.11, abs=1e-9)
+    assert step["m3"]["w"] == pytest.approx(16.88, abs=1e-9)
+    assert sizing.reset_switches(reference, phases, tables, 0.8, 1.10)["m3"]["w"] == pytest.approx(16.94, abs=1e-9)
+
+
+@pytest.mark.parametrize("steps, sizes", [
+    (10, False),
+    pytest.param(11, True, marks=pytest.mark.xfail(strict=True, raises=sizing.SizingError,
+                                                   reason="listed in tests/misses.md: the last step of k is never tried"))])
+def test_track_drift_ratio_steps_just_past_the_limit(reference, tables, monkeypatch, steps, sizes):
+    # eleven steps of 0.01 from k = 1 reach 1.11
+    monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
+    monkeypatch.setattr(sizing, "_least_ratio", lambda *arguments: sizing.RATIO_MIN)
+    monkeypatch.setattr(sizing, "MAX_RATIO_STEPS", steps)
+    if sizes:
+        step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+        assert step["ratio"] == pytest.approx(1.11, abs=1e-9)
+    else:
+        with pytest.raises(sizing.SizingError) as error:
+            sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+        assert error.value.step == 3
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed in tests/misses.md: the stop names a k one step past the drift it gives")
+def test_track_drift_stop_names_the_last_ratio_tried(reference, tables, monkeypatch):
+    # Ten steps from k = 1 end at 1.09: (3551.4 + 2347.0 / 1.09) / 335.78 = 16.989 um, drawn as
+    # 2 x 8.50 um, drifts 66.484 pA/um * 17.00 um * 19.75 us / 100.5 pF = 0.222 mV.
+    monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
+    monkeypatch.setattr(sizing, "_least_ratio", lambda *arguments: sizing.RATIO_MIN)
+    monkeypatch.setattr(sizing, "MAX_RATIO_STEPS", 10)
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    assert "L 0.8: 0.222 mV at k 1.09" in str(error.value)
+
+
+class _LeakyBelow:
+    """The device tables with the off current of every M3 shorter than length multiplied by a thousand."""
+
+    def __init__(self, tables, length):
+        self.tables, self.length = tables, length
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def ioff(self, kind, corner, length, vds):
+        factor = 1000.0 if length < self.length else 1.0
+        return factor * self.tables.ioff(kind, corner, length, vds)
+
+
+@pytest.mark.parametrize("order", [tuple, lambda values: tuple(reversed(values))])
+def test_track_drift_reaches_the_longest_m3(reference, tables, monkeypatch, order):
+    # Only L3 = 4 um holds the drift. There k = 1 and W3 = (17009.0 + 2347.0) ohm um / 335.78 ohm
+    # = 57.645 um, drawn as 6 x 9.61 um, which drifts 6.9518 pA/um * 57.66 um * 19.75 us / 100.5 pF = 0.0788 mV.
+    monkeypatch.setattr(sizing, "M3_LENGTHS", order(sizing.M3_LENGTHS))
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), _LeakyBelow(tables, 4.0))
+    assert (step["l"], step["ratio"]) == (4.0, 1.0)
+    assert step["m3"] == {"w": 57.66, "nf": 6, "finger": 9.61, "l": 4.0}
+    assert step["drift_mv"] == pytest.approx(0.0788, rel=1e-3, abs=0.0)
+    assert [candidate["l"] for candidate in step["candidates"]] == [4.0]
+
+
+def test_track_drift_tries_every_length_of_the_tables(reference, tables, monkeypatch):
+    # 20 times the budget is 5.53 mV, which even L3 = 0.5 um meets at k = 1 (0.877 mV)
+    monkeypatch.setattr(sizing, "DRIFT_TARGET", 20.0)
+    step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
+    assert [candidate["l"] for candidate in step["candidates"]] == [0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0]
+
 def test_track_drift_takes_the_least_channel_charge(reference, tables):
     step = sizing.track_drift(reference, sizing.phase_budget(reference), tables)
     least = min(step["candidates"], key=lambda candidate: candidate["charge_pc"])
@@ -360,6 +473,74 @@ def test_inverter_width_by_hand_when_it_is_above_the_minimum(reference, tables):
         inverter = step["inverter"][kind]
         assert need > sizing.WIDTH_MIN
         assert need <= inverter["w"] <= need + 0.01 * inverter["nf"], (kind, need, inverter)
+
+
+class _FixedGate:
+    """Two corners whose M1 and inverter R_on W are fixed by bias, 1.5 times higher at the slow corner.
+
+    At 5.0 V both halves of M1 give 2000 ohm um, 1000 ohm um in parallel. At 4.5 V the nfet gives
+    6000 and the pfet 3000 ohm um, 2000 ohm um in parallel. Any other bias is a KeyError.
+    """
+
+    corners = _Corners.corners
+    RON_W = {("nfet", 1.7, 3.3): 2000.0, ("pfet", 3.3, 1.7): 2000.0, ("nfet", 1.2, 3.3): 6000.0,
+             ("pfet", 3.3, 1.2): 3000.0, ("nfet", 5.0, 0.0): 1000.0, ("pfet", 5.0, 0.0): 1000.0}
+
+    def __init__(self, tables, slow):
+        self.tables, self.slow = tables, slow
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def ron_w(self, kind, corner, length, vgs, vsb=0.0):
+        assert length == sizing.LENGTH_MIN
+        factor = 1.5 if corner == self.slow else 1.0
+        return factor * self.RON_W[(kind, round(vgs, 6), round(vsb, 6))]
+
+
+@pytest.mark.parametrize("slow", _Corners.corners)
+def test_recharge_residual_by_hand_at_each_corner_and_supply(reference, tables, slow):
+    # C = 400 / 104 pF + 20 fF + 0.74 fF/um * 18.74 um = 3.8800 pF, and R_on may be at most
+    # 58.75 ns / (3.8800 pF ln 9900) = 1645.78 ohm. The slow corner at 4.5 V gives 3000 ohm um, so M1 is
+    # 1.823 um, drawn as 1.83 um. The bench reads 57.75 ns after D falls, 1 ns before H falls.
+    #   slow, 4.5 V: 1639.34 ohm, tau 6.3607 ns, 3.3 V exp(-9.0792) = 0.37624 mV
+    #   other, 4.5 V: 1092.90 ohm, tau 4.2405 ns, 3.3 V exp(-13.6188) = 4.0174e-3 mV
+    #   slow, 5.0 V: 819.67 ohm, tau 3.1803 ns, 3.3 V exp(-18.1584) = 4.2896e-5 mV
+    #   other, 5.0 V: 546.45 ohm, tau 2.1202 ns, 3.3 V exp(-27.2376) = 4.8907e-9 mV
+    # Read 2 ns later, the first would be 0.275 mV.
+    other = _Corners.corners[1 - _Corners.corners.index(slow)]
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), _FixedGate(tables, slow), REFERENCE_M2)
+    assert step["c_series"] == pytest.approx(3.880021e-12, rel=1e-6, abs=0.0)
+    assert step["r_on_max"] == pytest.approx(1645.78, rel=1e-5, abs=0.0)
+    assert (step["w"], step["nf"]) == (1.83, 1)
+    assert (step["slow_corner"], step["slow_supply"]) == (slow, 4.5)
+    low, high = step["residual_low_by_corner_mv"], step["residual_by_corner_mv"]
+    assert low[slow] == pytest.approx(0.37624, rel=1e-4, abs=0.0)
+    assert low[other] == pytest.approx(4.0174e-3, rel=1e-4, abs=0.0)
+    assert high[slow] == pytest.approx(4.2896e-5, rel=1e-4, abs=0.0)
+    assert high[other] == pytest.approx(4.8907e-9, rel=1e-4, abs=0.0)
+    assert (step["residual_corner"], step["residual_mv"]) == (slow, high[slow])
+
+
+def test_recharge_residual_of_the_reference_chip_by_hand(reference, tables):
+    # R_on W of 10327 ohm um at ss 125 C and 4.5 V over the drawn 6.28 um is 1644.4 ohm, whose time
+    # constant on 3.8800 pF is 6.380 ns, so 3.3 V exp(-57.75 ns / 6.380 ns) = 0.387 mV. The tight window
+    # holds the time of the reading, which moves it 27% per 2 ns.
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, REFERENCE_M2)
+    assert step["w"] == pytest.approx(6.28, abs=1e-9)
+    assert step["residual_low_by_corner_mv"]["ss_hot"] == pytest.approx(0.387, rel=0.02, abs=0.0)
+    predicted = sizing.size(reference, tables)["predictions"]
+    assert predicted["recharge_low_tt_mv"] == step["residual_low_by_corner_mv"]["tt"]
+    assert predicted["recharge_mv"] == step["residual_mv"]
+
+
+@pytest.mark.parametrize("m2_width, c_series", [(18.74, 3.880021e-12), (1000.0, 4.606154e-12)])
+def test_recharge_node_adds_the_va_node(reference, tables, m2_width, c_series):
+    # 400 / 104 pF + 20 fF + 0.74 fF/um * W2: 3.8462 + 0.0339 pF, and with 1000 um of M2 3.8462 + 0.7600 pF,
+    # where taking the VA node away would leave 3.0862 pF
+    step = sizing.recharge_switch(reference, sizing.phase_budget(reference), tables, m2_width)
+    assert step["c_series"] == pytest.approx(c_series, rel=1e-6, abs=0.0)
+    assert step["r_on_max"] == pytest.approx(58.75e-9 / (c_series * math.log(9900.0)), rel=1e-6, abs=0.0)
 
 
 # STEP 5
