@@ -217,12 +217,13 @@ def track_drift(chip, phases, tables):
             least = max(tables.ron_w("nfet", corner, length, chip.vbuf) for corner in tables.corners) / r_sum_max
             floors.append(f"L {length:g}: {1e3 * ioff * least * float_time / held:.3f} mV")
             continue
-        for _ in range(MAX_RATIO_STEPS):
+        for step in range(MAX_RATIO_STEPS + 1):
             switch = reset_switches(chip, phases, tables, length, ratio)
             drift = ioff * switch["m3"]["w"] * float_time / held
             if drift <= target:
                 break
-            ratio = round(ratio + RATIO_STEP, 6)
+            if step < MAX_RATIO_STEPS:
+                ratio = round(ratio + RATIO_STEP, 6)
         else:
             floors.append(f"L {length:g}: {1e3 * drift:.3f} mV at k {ratio:g}")
             continue

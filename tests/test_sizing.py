@@ -234,10 +234,7 @@ def test_track_drift_steps_the_ratio_by_a_hundredth(reference, tables, monkeypat
     assert sizing.reset_switches(reference, phases, tables, 0.8, 1.10)["m3"]["w"] == pytest.approx(16.94, abs=1e-9)
 
 
-@pytest.mark.parametrize("steps, sizes", [
-    (10, False),
-    pytest.param(11, True, marks=pytest.mark.xfail(strict=True, raises=sizing.SizingError,
-                                                   reason="listed in tests/misses.md: the last step of k is never tried"))])
+@pytest.mark.parametrize("steps, sizes", [(10, False), (11, True)])
 def test_track_drift_ratio_steps_just_past_the_limit(reference, tables, monkeypatch, steps, sizes):
     # eleven steps of 0.01 from k = 1 reach 1.11
     monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
@@ -252,17 +249,15 @@ def test_track_drift_ratio_steps_just_past_the_limit(reference, tables, monkeypa
         assert error.value.step == 3
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed in tests/misses.md: the stop names a k one step past the drift it gives")
 def test_track_drift_stop_names_the_last_ratio_tried(reference, tables, monkeypatch):
-    # Ten steps from k = 1 end at 1.09: (3551.4 + 2347.0 / 1.09) / 335.78 = 16.989 um, drawn as
-    # 2 x 8.50 um, drifts 66.484 pA/um * 17.00 um * 19.75 us / 100.5 pF = 0.222 mV.
+    # Ten steps from k = 1 end at 1.10, drawn as 16.94 um, which drifts
+    # 66.484 pA/um * 16.94 um * 19.75 us / 100.5 pF = 0.2213 mV, over the target.
     monkeypatch.setattr(sizing, "M3_LENGTHS", (0.8,))
     monkeypatch.setattr(sizing, "_least_ratio", lambda *arguments: sizing.RATIO_MIN)
     monkeypatch.setattr(sizing, "MAX_RATIO_STEPS", 10)
     with pytest.raises(sizing.SizingError) as error:
         sizing.track_drift(reference, sizing.phase_budget(reference), tables)
-    assert "L 0.8: 0.222 mV at k 1.09" in str(error.value)
+    assert "L 0.8: 0.221 mV at k 1.1" in str(error.value)
 
 
 class _LeakyBelow:
