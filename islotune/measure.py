@@ -1,4 +1,4 @@
-"""Post scripts of the static and settle benches: read what the deck wrote and print figures."""
+"""Post scripts of the static, settle and pedestal benches: read what the deck wrote and print figures."""
 
 import argparse
 import math
@@ -16,6 +16,8 @@ STATIC_FILE = "static.txt"
 SETTLE_FILE = "settle.txt"
 SETTLE_WAVE = "settle_wave.txt"
 SETTLE_DIRECTIONS = ("up", "down")
+PEDESTAL_FILE = "pedestal.txt"
+PEDESTAL_COLUMNS = ("c", "out_high", "out_low", "voutp_high", "voutp_low", "voutn_high", "voutn_low")
 STATIC_KEYS = {"vin": 1, "cs": 1, "count": 1}
 SETTLE_KEYS = {f"{name}_{direction}": 1 for direction in SETTLE_DIRECTIONS for name in ("h_fall", "sample_at")}
 
@@ -49,14 +51,14 @@ def _number(path, line, word):
     return value
 
 
-def _keyed(path, keys, repeated=None):
-    """Values of the single keys, and the rows of the repeated key, each as a tuple of numbers."""
+def _keyed(path, keys, repeated=None, width=3):
+    """Values of the single keys, and the rows of the repeated key, each as a tuple of width numbers."""
     values, rows = {}, []
     for line, words in _lines(path):
         key, rest = words[0], words[1:]
         if key == repeated:
-            if len(rest) != 3:
-                raise DataError(f"{path}:{line}: {key} takes 3 numbers, found {len(rest)}")
+            if len(rest) != width:
+                raise DataError(f"{path}:{line}: {key} takes {width} numbers, found {len(rest)}")
             rows.append((line, tuple(_number(path, line, word) for word in rest)))
         elif key in keys:
             if key in values:
@@ -91,6 +93,23 @@ def read_static(path):
         raise DataError(f"{path}:{line}: C {first[0]:g} is negative")
     table = np.array([row for _, row in rows])
     return values["vin"], values["cs"], table[:, 0], table[:, 1], table[:, 2]
+
+
+def read_pedestal(path):
+    """One dict for each actuator value, with C in F and the largest and least steps in V over its hold."""
+    values, rows = _keyed(path, {"count": 1}, repeated="point", width=len(PEDESTAL_COLUMNS))
+    count = values["count"]
+    if count != int(count) or count < 1:
+        raise DataError(f"{path}: count {count:g} is not a whole number of at least 1 point")
+    if len(rows) != count:
+        raise DataError(f"{path}: {len(rows)} point lines for a count of {count:g}")
+    for line, row in rows:
+        if not row[0] > 0.0:
+            raise DataError(f"{path}:{line}: C {row[0]:g} is not positive")
+        for name, high, low in zip(("out", "voutp", "voutn"), row[1::2], row[2::2]):
+            if high < low:
+                raise DataError(f"{path}:{line}: the {name} step reads {high:g} V at most and {low:g} V at least")
+    return [dict(zip(PEDESTAL_COLUMNS, row)) for _, row in rows]
 
 
 def read_wave(path):
@@ -144,6 +163,24 @@ def static_figures(vin, cs, c, out, divider):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise DataError(f"the fit against equation (1), full scale {full_scale:g} V, gives no finite {name}")
+    return figures
+
+
+def pedestal_figures(points):
+    """The differential step and the larger branch step, each at its worst over the actuator values.
+
+    pedestal_pf is the actuator value where the differential step is worst, and the first of them
+    where two are equal.
+    """
+    if not points:
+        raise DataError("no actuator value to take the pedestal at")
+    steps = [max(abs(point["out_high"]), abs(point["out_low"])) for point in points]
+    branches = [max(abs(point[key]) for key in PEDESTAL_COLUMNS[3:]) for point in points]
+    worst = max(range(len(points)), key=lambda index: steps[index])
+    figures = {"pedestal_mv": 1e3 * steps[worst], "pedestal_pf": 1e12 * points[worst]["c"],
+               "branch_step_mv": 1e3 * max(branches)}
+    for index, step in enumerate(steps, 1):
+        figures[f"pedestal_point{index}_mv"] = 1e3 * step
     return figures
 
 
@@ -212,6 +249,15 @@ def settle(folder):
     return figures
 
 
+def pedestal(folder):
+    path = folder / PEDESTAL_FILE
+    points = read_pedestal(path)
+    try:
+        return pedestal_figures(points)
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
+
+
 def check_equations(root):
     """The equations must be the project's own copy under root, so that a fault planted in a copy runs."""
     module = Path(equations.__file__).resolve()
@@ -222,7 +268,7 @@ def check_equations(root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islotune.measure")
-    parser.add_argument("bench", choices=["static", "settle"])
+    parser.add_argument("bench", choices=["static", "settle", "pedestal"])
     parser.add_argument("--dir", help="run folder of the deck (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
@@ -231,7 +277,7 @@ def main(argv=None):
         return 2
     try:
         check_equations(Path.cwd())
-        figures = {"static": static, "settle": settle}[args.bench](Path(folder))
+        figures = {"static": static, "settle": settle, "pedestal": pedestal}[args.bench](Path(folder))
     except DataError as error:
         print(f"islotune.measure: {error}", file=sys.stderr)
         return 1

@@ -117,8 +117,13 @@ def bench_timing(chip, steps):
         "held_schedule": _schedule(held[:-1] + [{**held[-1], "end": droop[0]}], held_end, chip.pulse),
         "late": _schedule(pulses, offset[1], chip.pulse),
         "whole": _schedule(pulses, measured["end"], chip.pulse),
-        "static": static, "settle": settling(chip, phases),
+        "static": static, "settle": settling(chip, phases), "held_values": pedestal_points(chip),
     }
+
+
+def pedestal_points(chip):
+    """Actuator values of the pedestal bench: both ends of the range and the middle."""
+    return [float(chip.actuator_min), 0.5 * (chip.actuator_min + chip.actuator_max), float(chip.actuator_max)]
 
 
 def settling(chip, phases):

@@ -12,7 +12,7 @@ from islotune import devices, render
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
-POST = {"static": "static", "settle": "settle"}
+POST = {"static": "static", "settle": "settle", "pedestal": "pedestal"}
 
 
 def figures(text):

@@ -147,33 +147,42 @@ def test_reset_runs_actuator_max_for_the_residual_and_actuator_min_for_the_injec
     assert lines[altered[0] + 1] == "reset"
 
 
-def test_pedestal_is_the_largest_step_from_h_rising_to_h_falling(decks):
+def test_pedestal_bench_runs_actuator_min_the_middle_and_actuator_max_each_from_its_warm_up_pulses(decks):
     deck = decks["pedestal"]
-    h_rises, h_falls = _edges(deck, "vh")
+    assert _pf(re.search(r"(?m)^\.param actuator=(\S+)$", deck)[1]) == pytest.approx(0.5)
+    assert re.search(r"(?m)^c\w* +VB +0 +\{actuator\}$", deck)
     commands = _commands(deck)
-    assert "let out = v(VOUTP) - v(VOUTN)" in commands
-    tracked = re.search(r"(?m)^meas tran out_tracked find out at=(\S+)$", deck)
-    assert _ns(tracked[1]) == pytest.approx(h_rises[2])
-    assert "let step = out - out_tracked" in commands
-    windows = re.findall(r"(?m)^meas tran step_(high|low) (max|min) step from=(\S+) to=(\S+)$", deck)
-    assert sorted((name, kind) for name, kind, _, _ in windows) == [("high", "max"), ("low", "min")]
-    for _, _, start, end in windows:
-        assert _ns(start) == pytest.approx(h_rises[2]) and _ns(end) == pytest.approx(h_falls[2])
-    assert "let pedestal_mv = 1e3 * max(abs(step_high), abs(step_low))" in commands
-    assert "print pedestal_mv" in commands
+    trans = [index for index, line in enumerate(commands) if line.startswith("tran ")]
+    altered = [index for index, line in enumerate(commands) if line.startswith("alterparam actuator=")]
+    # 0.5 pF, 2.25 pF and 4 pF, each run started over after its value is set
+    assert [_pf(commands[index].split("=")[1]) for index in altered] == pytest.approx([0.5, 2.25, 4.0])
+    assert all(commands[index + 1] == "reset" for index in altered)
+    assert len(trans) == 3 and all(before < run for before, run in zip(altered, trans))
+    assert all(later > run for run, later in zip(trans, altered[1:]))
+    points = re.findall(r'(?m)^echo "point (\S+) (.*)" >> pedestal\.txt$', deck)
+    assert [1e12 * float(value) for value, _ in points] == pytest.approx([0.5, 2.25, 4.0], rel=1e-9)
+    assert 'echo "count 3" > pedestal.txt' in deck
+    assert not [line for line in commands if line.startswith("print")]
 
 
-def test_pedestal_bench_prints_each_branch_over_the_same_window(decks):
+@pytest.mark.parametrize("point", [1, 2, 3])
+def test_pedestal_is_the_largest_step_from_h_rising_to_h_falling_at_each_value(decks, point):
     deck = decks["pedestal"]
     h_rises, h_falls = _edges(deck, "vh")
-    for branch in ("voutp", "voutn"):
-        tracked = re.search(rf"(?m)^meas tran {branch}_tracked find v\({branch.upper()}\) at=(\S+)$", deck)
+    run = deck.split(f"* POINT {point},")[1].split("* POINT")[0]
+    assert len(re.findall(r"(?m)^tran ", run)) == 1
+    assert "let out = v(VOUTP) - v(VOUTN)" in run
+    for name, signal in (("out", "out"), ("voutp", r"v\(VOUTP\)"), ("voutn", r"v\(VOUTN\)")):
+        tracked = re.search(rf"(?m)^meas tran {name}_tracked{point} find {signal} at=(\S+)$", run)
         assert _ns(tracked[1]) == pytest.approx(h_rises[2])
-        windows = re.findall(rf"(?m)^meas tran {branch}_(?:high|low) (?:max|min) {branch}_step from=(\S+) to=(\S+)$", deck)
-        assert len(windows) == 2
-        assert all(_ns(start) == pytest.approx(h_rises[2]) and _ns(end) == pytest.approx(h_falls[2])
-                   for start, end in windows)
-    assert "print branch_step_mv" in _commands(deck)
+        assert re.search(rf"(?m)^let {name}_step{point} = {signal} - {name}_tracked{point}$", run)
+        windows = re.findall(rf"(?m)^meas tran {name}_(high|low){point} (max|min) {name}_step{point} from=(\S+) to=(\S+)$",
+                             run)
+        assert sorted((kind, extreme) for kind, extreme, _, _ in windows) == [("high", "max"), ("low", "min")]
+        for _, _, start, end in windows:
+            assert _ns(start) == pytest.approx(h_rises[2]) and _ns(end) == pytest.approx(h_falls[2])
+    line = re.search(r'(?m)^echo "point \S+ (.*)" >> pedestal\.txt$', run)[1]
+    assert line.split() == [f"$&{name}_{kind}{point}" for name in ("out", "voutp", "voutn") for kind in ("high", "low")]
 
 
 def test_recharge_reads_vin_less_va_1_ns_before_h_falls(decks):
@@ -188,7 +197,7 @@ def test_recharge_reads_vin_less_va_1_ns_before_h_falls(decks):
     assert len(_runs(deck)) == 1
 
 
-@pytest.mark.parametrize("name", ["pedestal", "recharge", "droop"])
+@pytest.mark.parametrize("name", ["recharge", "droop"])
 def test_hold_benches_run_at_actuator_max(decks, reference, name):
     value = re.search(r"(?m)^\.param actuator=(\S+)$", decks[name])[1]
     assert _pf(value) == pytest.approx(reference.actuator_max)
@@ -311,7 +320,7 @@ def test_new_benches_step_1_ns_around_every_pulse_and_coarse_in_the_tracks(decks
         assert stated == pytest.approx(counted, rel=0.02)
 
 
-@pytest.mark.parametrize("name, runs", [("static", 1), ("settle", 1), ("offset", 1)])
+@pytest.mark.parametrize("name, runs", [("static", 1), ("settle", 1), ("offset", 1), ("pedestal", 3)])
 def test_every_run_of_the_new_benches_starts_over_with_both_warm_up_pulses(decks, name, runs):
     deck = decks[name]
     h_rises, h_falls = _edges(deck, "vh")

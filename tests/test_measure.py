@@ -307,6 +307,90 @@ def test_no_run_folder_fails(capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
+# PEDESTAL OVER THE ACTUATOR RANGE
+def _pedestal(tmp_path, points, count=None):
+    """A pedestal.txt with one line for each (C in pF, differential high, low, VOUTP high, low, VOUTN high, low) in mV."""
+    folder = tmp_path / "pedestal"
+    folder.mkdir(parents=True)
+    lines = [f"count {len(points) if count is None else count}"]
+    lines += ["point " + " ".join([f"{1e-12 * point[0]:g}"] + [f"{1e-3 * value:g}" for value in point[1:]])
+              for point in points]
+    (folder / "pedestal.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def _pedestal_figures(capsys, folder):
+    status, figures, printed = _run(capsys, "pedestal", folder)
+    assert status == 0, printed.err
+    return figures
+
+
+# The reference block's steps at ff, 125 C, from the review's second simulation: 0.394 mV at
+# actuator_min and 0.230 mV at actuator_max, the middle taken between them.
+LOW_END = (0.5, 0.394, -0.1, 2.0, -0.2, 2.1, -0.3)
+MIDDLE = (2.25, 0.3, -0.05, 2.2, -0.2, 2.2, -0.2)
+HIGH_END = (4.0, 0.230, -0.02, 2.4, -0.1, 2.5, -0.4)
+
+
+@pytest.mark.parametrize("points, worst_mv, worst_pf", [
+    ((LOW_END, MIDDLE, HIGH_END), 0.394, 0.5),
+    ((LOW_END[:1] + (0.230,) + LOW_END[2:], MIDDLE, HIGH_END[:1] + (0.394,) + HIGH_END[2:]), 0.394, 4.0),
+    ((LOW_END, MIDDLE[:1] + (0.1, -0.45) + MIDDLE[3:], HIGH_END), 0.45, 2.25),
+], ids=["worst_at_actuator_min", "worst_at_actuator_max", "worst_in_the_middle_and_negative"])
+def test_pedestal_is_the_worst_over_the_actuator_values(capsys, tmp_path, points, worst_mv, worst_pf):
+    figures = _pedestal_figures(capsys, _pedestal(tmp_path, points))
+    assert figures["pedestal_mv"] == pytest.approx(worst_mv, abs=1e-9)
+    assert figures["pedestal_pf"] == pytest.approx(worst_pf, abs=1e-9)
+    assert [figures[f"pedestal_point{index}_mv"] for index in (1, 2, 3)] == pytest.approx(
+        [max(abs(point[1]), abs(point[2])) for point in points], abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["voutp_larger", "voutn_larger"])
+def test_branch_step_is_the_larger_branch_at_any_value(capsys, tmp_path, order):
+    steps = (1.5, 2.6)
+    first = (0.5, 0.1, -0.1, steps[order[0]], 0.0, 0.0, -1.0)
+    second = (4.0, 0.2, -0.1, 1.0, -0.5, 0.0, -steps[order[1]])
+    figures = _pedestal_figures(capsys, _pedestal(tmp_path, (first, second)))
+    assert figures["branch_step_mv"] == pytest.approx(max(steps[order[0]], steps[order[1]]), abs=1e-9)
+
+
+def test_pedestal_just_past_the_5_mv_limit_reads_past_it(capsys, tmp_path):
+    figures = _pedestal_figures(capsys, _pedestal(tmp_path, (LOW_END, HIGH_END[:1] + (0.0, -5.001) + HIGH_END[3:])))
+    assert figures["pedestal_mv"] == pytest.approx(5.001, abs=1e-9)
+
+
+PEDESTAL_BREAKS = {
+    "count_short": (lambda text: text.replace("count 3", "count 4"), "3 point lines for a count of 4"),
+    "no_count": (lambda text: text.replace("count 3\n", ""), "no count line"),
+    "column_missing": (lambda text: text.replace(" 0.000394 ", " ", 1), "point takes 7 numbers, found 6"),
+    "garbled": (lambda text: text.replace("0.000394", "0.000394x", 1), "is not a number"),
+    "not_finite": (lambda text: text.replace("0.000394", "nan", 1), "is not a finite number"),
+    "empty": (lambda text: "", "empty"),
+    "zero_c": (lambda text: text.replace("point 5e-13", "point 0"), "C 0 is not positive"),
+    "high_below_low": (lambda text: text.replace("0.000394", "-0.000394", 1), "reads -0.000394 V at most and -0.0001 V at least"),
+    "unknown": (lambda text: text + "pedestal 1\n", "unknown entry 'pedestal'"),
+}
+
+
+@pytest.mark.parametrize("name", PEDESTAL_BREAKS)
+def test_broken_pedestal_data_fails_naming_the_file(capsys, tmp_path, name):
+    folder = _pedestal(tmp_path, (LOW_END, MIDDLE, HIGH_END))
+    edit, words = PEDESTAL_BREAKS[name]
+    path = folder / "pedestal.txt"
+    path.write_text(edit(path.read_text()))
+    status, figures, printed = _run(capsys, "pedestal", folder)
+    assert status != 0 and not figures and not printed.out
+    assert "pedestal.txt" in printed.err and words in printed.err
+
+
+def test_missing_pedestal_file_fails(capsys, tmp_path):
+    folder = tmp_path / "empty_run"
+    folder.mkdir()
+    status, figures, printed = _run(capsys, "pedestal", folder)
+    assert status != 0 and not figures
+    assert "pedestal.txt: missing" in printed.err
+
+
 # HOW SIGNOFF RUNS IT
 def _module(arguments, cwd, folder):
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(folder))

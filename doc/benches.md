@@ -52,6 +52,35 @@ The seconds of each bench are the sum over its runs, from each run's deck to its
 | pedestal, 40 samples | 40 | 191 | 139 |
 | offset, 40 samples | 40 | 145 | 98 |
 
+## The pedestal over the actuator range
+
+The pedestal bench runs the block from its warm-up pulses three times, at actuator_min, the middle of the range and actuator_max, and its post script takes the largest differential step of the three. Up to commit 4b2fe40 it ran at actuator_max alone, which is the worst value of the second chip but the least of the reference chip.
+
+To choose the values we ran a study deck with one run of the same bench at each of the static bench's eight actuator values, on the extracted blocks of commit f20f4c8 at the nine corners of signoff/dacea.toml. For the reference chip the step falls with C at every corner, so actuator_min is the worst. For the second chip it rises with C and actuator_max is the worst, with its least at 1.14 pF at ss, 125 C and at ff, 125 C with the passives high. The worst therefore lies at an end of the range on both chips, and the middle value is run because the row names it.
+
+| Chip | Corner | At actuator_min, mV | At actuator_max, mV | Worst at, pF | Least at, pF (mV) |
+|---|---|---|---|---|---|
+| ref | tt | 0.480 | 0.317 | 0.5 | 4 (0.317) |
+| ref | ss_cold | 0.447 | 0.294 | 0.5 | 4 (0.294) |
+| ref | ss_hot | 0.438 | 0.286 | 0.5 | 4 (0.286) |
+| ref | ff_cold | 0.514 | 0.340 | 0.5 | 4 (0.340) |
+| ref | ff_hot | 0.505 | 0.335 | 0.5 | 4 (0.335) |
+| ref | ss_cold_plow | 0.530 | 0.349 | 0.5 | 4 (0.349) |
+| ref | ff_hot_phigh | 0.421 | 0.281 | 0.5 | 4 (0.281) |
+| ref | tt_phigh | 0.440 | 0.291 | 0.5 | 4 (0.291) |
+| ref | tt_plow | 0.522 | 0.345 | 0.5 | 4 (0.345) |
+| cs47 | tt | 0.117 | 0.230 | 2 | 1 (0.117) |
+| cs47 | ss_cold | 0.116 | 0.221 | 2 | 1 (0.116) |
+| cs47 | ss_hot | 0.105 | 0.178 | 2 | 1.14 (0.091) |
+| cs47 | ff_cold | 0.153 | 0.276 | 2 | 1 (0.153) |
+| cs47 | ff_hot | 0.131 | 0.243 | 2 | 1 (0.131) |
+| cs47 | ss_cold_plow | 0.158 | 0.286 | 2 | 1 (0.158) |
+| cs47 | ff_hot_phigh | 0.109 | 0.175 | 2 | 1.14 (0.098) |
+| cs47 | tt_phigh | 0.105 | 0.199 | 2 | 1 (0.105) |
+| cs47 | tt_plow | 0.141 | 0.265 | 2 | 1 (0.141) |
+
+The three values could also run as a rising staircase in one transient, as the static bench does. With the step capacitor joined in the track after each measured pulse, the second chip's actuator_max read up to 0.9% under its own run (0.1735 against 0.1750 mV at ff, 125 C with the passives high), because the pulses before it had run at another value. With two pulses at each new value before the measured one it agreed within 0.22% at the five corners where we ran it (tt, ss and ff at both temperatures less ff_cold), but then it took 2479 time points against 2574 for three runs, so the bench keeps three runs of its own.
+
 ## Sign-off time
 
 `make signoff` of each chip, old and new, from a clean clone with an empty HOME, each held to two cores with `taskset` and timed with `/usr/bin/time -v`. The four runs started together on 2026-12-25 on an eight-core machine, each on two cores of its own (the old reference on cores 0 and 1), and nothing else ran until the last had ended. The old benches are those of commit 93ec659, with the level shifter's locked limits copied into the clone as the lock now holds them, and the new ones those of commit f20f4c8. Every run ended in SIGNOFF PASS with the six faults caught; the spec and faults seconds are those that signoff printed.
