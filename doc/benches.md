@@ -79,7 +79,7 @@ To choose the values we ran a study deck with one run of the same bench at each 
 | cs47 | tt_phigh | 0.105 | 0.199 | 2 | 1 (0.105) |
 | cs47 | tt_plow | 0.141 | 0.265 | 2 | 1 (0.141) |
 
-The three values could also run as a rising staircase in one transient, as the static bench does. With the step capacitor joined in the track after each measured pulse, the second chip's actuator_max read up to 0.9% under its own run (0.1735 against 0.1750 mV at ff, 125 C with the passives high), because the pulses before it had run at another value. With two pulses at each new value before the measured one it agreed within 0.22% at the five corners where we ran it (tt, ss and ff at both temperatures less ff_cold), but then it took 2479 time points against 2574 for three runs, so the bench keeps three runs of its own.
+The three values could also run as a rising staircase in one transient, as the static bench does. With the step capacitor joined in the track after each measured pulse, the second chip's actuator_max read up to 0.9% under its own run (0.1735 against 0.1750 mV at ff, 125 C with the passives high), because the pulses before it had run at another value. With two pulses at each new value before the measured one it agreed within 0.22% at the five corners where we ran it (tt, ss_cold, ss_hot, ff_hot and ff_hot_phigh), but then it took 2479 time points against 2574 for three runs, so the bench keeps three runs of its own.
 
 ## Sign-off time
 
