@@ -8,6 +8,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as kdb
+
 from islotune import devices as device_tables
 from islotune import ports, render, rings
 
@@ -65,6 +67,10 @@ DENSITY = {"m3": 6.8, "m4": 6.8}   # mA per um
 SPACING = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "via1": 0.06, "via2": 0.12, "via3": 0.08}
 WIDE = 3.0                    # metal wider than this in both directions keeps WIDE_SPACING
 WIDE_SPACING = {"m1": 0.28, "m2": 0.28, "m3": 0.4, "m4": 0.4}
+
+# Least area of a metal piece in um2, rules met1.6, met2.6, met3.6 and met4.4a of the kit's Magic tech file.
+# The m3 and m4 that a via2 or via3 proc adds is smaller than this, so a track is lengthened to it.
+MIN_AREA = {"m1": 0.083, "m2": 0.0676, "m3": 0.24, "m4": 0.24}
 
 VIA_SIZE = {"via1": 0.26, "via2": 0.28, "via3": 0.32}
 M1_HALF = 0.115               # m1 over a row of contacts or a ring
@@ -209,6 +215,29 @@ class Plan:
                                               for name, c in shapes if name == net):
                             continue
                     raise RuntimeError(f"layout plan: {layer} of {net} at {first} is too close to {other} at {second}")
+        for layer, net, shape, area in self.small_pieces():
+            raise RuntimeError(f"layout plan: {layer} of {net} at {shape} covers {area:.4f} um2, "
+                               f"under the least area of {MIN_AREA[layer]} um2")
+
+    def small_pieces(self):
+        """Layer, net, bounding box and area of every metal piece under its layer's least area.
+
+        A piece is the union of the shapes of one net on one layer that overlap or share an edge.
+        """
+        by_net = {}
+        for layer, net, shape in self.shapes:
+            if layer in MIN_AREA:
+                by_net.setdefault((layer, net), kdb.Region()).insert(
+                    kdb.Box(*(round(value / GRID) for value in shape)))
+        found = []
+        for (layer, net), region in sorted(by_net.items()):
+            for piece in region.merged().each():
+                area = piece.area() * GRID * GRID
+                if area < MIN_AREA[layer] - 1e-9:
+                    bounds = piece.bbox()
+                    shape = box(GRID * bounds.left, GRID * bounds.bottom, GRID * bounds.right, GRID * bounds.top)
+                    found.append((layer, net, shape, round(area, 6)))
+        return found
 
 
 def spacing(layer, first, second):
@@ -783,7 +812,8 @@ class Drawing:
         track_shapes(plan, self.channel_pf)
         track_shapes(plan, self.channel_fc)
         self.r_reach = (self.m2.exit_x(), self.m3.exit_x())
-        plan.rect("m3", "R", self.r_reach[0] - 0.2, r_track - TRACK / 2, self.r_reach[1] + 0.2, r_track + TRACK / 2)
+        left, right = track_ends(*self.r_reach, TRACK, ("m3",))
+        plan.rect("m3", "R", left, r_track - TRACK / 2, right, r_track + TRACK / 2)
 
     def labels(self):
         plan, channel_np, channel_fc = self.plan, self.channel_np, self.channel_fc
@@ -898,13 +928,29 @@ def cap_shapes(plan, net, x, y, w, l, sign):
               draw=False)
 
 
+def track_ends(low, high, width, layers):
+    """Left and right end of a track over its reach, lengthened about its middle to the layers' least area.
+
+    A track whose landings fall together, such as a feedthrough over a drain stub, would otherwise be
+    no longer than it is wide.
+    """
+    left, right = low - 0.2, high + 0.2
+    short = max(MIN_AREA[layer] for layer in layers) / width - (right - left)
+    if short > 0.0:
+        grow = math.ceil(round(short / (2 * GRID), 6)) * GRID
+        left, right = left - grow, right + grow
+    return snap(left), snap(right)
+
+
 def track_shapes(plan, channel, stacked=()):
     for net, (low, high) in channel.reach.items():
         y, half = channel.y[net], channel.width(net) / 2
-        plan.rect("m3", net, low - 0.2, y - half, high + 0.2, y + half)
+        layers = ("m3", "m4") if net in stacked else ("m3",)
+        left, right = track_ends(low, high, 2 * half, layers)
+        plan.rect("m3", net, left, y - half, right, y + half)
         if net not in stacked:
             continue
-        plan.rect("m4", net, low - 0.2, y - half, high + 0.2, y + half)
+        plan.rect("m4", net, left, y - half, right, y + half)
 
         # Via3 patches fill the gaps between the stubs and the via2 arrays, so that no via3 stacks on a via2
         # where a gap is left.
@@ -916,8 +962,8 @@ def track_shapes(plan, channel, stacked=()):
                  if layer == "via2" and other == net and y1 <= y <= y2]
         inset = max(0.16, half - 0.1)
         patches = 0
-        start = low - 0.2
-        for first, last in sorted(kept) + [(high + 0.2, high + 0.2)]:
+        start = left
+        for first, last in sorted(kept) + [(right, right)]:
             if first - start - 0.2 >= 0.5:
                 plan.vias.append({"kind": "via3", "box": box(start + 0.1, y - inset, first - 0.1, y + inset)})
                 patches += 1

@@ -22,6 +22,10 @@ VA, VB and VIN run on met3 and met4, each as wide as its peak current needs at 6
 
 V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the peak lasts about 22 ns in every 20 us. The vias and the met1 stubs of the switches are rated below that peak by the technology LEF's figures, and are not widened for it. Via3 patches fill the gaps between the via2 arrays and stubs of a track. The VB track is no longer than M3's bus, so no gap is left there, and its via3 is stacked on the bus's via2 array instead.
 
+## Least area
+
+A via2 or via3 leaves 0.11 to 0.13 um2 of met3 or met4 around its cut, under the 0.24 um2 least area of both layers (rules met3.6 and met4.4a). Each track is therefore lengthened about its middle until it covers that area, which takes 0.6 um for a 0.4 um track. This matters where two landings of one net fall together, as the VOUTP feedthrough does 0.01 um from M8's VOUTP stub on the 3.0 V chip with 6.8 um hold capacitors. The plan check refuses any piece of one net under its layer's least area.
+
 ## Contact columns
 
 Magic's resistance extraction puts the terminal of a column that serves one gate at the middle of the gate edge. When that point falls between two licon cuts, further from them than the cuts sit from the gate (0.06 um), the drain current is run along the column's diffusion to the cuts rather than across it. An 8.44 um finger of M3 then meets VB through 90 ohm instead of 12 ohm. The kit generator centres the cuts on the finger, so a column of an odd number of cuts has one at the middle. islotune/layout.py sets the generator's diffusion contact coverage of M1, M2 and M3 so that a column of four or more cuts has an odd number, at the cost of one cut where the full column would be even.
