@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from islotune import chip as chipfile
-from islotune import render, sizing
+from islotune import devices, envelope, render, sizing
 
 
 def _extracted(tmp_path_factory, name):
@@ -39,3 +39,9 @@ def extracted_reference(tmp_path_factory):
 @pytest.fixture(scope="session")
 def extracted_second(tmp_path_factory):
     return _extracted(tmp_path_factory, "cs47")
+
+
+@pytest.fixture(scope="session")
+def envelope_outcomes():
+    """Every chip of the envelope grid, loaded and sized once for the envelope and layout tests."""
+    return envelope.survey(envelope.GRID, devices.load())

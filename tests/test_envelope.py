@@ -18,8 +18,8 @@ def tables():
 
 
 @pytest.fixture(scope="module")
-def outcomes(tables):
-    return envelope.survey(envelope.GRID, tables)
+def outcomes(envelope_outcomes):
+    return envelope_outcomes
 
 
 def _sizes(steps):
