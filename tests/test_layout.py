@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import stat
+import subprocess
 
 import numpy as np
 import pytest
@@ -337,6 +338,43 @@ def test_plan_check_keeps_wide_spacing_just_past_three_um():
             plan.check()
 
 
+def test_plan_check_refuses_a_piece_just_under_each_least_area():
+    # m1 0.23 x 0.365 = 0.08395 and 0.23 x 0.36 = 0.0828 um2 about 0.083; m2 0.26 x 0.26 = 0.0676 and
+    # 0.26 x 0.255 = 0.0663 um2 about 0.0676; m3 and m4 0.4 x 0.6 = 0.24 and 0.4 x 0.595 = 0.238 um2 about 0.24
+    for layer, width, kept, refused in (("m1", 0.23, 0.365, 0.36), ("m2", 0.26, 0.26, 0.255),
+                                        ("m3", 0.4, 0.6, 0.595), ("m4", 0.4, 0.6, 0.595)):
+        plan = layout.Plan()
+        plan.rect(layer, "VOUTP", 0.0, 0.0, width, kept)
+        plan.check()
+        plan.rect(layer, "VOUTN", 5.0, 0.0, 5.0 + width, refused)
+        with pytest.raises(RuntimeError, match=f"{layer} of VOUTN at .* under the least area"):
+            plan.check()
+
+
+def test_least_area_counts_a_piece_of_shapes_that_share_an_edge():
+    plan = layout.Plan()
+    plan.rect("m3", "VOUTP", 0.0, 0.0, 0.4, 0.3)
+    plan.rect("m3", "VOUTP", 0.0, 0.3, 0.4, 0.6)
+    plan.rect("m3", "VOUTP", 0.1, 0.1, 0.3, 0.5)
+    assert plan.small_pieces() == []
+
+    # The same two halves 0.3 um apart are two pieces of 0.12 um2 each.
+    plan = layout.Plan()
+    plan.rect("m3", "VOUTP", 0.0, 0.0, 0.4, 0.3)
+    plan.rect("m3", "VOUTP", 0.0, 0.6, 0.4, 0.9)
+    assert plan.small_pieces() == [("m3", "VOUTP", (0.0, 0.0, 0.4, 0.3), 0.12),
+                                   ("m3", "VOUTP", (0.0, 0.6, 0.4, 0.9), 0.12)]
+
+
+def test_track_ends_reach_the_least_area_just_past_it():
+    # A 0.4 um track needs 0.6 um of length for 0.24 um2; its reach adds 0.2 um at each end.
+    assert layout.track_ends(1.0, 1.0, 0.4, ("m3",)) == (0.7, 1.3)
+    assert layout.track_ends(1.0, 1.2, 0.4, ("m3",)) == (0.8, 1.4)
+    assert layout.track_ends(1.0, 1.19, 0.4, ("m3",)) == (0.795, 1.395)
+    assert layout.track_ends(-1.2, -1.0, 0.4, ("m3", "m4")) == (-1.4, -0.8)
+    assert layout.track_ends(1.0, 1.0, 3.15, ("m3", "m4")) == (0.8, 1.2)
+
+
 def test_via_box_refuses_a_box_under_the_cut_size():
     plan = layout.Plan()
     plan.via_box("via2", "VA", 0.0, 0.0, 0.28, 3.0)
@@ -492,3 +530,211 @@ def test_contact_cover_leaves_an_odd_column_of_cuts_on_every_long_finger():
             assert cover == 100, finger
         else:
             assert cuts % 2 == 1 and full - cuts in (0, 1), (finger, cover, cuts)
+
+
+# EVERY SIZE THAT THE SIZING GIVES
+@pytest.fixture(scope="module")
+def sized(envelope_outcomes):
+    """Chip, steps and device table of every chip that sizes: the envelope's, both committed chips and the
+    3.0 V chip."""
+    tables = layout.device_tables.load()
+    chips = [(outcome.chip, outcome.steps) for outcome in envelope_outcomes if outcome.label == "sized"]
+    for name in ("ref", "cs47", "ref_vin3p0"):
+        chip = chipfile.load(render.ROOT / "chips" / f"{name}.toml", tables)
+        chips.append((chip, sizing.size(chip, tables)))
+    return {chip.name: (chip, steps, sizing.device_table(chip, steps)) for chip, steps in chips}
+
+
+def extreme_table(tables, pick):
+    """A device table that takes each device, capacitor and resistor as the least (min) or greatest (max) of
+    tables, by width and then length, and the resistor by its segment count."""
+    def size(entry):
+        return (entry["w"], entry["l"])
+
+    def segments(entry):
+        return (len(entry["segments"]), entry["l"])
+
+    chosen = copy.deepcopy(tables[0])
+    for group, key in (("devices", size), ("caps", size), ("resistors", segments)):
+        for name in chosen[group]:
+            chosen[group][name] = copy.deepcopy(pick((table[group][name] for table in tables), key=key))
+    return chosen
+
+
+def test_extreme_table_picks_each_part_apart_in_either_order(reference):
+    first = copy.deepcopy(reference[2])
+    second = copy.deepcopy(reference[2])
+    first["devices"]["M2"].update(w=3.34, l=0.5, nf=1)
+    second["devices"]["M2"].update(w=249.0, l=0.5, nf=25)
+    first["devices"]["M3"].update(w=20.0, l=3.0, nf=2)
+    second["devices"]["M3"].update(w=20.0, l=0.5, nf=2)
+    first["caps"]["CHA"].update(w=7.0, l=7.0)
+    second["caps"]["CHA"].update(w=5.2, l=5.2)
+    first["resistors"]["RB"]["segments"] = first["resistors"]["RB"]["segments"][:4]
+    for order in ((first, second), (second, first)):
+        least, greatest = extreme_table(list(order), min), extreme_table(list(order), max)
+        assert (least["devices"]["M2"]["w"], greatest["devices"]["M2"]["w"]) == (3.34, 249.0)
+        assert (least["devices"]["M3"]["l"], greatest["devices"]["M3"]["l"]) == (0.5, 3.0)
+        assert (least["caps"]["CHA"]["w"], greatest["caps"]["CHA"]["w"]) == (5.2, 7.0)
+        assert len(least["resistors"]["RB"]["segments"]) == 4
+        assert len(greatest["resistors"]["RB"]["segments"]) == len(reference[2]["resistors"]["RB"]["segments"])
+    with pytest.raises(IndexError):
+        extreme_table([], min)
+    del second["devices"]["M3"]
+    with pytest.raises(KeyError):
+        extreme_table([first, second], min)
+
+
+def hold_side(table, side):
+    changed = copy.deepcopy(table)
+    for name in ("CHA", "CHB"):
+        changed["caps"][name].update(w=side, l=side)
+    return changed
+
+
+def test_every_sized_chip_draws_with_every_metal_piece_at_its_least_area(sized):
+    for chip, steps, table in sized.values():
+        assert layout.draw(chip, steps, table).small_pieces() == [], chip.name
+
+
+def test_the_3v_chip_draws_at_every_hold_side_that_the_sizing_gives(sized, monkeypatch):
+    """At one of these sides the VOUTP feedthrough lands over M8's VOUTP stub. Drawn as before, with that track
+    0.41 um long (0.164 um2), the plan refuses it."""
+    chip, steps, table = sized["ref_vin3p0"]
+    sides = sorted({entry[2]["caps"]["CHA"]["w"] for entry in sized.values()})
+    for side in sides:
+        assert layout.draw(chip, steps, hold_side(table, side)).small_pieces() == [], side
+
+    monkeypatch.setattr(layout, "track_ends", lambda low, high, width, layers: (low - 0.2, high + 0.2))
+    refused = []
+    for side in sides:
+        try:
+            layout.draw(chip, steps, hold_side(table, side))
+        except RuntimeError as error:
+            refused.append(str(error))
+    assert refused and all("under the least area of 0.24 um2" in reason for reason in refused), refused
+
+
+# RUNS MAGIC DRC, about 17 s
+DRC_SCRIPT = """crashbackups stop
+if {{[catch {{
+drc off
+gds read {gds}
+load {top}
+select top cell
+expand
+flatten {top}_flat
+load {top}_flat
+select top cell
+drc euclidean on
+drc style drc(full)
+puts "DRC STYLE [drc list style]"
+box grow center 10um
+drc check
+drc catchup
+units microns print
+set count 0
+foreach {{why boxes}} [drc listall why] {{
+    foreach box $boxes {{
+        puts "DRC MARK [lmap value $box {{ format %.3f [string trimright $value um] }}] $why"
+        incr count
+    }}
+}}
+puts "DRC END $count"
+}} problem]}} {{ puts "DRC ERROR $problem" }}
+quit -noprompt
+"""
+DRC_MARK = re.compile(r"DRC MARK (-?\d+\.\d+) (-?\d+\.\d+) (-?\d+\.\d+) (-?\d+\.\d+) (\S.*)")
+
+
+def drc_markers(text):
+    """Box in um and rule of every marker that Magic printed, from a whole run of the full rules."""
+    lines = [line.strip() for line in text.splitlines()]
+    problems = [line for line in lines if line.startswith("DRC ERROR")]
+    if problems:
+        raise ValueError(problems[0])
+    if "DRC STYLE drc(full)" not in lines:
+        raise ValueError("Magic did not run the drc(full) style")
+    markers = []
+    for line in lines:
+        if line.startswith("DRC MARK"):
+            match = DRC_MARK.fullmatch(line)
+            if match is None:
+                raise ValueError(f"unparsed marker: {line}")
+            markers.append((tuple(float(value) for value in match.groups()[:4]), match.group(5)))
+    ends = [line for line in lines if line.startswith("DRC END")]
+    if len(ends) != 1 or ends[0] != f"DRC END {len(markers)}":
+        raise ValueError(f"Magic's count {ends} is not the {len(markers)} markers printed")
+    return markers
+
+
+def magic_drc(gds, top):
+    """Markers of Magic's full rules on the flattened top cell of gds."""
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    script = gds.parent / f"{top}.drc.tcl"
+    script.write_text(DRC_SCRIPT.format(gds=gds.name, top=top))
+    try:
+        result = subprocess.run(layout.magic_command(script.name), cwd=gds.parent, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=layout.MAGIC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"magic did not finish {script.name} within {layout.MAGIC_TIMEOUT} s")
+    assert result.returncode == 0, result.stdout[-1500:] + result.stderr[-1500:]
+    return drc_markers(result.stdout)
+
+
+def test_drc_output_that_is_cut_short_or_garbled_fails():
+    rule = "Metal3 minimum area < 0.24um^2 (met3.6)"
+    whole = f"DRC STYLE drc(full)\nDRC MARK -10.860 41.130 -10.450 41.190 {rule}\nDRC END 1\n"
+    assert drc_markers(whole) == [((-10.86, 41.13, -10.45, 41.19), rule)]
+    assert drc_markers("DRC STYLE drc(full)\nNo errors found.\nDRC END 0\n") == []
+    for broken in (whole.replace("DRC END 1\n", ""), whole.replace("41.130", "41.1x0"), whole.replace("END 1", "END 0"),
+                   whole.replace("drc(full)", "drc(fast)"), whole + "DRC ERROR the cell was not read\n", ""):
+        with pytest.raises(ValueError):
+            drc_markers(broken)
+
+
+def test_magic_drc_without_magic_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(pytest.fail.Exception, match="magic is not on PATH"):
+        magic_drc(tmp_path / "pieces.gds", "pieces")
+
+
+def test_magic_drc_finds_a_metal3_piece_just_under_its_least_area(tmp_path):
+    import klayout.db as kdb
+
+    drawn = kdb.Layout()
+    drawn.dbu = 0.001
+    top = drawn.create_cell("pieces")
+    top.shapes(drawn.layer(70, 20)).insert(kdb.DBox(0.0, 0.0, 0.4, 0.595))    # 0.238 um2
+    top.shapes(drawn.layer(70, 20)).insert(kdb.DBox(5.0, 0.0, 5.4, 0.6))      # 0.24 um2
+    gds = tmp_path / "pieces.gds"
+    drawn.write(str(gds))
+    markers = magic_drc(gds, "pieces")
+    assert markers and all(rule.endswith("(met3.6)") and x2 <= 0.4 for (_, _, x2, _), rule in markers), markers
+
+
+def drawn_case(name, sized):
+    """Chip, steps and table of a DRC case: the least or greatest of every part over the sized chips, the
+    reference chip with followers 2.3 times narrower, or the 3.0 V chip with CHA and CHB 6.8 um wide, where
+    its VOUTP feedthrough lands 0.01 um from M8's VOUTP stub."""
+    tables = [table for _, _, table in sized.values()]
+    chip, steps, table = sized["ref"]
+    if name in ("smallest", "largest"):
+        return chip, steps, extreme_table(tables, min if name == "smallest" else max)
+    if name == "followers_narrower":
+        table = copy.deepcopy(table)
+        for follower in ("M6", "M7"):
+            size = sizing._fingers(table["devices"][follower]["w"] / 2.3)
+            table["devices"][follower].update(w=size["w"], nf=size["nf"])
+        return chip, steps, table
+    chip, steps, table = sized["ref_vin3p0"]
+    return chip, steps, hold_side(table, 6.8)
+
+
+@pytest.mark.parametrize("case", ["smallest", "largest", "followers_narrower", "feedthrough_over_stub"])
+def test_magic_drc_of_the_block_is_clean(sized, case, tmp_path):
+    chip, steps, table = drawn_case(case, sized)
+    layout.build(chip, steps, table, tmp_path)
+    top = render.top_name(chip)
+    assert magic_drc(tmp_path / f"{top}.gds", top) == []
