@@ -3,7 +3,7 @@ Design review
 
 We keep one row for each case that a review found, whether the plan's first round, its second round,
 the review of the R/D/H generator plan, the review of the signed-off reference block, the work
-on the views or the faster benches. A case is closed only by the test or run named in its row. Severity is high where a
+on the views, the faster benches or the review of commit 6fc7adb (rows W). A case is closed only by the test or run named in its row. Severity is high where a
 defective block could sign off, medium where a figure is read or reported wrongly or a check can
 crash, and low where only the notes are wrong.
 
@@ -505,3 +505,71 @@ crash, and low where only the notes are wrong.
        (doc/benches.md).
      - tests/test_benches.py, 147 figures of old and new benches within 1% and a staircase that does
        not rise refused
+   * - W1
+     - The pedestal row was read at actuator_max only. The review's second simulation of the extracted
+       reference block (commit 6fc7adb) gave 0.394 mV at 0.5 pF against 0.230 mV at 4 pF at ff 125 C,
+       so the signed-off worst was 1.44 times low. On the blocks of commit f20f4c8 the reference
+       chip's step falls with C at all nine corners (0.530 against 0.349 mV at ss_cold_plow) and the
+       second chip's rises with C.
+     - high
+     - The pedestal bench runs actuator_min, the middle and actuator_max, each from its own warm-up
+       pulses, and its post script takes the worst (doc/benches.md). The mismatch row runs the same
+       deck.
+     - tests/test_measure.py, the worst at either end and in the middle, the larger branch in both
+       orders, a step just past 5 mV and broken data; tests/test_benches.py, the three runs and their
+       windows; both chips in ``signoff run``
+   * - W2
+     - A settle post script that took a 10% band instead of 1% read 57.8 ns instead of 91.6 ns and
+       signed off, because the only settling fault (bias_tenth) fails by 380 ns under any band.
+     - high
+     - The planted fault bias_third draws M8 and M9 a third as wide. On the extracted blocks it
+       settles to 1% in 349 ns (reference) and 323 ns (second chip) at ff 125 C with the passives
+       high, and to 10% within 201 and 178 ns at every corner.
+     - bias_third caught in ``signoff run --only faults`` of both chips; the same run on a copy whose
+       post script takes a 10% band ends in SIGNOFF FAIL on both, bias_third not caught
+   * - W3
+     - The review found a metal3 piece under met3.6's 0.24 um2 on a chip at vin = 3.0 V (C_H 66 fF at
+       commit 6fc7adb). On commit ee06af8 that chip sizes C_H at 86 fF and is clean, but the same
+       collision was found at 6.8 um hold capacitors, a size the sizing gives another chip: the VOUTP
+       feedthrough landed 0.01 um from M8's VOUTP stub on one metal3 track, a 0.164 um2 piece (6 Magic
+       met3.6 and 2 KLayout m3.6 markers).
+     - medium
+     - Every track is lengthened about its middle to its metal's minimum area (met1.6, met2.6, met3.6
+       and met4.4a from the kit's Magic tech file), and the layout's own check refuses any piece of one
+       net under it, so a collision stops the build.
+     - tests/test_layout.py, Magic DRC with no marker at the least and the greatest size of every part
+       over the 22 chips that size, with followers 2.3 times narrower and with the 3.0 V chip at 6.8 um
+       hold capacitors; ``signoff run --only drc`` of ref, cs47 and ref_vin3p0
+   * - W4
+     - Of 53 bad chip files, two were accepted: a file whose stem differed from its name replaced
+       build/ref with a block of other values, and a file without load was sized at 1 pF without a word.
+       Four refusals named the wrong key: cs in farads under vin, a rate in Hz under pulse,
+       actuator_min = 1e-300 under cs, and a byte order mark as "Invalid statement".
+     - medium
+     - A name that is not the file's stem and a missing load are refused under their keys. Each of
+       cs, the actuator ends, pulse, rate and load is held to a plausible range in its own unit, no
+       wider than a factor of 1000, before any check of two keys. A leading byte order mark is refused
+       with that reason. The README's chip file section gives the keys, units and ranges.
+     - tests/test_chip.py, each case through ``size`` and ``build`` with the last build left byte for
+       byte, each range bound on and just past, and the reference values in other units
+   * - W5
+     - Step 4's recharge residual computed 2 ns late (0.283 against 0.387 mV at ss 125 C and 4.5 V on
+       the reference chip), the least ratio taking min for max, the ratio step doubled, the longest M3
+       length skipped, the sign of VA in step 4 and C_H's unit in the envelope note passed every test
+       but the regenerated note's match. The hold-state C_P reading had no test.
+     - medium
+     - Each pick has a test of its own with a hand value, with both orders of unequal values where it
+       takes a least or greatest. Writing them showed that step 3 never tried the ratio of its last
+       step and named a ratio one step past the drift it printed. It now tries that ratio and names it.
+     - tests/test_sizing.py, tests/test_equations.py, tests/test_envelope.py and
+       tests/test_parasitics.py; each planted bug put back by hand fails at least one of them
+   * - W8
+     - A new user's first run: the README did not say which tools must be on the machine or how long
+       the first command takes, ``islotune size`` printed no line for step 1, an error line named the
+       chip file twice, and the build printed ``VB to VA -2.9e-08 fF`` and ``track VA 43.97 mA peak``
+       without a word on what they are.
+     - low
+     - The README lists the tools and the times. Step 1 prints a line, a refusal of the whole file
+       names it once, the coupling prints in steps of 0.1 aF or as none, and each track line says
+       which switch carries its peak current and when.
+     - tests/test_cli.py
