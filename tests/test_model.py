@@ -10,6 +10,8 @@ import pytest
 from islotune import chip as chipfile
 from islotune import equations, measure, model, render, sizing
 
+from benchrun import bench_points, bounded, check_limit
+
 CHIPS = ("ref", "cs47")
 HAND_TOLERANCE = 0.005    # of the hand value
 # A track of 1.75 us instead of the chip's 19.75 us keeps the gmin and M3 leakage off VB under 0.1 mV.
@@ -47,8 +49,11 @@ def test_two_pulses_of_the_model_give_equation_1_through_its_gain_and_offset(tmp
     # one warm-up pulse and one measured pulse, both with the actuator at actuator_max
     levels = dict(levels=(model.STEP_COUNT,), warm_up=1, warm_up_level=model.STEP_COUNT)
     text = model.staircase(short, steps, table, **levels)
-    folder = model.prepare(tmp_path / "run", model.model_deck(text, short, "tt", parameter_file, osdi))
-    model.Cores(jobs=1).run(folder)
+    deck = model.model_deck(text, short, "tt", parameter_file, osdi)
+    points = bench_points(deck)
+    folder = model.prepare(tmp_path / "run", bounded(deck, points))
+    printed, _ = model.Cores(jobs=1).run(folder)
+    check_limit(printed, folder / "run.sp", points)
     timing = model.staircase_timing(short, steps, **levels)
     wave = measure.read_wave(folder / model.WAVE)
     samples, _ = model.sampled(wave, timing, 1.0)
