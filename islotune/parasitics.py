@@ -13,9 +13,13 @@ from islotune import chip as chipfile
 from islotune import devices, equations, render
 
 # At 1 MHz the track-state reading is 1.4% high at tt, because the follower's gain starts to fall and
-# M7's gate is no longer bootstrapped. Both states are therefore read a decade lower, where they are flat.
+# M7's gate is no longer bootstrapped. Both states are therefore read a decade lower. Only the hold-state
+# reading must be flat there, because C_P and equation (2) come from it. The track-state reading gives
+# the hold node, which is printed for information only, so its spread is printed where it is over the
+# window (0.98% on the 2 pF chip with its followers at a tenth of their current) and stops nothing.
 FREQUENCY = 1e5                  # Hz
 FLATNESS = 0.01                  # largest spread over the decade below FREQUENCY
+FLAT_STATES = ("hold",)          # states whose spread over FLATNESS stops a reading
 DECADE = (0.1, 10 ** -0.5, 1.0)  # of FREQUENCY
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -124,7 +128,7 @@ def _state(figures, state, folder):
     if cp[-1] <= 0.0:
         raise ParasiticsError(f"C_P at VB is {cp[-1]:.4g} fF in the {state} state, so nothing in the netlist loads VB")
     spread = (max(cp) - min(cp)) / cp[-1]
-    if spread > FLATNESS:
+    if spread > FLATNESS and state in FLAT_STATES:
         raise ParasiticsError(f"C_P moves {100 * spread:.2f}% from {DECADE[0] * FREQUENCY:.3g} to {FREQUENCY:.3g} Hz "
                               f"in the {state} state, more than the {100 * FLATNESS:g}% that a reading allows")
     return cp[-1], coupling[-1], 100.0 * spread
@@ -169,11 +173,16 @@ def extract(chip, folder, root=None):
 
 
 def summary(chip, figures):
-    return (f"  {'C_P at VB, hold, ' + figures['corner']:28s} {figures['cp_ff']:.2f} fF, "
-            f"VB to VA {figures['c_vb_va_ff']:.2g} fF (part of C_S)\n"
-            f"  {'hold node through M5':28s} {figures['hold_node_ff']:.2f} fF while tracking "
-            f"(CHB, M7 gate, M5 channel), not part of C_P\n"
-            f"  {'offset V_A C_P / C_S':28s} {figures['offset_mv']:.3f} mV at C_S {chip.cs:g} pF")
+    lines = [f"  {'C_P at VB, hold, ' + figures['corner']:28s} {figures['cp_ff']:.2f} fF, "
+             f"VB to VA {figures['c_vb_va_ff']:.2g} fF (part of C_S)",
+             f"  {'hold node through M5':28s} {figures['hold_node_ff']:.2f} fF while tracking "
+             f"(CHB, M7 gate, M5 channel), not part of C_P"]
+    if figures["track_spread_pct"] > 100.0 * FLATNESS:
+        lines.append(f"  {'hold node, rough':28s} the track-state reading moves {figures['track_spread_pct']:.2f}% "
+                     f"from {DECADE[0] * FREQUENCY:.3g} to {FREQUENCY:.3g} Hz, over the {100 * FLATNESS:g}% of a "
+                     f"flat reading")
+    lines.append(f"  {'offset V_A C_P / C_S':28s} {figures['offset_mv']:.3f} mV at C_S {chip.cs:g} pF")
+    return "\n".join(lines)
 
 
 def report(chip, folder, root=None):

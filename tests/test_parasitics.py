@@ -341,6 +341,41 @@ def test_a_cp_that_moves_over_the_decade_is_refused(reference, tmp_path, element
             parasitics.measure(reference, path, "tt", tmp_path / "run")
 
 
+# A series R and 100 fF read 100 / (1 + (2 pi f R 100 fF)^2) fF. On VB alone the spread from 10 to 100 kHz
+# is 0.94% at 1.55 Mohm and 1.06% at 1.65 Mohm. Behind the hold switch with 20 fF on VB, only the track
+# state sees it, and the spread is 0.94% at 1.7 Mohm and 1.05% at 1.8 Mohm (the switch adds about 0.02%).
+@pytest.mark.parametrize("resistor, spread", [("1.55Meg", 0.939), ("1.65Meg", 1.064)])
+def test_hold_state_spread_past_the_window_stops_the_reading(reference, tmp_path, resistor, spread):
+    path = tmp_path / "series.spice"
+    path.write_text(f".subckt dacea_ref VSS VA VB\nR1 VB mid {resistor}\nC1 mid VSS 100f\n.ends dacea_ref\n")
+    if spread < 100.0 * parasitics.FLATNESS:
+        figures = parasitics.measure(reference, path, "tt", tmp_path / "run")
+        assert figures["spread_pct"] == pytest.approx(spread, abs=0.03)
+        assert "hold node, rough" not in parasitics.summary(reference, figures)
+    else:
+        with pytest.raises(parasitics.ParasiticsError, match=rf"moves {spread:.2f}% .* in the hold state"):
+            parasitics.measure(reference, path, "tt", tmp_path / "run")
+
+
+@pytest.mark.parametrize("resistor, spread", [("1.7Meg", 0.939), ("1.8Meg", 1.053)])
+def test_track_state_spread_past_the_window_is_printed_and_stops_nothing(reference, tmp_path, resistor, spread):
+    """The track-state reading only gives the hold node, which nothing is computed from."""
+    path = tmp_path / "switch.spice"
+    path.write_text(".subckt dacea_ref VBUF VSS H VA VB\n"
+                    "X1 VB H gb VBUF sky130_fd_pr__pfet_g5v0d10v5 ad=0 pd=0 as=0 ps=0 w=0.42 l=0.5\n"
+                    f"R1 gb mid {resistor}\nC1 mid VSS 100f\nC2 VB VSS 20f\n.ends dacea_ref\n")
+    figures = parasitics.measure(reference, path, "tt", tmp_path / "run")
+    printed = parasitics.summary(reference, figures)
+    assert figures["spread_pct"] < 0.01
+    assert figures["track_spread_pct"] == pytest.approx(spread, abs=0.03)
+    assert figures["cp_ff"] == pytest.approx(20.0, abs=0.5)
+    rough = re.search(r"hold node, rough +the track-state reading moves ([0-9.]+)% from 1e\+04 to 1e\+05 Hz", printed)
+    if spread < 100.0 * parasitics.FLATNESS:
+        assert rough is None and "hold node, rough" not in printed, printed
+    else:
+        assert rough and float(rough[1]) == pytest.approx(figures["track_spread_pct"], abs=0.005), printed
+
+
 # INPUTS THAT MUST FAIL
 @pytest.mark.parametrize("case, message", [("parasitics_missing.spice", "no extracted netlist"),
                                            ("parasitics_no_vb.spice", "no port VB"),
