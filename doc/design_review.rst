@@ -563,6 +563,31 @@ crash, and low where only the notes are wrong.
        step and named a ratio one step past the drift it printed. It now tries that ratio and names it.
      - tests/test_sizing.py, tests/test_equations.py, tests/test_envelope.py and
        tests/test_parasitics.py; each planted bug put back by hand fails at least one of them
+   * - W6
+     - With step 1's reset and recharge shares swapped, the agreement fixture's reset bench at ff 125 C
+       crawled at about 3e-20 s a step after R rose and ran 17.3 CPU-minutes without ending. ngspice 45
+       ignores itl5 and limpts and takes 1e-11 of the largest step as its least, so none of its own
+       options ends such a run.
+     - medium
+     - tests/benchrun.py puts ``stop after`` breakpoints into every deck that the tests run: ten times
+       the bench's stated point count for each transient, or 1000 points for a small deck of our own,
+       written again after each ``reset``, which deletes them. A run stopped there, or one that ngspice
+       gives up, fails with a line that names the deck and the limit. The model test's deck has the
+       same bound.
+     - tests/test_benchrun.py, a deck of 108 points passes at 108 and fails at 107, a second run after
+       reset passes at 208 and fails at 207; with the swap planted by hand the agreement test failed in
+       8 s on the count limit
+   * - W7
+     - The bias_tenth fault's build of a chip with a 2 pF load stopped on "C_P moves 1.06% from 1e+04 to
+       1e+05 Hz in the track state" (commit 6fc7adb), so the fault was not caught, although nothing is
+       computed from the track-state reading. On commit ee06af8 the chip's followers size differently
+       and the same build read 0.98%.
+     - high
+     - Only the hold-state reading, which equation (2) uses, must be flat within 1%. A track-state
+       spread over 1% is printed as a rough hold node and stops nothing. The 2 pF chip is
+       chips/ref_load2p0.toml.
+     - tests/test_parasitics.py, a reading 0.94% and 1.06% across the decade in each state; the 2 pF
+       chip's ``make signoff`` outside CI (doc/sizing.md)
    * - W8
      - A new user's first run: the README did not say which tools must be on the machine or how long
        the first command takes, ``islotune size`` printed no line for step 1, an error line named the

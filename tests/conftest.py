@@ -42,6 +42,14 @@ def extracted_second(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def sized_reference():
+    """The reference chip with its sizing steps and device table."""
+    chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
+    steps = sizing.size(chip)
+    return chip, steps, sizing.device_table(chip, steps)
+
+
+@pytest.fixture(scope="session")
 def envelope_outcomes():
     """Every chip of the envelope grid, loaded and sized once for the envelope and layout tests."""
     return envelope.survey(envelope.GRID, devices.load())

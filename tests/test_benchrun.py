@@ -2,8 +2,7 @@ import re
 
 import pytest
 
-from islotune import chip as chipfile
-from islotune import render, sizing
+from islotune import render
 
 from benchrun import bench_points, bounded, check_limit, direct_run, simulate
 
@@ -12,13 +11,6 @@ from benchrun import bench_points, bounded, check_limit, direct_run, simulate
 DIVIDER = "vsupply in 0 1\nrtop in out 1k\nrbottom out 0 1k"
 NEEDED = 1 + 7 + 99 + 1
 NEEDED_200 = 1 + 7 + 199 + 1   # tran 1n 200n
-
-
-@pytest.fixture(scope="module")
-def reference():
-    chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
-    steps = sizing.size(chip)
-    return chip, steps, sizing.device_table(chip, steps)
 
 
 # COUNT LIMIT OF A SMALL DECK
@@ -48,15 +40,15 @@ def test_a_transient_after_reset_is_held_to_the_limit(tmp_path, points, passes):
 
 
 # RENDERED BENCHES
-def test_a_bench_may_write_ten_times_its_estimate(reference):
+def test_a_bench_may_write_ten_times_its_estimate(sized_reference):
     """The reset bench runs 22350 ns: three fine windows of 270 ns at 1 ns, and 21540 ns at 22350 / 50 ns."""
-    bench = render.bench("reset", *reference)
+    bench = render.bench("reset", *sized_reference)
     assert bench_points(bench) == 10 * round(3 * 270 + 21540 / 447)
 
 
-def test_each_resume_meets_a_breakpoint_and_each_reset_sets_them_again(reference):
+def test_each_resume_meets_a_breakpoint_and_each_reset_sets_them_again(sized_reference):
     """Each of the reset bench's two runs has six segments, so five resumes, and the second follows a reset."""
-    deck = bounded(render.bench("reset", *reference), 100)
+    deck = bounded(render.bench("reset", *sized_reference), 100)
     control = deck.rpartition("\n.control\n")[2]
     stops = [f"stop after {number}" for number in range(101, 112)]
     assert control.count("\nresume\n") == 10
@@ -64,10 +56,10 @@ def test_each_resume_meets_a_breakpoint_and_each_reset_sets_them_again(reference
     assert "\nreset\n" + "\n".join(stops) + "\n" in control
 
 
-def test_a_bench_stopped_short_of_its_estimate_fails(tmp_path, reference):
+def test_a_bench_stopped_short_of_its_estimate_fails(tmp_path, sized_reference):
     """No step is longer than its segment allows, so each run writes at least the title's estimate of 858."""
     with pytest.raises(pytest.fail.Exception, match=r"reset/run\.sp at its count limit: a transient may write 857 "):
-        simulate(tmp_path / "reset", *reference, "reset", points=857)
+        simulate(tmp_path / "reset", *sized_reference, "reset", points=857)
 
 
 # INPUTS THAT MUST FAIL

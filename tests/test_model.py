@@ -7,7 +7,6 @@ import shutil
 
 import pytest
 
-from islotune import chip as chipfile
 from islotune import equations, measure, model, render, sizing
 
 from benchrun import bench_points, bounded, check_limit
@@ -18,13 +17,6 @@ HAND_TOLERANCE = 0.005    # of the hand value
 SHORT_RATE = 500.0        # kHz
 
 
-@pytest.fixture(scope="module")
-def reference():
-    chip = chipfile.load(render.ROOT / "chips" / "ref.toml")
-    steps = sizing.size(chip)
-    return chip, steps, sizing.device_table(chip, steps)
-
-
 # COMPILE AND LOAD
 def test_openvaf_compiles_the_model(tmp_path):
     if shutil.which("openvaf") is None:
@@ -33,10 +25,10 @@ def test_openvaf_compiles_the_model(tmp_path):
     assert library.stat().st_size > 0
 
 
-def test_two_pulses_of_the_model_give_equation_1_through_its_gain_and_offset(tmp_path, reference):
+def test_two_pulses_of_the_model_give_equation_1_through_its_gain_and_offset(tmp_path, sized_reference):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    chip, steps, table = reference
+    chip, steps, table = sized_reference
     cards, _ = model.read_cards(render.ROOT / "models" / "dacea_ref.model", "dacea_ref")
     parameters = {**cards["tt"], "q_reset_b": 0.0, "i_droop": 0.0}
     short = dataclasses.replace(chip, rate=SHORT_RATE)
@@ -86,8 +78,8 @@ def _run_folder(root, chip, skip=None):
 
 
 @pytest.fixture
-def inputs(tmp_path, reference):
-    chip, steps, table = reference
+def inputs(tmp_path, sized_reference):
+    chip, steps, table = sized_reference
     sizing_path = tmp_path / "sizing.json"
     sizing_path.write_text(json.dumps({"chip": chip.__dict__, "steps": sizing.record(chip, steps), "devices": table},
                                       default=float))
@@ -212,8 +204,8 @@ def test_settling_of_a_run_that_needs_none_counts_only_as_none():
     assert not model.compare(([0.05], [0.0]), ([0.05], [1.0]), FULL_SCALE)["settling_pass"]
 
 
-def test_staircase_moves_the_actuator_in_the_middle_of_each_reset(reference):
-    chip, steps, table = reference
+def test_staircase_moves_the_actuator_in_the_middle_of_each_reset(sized_reference):
+    chip, steps, table = sized_reference
     timing = model.staircase_timing(chip, steps)
     points = timing["stairs"]["points"]
     measured = timing["pulses"][2:]
