@@ -10,7 +10,7 @@ Build and sign off the reference chip:
 
     python3 -m pip install -e ".[test]" && make signoff CHIP=ref
 
-The build takes about 12 s. The sign-off run after it takes about 8 minutes on two cores. `signoff run` prints one line for each check as the check ends. The spec check, which runs every bench at every corner, and the faults check, which rebuilds the block with each planted fault, take most of that time (about 5 and 2 minutes) and print nothing until they end.
+The build takes about 10 s. The sign-off run after it takes about 7 minutes on two cores (425 s for the reference chip in `.ci/run` of commit b80cc00, doc/sizing.md). `signoff run` prints one line for each check as the check ends. The spec check, which runs every bench at every corner, and the faults check, which rebuilds the block with each planted fault, take most of that time (about 5 and 2 minutes) and print nothing until they end.
 
 Pass the tests (this is the project's test command, which CI runs through `.ci/run`; it builds both chips from source, runs pytest and then `signoff run` whole for each chip):
 
@@ -28,6 +28,7 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     python3 -m islotune build chips/ref.toml    # netlist, benches and layout into build/ref/
     make signoff CHIP=ref                       # signoff run signoff/dacea.toml -D variant=ref
     make signoff CHIP=cs47                      # the same for the second chip
+    make signoff CHIP=ref_vin3p0                # a review chip at vin = 3.0 V (ref_load2p0: load = 2 pF), outside CI
     make check CHIPS="ref cs47"                 # build each chip, pytest, then signoff run for each chip
     make tables                                 # remeasure the device tables (islotune/tables/)
     make envelope                               # size every chip of tests/cases/envelope/ into doc/envelope.md

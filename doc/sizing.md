@@ -132,33 +132,44 @@ The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit ef38b4d on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught, and the job took 2888 s of the 60 minute budget. Of that, pytest took 191 s (605 passed, 6 listed misses), `signoff run` of the reference chip 1322 s (spec 906 s, faults 416 s) and the second chip 1351 s (spec 916 s, faults 434 s). Each row runs at the five sign-off corners and the four crossing corners, and the rows at 4.5 V at their own corners. The same job took 4424 s on commit 91a1dd0, with five corners, three rows at 4.5 V and ngspice's default solver (review row X7), and 1049 s on commit fb7dee4, before the short followers. With the benches that step 1 ns only through each pulse (doc/benches.md), `.ci/run` of commit 7c64d2d took 1434 s, held to cores 2 and 3: pytest 160 s (736 passed, 6 listed misses), the model check 45 s, and `signoff run` 618 s for the reference chip and 583 s for the second, both SIGNOFF PASS. With the staircase and the settling steps in one transient each (doc/benches.md), `.ci/run` of commit ee06af8 on 2026-12-25 took 967 s, held to cores 0 and 1 with an empty HOME while other work ran on the other six cores: pytest 133 s (745 passed, 6 listed misses), the model check 41 s for both chips, and `signoff run` 387 s for the reference chip (spec 283 s, faults 102 s, report.json sha256 f0b7656d4694a76da2c7cbde2930a808fb747e1f65dd64ac976beeea9713c613) and 377 s for the second (spec 261 s, faults 115 s, report.json sha256 1df4e2bc16dfd03f9caf2161b57c7d24b8f08bc424b492a41cbab12782f0544e), both SIGNOFF PASS.
+From `.ci/run` on a clean clone of commit ef38b4d on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught, and the job took 2888 s of the 60 minute budget. Of that, pytest took 191 s (605 passed, 6 listed misses), `signoff run` of the reference chip 1322 s (spec 906 s, faults 416 s) and the second chip 1351 s (spec 916 s, faults 434 s). Each row runs at the five sign-off corners and the four crossing corners, and the rows at 4.5 V at their own corners. The same job took 4424 s on commit 91a1dd0, with five corners, three rows at 4.5 V and ngspice's default solver (review row X7), and 1049 s on commit fb7dee4, before the short followers. With the benches that step 1 ns only through each pulse (doc/benches.md), `.ci/run` of commit 7c64d2d took 1434 s, held to cores 2 and 3: pytest 160 s (736 passed, 6 listed misses), the model check 45 s, and `signoff run` 618 s for the reference chip and 583 s for the second, both SIGNOFF PASS. With the staircase and the settling steps in one transient each (doc/benches.md), `.ci/run` of commit ee06af8 on 2026-12-25 took 967 s, held to cores 0 and 1 with an empty HOME while other work ran on the other six cores: pytest 133 s (745 passed, 6 listed misses), the model check 41 s for both chips, and `signoff run` 387 s for the reference chip (spec 283 s, faults 102 s, report.json sha256 f0b7656d4694a76da2c7cbde2930a808fb747e1f65dd64ac976beeea9713c613) and 377 s for the second (spec 261 s, faults 115 s, report.json sha256 1df4e2bc16dfd03f9caf2161b57c7d24b8f08bc424b492a41cbab12782f0544e), both SIGNOFF PASS. With the pedestal read at actuator_min, the middle and actuator_max and the bias_third fault, `.ci/run` of commit b80cc00 took 991 s on cores 0 and 1 with an empty HOME: pytest 123 s (891 passed, 6 listed misses), the model check 32 s, and `signoff run` 425 s for the reference chip (spec 315 s, faults 110 s, report.json sha256 264a73533c7a3b124d3b730dbddbabcab2d4d2ce4c7157fe06805a03d0f9302c) and 390 s for the second (spec 270 s, faults 119 s, sha256 60b6372057bc7b86268138873fc9ece72c4ec6f1ff525bec188b7f88fdcbf7e0), both SIGNOFF PASS with the seven faults caught. The table holds that run's figures. The reference chip's pedestal is now read at its worst value, actuator_min (0.530 mV against 0.349 mV at actuator_max), while the second chip's worst stays at actuator_max.
 
 | Row | Reference, worst | Where | Second chip, worst | Where | Limit |
 |---|---|---|---|---|---|
-| gain_error | -2.114 % | ff, 125 C, passives high | -2.359 % | ff, 125 C, passives high | within 5 % |
-| nonlinearity | 0.521 % FS | ss, 125 C | 0.301 % FS | ss, -40 C | at most 1 % FS |
-| reset | 0.297 mV | ss, 125 C | 0.188 mV | ss, 125 C | at most 1 mV |
-| droop | 0.372 mV | ff, 125 C, passives high | 0.374 mV | ff, 125 C, passives high | at most 2 mV |
-| pedestal | 0.349 mV | ss, -40 C, passives low | 0.286 mV | ss, -40 C, passives low | at most 5 mV |
-| quiescent | 31.7 uA | ss, -40 C, passives low | 31.7 uA | ss, -40 C, passives low | at most 100 uA |
-| settling | 111.7 ns | ff, 125 C, passives high | 102.8 ns | ff, 125 C, passives high | at most 250 ns |
-| pedestal over 40 samples | 0.444 mV | tt, sample 8 | 0.381 mV | tt, sample 37 | at most 5 mV |
-| recharge (our own row) | 0.0058 mV | ff, 125 C | 0.0097 mV | ff, 125 C | at most 1 mV |
-| gain_error at 4.5 V (our own row) | -2.144 % | ff, 125 C, passives high | -2.409 % | ff, 125 C, passives high | within 5 % |
-| nonlinearity at 4.5 V (our own row) | 0.508 % FS | ff, 125 C, passives high | 0.299 % FS | ff, 125 C | at most 1 % FS |
-| reset at 4.5 V (our own row) | 0.292 mV | ff, 125 C, passives high | 0.196 mV | ff, 125 C, passives high | at most 1 mV |
-| droop at 4.5 V (our own row) | 0.401 mV | ff, 125 C, passives high | 0.403 mV | ff, 125 C, passives high | at most 2 mV |
-| pedestal at 4.5 V (our own row) | 0.367 mV | ss, -40 C, passives low | 0.250 mV | ss, -40 C, passives low | at most 5 mV |
-| quiescent at 4.5 V (our own row) | 27.1 uA | ss, -40 C, passives low | 27.1 uA | ss, -40 C, passives low | at most 100 uA |
-| settling at 4.5 V (our own row) | 133.8 ns | ff, 125 C, passives high | 123.4 ns | ff, 125 C, passives high | at most 250 ns |
-| recharge at 4.5 V (our own row) | 0.295 mV | ss, 125 C | 0.338 mV | ss, 125 C | at most 1 mV |
-| offset, 3 sigma over 40 samples (stretch) | -8.15 mV | tt | -7.28 mV | tt | within 10 mV |
+| gain_error | -2.121 % | ff, 125 C, passives high | -2.365 % | ff, 125 C, passives high | within 5 % |
+| nonlinearity | 0.5132 % FS | ss, 125 C | 0.3017 % FS | tt | at most 1 % FS |
+| reset | 0.297 mV | ss, 125 C | 0.1874 mV | ss, 125 C | at most 1 mV |
+| droop | 0.372 mV | ff, 125 C, passives high | 0.373 mV | ff, 125 C, passives high | at most 2 mV |
+| pedestal | 0.5298 mV | ss, -40 C, passives low | 0.2861 mV | ss, -40 C, passives low | at most 5 mV |
+| quiescent | 31.71 uA | ss, -40 C, passives low | 31.72 uA | ss, -40 C, passives low | at most 100 uA |
+| settling | 111.4 ns | ff, 125 C, passives high | 102.6 ns | ff, 125 C, passives high | at most 250 ns |
+| pedestal over 40 samples | 0.6217 mV | tt, sample 8 | 0.3814 mV | tt, sample 37 | at most 5 mV |
+| recharge (our own row) | 0.005796 mV | ff, 125 C | 0.009739 mV | ff, 125 C | at most 1 mV |
+| gain_error at 4.5 V (our own row) | -2.151 % | ff, 125 C, passives high | -2.41 % | ff, 125 C, passives high | within 5 % |
+| nonlinearity at 4.5 V (our own row) | 0.5068 % FS | ff, 125 C, passives high | 0.2977 % FS | ss, -40 C | at most 1 % FS |
+| reset at 4.5 V (our own row) | 0.2918 mV | ff, 125 C, passives high | 0.1959 mV | ff, 125 C, passives high | at most 1 mV |
+| droop at 4.5 V (our own row) | 0.402 mV | ff, 125 C, passives high | 0.402 mV | ff, 125 C, passives high | at most 2 mV |
+| pedestal at 4.5 V (our own row) | 0.5299 mV | ss, -40 C, passives low | 0.2502 mV | ss, -40 C, passives low | at most 5 mV |
+| quiescent at 4.5 V (our own row) | 27.06 uA | ss, -40 C, passives low | 27.08 uA | ss, -40 C, passives low | at most 100 uA |
+| settling at 4.5 V (our own row) | 133.4 ns | ff, 125 C, passives high | 123.1 ns | ff, 125 C, passives high | at most 250 ns |
+| recharge at 4.5 V (our own row) | 0.2977 mV | ss, 125 C | 0.3408 mV | ss, 125 C | at most 1 mV |
+| offset, 3 sigma over 40 samples (stretch) | -8.153 mV | tt | -7.282 mV | tt | within 10 mV |
 | area (stretch) | 10970 um2 | bounding box | 10610 um2 | bounding box | at most 15000 um2 |
 
 The figures of commit fb7dee4, with the 55.14/2 followers, were gain error -1.236% and -1.384%, droop 0.512 and 0.514 mV, and an area of 6748.6 and 6543.6 um2. The short follower costs about 0.9 points of gain error and 4200 um2, and it keeps every row at 4.5 V.
 
 On commit fb7dee4, against the first design (CI of commit 719c38a), the reference chip's reset residual fell from 0.304 to 0.295 mV, the droop from 0.967 to 0.512 mV and the pedestal from 0.351 to 0.273 mV, while the gain error rose from -0.858% to -1.236% (ss, -40 C). The block is 295.3 um2 smaller. Before the contact columns were made odd (CI of commit 2ad01e6) the reset row read 0.471 mV on the reference chip and 0.416 mV on the second, because of the 90 ohm that the extraction put at the switch terminals (design review rows C6 and L2).
+
+## Review chips signed off outside CI
+
+Two chips of the review of commit 6fc7adb are kept in chips/ with their views, each the reference chip with one value changed. Each was signed off from a clean clone of the commit named, with an empty HOME, by `make signoff CHIP=NAME` held to cores 4 to 7. Neither is in CI.
+
+| Chip | Commit | Verdict | Sizes | Worst figures | sha256 of report.json |
+|---|---|---|---|---|---|
+| ref_vin3p0 (vin = 3.0 V) | 435b5a8 | SIGNOFF PASS, seven faults caught | C_H 86 fF, followers 34.56 um at 4.89 uA, M1 4.92 um | gain error -2.058% (ff, -40 C), nonlinearity 0.517% FS (ss, 125 C), reset 0.273 mV, droop 0.481 mV, pedestal 0.540 mV (ss, -40 C, passives low, at actuator_min), settling 102.9 ns, pedestal over 40 samples 0.671 mV, recharge at 4.5 V 0.232 mV, area 5399.2 um2; the offset stretch row misses at -13.68 mV | 10a2a6d74839d00c249aac7746075f5ebcb6dde8c3df162309d2b70972ec36c8 |
+| ref_load2p0 (load = 2 pF) | b80cc00 | SIGNOFF PASS, seven faults caught | followers 365.93 um at 8.21 uA | gain error -2.116% (ff, 125 C, passives high), nonlinearity 0.516% FS (ss, 125 C), reset 0.300 mV, droop 0.546 mV, pedestal 0.438 mV, settling 107.3 ns, pedestal over 40 samples 0.553 mV, quiescent 58.0 uA, recharge at 4.5 V 0.298 mV, offset -5.42 mV; the area stretch row misses at 18221.2 um2 | 295cd9b326f9001efc91edbb9728ef6f5ceeaf65a6b9f50b4317af5fb2522795 |
+
+On the 2 pF chip the bias_tenth fault settles in 2728 ns and bias_third in 371 ns, both at ff, 125 C with the passives high. On the 3.0 V chip bias_third reads 268 ns, the least margin of the four chips over the 250 ns of the row.
 
 ## Envelope chips signed off outside CI
 
