@@ -154,6 +154,7 @@ class Plan:
         self.labels = []
         self.shapes = []      # (layer, net, box)
         self.tracks = {}
+        self.trunks = {}      # net to the boxes of its stacked track, by layer
         self.pairs = {}
         self.buses = {}
         self.unmirrored = {}
@@ -848,8 +849,9 @@ class Drawing:
 
     def report(self):
         plan = self.plan
-        plan.tracks = {net: {"current_ma": round(current, 2), "corner": corner, "width": self.widths[net],
-                             "layers": ["m3", "m4"]} for net, (current, corner) in self.peaks.items()}
+        plan.tracks = {net: {"current_ma": round(current, 2), "corner": corner, "need": self.widths[net],
+                             "drawn": drawn_widths(plan, net)}
+                       for net, (current, corner) in self.peaks.items()}
         places = {device.name: (snap(device.x), snap(device.y)) for device in (self.m4, self.m5, self.m6, self.m7)}
         places.update({name: (snap(x), snap(y)) for name, (x, y, _) in self.cap_places.items()})
         plan.pairs = {f"{first}/{second}": (places[first], places[second])
@@ -933,6 +935,33 @@ def cap_shapes(plan, net, x, y, w, l, sign):
               draw=False)
 
 
+def drawn_widths(plan, net):
+    """Least width of the net's stacked track on m3 and on m4, read from the boxes painted for it."""
+    widths = {}
+    for layer in ("m3", "m4"):
+        boxes = plan.trunks.get(net, {}).get(layer)
+        if not boxes:
+            raise RuntimeError(f"layout: {net} is sized from its peak current but has no {layer} track")
+        widths[layer] = min(snap(y2 - y1) for x1, y1, x2, y2 in boxes)
+    return widths
+
+
+def track_words(net, track):
+    """The build's line for a wide track, with the width it needs and, where they differ, the width drawn."""
+    need, drawn = track["need"], track["drawn"]
+    if sorted(drawn) != ["m3", "m4"]:
+        raise ValueError(f"layout: the {net} track is drawn on {' and '.join(drawn) or 'no layer'}, not m3 and m4")
+    if all(abs(width - need) < 1e-6 for width in drawn.values()):
+        widths = f"{need:g} um on {' and '.join(drawn)}"
+    elif len(set(drawn.values())) == 1:
+        widths = f"{need:g} um needed, {next(iter(drawn.values())):g} um drawn on {' and '.join(drawn)}"
+    else:
+        widths = f"{need:g} um needed, drawn " + " and ".join(f"{width:g} um on {layer}"
+                                                                for layer, width in drawn.items())
+    return (f"  track {net:4s} {track['current_ma']:6.2f} mA peak at {track['corner']} "
+            f"{PEAK_WORDS[PEAK_PHASES[net]]}, {widths}")
+
+
 def track_ends(low, high, width, layers):
     """Left and right end of a track over its reach, lengthened about its middle to the layers' least area.
 
@@ -952,10 +981,12 @@ def track_shapes(plan, channel, stacked=()):
         y, half = channel.y[net], channel.width(net) / 2
         layers = ("m3", "m4") if net in stacked else ("m3",)
         left, right = track_ends(low, high, 2 * half, layers)
-        plan.rect("m3", net, left, y - half, right, y + half)
+        drawn = [plan.rect(layer, net, left, y - half, right, y + half) for layer in layers]
         if net not in stacked:
             continue
-        plan.rect("m4", net, left, y - half, right, y + half)
+        trunk = plan.trunks.setdefault(net, {})
+        for layer, shape in zip(layers, drawn):
+            trunk.setdefault(layer, []).append(shape)
 
         # Via3 patches fill the gaps between the stubs and the via2 arrays, so that no via3 stacks on a via2
         # where a gap is left.
@@ -991,7 +1022,8 @@ def finish(plan):
     width, height = max(xs) - min(xs), max(ys) - min(ys)
     return {"devices": plan.devices, "paint": plan.paint, "vias": plan.vias,
             "labels": plan.labels, "width": snap(width), "height": snap(height), "area": round(width * height, 1),
-            "tracks": plan.tracks, "pairs": plan.pairs, "buses": plan.buses, "unmirrored": plan.unmirrored}
+            "tracks": plan.tracks, "trunks": plan.trunks, "pairs": plan.pairs, "buses": plan.buses,
+            "unmirrored": plan.unmirrored}
 
 
 LEF_PIN = re.compile(r"^  PIN (\S+)\n((?:    .*\n)*?)  END \1$", re.MULTILINE)
@@ -1074,8 +1106,7 @@ def build(chip, steps, table, outdir, lef_must_match=True):
         print(f"islotune: {line}", flush=True)
     print(f"islotune: layout {plan['width']:g} x {plan['height']:g} um, {plan['area']:g} um2", flush=True)
     for net, track in plan["tracks"].items():
-        print(f"  track {net:4s} {track['current_ma']:6.2f} mA peak at {track['corner']} "
-              f"{PEAK_WORDS[PEAK_PHASES[net]]}, {track['width']:g} um on {' and '.join(track['layers'])}", flush=True)
+        print(track_words(net, track), flush=True)
     for pair, ((x1, y1), (x2, y2)) in plan["pairs"].items():
         print(f"  pair {pair:8s} ({x1:g}, {y1:g}) and ({x2:g}, {y2:g}) um", flush=True)
     for nets, count in plan["unmirrored"].items():

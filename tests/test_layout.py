@@ -287,10 +287,10 @@ def test_track_widths_follow_the_currents(reference, monkeypatch):
     chip, steps, table = reference
     plan = layout.compute(*reference)
     for net, track in plan["tracks"].items():
-        assert track["layers"] == ["m3", "m4"]
-        assert track["width"] == layout.wide_track(track["current_ma"])
-        assert track["width"] * 2 * layout.DENSITY["m3"] >= track["current_ma"], net
-    assert plan["tracks"]["VA"]["width"] > 3.0
+        assert track["drawn"] == {"m3": track["need"], "m4": track["need"]}, net
+        assert track["need"] == layout.wide_track(track["current_ma"])
+        assert track["need"] * 2 * layout.DENSITY["m3"] >= track["current_ma"], net
+    assert plan["tracks"]["VA"]["need"] > 3.0
 
     # Half the on-resistance at every corner doubles the currents, and the tracks follow.
     tables = layout.device_tables.load()
@@ -298,7 +298,8 @@ def test_track_widths_follow_the_currents(reference, monkeypatch):
                               "pfet": 1e9} for corner in tables.corners})
     wider = layout.compute(chip, steps, table, halved)["tracks"]["VA"]
     assert wider["current_ma"] == pytest.approx(2 * plan["tracks"]["VA"]["current_ma"], rel=1e-3)
-    assert wider["width"] == pytest.approx(2 * plan["tracks"]["VA"]["width"], abs=0.02)
+    assert wider["need"] == pytest.approx(2 * plan["tracks"]["VA"]["need"], abs=0.02)
+    assert wider["drawn"] == {"m3": wider["need"], "m4": wider["need"]}
 
 
 def test_wide_track_just_past_its_limits():
@@ -380,6 +381,46 @@ def test_via_box_refuses_a_box_under_the_cut_size():
     plan.via_box("via2", "VA", 0.0, 0.0, 0.28, 3.0)
     with pytest.raises(RuntimeError, match="via2 of VA"):
         plan.via_box("via2", "VA", 0.0, 0.0, 0.275, 3.0)
+
+
+# TRUNK WIDTHS
+def test_track_line_prints_the_need_and_where_it_differs_the_drawn_width():
+    track = {"current_ma": 17.99, "corner": "ff_cold", "need": 1.33}
+    start = "  track VIN   17.99 mA peak at ff_cold as the recharge starts (V_IN / R_on of M1), "
+    for drawn, words in [({"m3": 1.33, "m4": 1.33}, "1.33 um on m3 and m4"),
+                         ({"m3": 0.4, "m4": 0.4}, "1.33 um needed, 0.4 um drawn on m3 and m4"),
+                         ({"m3": 1.32, "m4": 1.32}, "1.33 um needed, 1.32 um drawn on m3 and m4"),
+                         ({"m3": 1.34, "m4": 1.34}, "1.33 um needed, 1.34 um drawn on m3 and m4"),
+                         ({"m3": 0.4, "m4": 1.33}, "1.33 um needed, drawn 0.4 um on m3 and 1.33 um on m4"),
+                         ({"m3": 1.33, "m4": 0.4}, "1.33 um needed, drawn 1.33 um on m3 and 0.4 um on m4")]:
+        assert layout.track_words("VIN", {**track, "drawn": drawn}) == start + words
+    for drawn in ({}, {"m3": 1.33}, {"m3": 1.33, "m5": 1.33}):
+        with pytest.raises(ValueError, match="VIN track"):
+            layout.track_words("VIN", {**track, "drawn": drawn})
+
+
+def test_track_report_reads_a_narrow_vin_trunk_from_the_painted_boxes(reference, monkeypatch):
+    width = layout.Channel.width
+    monkeypatch.setattr(layout.Channel, "width",
+                        lambda channel, net: layout.TRACK if net == "VIN" else width(channel, net))
+    plan = layout.compute(*reference)
+    vin = plan["tracks"]["VIN"]
+    assert (vin["need"], vin["drawn"]) == (1.33, {"m3": 0.4, "m4": 0.4})
+    assert layout.track_words("VIN", vin).endswith(", 1.33 um needed, 0.4 um drawn on m3 and m4")
+    painted = {(item["layer"], item["box"]) for item in plan["paint"]}
+    assert all((layer, shape) in painted for layer, boxes in plan["trunks"]["VIN"].items() for shape in boxes)
+
+
+def test_track_report_takes_the_least_box_in_either_order_and_fails_without_a_trunk():
+    plan = layout.Plan()
+    for boxes in ([(0.0, 0.0, 5.0, 1.33), (5.0, 0.0, 10.0, 0.4)], [(0.0, 0.0, 5.0, 0.4), (5.0, 0.0, 10.0, 1.33)]):
+        plan.trunks = {"VIN": {"m3": boxes, "m4": [(0.0, 0.0, 10.0, 1.33)]}}
+        assert layout.drawn_widths(plan, "VIN") == {"m3": 0.4, "m4": 1.33}
+    del plan.trunks["VIN"]["m4"]
+    with pytest.raises(RuntimeError, match="VIN is sized from its peak current but has no m4 track"):
+        layout.drawn_widths(plan, "VIN")
+    with pytest.raises(RuntimeError, match="VA is sized from its peak current but has no m3 track"):
+        layout.drawn_widths(plan, "VA")
 
 
 # FLOATING METAL
@@ -592,9 +633,12 @@ def hold_side(table, side):
     return changed
 
 
-def test_every_sized_chip_draws_with_every_metal_piece_at_its_least_area(sized):
+def test_every_sized_chip_draws_every_metal_piece_at_its_least_area_and_every_trunk_at_its_need(sized):
     for chip, steps, table in sized.values():
-        assert layout.draw(chip, steps, table).small_pieces() == [], chip.name
+        plan = layout.draw(chip, steps, table)
+        assert plan.small_pieces() == [], chip.name
+        for net, track in plan.tracks.items():
+            assert track["drawn"] == {"m3": track["need"], "m4": track["need"]}, (chip.name, net)
 
 
 def test_the_3v_chip_draws_at_every_hold_side_that_the_sizing_gives(sized, monkeypatch):
