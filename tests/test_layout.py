@@ -384,6 +384,169 @@ def test_via_box_refuses_a_box_under_the_cut_size():
 
 
 # TRUNK WIDTHS
+METAL = {"m3": (70, 20), "m4": (71, 20)}
+LABEL_M3 = (70, 5)
+
+
+def _drawn_trunk_widths(gds, trunks):
+    """Least width in um of each trunk on each of its layers, read from the polygons of the GDS.
+
+    The plan's boxes give only the span and the centreline of a trunk. The metal over the span is cut into
+    slabs at every vertex, and in each slab the run that holds the centreline is measured. A slab with no
+    metal on the centreline reads 0.
+    """
+    import klayout.db as kdb
+
+    drawn = kdb.Layout()
+    drawn.read(str(gds))
+    top = drawn.top_cell()
+    widths = {}
+    for net, layers in trunks.items():
+        for layer, boxes in layers.items():
+            index = drawn.find_layer(*METAL[layer])
+            if index is None:
+                raise ValueError(f"{gds.name} holds no {layer}")
+            metal = kdb.Region(top.begin_shapes_rec(index)).merged()
+            reach = metal.bbox()
+            for trunk in boxes:
+                x1, y1, x2, y2 = (round(value / drawn.dbu) for value in trunk)
+                middle = (y1 + y2) // 2
+                along = metal & kdb.Region(kdb.Box(x1, reach.bottom, x2, reach.top))
+                xs = sorted({x1, x2} | {x for edge in along.edges().each() for x in (edge.p1.x, edge.p2.x)
+                                         if x1 < x < x2})
+                if len(xs) < 2:
+                    raise ValueError(f"the {net} trunk on {layer} at {trunk} has no length")
+                for left, right in zip(xs, xs[1:]):
+                    slab = (along & kdb.Region(kdb.Box(left, reach.bottom, right, reach.top))).merged()
+                    runs = [piece.bbox().height() for piece in slab.each()
+                            if piece.bbox().bottom <= middle <= piece.bbox().top]
+                    width = round(max(runs, default=0) * drawn.dbu, 6)
+                    least = widths.setdefault(net, {}).setdefault(layer, width)
+                    widths[net][layer] = min(least, width)
+    return widths
+
+
+def _narrow_trunks(widths, currents):
+    """Every trunk layer drawn narrower than its peak current needs at the kit's density, with both figures.
+
+    A stacked trunk carries its current on m3 and m4 at one width, so each layer needs I / (d3 + d4).
+    """
+    density = layout.DENSITY["m3"] + layout.DENSITY["m4"]
+    narrow = []
+    for net, current in sorted(currents.items()):
+        need = current / density
+        for layer in ("m3", "m4"):
+            width = widths.get(net, {}).get(layer)
+            if width is None or width < need - 1e-9:
+                drawn = "no track" if width is None else f"{width:g} um"
+                narrow.append(f"{net} on {layer}: {drawn} drawn, {need:.4f} um needed for {current:.2f} mA")
+    return narrow
+
+
+def _trunk_gds(tmp_path, boxes):
+    import klayout.db as kdb
+
+    drawn = kdb.Layout()
+    drawn.dbu = 0.001
+    top = drawn.create_cell("trunks")
+    for layer, (x1, y1, x2, y2) in boxes:
+        top.shapes(drawn.layer(*METAL[layer])).insert(kdb.DBox(x1, y1, x2, y2))
+    gds = tmp_path / "trunks.gds"
+    drawn.write(str(gds))
+    return gds
+
+
+def test_drawn_trunk_width_just_past_its_need_fails(tmp_path):
+    gds = _trunk_gds(tmp_path, [("m3", (0.0, 0.0, 10.0, 1.33)), ("m4", (0.0, 0.005, 10.0, 1.325))])
+    trunk = {"m3": [(0.0, 0.0, 10.0, 1.33)], "m4": [(0.0, 0.0, 10.0, 1.33)]}
+    widths = _drawn_trunk_widths(gds, {"VIN": trunk})
+    assert widths == {"VIN": {"m3": 1.33, "m4": 1.32}}
+
+    # 1.33 um carries 18.088 mA at 13.6 mA per um, and 1.32 um 17.952 mA.
+    assert _narrow_trunks(widths, {"VIN": 17.95}) == []
+    assert _narrow_trunks(widths, {"VIN": 17.96}) == ["VIN on m4: 1.32 um drawn, 1.3206 um needed for 17.96 mA"]
+    assert len(_narrow_trunks(widths, {"VIN": 18.1})) == 2
+    assert _narrow_trunks({}, {"VA": 1.0})[0] == "VA on m3: no track drawn, 0.0735 um needed for 1.00 mA"
+
+
+def test_drawn_trunk_width_is_its_least_along_the_span_in_either_order(tmp_path):
+    trunk = {"m3": [(0.0, -1.0, 10.0, 1.0)]}
+    for sections in (((0.0, 4.0, 2.0), (4.0, 10.0, 0.4)), ((0.0, 6.0, 0.4), (6.0, 10.0, 2.0))):
+        boxes = [("m3", (x1, -width / 2, x2, width / 2)) for x1, x2, width in sections]
+        assert _drawn_trunk_widths(_trunk_gds(tmp_path, boxes), {"VA": trunk}) == {"VA": {"m3": 0.4}}
+
+    # A wider wire across the trunk does not widen it, a gap in it reads 0, and metal beyond the span is not read.
+    across = [("m3", (0.0, -0.2, 10.0, 0.2)), ("m3", (4.0, -5.0, 7.0, 5.0)), ("m3", (-5.0, -3.0, 0.0, 3.0))]
+    assert _drawn_trunk_widths(_trunk_gds(tmp_path, across), {"VA": trunk}) == {"VA": {"m3": 0.4}}
+    broken = [("m3", (0.0, -1.0, 4.0, 1.0)), ("m3", (4.5, -1.0, 10.0, 1.0))]
+    assert _drawn_trunk_widths(_trunk_gds(tmp_path, broken), {"VA": trunk}) == {"VA": {"m3": 0.0}}
+    aside = [("m3", (0.0, 0.5, 10.0, 3.0))]
+    assert _drawn_trunk_widths(_trunk_gds(tmp_path, aside), {"VA": trunk}) == {"VA": {"m3": 0.0}}
+
+
+def test_drawn_trunk_width_of_a_missing_layer_or_garbled_gds_fails(tmp_path):
+    gds = _trunk_gds(tmp_path, [("m3", (0.0, 0.0, 10.0, 1.33))])
+    with pytest.raises(ValueError, match="holds no m4"):
+        _drawn_trunk_widths(gds, {"VIN": {"m4": [(0.0, 0.0, 10.0, 1.33)]}})
+    with pytest.raises(ValueError, match="has no length"):
+        _drawn_trunk_widths(gds, {"VIN": {"m3": [(5.0, 0.0, 5.0, 1.33)]}})
+    garbled = tmp_path / "garbled.gds"
+    for text in (gds.read_bytes()[:-4], gds.read_bytes()[:len(gds.read_bytes()) // 2], b"no GDS"):
+        garbled.write_bytes(text)
+        with pytest.raises(RuntimeError):
+            _drawn_trunk_widths(garbled, {"VIN": {"m3": [(0.0, 0.0, 10.0, 1.33)]}})
+
+
+def test_trunk_need_of_the_reference_chip_by_hand(sized_reference):
+    chip, _, table = sized_reference
+    currents = layout.peak_currents(chip, table, layout.device_tables.load())
+    density = layout.DENSITY["m3"] + layout.DENSITY["m4"]
+
+    # VIN 17.99 mA and VA 43.97 mA over 13.6 mA per um, within the 0.005 mA of the printed figures
+    assert currents["VIN"][0] / density == pytest.approx(1.3228, abs=4e-4)
+    assert currents["VA"][0] / density == pytest.approx(3.2331, abs=4e-4)
+    assert (layout.wide_track(currents["VIN"][0]), layout.wide_track(currents["VA"][0])) == (1.33, 3.24)
+
+
+def _built_trunks(built):
+    chip = built["chip"]
+    gds = built["root"] / "build" / chip.name / f"{render.top_name(chip)}.gds"
+    trunks = layout.compute(chip, built["steps"], built["table"])["trunks"]
+    return gds, trunks, _drawn_trunk_widths(gds, trunks)
+
+
+@pytest.mark.parametrize("built", ["extracted_reference", "extracted_second"])
+def test_every_trunk_is_drawn_as_wide_as_its_peak_current_needs(request, built):
+    built = request.getfixturevalue(built)
+    gds, trunks, widths = _built_trunks(built)
+    peaks = layout.peak_currents(built["chip"], built["table"], layout.device_tables.load())
+    assert sorted(trunks) == sorted(peaks) == ["VA", "VB", "VIN", "VSS"]
+    assert _narrow_trunks(widths, {net: current for net, (current, _) in peaks.items()}) == []
+
+    # The port labels on m3 name the trunks that the plan's boxes pick.
+    import klayout.db as kdb
+
+    drawn = kdb.Layout()
+    drawn.read(str(gds))
+    labels = {shape.dtext.string: (shape.dtext.x, shape.dtext.y)
+              for shape in drawn.top_cell().shapes(drawn.find_layer(*LABEL_M3)).each() if shape.is_text()}
+    for net in ("VA", "VB", "VIN"):
+        x1, y1, x2, y2 = trunks[net]["m3"][0]
+        assert x1 <= labels[net][0] <= x2 and y1 <= labels[net][1] <= y2, (net, labels[net])
+
+
+@pytest.mark.parametrize("built", ["extracted_reference", "extracted_second"])
+def test_printed_track_width_is_the_drawn_width(request, built):
+    built = request.getfixturevalue(built)
+    _, trunks, widths = _built_trunks(built)
+    printed = {line.split()[1]: line for line in built["printed"].splitlines() if line.startswith("  track ")}
+    assert sorted(printed) == sorted(trunks)
+    for net, line in printed.items():
+        match = re.search(r" ([0-9.]+) um (?:drawn )?on m3 and m4$", line)
+        assert match, line
+        assert widths[net] == {"m3": float(match.group(1)), "m4": float(match.group(1))}, line
+
+
 def test_track_line_prints_the_need_and_where_it_differs_the_drawn_width():
     track = {"current_ma": 17.99, "corner": "ff_cold", "need": 1.33}
     start = "  track VIN   17.99 mA peak at ff_cold as the recharge starts (V_IN / R_on of M1), "
