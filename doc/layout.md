@@ -13,12 +13,16 @@ The branches mirror about the line through MB and the bias resistor, shape for s
 
 ## Wide nets
 
-VA, VB and VIN run on met3 and met4, each as wide as its peak current needs at 6.8 mA per um, the DC average rating of met3 and met4 at 90 C in the kit's technology LEF. The kit gives no figure for 125 C. The peak current is V_IN over the least on-resistance of the switch over the five corners, from the device tables.
+VA, VB, VIN and the VSS trunk under row N run on met3 and met4, each as wide as its peak current needs at 6.8 mA per um, the DC average rating of met3 and met4 at 90 C in the kit's technology LEF. The kit gives no figure for 125 C. The peak current is V_IN over the least on-resistance of the switch over the five corners, from the device tables. Both layers of a trunk carry the current at one width, so each needs I / 13.6 mA per um, rounded up to 0.01 um.
 
-| Net | Peak current | Corner | Width |
-|---|---|---|---|
-| VA, VB, VSS trunk | 72.8 mA | ff, -40 C | 5.36 um |
-| VIN | 5.96 mA | ff, -40 C | 0.44 um |
+| Chip | Net | Peak current | Corner | Width |
+|---|---|---|---|---|
+| ref | VA, VB, VSS trunk | 43.97 mA | ff, -40 C | 3.24 um |
+| ref | VIN | 17.99 mA | ff, -40 C | 1.33 um |
+| cs47 | VA, VB, VSS trunk | 37.12 mA | ff, -40 C | 2.73 um |
+| cs47 | VIN | 9.05 mA | ff, -40 C | 0.67 um |
+
+These figures come from `islotune build` of each chip on commit 1e0aa81. The build prints the width of each trunk as read from the boxes painted for it on met3 and met4, and where that differs from the width its current needs, it prints both. tests/test_layout.py reads the least width along each trunk on both layers from the GDS of both chips and holds it to the need.
 
 V_IN over R_on is an upper bound, because the switch saturates at 3.3 V, and the peak lasts about 22 ns in every 20 us. The vias and the met1 stubs of the switches are rated below that peak by the technology LEF's figures, and are not widened for it. Via3 patches fill the gaps between the via2 arrays and stubs of a track. The VB track is no longer than M3's bus, so no gap is left there, and its via3 is stacked on the bus's via2 array instead.
 
