@@ -31,7 +31,9 @@ views: build
 test:
 	$(PYTHON) -m pytest -q
 
+# a faulted copy builds whatever its C_P does, so the unfaulted build is held to a flat C_P reading here
 signoff: build
+	$(PYTHON) -m islotune.parasitics chips/$(CHIP).toml --flat
 	$(SIGNOFF) run signoff/dacea.toml -D variant=$(CHIP)
 
 # 300 mismatch samples of the pedestal and offset rows at tt, outside CI
@@ -68,6 +70,7 @@ check:
 	@status=0; \
 	for chip in $(CHIPS); do \
 	    start=$$(date +%s); $(MAKE) --no-print-directory build CHIP=$$chip || status=1; \
+	    $(PYTHON) -m islotune.parasitics chips/$$chip.toml --flat || status=1; \
 	    echo "stage build $$chip: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	start=$$(date +%s); $(PYTHON) -m pytest -q || status=1; \

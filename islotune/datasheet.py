@@ -379,7 +379,8 @@ def read_parasitics(folder, chip):
         raise DatasheetError(f"{chipfile._shown(deck)}:1: the title line names no corner")
     try:
         figures = {name: float(value) for name, value in parasitics.FIGURE.findall(text)}
-        hold, coupling, _ = parasitics._state(figures, "hold", folder)
+        hold, coupling, spread = parasitics._state(figures, "hold", folder)
+        parasitics.check_flat({"spread_pct": spread})
         track, _, _ = parasitics._state(figures, "track", folder)
     except (ValueError, parasitics.ParasiticsError) as error:
         raise DatasheetError(f"{chipfile._shown(log)}: {error}") from None

@@ -14,12 +14,12 @@ from islotune import devices, equations, render
 
 # At 1 MHz the track-state reading is 1.4% high at tt, because the follower's gain starts to fall and
 # M7's gate is no longer bootstrapped. Both states are therefore read a decade lower. Only the hold-state
-# reading must be flat there, because C_P and equation (2) come from it. The track-state reading gives
-# the hold node, which is printed for information only, so its spread is printed where it is over the
-# window (0.98% on the 2 pF chip with its followers at a tenth of their current) and stops nothing.
+# reading must be flat there, because C_P and equation (2) come from it. The build prints a reading that
+# moves more as rough and goes on, so that a faulted copy is judged by its own row (0.98% in the track
+# state on the 2 pF chip with its followers at a tenth of their current). `flat` holds the unfaulted
+# build to the window, and make signoff and make check run it after each build.
 FREQUENCY = 1e5                  # Hz
 FLATNESS = 0.01                  # largest spread over the decade below FREQUENCY
-FLAT_STATES = ("hold",)          # states whose spread over FLATNESS stops a reading
 DECADE = (0.1, 10 ** -0.5, 1.0)  # of FREQUENCY
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -131,10 +131,36 @@ def _state(figures, state, folder):
     if cp[-1] <= 0.0:
         raise ParasiticsError(f"C_P at VB is {cp[-1]:.4g} fF in the {state} state, so nothing in the netlist loads VB")
     spread = (max(cp) - min(cp)) / cp[-1]
-    if spread > FLATNESS and state in FLAT_STATES:
-        raise ParasiticsError(f"C_P moves {100 * spread:.2f}% from {DECADE[0] * FREQUENCY:.3g} to {FREQUENCY:.3g} Hz "
-                              f"in the {state} state, more than the {100 * FLATNESS:g}% that a reading allows")
     return cp[-1], coupling[-1], 100.0 * spread
+
+
+def check_flat(figures):
+    """Refuse a hold-state reading that moves over the window, because C_P and equation (2) come from it."""
+    if figures["spread_pct"] > 100.0 * FLATNESS:
+        raise ParasiticsError(f"C_P moves {figures['spread_pct']:.2f}% from {DECADE[0] * FREQUENCY:.3g} to "
+                              f"{FREQUENCY:.3g} Hz in the hold state, more than the {100 * FLATNESS:g}% that a "
+                              f"reading allows")
+
+
+def spreads(figures, folder):
+    """The spread of each state's reading over the decade, in %, from the figures of a C_P run."""
+    return {state: _state(figures, state, folder)[2] for state in STATES}
+
+
+def check_build(chip, root=None):
+    """Hold the build's own C_P run, in build/NAME/parasitics, to the window of a flat hold-state reading."""
+    folder = Path(root if root is not None else render.ROOT) / "build" / chip.name / "parasitics"
+    log = folder / "parasitics.log"
+    try:
+        text = log.read_text()
+    except FileNotFoundError:
+        raise ParasiticsError(f"{log} is missing; run islotune build with the extraction") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ParasiticsError(f"{log} cannot be read ({error})") from None
+    figures = {name: float(value) for name, value in FIGURE.findall(text)}
+    spread = spreads(figures, folder)
+    check_flat({"spread_pct": spread["hold"]})
+    return spread
 
 
 def measure(chip, netlist_path, corner="tt", folder=None):
@@ -189,6 +215,10 @@ def summary(chip, figures):
              f"{coupling_words(figures['c_vb_va_ff'])}",
              f"  {'hold node through M5':28s} {figures['hold_node_ff']:.2f} fF while tracking "
              f"(CHB, M7 gate, M5 channel), not part of C_P"]
+    if figures["spread_pct"] > 100.0 * FLATNESS:
+        lines.append(f"  {'C_P, rough':28s} the hold-state reading moves {figures['spread_pct']:.2f}% "
+                     f"from {DECADE[0] * FREQUENCY:.3g} to {FREQUENCY:.3g} Hz, over the {100 * FLATNESS:g}% of a "
+                     f"flat reading, so C_P and its offset are rough")
     if figures["track_spread_pct"] > 100.0 * FLATNESS:
         lines.append(f"  {'hold node, rough':28s} the track-state reading moves {figures['track_spread_pct']:.2f}% "
                      f"from {DECADE[0] * FREQUENCY:.3g} to {FREQUENCY:.3g} Hz, over the {100 * FLATNESS:g}% of a "
@@ -211,9 +241,16 @@ def main(argv=None):
     parser.add_argument("--extract", action="store_true", help="run signoff extract on build/NAME first")
     parser.add_argument("--corner", default="tt", choices=list(devices.CORNERS))
     parser.add_argument("--folder", type=Path, help="run folder (default build/NAME/parasitics-CORNER)")
+    parser.add_argument("--flat", action="store_true",
+                        help="only hold the build's own C_P run to a flat hold-state reading, and run nothing")
     arguments = parser.parse_args(argv)
     try:
         chip = chipfile.load(arguments.chip)
+        if arguments.flat:
+            spread = check_build(chip)
+            print(f"parasitics: {arguments.chip}: the hold-state C_P moves {spread['hold']:.2f}% over the decade, "
+                  f"within {100 * FLATNESS:g}%")
+            return 0
         folder = render.ROOT / "build" / chip.name
         netlist = extract(chip, folder) if arguments.extract else arguments.netlist
         if netlist is None:

@@ -334,11 +334,13 @@ def test_a_junction_with_no_c_element_is_read_from_its_diffusion(reference, tmp_
 def test_a_cp_that_moves_over_the_decade_is_refused(reference, tmp_path, element, value, flat):
     path = tmp_path / "series.spice"
     path.write_text(f".subckt dacea_ref VSS VA VB\n{element}1 VB mid {value}\nC1 mid VSS 100f\n.ends dacea_ref\n")
+    figures = parasitics.measure(reference, path, "tt", tmp_path / "run")
+    assert (figures["spread_pct"] < 1.0) == flat
     if flat:
-        assert parasitics.measure(reference, path, "tt", tmp_path / "run")["spread_pct"] < 1.0
+        parasitics.check_flat(figures)
     else:
         with pytest.raises(parasitics.ParasiticsError, match="moves"):
-            parasitics.measure(reference, path, "tt", tmp_path / "run")
+            parasitics.check_flat(figures)
 
 
 # HOLD-STATE READING
@@ -400,16 +402,46 @@ def test_hold_state_cp_missing_at_the_top_of_the_decade_raises(reference, tmp_pa
 # is 0.94% at 1.55 Mohm and 1.06% at 1.65 Mohm. Behind the hold switch with 20 fF on VB, only the track
 # state sees it, and the spread is 0.94% at 1.7 Mohm and 1.05% at 1.8 Mohm (the switch adds about 0.02%).
 @pytest.mark.parametrize("resistor, spread", [("1.55Meg", 0.939), ("1.65Meg", 1.064)])
-def test_hold_state_spread_past_the_window_stops_the_reading(reference, tmp_path, resistor, spread):
+def test_hold_state_spread_past_the_window_is_printed_and_refused_by_the_flat_check(reference, tmp_path, resistor,
+                                                                                    spread):
     path = tmp_path / "series.spice"
     path.write_text(f".subckt dacea_ref VSS VA VB\nR1 VB mid {resistor}\nC1 mid VSS 100f\n.ends dacea_ref\n")
+    figures = parasitics.measure(reference, path, "tt", tmp_path / "run")
+    assert figures["spread_pct"] == pytest.approx(spread, abs=0.03)
+    printed = parasitics.summary(reference, figures)
     if spread < 100.0 * parasitics.FLATNESS:
-        figures = parasitics.measure(reference, path, "tt", tmp_path / "run")
-        assert figures["spread_pct"] == pytest.approx(spread, abs=0.03)
-        assert "hold node, rough" not in parasitics.summary(reference, figures)
+        parasitics.check_flat(figures)
+        assert "C_P, rough" not in printed
     else:
         with pytest.raises(parasitics.ParasiticsError, match=rf"moves {spread:.2f}% .* in the hold state"):
-            parasitics.measure(reference, path, "tt", tmp_path / "run")
+            parasitics.check_flat(figures)
+        assert re.search(rf"C_P, rough +the hold-state reading moves {spread:.2f}% from 1e\+04 to 1e\+05 Hz", printed)
+
+
+@pytest.mark.parametrize("resistor, spread", [("1.55Meg", 0.939), ("1.65Meg", 1.064)])
+def test_flat_check_reads_the_build_s_own_run(reference, tmp_path, resistor, spread):
+    """The check that make signoff runs after the build, on the build's C_P run and with no new simulation."""
+    path = tmp_path / "series.spice"
+    path.write_text(f".subckt dacea_ref VSS VA VB\nR1 VB mid {resistor}\nC1 mid VSS 100f\n.ends dacea_ref\n")
+    parasitics.measure(reference, path, "tt", tmp_path / "build" / "ref" / "parasitics")
+    if spread < 100.0 * parasitics.FLATNESS:
+        assert parasitics.check_build(reference, tmp_path)["hold"] == pytest.approx(spread, abs=0.03)
+    else:
+        with pytest.raises(parasitics.ParasiticsError, match="in the hold state"):
+            parasitics.check_build(reference, tmp_path)
+
+
+def test_flat_check_without_a_c_p_run_fails(reference, tmp_path):
+    with pytest.raises(parasitics.ParasiticsError, match="parasitics.log is missing"):
+        parasitics.check_build(reference, tmp_path)
+
+
+def test_flat_check_of_a_garbled_run_fails(reference, tmp_path):
+    folder = tmp_path / "build" / "ref" / "parasitics"
+    folder.mkdir(parents=True)
+    (folder / "parasitics.log").write_text("c_vb_hold_0 = 1e-14\nnothing else\n")
+    with pytest.raises(parasitics.ParasiticsError, match="printed no"):
+        parasitics.check_build(reference, tmp_path)
 
 
 @pytest.mark.parametrize("resistor, spread", [("1.7Meg", 0.939), ("1.8Meg", 1.053)])
