@@ -22,6 +22,7 @@ DROOP_MAX = 2e-3          # V
 HOLD_TIME = 20e-6         # s
 PEDESTAL_MAX = 5e-3       # V
 SETTLE_ACCURACY = 0.01    # of full scale
+SETTLE_TIME = 250.0       # ns, the settling row, whatever the pulse
 DRIFT_SHARE = 0.25        # of the 1% settling band, left to track drift
 DRIFT_TARGET = 0.8        # of that budget, which step 3 sizes for, so that each chip keeps a fifth in hand
 
@@ -369,18 +370,20 @@ def _follower_candidates(chip, tables, gm, low):
 
 
 def follower_bias(chip, tables):
-    """Step 6: f_3dB >= m ln(100) / (2 pi t_p), I = 2 pi f_3dB C_load / (gm/I), and V_IN + |V_GS| + V_dsat(M8) <= V_BUF.
+    """Step 6: f_3dB >= m ln(100) / (2 pi min(t_p, t_s)), I = 2 pi f_3dB C_load / (gm/I), and V_IN + |V_GS| + V_dsat(M8) <= V_BUF.
 
-    Every follower length of the device tables and every density whose gm/I holds
-    FOLLOWER_GM_OVER_I at the worst corner is tried. M8 and M9 take the largest density whose V_dsat
-    is at most a third of the room that the follower leaves at SUPPLY_LOW times vbuf, at every
-    corner. The pair with the least gate area of M6 to M9 and MB is taken, and W = I L / density.
+    The bandwidth is set for the pulse t_p or for t_s = SETTLE_TIME, the settling row's limit, whichever
+    is shorter, because a longer pulse leaves the row at 250 ns. Every follower length of the device
+    tables and every density whose gm/I holds FOLLOWER_GM_OVER_I at the worst corner is tried. M8 and
+    M9 take the largest density whose V_dsat is at most a third of the room that the follower leaves
+    at SUPPLY_LOW times vbuf, at every corner. The pair with the least gate area of M6 to M9 and MB is
+    taken, and W = I L / density.
     The step fails where no pair leaves that room, naming the tight corner, so the headroom check
     holds at every corner at vbuf and at the low supply. It reports the least V_BUF at which the
     check holds at each corner.
     """
     c_load = chip.load * 1e-12 + WIRE_LOAD
-    f3db = MARGIN * equations.settle_bandwidth(chip.pulse * 1e-9, SETTLE_ACCURACY)
+    f3db = MARGIN * equations.settle_bandwidth(min(chip.pulse, SETTLE_TIME) * 1e-9, SETTLE_ACCURACY)
     gm = 2.0 * math.pi * f3db * c_load
     low = SUPPLY_LOW * chip.vbuf
     candidates, refused = _follower_candidates(chip, tables, gm, low)

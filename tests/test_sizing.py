@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import tomllib
 
 import pytest
 
@@ -654,6 +655,31 @@ def test_follower_bandwidth_hand_calculation(reference, tables):
     assert step["gm_needed"] == pytest.approx(2.0 * math.pi * 8.795e6 * 1.2e-12, rel=1e-3, abs=0.0)
     assert step["current"] * step["gm_over_i"] >= step["gm_needed"]
     assert step["gm_over_i"] >= sizing.FOLLOWER_GM_OVER_I
+
+
+def test_follower_bandwidth_of_a_600_ns_pulse_is_set_by_the_settling_row(tables):
+    chip = chipfile.load("tests/cases/chips27/cs180_p600_r30.toml")
+    step = sizing.follower_bias(chip, tables)
+    # 3 ln(100) / (2 pi 250 ns) = 8.795 MHz, where the pulse's own 600 ns gave 3.665 MHz
+    assert step["f3db"] == pytest.approx(8.795e6, rel=1e-3, abs=0.0)
+    assert step["gm_needed"] == pytest.approx(2.0 * math.pi * 8.795e6 * 1.2e-12, rel=1e-3, abs=0.0)
+    # the reference chip's follower, which the same gm into the same load and supplies gives
+    assert step["current"] == pytest.approx(4.48e-6, rel=1e-6, abs=0.0)
+
+
+@pytest.mark.parametrize("pulse, f3db", [(249.0, 8.8305e6), (250.0, 8.7952e6), (251.0, 8.7952e6), (400.0, 8.7952e6),
+                                         (150.0, 14.6587e6)])
+def test_follower_bandwidth_takes_the_shorter_of_the_pulse_and_the_settling_row(reference, tables, pulse, f3db):
+    chip = chipfile.parse({**dataclasses.asdict(reference), "pulse": pulse})
+    assert sizing.follower_bias(chip, tables)["f3db"] == pytest.approx(f3db, rel=1e-4, abs=0.0)
+
+
+def test_follower_settling_time_is_the_settling_rows_limit():
+    rows = {}
+    for path in ("signoff/dacea.limits.toml", "signoff/dacea.toml"):
+        rows.update({row["name"]: row for row in tomllib.loads(open(path).read())["spec"]})
+    assert (rows["settling"]["max"], rows["settling"]["unit"]) == (sizing.SETTLE_TIME, "ns")
+    assert (rows["settling_low_supply"]["max"], rows["settling_low_supply"]["unit"]) == (sizing.SETTLE_TIME, "ns")
 
 
 def test_follower_headroom_fails_the_step_with_its_corner(reference, tables):
