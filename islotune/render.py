@@ -1,5 +1,6 @@
 """Jinja2 rendering of the block netlist, the benches and the Magic script."""
 
+import math
 from pathlib import Path
 
 import jinja2
@@ -23,6 +24,9 @@ READ_LEAD = 1.0           # the reset and recharge figures are read this long be
 FINE_LEAD = 20.0
 # Fine steps last this many pulse widths past each H fall, which covers the settling row and its margin.
 FINE_TAIL = 2.0
+# A measure's window or instant that no pulse's fine segment covers gets one of its own, from at least
+# this long before it.
+WINDOW_LEAD = 10.0
 # ngspice's step limit without a given tmax, once nostepsizelimit is set: the run's length over 50
 TSTOP_SHARE = 50.0
 
@@ -102,21 +106,29 @@ def bench_timing(chip, steps):
     held_end = held[-1]["end"]
     droop = (measured["r_fall"], measured["r_fall"] + HOLD)
     offset = (measured["h_rise"] - OFFSET_WINDOW, measured["h_rise"])
+    quiescent = (measured["h_rise"] - QUIESCENT_WINDOW, measured["h_rise"])
+    residual_at = measured["r_fall"] - READ_LEAD
+    injection = (measured["r_fall"], measured["d_fall"])
+    pedestal = (measured["h_rise"], measured["h_fall"])
+    recharge_at = measured["h_fall"] - READ_LEAD
+
+    # The held pulse is stepped up to the start of its hold, and again from FINE_LEAD before R falls at
+    # its end, where the droop is read, to the end of the pulse.
+    released = {"h_rise": droop[1], "h_fall": held[-1]["h_fall"], "end": held_end}
+    held_steps = held[:-1] + [{**held[-1], "end": droop[0]}, released]
 
     static = staircase(chip, phases, equations.actuator_points(chip.actuator_min, chip.actuator_max))
-    static["schedule"] = _schedule(static["pulses"], static["samples"][-1], chip.pulse)
+    static["schedule"] = _schedule(static["pulses"], static["samples"][-1], chip.pulse,
+                                   readings=[(at, at) for at in static["samples"]])
     return {
         "edge": EDGE, "step": STEP, "pulses": pulses, "measured": measured, "end": measured["end"],
         "points": round(measured["end"] / STEP),
-        "quiescent": (measured["h_rise"] - QUIESCENT_WINDOW, measured["h_rise"]),
-        "residual_at": measured["r_fall"] - READ_LEAD,
-        "injection": (measured["r_fall"], measured["d_fall"]),
-        "pedestal": (measured["h_rise"], measured["h_fall"]),
-        "recharge_at": measured["h_fall"] - READ_LEAD,
-        "held": held, "held_end": held_end, "droop": droop, "offset": offset,
-        "held_schedule": _schedule(held[:-1] + [{**held[-1], "end": droop[0]}], held_end, chip.pulse),
-        "late": _schedule(pulses, offset[1], chip.pulse),
-        "whole": _schedule(pulses, measured["end"], chip.pulse),
+        "quiescent": quiescent, "residual_at": residual_at, "injection": injection, "pedestal": pedestal,
+        "recharge_at": recharge_at, "held": held, "held_end": held_end, "droop": droop, "offset": offset,
+        "held_schedule": _schedule(held_steps, held_end, chip.pulse, readings=[(at, at) for at in droop]),
+        "late": _schedule(pulses, offset[1], chip.pulse, readings=[quiescent, offset]),
+        "whole": _schedule(pulses, measured["end"], chip.pulse,
+                           readings=[(residual_at, residual_at), injection, pedestal, (recharge_at, recharge_at)]),
         "static": static, "settle": settling(chip, phases), "held_values": pedestal_points(chip),
     }
 
@@ -158,7 +170,8 @@ def moved_in_reset(chip, phases, levels, warm_up, warm_up_level):
             corners += [(move, previous), (move + EDGE, level)]
             previous = level
     return {"pulses": pulses, "measured": measured, "moves": moves, "samples": samples, "levels": corners,
-            "schedule": _schedule(pulses, samples[-1], chip.pulse, tailed=len(measured))}
+            "schedule": _schedule(pulses, samples[-1], chip.pulse, tailed=len(measured),
+                                  readings=[(at, at) for at in samples])}
 
 
 def staircase(chip, phases, actuators):
@@ -194,11 +207,13 @@ def staircase(chip, phases, actuators):
             "levels": levels}
 
 
-def _schedule(pulses, stop, pulse_width, tailed=0):
+def _schedule(pulses, stop, pulse_width, tailed=0, readings=()):
     """Step limits of a transient up to stop: segments with a 1 ns limit and segments with the coarse limit.
 
     A fine segment runs from FINE_LEAD before each pulse to its end, and for the last tailed pulses on
-    to FINE_TAIL pulse widths past H fall, where a bench reads the settling. In between,
+    to FINE_TAIL pulse widths past H fall, where a bench reads the settling. Each reading, the window
+    (start, end) of an average, a maximum or a minimum, or an instant given as (at, at), that no pulse's
+    segment covers gets a fine segment of its own from at least WINDOW_LEAD before it. In between,
     nostepsizelimit leaves ngspice a limit of stop / TSTOP_SHARE. A bench switches between the two at
     each segment boundary with a stop and a resume.
     """
@@ -208,13 +223,25 @@ def _schedule(pulses, stop, pulse_width, tailed=0):
             continue
         start = max(0.0, pulse["h_rise"] - FINE_LEAD)
         tail = pulse["h_fall"] + FINE_TAIL * pulse_width if index >= len(pulses) - tailed else pulse["end"]
-        end = min(stop, tail)
-        if fine and start <= fine[-1][1]:
-            fine[-1] = (fine[-1][0], max(end, fine[-1][1]))
+        fine.append((start, min(stop, tail)))
+
+    # A reading's own segment is a whole number of steps and a half long. Its first stop is met
+    # exactly, and 1 ns steps from there would meet the last one a rounding short of it, a point that
+    # ngspice takes as the breakpoint reached while the stop, which compares times within 3 ulps,
+    # is missed and every later toggle of the run comes one segment late.
+    for start, end in readings:
+        if not any(low <= start and end <= high for low, high in fine):
+            length = (math.ceil((end - start + WINDOW_LEAD) / STEP) + 0.5) * STEP
+            fine.append((max(0.0, end - length), min(stop, end)))
+
+    merged = []
+    for start, end in sorted(fine):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
         else:
-            fine.append((start, end))
+            merged.append((start, end))
     segments, time = [], 0.0
-    for start, end in fine:
+    for start, end in merged:
         if start > time:
             segments.append({"start": time, "end": start, "fine": False})
         segments.append({"start": start, "end": end, "fine": True})

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from islotune import chip as chipfile
-from islotune import render, sizing
+from islotune import devices, render, sizing
 
 ORDER = ("h_rise", "r_rise", "r_fall", "d_fall", "h_fall", "end")
 SECOND_CHIP = {"name": "cs47", "vin": 3.3, "cs": 47.0, "actuator_min": 1.0, "actuator_max": 2.0,
@@ -227,17 +227,23 @@ def test_every_bench_leaves_models_cells_and_initial_conditions_to_signoff(decks
     assert re.search(r"(?m)^v\w* +VBUF +0 +\{vdd\}$", deck)
 
 
-def test_droop_steps_1_ns_only_through_the_pulses_up_to_the_hold(decks, reference):
+def test_droop_steps_1_ns_through_the_pulses_up_to_the_hold_and_from_20_ns_before_its_end(decks, reference):
     deck = decks["droop"]
     h_rises, _ = _edges(deck, "vh")
+    _, r_falls = _edges(deck, "vr")
     start = _ns(re.search(r"(?m)^meas tran voutp_start find v\(VOUTP\) at=(\S+)$", deck)[1])
+    end = _ns(re.search(r"(?m)^meas tran voutp_end find v\(VOUTP\) at=(\S+)$", deck)[1])
     (run,) = _runs(deck)
     for h_rise in h_rises[:2]:
         assert _fine_over(run, h_rise - 1.0, h_rise + reference.pulse)
     assert _fine_over(run, h_rises[2] - 1.0, start)
+    assert _fine_over(run, end - 19.999, run["stop"])
+    # hand values for the reference chip: the hold from 22281.25 ns to R fall at 42281.25 ns, the run to 42350 ns
+    assert (start, end, r_falls[2], run["stop"]) == pytest.approx((22281.25, 42281.25, 42281.25, 42350.0))
     fine = [(low, high) for low, high, is_fine in run["segments"] if is_fine]
-    assert max(high for _, high in fine) == pytest.approx(start, abs=0.1)
-    assert sum(high - low for low, high in fine) < 3 * (reference.pulse + 20.0)
+    assert [high for _, high in fine] == pytest.approx([350.0, 2350.0, start, run["stop"]])
+    assert not _fine_over(run, start + 1.0, start + 2.0) and not _fine_over(run, end - 21.0, end - 20.0)
+    assert sum(high - low for low, high in fine) < 3 * (reference.pulse + 20.0) + 100.0
 
 
 # STEP LIMITS OF THE TRANSIENT BENCHES
@@ -464,6 +470,212 @@ def test_offset_is_averaged_late_in_the_track_at_mid_range(decks, reference):
         assert _ns(start) > h_falls[1] + 0.9 * (h_rises[2] - h_falls[1])
     assert "alterparam" not in deck
     assert re.search(r"(?m)^let offset_mv = 1e3 \* \(out_late - divider_late\)$", deck)
+
+
+# READINGS AT THE EXTREMES OF PULSE AND RATE
+# The chip checks allow pulses of 10 ns to 10 us and rates of 1 kHz to 1 MHz, with the pulse at most a
+# tenth of the period. With the reference chip's other values, step 1 refuses pulses of 15 ns and less,
+# step 5 refuses 29 ns at 1 MHz, and step 3 refuses 3750 ns at 1 kHz, so the corners of that range are
+# taken at the nearest round chips that size: 30 ns and 100 ns at 1 MHz, 10 us at 10 kHz, and 4 us and
+# 10 us at 1 kHz, the last of which has the longest runs of all.
+EXTREMES = {"p30_r1000": (30.0, 1000.0), "p100_r1000": (100.0, 1000.0), "p10000_r10": (10000.0, 10.0),
+            "p4000_r1": (4000.0, 1.0), "p10000_r1": (10000.0, 1.0)}
+ISSUE_CHIPS = Path(__file__).resolve().parent / "cases" / "chips27"
+WINDOW_SHARE = 50         # a window's step limit is at most this share of it, or 1 ns
+INSTANT_LEAD = 10.0       # ns stepped at 1 ns before each instant that a find reads
+PICOSECOND = 1e-3         # ns
+TIME = r"[-+]?[0-9][0-9.]*(?:e[-+]?[0-9]+)?n"
+MEASURE = re.compile(rf"meas tran \w+ (?:(?:avg|max|min) \S+ from=({TIME}) to=({TIME})|find \S+ at=({TIME}))")
+
+
+def _extreme_chip(reference, name):
+    pulse, rate = EXTREMES[name]
+    return chipfile.parse({**reference.__dict__, "name": name, "pulse": pulse, "rate": rate})
+
+
+@pytest.fixture(scope="module")
+def extreme_decks(reference):
+    """Every bench of the extreme chips, the chips of issue 27, the reference and the second chip, by chip name."""
+    tables = devices.load()
+    chips = [_extreme_chip(reference, name) for name in EXTREMES]
+    chips += [chipfile.load(path) for path in sorted(ISSUE_CHIPS.glob("*.toml"))]
+    chips += [reference, chipfile.parse(SECOND_CHIP)]
+    found = {}
+    for chip in chips:
+        steps = sizing.size(chip, tables)
+        table = sizing.device_table(chip, steps)
+        found[chip.name] = {"chip": chip, "steps": steps,
+                            "decks": {name: render.bench(name, chip, steps, table) for name in render.BENCHES}}
+    return found
+
+
+def unheld_readings(deck):
+    """Each measure of a deck whose window or instant no step limit holds to its points, as a line that says why.
+
+    A window from= to= needs a limit of at most a WINDOW_SHARE-th of its length, or 1 ns, over all of
+    it, and an instant at= needs 1 ns over the INSTANT_LEAD before it. A fine segment's limit is 1 ns
+    and a coarse one's the run's length over 50. A measure that cannot be read, or that no transient
+    comes before, is named too.
+    """
+    runs, problems, number = _runs(deck), [], -1
+    for line in _commands(deck):
+        if line.startswith("tran "):
+            number += 1
+        if not line.startswith("meas "):
+            continue
+        match = MEASURE.fullmatch(line)
+        if not match:
+            problems.append(f"cannot read {line!r}")
+            continue
+        if number < 0:
+            problems.append(f"no transient before {line!r}")
+            continue
+        run = runs[number]
+        if match[3] is None:
+            start, end = _ns(match[1]), _ns(match[2])
+            limit = max((end - start) / WINDOW_SHARE, 1.0)
+        else:
+            end = _ns(match[3])
+            start, limit = end - INSTANT_LEAD, 1.0
+        if not 0.0 <= start < end <= run["stop"]:
+            problems.append(f"{line!r} reaches past the run from 0 to {run['stop']:.12g} ns")
+            continue
+        # the deck's twelve digits leave a segment that meets the reading's edge a rounding over it
+        steps = [1.0 if fine else run["stop"] / 50.0 for low, high, fine in run["segments"]
+                 if low < end - PICOSECOND and high > start + PICOSECOND]
+        if max(steps) > limit:
+            problems.append(f"{line!r} is stepped at up to {max(steps):.6g} ns against {limit:.6g} ns")
+    return problems
+
+
+@pytest.mark.parametrize("name", [*EXTREMES, *sorted(path.stem for path in ISSUE_CHIPS.glob("*.toml")), "ref", "cs47"])
+def test_every_window_and_instant_of_every_bench_holds_its_points(extreme_decks, name):
+    decks = extreme_decks[name]["decks"]
+    assert sorted(decks) == sorted(render.BENCHES)
+    for bench, deck in decks.items():
+        assert len(re.findall(r"(?m)^meas ", deck)) >= 1, bench
+        assert unheld_readings(deck) == [], bench
+
+
+def test_the_extremes_are_the_chip_checks_own_and_step_1_refuses_the_shortest_pulse(reference):
+    for pulse, rate in ((10.0, 1000.0), (10.0, 1.0), (10000.0, 10.0), (100.0, 1000.0)):
+        chip = chipfile.parse({**reference.__dict__, "pulse": pulse, "rate": rate})
+        if pulse < 30.0:
+            with pytest.raises(sizing.SizingError, match="step 1"):
+                sizing.size(chip)
+    with pytest.raises(chipfile.ChipError, match="pulse"):
+        chipfile.parse({**reference.__dict__, "pulse": 100.1, "rate": 1000.0})
+    with pytest.raises(chipfile.ChipError, match="pulse"):
+        chipfile.parse({**reference.__dict__, "pulse": 10000.0, "rate": 10.01})
+    with pytest.raises(chipfile.ChipError, match="rate"):
+        chipfile.parse({**reference.__dict__, "pulse": 10000.0, "rate": 0.999})
+
+
+@pytest.mark.parametrize("name", ["offset", "quiescent", "droop", "static", "settle"])
+def test_a_reading_left_in_the_coarse_track_is_named(extreme_decks, monkeypatch, name):
+    """The benches of the issue's 400 ns chip with the readings' own segments left out, as before issue 27."""
+    entry = extreme_decks["cs100_p400_r20"]
+    schedule = render._schedule
+
+    def without_readings(pulses, *arguments, readings=(), **keywords):
+        # the droop bench's segment after its hold comes from a pulse of its own with no R rise
+        return schedule([pulse for pulse in pulses if "r_rise" in pulse], *arguments, **keywords)
+
+    monkeypatch.setattr(render, "_schedule", without_readings)
+    deck = render.bench(name, entry["chip"], entry["steps"], sizing.device_table(entry["chip"], entry["steps"]))
+    problems = unheld_readings(deck)
+    assert problems and all("stepped at up to" in problem for problem in problems)
+    assert unheld_readings(entry["decks"][name]) == []
+
+
+def test_a_window_just_inside_and_just_past_its_limit(extreme_decks):
+    deck = extreme_decks["ref"]["decks"]["offset"]
+    (run,) = _runs(deck)
+    fine_start = [low for low, _, fine in run["segments"] if fine][-1]
+    # the window's own segment starts 10.5 ns before it, so a window 10 ns longer is still held and 11 ns is not
+    assert fine_start == pytest.approx(22100.0 - 510.5)
+    for start, held in ((21590.0, True), (21589.0, False)):
+        moved = re.sub(r"(?m)^(meas tran out_late avg out) from=\S+", rf"\1 from={start:.12g}n", deck)
+        assert (unheld_readings(moved) == []) == held
+
+
+@pytest.mark.parametrize("line", ["meas tran out_late avg out from=21600n", "meas tran out_late avg out from=fast to=22100n",
+                                  "meas tran out_late find out at=22110n"])
+def test_a_garbled_or_stray_measure_is_named(extreme_decks, line):
+    deck = extreme_decks["ref"]["decks"]["offset"]
+    garbled = re.sub(r"(?m)^meas tran out_late avg out from=\S+ to=\S+$", line, deck)
+    assert garbled != deck
+    assert unheld_readings(garbled)
+    early = deck.replace("\nset nostepsizelimit\ntran ", "\nmeas tran early find out at=10n\nset nostepsizelimit\ntran ", 1)
+    assert unheld_readings(early) == ["no transient before 'meas tran early find out at=10n'"]
+
+
+def _true_times(timing):
+    """Every number of a bench timing, each also one edge later, and the droop's hold, in ns."""
+    numbers = []
+
+    def walk(value):
+        if isinstance(value, dict):
+            for item in value.values():
+                walk(item)
+        elif isinstance(value, (list, tuple)):
+            for item in value:
+                walk(item)
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            numbers.append(float(value))
+
+    walk(timing)
+    numbers += [value + timing["edge"] for value in numbers] + [timing["droop"][1] - timing["droop"][0]]
+    return np.array(sorted(set(numbers)))
+
+
+def _written_times(deck):
+    """Every time that a deck writes, in ns: numbers with the suffix n, numbers of ns and us in its comments,
+    and the instants in s of its echo lines."""
+    times = []
+    for word in re.findall(r"(?<![\w.+-])([-+]?[0-9][0-9.]*(?:e[-+]?[0-9]+)?)n\b", deck):
+        times.append(float(word))
+    for line in (line for line in deck.split("\n") if line.startswith("*")):
+        for word, unit in re.findall(r"(?<![\w.+-])([-+]?[0-9][0-9.]*(?:e[-+]?[0-9]+)?) (ns|us)\b", line):
+            times.append(float(word) * (1e3 if unit == "us" else 1.0))
+    for word in re.findall(r'(?m)^echo "(?:h_fall|sample_at)_\w+ (\S+)"', deck):
+        try:
+            times.append(1e9 * float(word))
+        except ValueError:
+            raise ValueError(f"echo line time {word!r} is not a number") from None
+    return times
+
+
+def _off_the_picosecond(deck, timing):
+    true = _true_times(timing)
+    return [time for time in _written_times(deck) if np.min(np.abs(true - time)) > 0.5 * PICOSECOND]
+
+
+@pytest.mark.parametrize("name", render.BENCHES)
+def test_every_time_of_the_longest_runs_is_written_to_the_picosecond(extreme_decks, name):
+    entry = extreme_decks["p10000_r1"]
+    timing = render.bench_timing(entry["chip"], entry["steps"])
+    deck = entry["decks"][name]
+    # the static staircase of a 1 kHz chip runs past 8 ms
+    assert timing["static"]["schedule"]["end"] > 8e6
+    written = _written_times(deck)
+    assert len(written) > 10 and max(written) > 1e6
+    assert _off_the_picosecond(deck, timing) == []
+
+
+def test_a_time_written_with_six_digits_at_the_longest_run_is_seen(extreme_decks):
+    entry = extreme_decks["p10000_r1"]
+    timing = render.bench_timing(entry["chip"], entry["steps"])
+    deck = entry["decks"]["static"]
+    stops = re.findall(r"(?m)^stop when time = (\S+)n$", deck)
+    true = _true_times(timing)
+    stop = next(word for word in stops if np.min(np.abs(true - float(f"{float(word):g}"))) > PICOSECOND)
+    short = deck.replace(f"stop when time = {stop}n", f"stop when time = {float(stop):g}n")
+    assert short != deck and _off_the_picosecond(short, timing) == [float(f"{float(stop):g}")]
+    settle = entry["decks"]["settle"]
+    garbled = re.sub(r'(?m)^(echo "sample_at_up) \S+"', r'\1 fast"', settle)
+    with pytest.raises(ValueError, match="'fast'"):
+        _written_times(garbled)
 
 
 # OLD AGAINST NEW BENCHES

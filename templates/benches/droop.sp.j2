@@ -1,6 +1,6 @@
 {%- import "benches/parts.j2" as parts with context -%}
-* {{ top }} hold droop, H and R held {{ '%g' % ((t.droop[1] - t.droop[0]) / 1000) }} us in the measured pulse with the divider at 0 V
-* time step at most {{ '%g' % t.step }} ns around each pulse up to the hold, at most {{ '%g' % t.held_schedule.coarse_step }} ns in the tracks and the hold, over {{ '%g' % t.held_end }} ns, about {{ t.held_schedule.points }} points
+* {{ top }} hold droop, H and R held {{ parts.number((t.droop[1] - t.droop[0]) / 1000) }} us in the measured pulse with the divider at 0 V
+* time step at most {{ parts.number(t.step) }} ns around each pulse up to the hold and from R fall after it, at most {{ parts.number(t.held_schedule.coarse_step) }} ns in the tracks and the hold, over {{ parts.number(t.held_end) }} ns, about {{ t.held_schedule.points }} points
 
 {{ parts.block(chip.actuator_max, t.held) }}
 

@@ -1,5 +1,7 @@
 {#- Times to the femtosecond. %g kept six digits, which moved an edge by up to 0.05 ns past 10 us and 0.5 ns past 100 us. -#}
-{%- macro ns(value) %}{{ '%.12g' % value }}n{% endmacro -%}
+{%- macro number(value) %}{{ '%.12g' % value }}{% endmacro -%}
+
+{%- macro ns(value) %}{{ number(value) }}n{% endmacro -%}
 
 {%- macro pf(value) %}{{ '%g' % value }}p{% endmacro -%}
 
@@ -34,7 +36,7 @@ vd D 0 {{ pwl(pulses, "d_rise", "d_fall") }}
 vr R 0 {{ pwl(pulses, "r_rise", "r_fall") }}
 {%- endmacro -%}
 
-{#- A transient with a 1 ns step limit around each pulse and ngspice's run/50 limit between them -#}
+{#- A transient with a 1 ns step limit around each pulse and reading and ngspice's run/50 limit between them -#}
 {%- macro stepped(schedule) -%}
 {%- for segment in schedule.segments[1:] %}
 stop when time = {{ ns(segment.start) }}

@@ -1,7 +1,7 @@
 {%- import "benches/parts.j2" as parts with context -%}
 {%- set points = t.held_values -%}
 * {{ top }} hold pedestal, largest step of VOUTP - VOUTN from its tracked value over the hold, at {{ points | length }} actuator values from actuator_min to actuator_max
-* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.whole.coarse_step }} ns in the tracks, over {{ '%g' % t.whole.end }} ns, about {{ t.whole.points }} points in each of {{ points | length }} runs
+* time step at most {{ parts.number(t.step) }} ns around each pulse, at most {{ parts.number(t.whole.coarse_step) }} ns in the tracks, over {{ parts.number(t.whole.end) }} ns, about {{ t.whole.points }} points in each of {{ points | length }} runs
 
 {{ parts.block(points[0], t.pulses) }}
 

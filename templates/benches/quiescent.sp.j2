@@ -1,6 +1,6 @@
 {%- import "benches/parts.j2" as parts with context -%}
 * {{ top }} quiescent current from VBUF and VIN, late in the track before the measured pulse
-* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.late.coarse_step }} ns in the tracks, over {{ '%g' % t.late.end }} ns, about {{ t.late.points }} points
+* time step at most {{ parts.number(t.step) }} ns around each pulse and over the window, at most {{ parts.number(t.late.coarse_step) }} ns elsewhere in the tracks, over {{ parts.number(t.late.end) }} ns, about {{ t.late.points }} points
 
 {{ parts.block(chip.actuator_mid, t.pulses) }}
 

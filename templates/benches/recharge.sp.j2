@@ -1,6 +1,6 @@
 {%- import "benches/parts.j2" as parts with context -%}
 * {{ top }} recharge of VA through M1, |VIN - VA| 1 ns before H falls at actuator_max
-* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.whole.coarse_step }} ns in the tracks, over {{ '%g' % t.whole.end }} ns, about {{ t.whole.points }} points
+* time step at most {{ parts.number(t.step) }} ns around each pulse, at most {{ parts.number(t.whole.coarse_step) }} ns in the tracks, over {{ parts.number(t.whole.end) }} ns, about {{ t.whole.points }} points
 
 {{ parts.block(chip.actuator_max, t.pulses) }}
 

@@ -1,6 +1,6 @@
 {%- import "benches/parts.j2" as parts with context -%}
 * {{ top }} reset residual on VB at actuator_max, injection after R falls at actuator_min
-* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % t.whole.coarse_step }} ns in the tracks, over {{ '%g' % t.whole.end }} ns, about {{ t.whole.points }} points in each of two runs
+* time step at most {{ parts.number(t.step) }} ns around each pulse, at most {{ parts.number(t.whole.coarse_step) }} ns in the tracks, over {{ parts.number(t.whole.end) }} ns, about {{ t.whole.points }} points in each of two runs
 
 {{ parts.block(chip.actuator_max, t.pulses) }}
 

@@ -1,7 +1,7 @@
 {%- import "benches/parts.j2" as parts with context -%}
 {%- set run = t.settle -%}
 * {{ top }} settling after H falls, the actuator stepped up across its range during one measured reset and down during the next
-* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % run.schedule.coarse_step }} ns in the tracks, over {{ '%g' % run.schedule.end }} ns, about {{ run.schedule.points }} points
+* time step at most {{ parts.number(t.step) }} ns around each pulse and before the last sampling instant, at most {{ parts.number(run.schedule.coarse_step) }} ns elsewhere in the tracks, over {{ parts.number(run.schedule.end) }} ns, about {{ run.schedule.points }} points
 
 {{ parts.block(chip.actuator_min, run.pulses) }}
 

@@ -1,7 +1,7 @@
 {%- import "benches/parts.j2" as parts with context -%}
 {%- set stairs = t.static -%}
 * {{ top }} static transfer, VOUTP - VOUTN at {{ stairs.actuators | length }} actuator values from actuator_min to actuator_max in one transient
-* time step at most {{ '%g' % t.step }} ns around each pulse, at most {{ '%g' % stairs.schedule.coarse_step }} ns in the tracks, over {{ '%g' % stairs.schedule.end }} ns, about {{ stairs.schedule.points }} points
+* time step at most {{ parts.number(t.step) }} ns around each pulse and before each sampling instant, at most {{ parts.number(stairs.schedule.coarse_step) }} ns elsewhere in the tracks, over {{ parts.number(stairs.schedule.end) }} ns, about {{ stairs.schedule.points }} points
 
 {{ parts.block(stairs.actuators[0], stairs.pulses) }}
 
