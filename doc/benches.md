@@ -11,6 +11,27 @@ Since commit f20f4c8 two benches run in one transient each:
 
 Every instant of a deck is written to twelve digits. Before commit f20f4c8 the instants were written to six, so past 10 us an edge could sit up to 0.05 ns from where the timing put it (design review row V7).
 
+## Measurement windows
+
+Every window that a bench averages or searches, and every instant that it reads, lies in a segment with a 1 ns step limit, whatever the chip's pulse and rate. The windows and instants inside a pulse always did. The offset and quiescent windows, the last 500 ns of the track before the measured pulse, the static bench's sampling instants and the settle bench's last one lie in the coarse tracks, so each now gets a fine segment of its own from at least 10 ns before it. The droop bench is stepped at 1 ns again from 20 ns before R falls at the end of its hold, where the droop is read, to the end of the run. Before this, ngspice averaged the offset over whatever points fell in its window, and on a chip of 400 ns pulses at 20 kHz (tests/cases/chips27) the coarse limit of 1042 ns stepped over the whole window, so the offset row read nothing in all 40 samples on the schematic of commit 1e0aa81.
+
+ngspice has only two step limits within one transient, tstep and a fiftieth of the run, so a window gets 1 ns rather than a fiftieth of its own length. Stops inside the window would cost fewer points, but ngspice does not keep them reliably. After a resume it drops every breakpoint that an accepted point comes within minbreak of, and minbreak is the step limit times 5e-5, which is 9 ns in the coarse tracks of a 9 ms run. A dropped stop makes every later toggle of the run come one segment late.
+
+A reading's own segment is a whole number of steps and a half long. Its first stop is met exactly, and whole 1 ns steps from there reach the last stop a rounding short of it. ngspice then drops that breakpoint, while the stop, which compares times within 3 ulps, is missed. A small RC deck of our own with stops at 1000 us and 1000.1 us in a 9 ms run stepped at 1 ns to its end (8 million points), and with the second stop at 1000.1005 us it met both.
+
+The cost was measured with `signoff sim` of each bench on the extracted reference block of one build, with the benches of commit 1e0aa81 and the new ones running at the same time on cores 2 to 7 with `-j 1`. The estimates are those of the decks' own lines, and the points are the mean of ngspice's rows over the bench's runs (40 samples of the offset, the nine corners and four low-supply points of the others). Every figure stayed within 1.4e-6 of its old value.
+
+| Bench | Estimate before | Estimate after | Points before | Points after | Seconds before | Seconds after |
+|---|---|---|---|---|---|---|
+| offset, 40 samples | 589 | 1098 | 808 | 1318 | 99.7 | 125.3 |
+| quiescent | 589 | 1098 | 798 | 1308 | 34.8 | 39.3 |
+| droop | 790 | 879 | 1112 | 1185 | 36.4 | 36.0 |
+| static | 2749 | 2833 | 4004 | 4140 | 91.0 | 93.3 |
+| settle | 2118 | 2129 | 2570 | 2581 | 66.6 | 68.3 |
+| reset, recharge, pedestal | 858 | 858 | | | | |
+
+The reset, recharge and pedestal decks are unchanged, because all of their readings lie inside the measured pulse.
+
 ## The staircase's memory
 
 The settle bench shows that the output after an actuator step carries about 0.2% of full scale of the pulse before it, which the nonlinearity row cannot afford. A staircase keeps its memory off the output in two ways: the measured pulse resets VA and VB before it reads them, and the step capacitor moves VB to the divider's value at the new actuator, off only by the difference between the charge that M3 injected and leaked at the two values. That difference is 1.1 mV at ss, 125 C from actuator_min to actuator_max of the reference block, and it reaches the output only through the hold node's share of VB when H falls, about 0.15% of it.
