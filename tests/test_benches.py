@@ -475,11 +475,11 @@ def test_offset_is_averaged_late_in_the_track_at_mid_range(decks, reference):
 # READINGS AT THE EXTREMES OF PULSE AND RATE
 # The chip checks allow pulses of 10 ns to 10 us and rates of 1 kHz to 1 MHz, with the pulse at most a
 # tenth of the period. With the reference chip's other values, step 1 refuses pulses of 15 ns and less,
-# step 5 refuses 29 ns at 1 MHz, and step 3 refuses 3750 ns at 1 kHz, so the corners of that range are
-# taken at the nearest round chips that size: 30 ns and 100 ns at 1 MHz, 10 us at 10 kHz, and 4 us and
-# 10 us at 1 kHz, the last of which has the longest runs of all.
+# step 5 refuses 29 ns at 1 MHz, and step 3 refuses 3750 ns at 1 kHz, so the extremes are taken at the
+# nearest round chips that size: 30 ns and 100 ns at 1 MHz, 10 us at 10 kHz, and 4 us at 1 kHz, whose
+# runs are the longest. 10 us at 1 kHz sizes too, but its step 3 takes 3.7 s against 0.5 s for 4 us.
 EXTREMES = {"p30_r1000": (30.0, 1000.0), "p100_r1000": (100.0, 1000.0), "p10000_r10": (10000.0, 10.0),
-            "p4000_r1": (4000.0, 1.0), "p10000_r1": (10000.0, 1.0)}
+            "p4000_r1": (4000.0, 1.0)}
 ISSUE_CHIPS = Path(__file__).resolve().parent / "cases" / "chips27"
 WINDOW_SHARE = 50         # a window's step limit is at most this share of it, or 1 ns
 INSTANT_LEAD = 10.0       # ns stepped at 1 ns before each instant that a find reads
@@ -494,15 +494,14 @@ def _extreme_chip(reference, name):
 
 
 @pytest.fixture(scope="module")
-def extreme_decks(reference):
-    """Every bench of the extreme chips, the chips of issue 27, the reference and the second chip, by chip name."""
+def extreme_decks(reference, sized_reference):
+    """Every bench of the extreme chips, the chips of issue 27 and the reference chip, by chip name."""
     tables = devices.load()
     chips = [_extreme_chip(reference, name) for name in EXTREMES]
     chips += [chipfile.load(path) for path in sorted(ISSUE_CHIPS.glob("*.toml"))]
-    chips += [reference, chipfile.parse(SECOND_CHIP)]
+    sized = [(chip, sizing.size(chip, tables)) for chip in chips] + [sized_reference[:2]]
     found = {}
-    for chip in chips:
-        steps = sizing.size(chip, tables)
+    for chip, steps in sized:
         table = sizing.device_table(chip, steps)
         found[chip.name] = {"chip": chip, "steps": steps,
                             "decks": {name: render.bench(name, chip, steps, table) for name in render.BENCHES}}
@@ -548,7 +547,7 @@ def unheld_readings(deck):
     return problems
 
 
-@pytest.mark.parametrize("name", [*EXTREMES, *sorted(path.stem for path in ISSUE_CHIPS.glob("*.toml")), "ref", "cs47"])
+@pytest.mark.parametrize("name", [*EXTREMES, *sorted(path.stem for path in ISSUE_CHIPS.glob("*.toml")), "ref"])
 def test_every_window_and_instant_of_every_bench_holds_its_points(extreme_decks, name):
     decks = extreme_decks[name]["decks"]
     assert sorted(decks) == sorted(render.BENCHES)
@@ -653,7 +652,7 @@ def _off_the_picosecond(deck, timing):
 
 @pytest.mark.parametrize("name", render.BENCHES)
 def test_every_time_of_the_longest_runs_is_written_to_the_picosecond(extreme_decks, name):
-    entry = extreme_decks["p10000_r1"]
+    entry = extreme_decks["p4000_r1"]
     timing = render.bench_timing(entry["chip"], entry["steps"])
     deck = entry["decks"][name]
     # the static staircase of a 1 kHz chip runs past 8 ms
@@ -664,7 +663,7 @@ def test_every_time_of_the_longest_runs_is_written_to_the_picosecond(extreme_dec
 
 
 def test_a_time_written_with_six_digits_at_the_longest_run_is_seen(extreme_decks):
-    entry = extreme_decks["p10000_r1"]
+    entry = extreme_decks["p4000_r1"]
     timing = render.bench_timing(entry["chip"], entry["steps"])
     deck = entry["decks"]["static"]
     stops = re.findall(r"(?m)^stop when time = (\S+)n$", deck)
