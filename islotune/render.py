@@ -226,9 +226,9 @@ def _schedule(pulses, stop, pulse_width, tailed=0, readings=()):
         fine.append((start, min(stop, tail)))
 
     # A reading's own segment is a whole number of steps and a half long. Its first stop is met
-    # exactly, and 1 ns steps from there would meet the last one a rounding short of it, a point that
-    # ngspice takes as the breakpoint reached while the stop, which compares times within 3 ulps,
-    # is missed and every later toggle of the run comes one segment late.
+    # exactly, and whole 1 ns steps from there would end a rounding short of its last stop. ngspice
+    # drops that breakpoint as reached, but the stop, which compares times within 3 ulps, is missed,
+    # and every later toggle of the run comes one segment late.
     for start, end in readings:
         if not any(low <= start and end <= high for low, high in fine):
             length = (math.ceil((end - start + WINDOW_LEAD) / STEP) + 0.5) * STEP
