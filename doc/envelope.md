@@ -67,5 +67,5 @@ Widths and lengths are in um and k is W2 / W3. The drift of step 3 is given agai
 | env_ref_p0100_r050 | 100.0 | 0.5 to 4.0 | 100 | 50 | sized | 163.71/0.50 | 119.40/3.00 | 1.37 | 0.221 of 0.276 | 17.84 | 57.2 | 11.19 |  |
 | env_ref_p0250_r010 | 100.0 | 0.5 to 4.0 | 250 | 10 | step 3 |  |  |  |  |  |  |  | step 3: no length of M3 keeps the track drift under 0.221 mV (0.8 of the 0.276 mV budget) at any W2 / W3; the least drift at each length, with M2 taking none of R_on, is L 0.5: 2.214 mV, L 0.6: 1.436 mV, L 0.8: 0.698 mV, L 1: 0.528 mV, L 1.25: 0.514 mV, L 1.5: 0.512 mV, L 2: 0.463 mV, L 3: 0.353 mV, L 4: 0.350 mV |
 | env_ref_p0250_r200 | 100.0 | 0.5 to 4.0 | 250 | 200 | sized | 13.98/0.50 | 13.98/0.50 | 1.00 | 0.211 of 0.276 | 6.27 | 85.8 | 4.48 |  |
-| env_ref_p0500_r050 | 100.0 | 0.5 to 4.0 | 500 | 50 | sized | 8.86/0.50 | 6.37/0.60 | 1.39 | 0.221 of 0.276 | 3.04 | 96.6 | 2.24 |  |
-| env_ref_p1000_r050 | 100.0 | 0.5 to 4.0 | 1000 | 50 | sized | 3.34/0.50 | 3.34/0.50 | 1.00 | 0.202 of 0.276 | 1.50 | 102.2 | 1.12 |  |
+| env_ref_p0500_r050 | 100.0 | 0.5 to 4.0 | 500 | 50 | sized | 8.86/0.50 | 6.37/0.60 | 1.39 | 0.221 of 0.276 | 3.04 | 85.8 | 4.48 |  |
+| env_ref_p1000_r050 | 100.0 | 0.5 to 4.0 | 1000 | 50 | sized | 3.34/0.50 | 3.34/0.50 | 1.00 | 0.202 of 0.276 | 1.50 | 85.8 | 4.48 |  |
