@@ -1,6 +1,9 @@
 import csv
 import math
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -238,6 +241,63 @@ def test_droop_steps_1_ns_only_through_the_pulses_up_to_the_hold(decks, referenc
     fine = [(low, high) for low, high, is_fine in run["segments"] if is_fine]
     assert max(high for _, high in fine) == pytest.approx(start, abs=0.1)
     assert sum(high - low for low, high in fine) < 3 * (reference.pulse + 20.0)
+
+
+def test_droop_reads_both_outputs_over_the_same_20_us_with_hold_and_reset_asserted(decks):
+    deck = decks["droop"]
+    h_rises, h_falls = _edges(deck, "vh")
+    r_rises, r_falls = _edges(deck, "vr")
+    reads = re.findall(r"(?m)^meas tran (\w+) find v\((\w+)\) at=(\S+)$", deck)
+    assert len(reads) == len(re.findall(r"(?m)^meas ", deck)) == 4
+    times = {name: _ns(time) for name, _, time in reads}
+    assert {name: signal for name, signal, _ in reads} == {"voutp_start": "VOUTP", "voutp_end": "VOUTP",
+                                                          "voutn_start": "VOUTN", "voutn_end": "VOUTN"}
+    assert times["voutp_start"] == times["voutn_start"] and times["voutp_end"] == times["voutn_end"]
+    start, end = times["voutp_start"], times["voutp_end"]
+    assert end - start == pytest.approx(render.HOLD)
+    assert h_rises[2] < r_rises[2] < start and end <= r_falls[2] < h_falls[2]
+
+
+def _droop_figure(folder, deck, values):
+    """The droop figure that the deck's own lines after its reads give for hand values of the four reads."""
+    commands = _commands(deck)
+    last_read = max(index for index, line in enumerate(commands) if line.startswith("meas "))
+    lines = commands[last_read + 1:]
+    assert lines == ["let droop_mv = 1e3 * max(abs(voutp_end - voutp_start), abs(voutn_end - voutn_start))",
+                     "print droop_mv"]
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    reads = [f"let {name} = {value!r}" for name, value in values.items()]
+    text = "\n".join(["* droop pick", "v1 a 0 1", "r1 a 0 1k", ".control", "set num_threads=1", "op",
+                      *reads, *lines, ".endc", ".end", ""])
+    (folder / "pick.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "pick.sp"], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    printed = re.findall(r"(?m)^droop_mv = (\S+)$", run.stdout)
+    return [float(value) for value in printed], run.stdout + run.stderr
+
+
+# (VOUTP start, end, VOUTN start, end) in V, and the figure in mV
+DROOP_PICKS = {
+    "voutn_rises_more": ((3.786303, 3.786656, 3.660490, 3.660862), 0.372),
+    "voutp_rises_more": ((3.9, 3.9005, 3.8, 3.8003), 0.5),
+    "voutp_falls_more": ((4.1, 4.0992, 4.0, 4.0006), 0.8),
+    "voutn_falls_more": ((4.2, 4.20025, 4.1, 4.0991), 0.9),
+}
+
+
+@pytest.mark.parametrize("case", DROOP_PICKS)
+def test_droop_is_the_larger_change_of_either_output(decks, tmp_path, case):
+    reads, expected = DROOP_PICKS[case]
+    names = ("voutp_start", "voutp_end", "voutn_start", "voutn_end")
+    figures, printed = _droop_figure(tmp_path, decks["droop"], dict(zip(names, reads)))
+    assert figures == [pytest.approx(expected, rel=1e-5)], printed
+
+
+def test_droop_of_a_missing_read_is_no_figure(decks, tmp_path):
+    values = {"voutp_start": 3.9, "voutp_end": 3.9005, "voutn_start": 3.8}
+    figures, printed = _droop_figure(tmp_path, decks["droop"], values)
+    assert figures == [], printed
 
 
 # STEP LIMITS OF THE TRANSIENT BENCHES
