@@ -300,6 +300,15 @@ def test_droop_is_the_larger_change_of_either_output(decks, tmp_path, case):
     assert figures == [pytest.approx(expected, rel=1e-5)], printed
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed in tests/misses.md: the droop is read at the end of the hold, not at its worst instant")
+def test_droop_is_read_at_its_worst_instant_over_the_hold(decks):
+    deck = decks["droop"]
+    for branch in ("voutp", "voutn"):
+        extremes = re.findall(rf"(?m)^meas tran \w+ (max|min) \w*{branch}\w* from=\S+ to=\S+$", deck)
+        assert sorted(extremes) == ["max", "min"], branch
+
+
 def test_droop_of_a_missing_read_is_no_figure(decks, tmp_path):
     values = {"voutp_start": 3.9, "voutp_end": 3.9005, "voutn_start": 3.8}
     figures, printed = _droop_figure(tmp_path, decks["droop"], values)
