@@ -68,12 +68,23 @@ class Row:
         return f"at least {self.low:g}" if self.high is None else f"at most {self.high:g}"
 
 
+def locked_limits(included):
+    """The name of the one limits file among the include key's paths, a path or a list of them."""
+    paths = [included] if isinstance(included, str) else included
+    if not isinstance(paths, list) or not all(isinstance(path, str) for path in paths):
+        raise ValueError(f"include {included!r} is neither a path nor a list of paths")
+    limits = [path for path in paths if path.endswith("limits.toml")]
+    if len(limits) != 1:
+        raise ValueError(f"include {included!r} names {len(limits)} limits files, not one")
+    return Path(limits[0]).name
+
+
 def _read(config):
     """The locked file and our configuration that includes it."""
     try:
         own = tomllib.loads(config.read_text())
-        locked = tomllib.loads((config.parent / Path(own["include"]).name).read_text())
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        locked = tomllib.loads((config.parent / locked_limits(own["include"])).read_text())
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         raise CrossingsError(f"configuration {config}: {error}") from None
     return locked, own
 

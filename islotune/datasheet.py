@@ -139,7 +139,10 @@ def configuration(chip_name, config=CONFIG):
     own = _toml(config)
     if "include" not in own:
         raise DatasheetError(f"{chipfile._shown(config)}: no include key naming the locked limits file")
-    locked_path = config.parent / Path(own["include"]).name
+    try:
+        locked_path = config.parent / crossings.locked_limits(own["include"])
+    except ValueError as error:
+        raise DatasheetError(f"{chipfile._shown(config)}: {error}") from None
     locked = _toml(locked_path)
     variables = {**own.get("vars", {}), "variant": chip_name}
     variables = {key: _expand(str(value), variables) for key, value in variables.items()}
