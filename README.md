@@ -12,6 +12,8 @@ Build and sign off the reference chip:
 
 The build takes about 10 s. The sign-off run after it takes about 7 minutes on two cores (425 s for the reference chip in `.ci/run` of commit b80cc00, doc/sizing.md). `signoff run` prints one line for each check as the check ends. The spec check, which runs every bench at every corner, and the faults check, which rebuilds the block with each planted fault, take most of that time (about 5 and 2 minutes) and print nothing until they end.
 
+A chip of your own is signed off by the same command. Copy its chip file into `chips/`, with its `name` equal to the file's stem, and run `make signoff CHIP=NAME`. The build writes the chip's netlist, symbol and LEF abstract into `build/NAME/`, and signoff's lef check judges that LEF against the layout. Views are committed in `views/` only for ref, cs47, ref_vin3p0 and ref_load2p0, and only for these chips does sign-off also hold the committed views to the new build (the rebuilt check). `make signoff` passes `-D views=committed` to `signoff run` where `views/` holds a view of the chip, and `-D views=built` otherwise, and prints which it took and why. A chip name with no file in `chips/` stops make with one line.
+
 Pass the tests (this is the project's test command, which CI runs through `.ci/run`; it builds both chips from source, runs pytest and then `signoff run` whole for each chip):
 
     python3 -m pip install -e ".[test]" && make check
@@ -26,9 +28,10 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
 
     python3 -m islotune size chips/ref.toml     # sizing steps into build/ref/sizing.json
     python3 -m islotune build chips/ref.toml    # netlist, benches and layout into build/ref/
-    make signoff CHIP=ref                       # signoff run signoff/dacea.toml -D variant=ref
+    make signoff CHIP=ref                       # signoff run signoff/dacea.toml -D variant=ref -D views=committed
     make signoff CHIP=cs47                      # the same for the second chip
     make signoff CHIP=ref_vin3p0                # a review chip at vin = 3.0 V (ref_load2p0: load = 2 pF), outside CI
+    make signoff CHIP=env_cs100_a1p0_2p0        # an envelope chip with no committed views, judged on its own build's LEF
     make check CHIPS="ref cs47"                 # build each chip, pytest, then signoff run for each chip
     make tables                                 # remeasure the device tables (islotune/tables/)
     make envelope                               # size every chip of tests/cases/envelope/ into doc/envelope.md
@@ -81,7 +84,7 @@ The block has ten ports. Their names and order are those of the subcircuit, the 
 | VOUTP | output | VBUF | VA + V_SG of M6 | follower of VA |
 | VOUTN | output | VBUF | VB + V_SG of M7 | follower of VB |
 
-`islotune build` writes the netlist (`dacea_NAME.spice`), the symbol (`dacea_NAME.sym`, with the inputs and the divider pins on the left, the outputs on the right, the supplies at the top and VSS at the bottom) and the LEF abstract (`dacea_NAME.lef`) into `build/NAME/`. Magic writes the LEF from the drawn layout as a CLASS BLOCK macro, with each pin on its own metal and every other metal under OBS, and the build stops where its pins are not those of the table, in order, with their direction and use. The symbol includes the netlist of the same name from its own folder, so that xschem writes no empty subcircuit for it. `make views CHIP=NAME` copies the three views into `views/`, where they are committed for each chip, and sign-off fails where a committed view differs from the one just built.
+`islotune build` writes the netlist (`dacea_NAME.spice`), the symbol (`dacea_NAME.sym`, with the inputs and the divider pins on the left, the outputs on the right, the supplies at the top and VSS at the bottom) and the LEF abstract (`dacea_NAME.lef`) into `build/NAME/`. Magic writes the LEF from the drawn layout as a CLASS BLOCK macro, with each pin on its own metal and every other metal under OBS, and the build stops where its pins are not those of the table, in order, with their direction and use. The symbol includes the netlist of the same name from its own folder, so that xschem writes no empty subcircuit for it. `make views CHIP=NAME` copies the three views into `views/`, where they are committed for ref, cs47, ref_vin3p0 and ref_load2p0, and sign-off fails where a committed view differs from the one just built. Any other chip's views stay in its build folder, where the LEF is judged by signoff's lef check.
 
 The behavioural view, `models/dacea_divider.va`, has the same ports. OpenVAF compiles it and ngspice loads it as OSDI, with one `.model` card for each sign-off corner in `models/dacea_NAME.model`, fitted to the rows of a sign-off run. `make check` holds it to each chip's extracted block over a staircase of six actuator values at tt and at ff and 125 C, within 1% of full scale at every sampling instant and 20% on every settling time, and doc/model.md records the figures. The datasheet of each chip, `doc/datasheet_NAME.md`, is generated from a whole sign-off run, and names its commit and run.
 
@@ -92,8 +95,8 @@ The behavioural view, `models/dacea_divider.va`, has the same ports. OpenVAF com
 | `islotune/` | chip file checks, equations (1) and (2), device tables, sizing steps, rendering, layout, bench post scripts, command line |
 | `templates/` | the block netlist, the Magic script and the benches, as Jinja2 templates |
 | `chips/` | chip parameter files (`ref.toml` is the reference chip, `cs47.toml` the second chip of 47 pF with a 1 to 2 pF actuator) |
-| `views/` | the generated netlist, xschem symbol and LEF abstract of each chip's block |
+| `views/` | the generated netlist, xschem symbol and LEF abstract of the chips whose views are held to their builds |
 | `models/` | the behavioural Verilog-A view and its generated parameter cards for each chip |
-| `signoff/` | the sign-off configuration, the locked copy of the limits and the list of open items |
+| `signoff/` | the sign-off configuration (`dacea.toml`), the part for committed views (`views_committed.toml`) and the part for a chip judged on its own build (`views_built.toml`), the locked copy of the limits and the list of open items |
 | `tests/` | pytest; `cases/` holds the project's own inputs, `faults/` the planted faults, `misses.md` the failing cases that are kept |
 | `doc/` | design notes (`sizing.md`, `layout.md`), the generated chip envelope (`envelope.md`), the generated crossings study (`crossings.md`, from `crossings.csv`, with `crossings_vbuf.png`), the generated datasheets (`datasheet_NAME.md` with `datasheet_NAME_transfer.png`), the generated record of the model check (`model.md`), the bench run time (`benches.md`) and the design review table (`design_review.rst`) |
