@@ -31,7 +31,7 @@ The Python packages are numpy, scipy, jinja2 and spicelib, with klayout for the 
     make signoff CHIP=ref                       # signoff run signoff/dacea.toml -D variant=ref -D views=committed
     make signoff CHIP=cs47                      # the same for the second chip
     make signoff CHIP=ref_vin3p0                # a review chip at vin = 3.0 V (ref_load2p0: load = 2 pF), outside CI
-    make signoff CHIP=env_cs100_a1p0_2p0        # an envelope chip with no committed views, judged on its own build's LEF
+    make signoff CHIP=env_cs068_a1p0_3p0        # an envelope chip with no committed views, judged on its own build's LEF
     make check CHIPS="ref cs47"                 # build each chip, pytest, then signoff run for each chip
     make tables                                 # remeasure the device tables (islotune/tables/)
     make envelope                               # size every chip of tests/cases/envelope/ into doc/envelope.md
