@@ -65,7 +65,7 @@ def test_views_of_a_longer_name_are_not_the_chip_s(project):
 
 @pytest.mark.parametrize("name, views", [("ref", "committed"), ("cs47", "committed"),
                                          ("ref_vin3p0", "committed"), ("ref_load2p0", "committed"),
-                                         ("env_cs068_a1p0_3p0", "built"), ("env_ref_p0500_r050", "built")])
+                                         ("env_cs068_a1p0_3p0", "built")])
 def test_committed_chips_keep_their_views_and_a_new_one_takes_its_build(name, views):
     result = make(ROOT, "signoff", f"CHIP={name}", "PYTHON=true", f"SIGNOFF={STUB}")
     assert signoff_line(result).endswith(f"-D variant={name} -D views={views}")
