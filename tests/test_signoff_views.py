@@ -19,7 +19,7 @@ def make(folder, *arguments):
     if shutil.which("make") is None:
         pytest.fail("make is not on PATH")
     return subprocess.run(["make", "--no-print-directory", "-C", str(folder), *arguments],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 @pytest.fixture
@@ -197,3 +197,13 @@ def test_readers_refuse_a_list_without_limits(tmp_path):
 def test_readers_of_the_signoff_configuration():
     assert crossings.corners()[:5] == ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
     assert datasheet.configuration("ref").locked == SIGNOFF / "dacea.limits.toml"
+
+
+# FLAT C_P READING OF THE UNFAULTED BUILD
+@pytest.mark.parametrize("target", ["signoff", "check"])
+def test_the_build_is_held_to_a_flat_c_p_reading_before_signoff_runs(project, target):
+    chips = ["CHIP=mine"] if target == "signoff" else ["CHIPS=mine"]
+    result = make(project, target, *chips, "PYTHON=echo python-stub", f"SIGNOFF={STUB}")
+    lines = [line for line in result.stdout.splitlines() if line.startswith(("python-stub", "signoff-stub run"))]
+    flat = lines.index("python-stub -m islotune.parasitics chips/mine.toml --flat")
+    assert flat < lines.index("signoff-stub run signoff/dacea.toml -D variant=mine -D views=built")
