@@ -3,7 +3,8 @@ Design review
 
 We keep one row for each case that a review found, whether the plan's first round, its second round,
 the review of the R/D/H generator plan, the review of the signed-off reference block, the work
-on the views, the faster benches or the review of commit 6fc7adb (rows W). A case is closed only by the test or run named in its row. Severity is high where a
+on the views, the faster benches, the review of commit 6fc7adb (rows W) or the new chips tried on commit
+f6884be (rows Y). A case is closed only by the test or run named in its row. Severity is high where a
 defective block could sign off, medium where a figure is read or reported wrongly or a check can
 crash, and low where only the notes are wrong.
 
@@ -598,3 +599,90 @@ crash, and low where only the notes are wrong.
        names it once, the coupling prints in steps of 0.1 aF or as none, and each track line says
        which switch carries its peak current and when.
      - tests/test_cli.py
+   * - Y1
+     - Six chip files new to the project, each built and signed off, all ended in SIGNOFF FAIL on lef
+       and rebuilt, because the configuration read views/dacea_NAME.*, which is committed for a few
+       chips only. After ``make views`` the rebuilt check compared a build with its own copy.
+     - medium
+     - The views part of the configuration is chosen by the var ``views``: signoff/views_committed.toml
+       (the LEF of views/ and the three rebuilt views) or signoff/views_built.toml (the build's own
+       LEF). ``make signoff`` and ``make check`` take the first where views/ holds a view of the chip
+       and say which they took. A chip name without a chip file stops with one line.
+     - tests/test_signoff_views.py; ``make signoff CHIP=env_cs068_a1p0_3p0`` from a clean clone,
+       SIGNOFF PASS with lef 3 of 3 and seven faults caught (doc/sizing.md)
+   * - Y2
+     - The offset and quiescent windows, the last 500 ns of a track, lay in the coarse track with a limit
+       of run/50. On a chip of 400 ns pulses at 20 kHz ngspice stepped over the offset window in all 40
+       samples and over the quiescent window at 7 of 9 corners (schematic, commit 1e0aa81). The static
+       and settle sampling instants and the droop's end were read in the coarse track too.
+     - medium
+     - Every window or instant that no pulse covers lies in a 1 ns segment of its own from at least
+       10 ns before it, a whole number of steps and a half long so that its closing stop is met. The
+       droop bench steps at 1 ns from 20 ns before the end of its hold. No window or instant moved, and
+       the reference block's figures moved by at most 1.4e-6 of each (doc/benches.md).
+     - tests/test_benches.py, every window and instant of every bench at the shortest and longest
+       pulses and rates that size; ``make signoff`` of the 400 ns, 20 kHz chip (doc/sizing.md)
+   * - Y3
+     - Edge times lost digits with ``%g`` (22281.2 instead of 22281.25 ns), and the title lines still
+       wrote their times that way after the decks' own times went to twelve digits.
+     - low
+     - Every time of a deck, its title lines included, is written to twelve digits.
+     - tests/test_benches.py, every time of every deck of a 1 kHz chip exact to the picosecond
+   * - Y4
+     - Step 6 set the follower's bandwidth from the chip's own pulse, while the settling row is 250 ns
+       whatever the pulse. A chip of 600 ns pulses at 30 kHz (C_S 180 pF, 0.6 to 3.3 pF) read
+       settling_low_supply 279.2 ns extracted at ff 125 C with the passives high and 4.5 V.
+     - medium
+     - Step 6 sizes for the shorter of the pulse and the settling row's 250 ns, a constant that a test
+       ties to the locked row. doc/envelope.md is generated again.
+     - tests/test_sizing.py, 8.795 MHz by hand at a 600 ns pulse and the pick on either side of 250 ns;
+       ``make signoff`` of the 600 ns, 30 kHz chip (doc/sizing.md)
+   * - Y5
+     - A chip of 150 ns pulses at 150 kHz (C_S 68 pF, 1 to 3 pF) read no settling at any corner,
+       because the settle deck's stop time was written with ``%g`` and the run ended before the
+       sampling instant, so bias_tenth caught nothing.
+     - medium
+     - Closed by the twelve digits of commit f20f4c8; on commit 1e0aa81 the chip reads its settling
+       at all 13 points.
+     - ``make signoff`` of the 150 ns, 150 kHz chip (doc/sizing.md)
+   * - Y6
+     - Whether a fault was judged at all hung on the second decimal of the C_P spread: a faulted copy
+       whose hold-state reading moved over 1% stopped its build, and a build that fails is no catch.
+     - high
+     - The build prints a rough reading and goes on. ``islotune.parasitics --flat`` holds the
+       unfaulted build's own C_P run to the 1% window, and ``make signoff`` and ``make check`` run it
+       after each build. The datasheet refuses a rough reading.
+     - tests/test_parasitics.py, a reading 0.94% and 1.06% across the decade, the check on a run that
+       is missing or garbled; tests/test_signoff_views.py, the check before signoff in both targets
+   * - Y7
+     - Nothing held the droop row to both outputs, so a bench reading VOUTP alone would have passed
+       every gate. VOUTN droops more at every corner (0.372 against 0.353 mV at ff 125 C with the
+       passives high on the reference chip), and no fault leaked on GB alone.
+     - high
+     - Tests hold the bench to both outputs over the same 20 us and to the larger change, run in
+       ngspice with hand values. A fault that draws M5 thirty times wider was caught by the droop row
+       on the reference chip (3.614 mV against 0.393 mV on VOUTP) and the second chip (3.719 mV), and a
+       copy whose bench read VOUTP alone let it pass on both. On the chips of 400 ns at 20 kHz and
+       600 ns at 30 kHz it read 0.782 mV and under 2 mV, so it is not in the fault list, and a leak on
+       GB that every chip's row sees stays in signoff/pending. The bench reads the change at the end of
+       the hold, not at its worst instant, which stays a listed miss.
+     - tests/test_benches.py; ``signoff run --only faults`` of both CI chips with the fault on the
+       branch that built it (commit 9ed7bc5); ``make signoff`` of the 400 ns chip with it (SIGNOFF FAIL
+       on that fault alone)
+   * - Y8
+     - A VIN trunk drawn at the 0.40 um minimum passed every gate. It carries 17.99 mA peak at ff
+       -40 C on the reference chip, which needs 1.33 um on each of m3 and m4, and the build report
+       printed the computed 1.33 um whatever was drawn.
+     - high
+     - A test reads the least width along each trunk from the built GDS and holds it to its peak
+       current at the kit's density. The build prints the width of the boxes painted for each trunk,
+       and the needed width beside it where the two differ.
+     - tests/test_layout.py; with VIN planted at 0.40 um by hand it failed with "VIN on m3: 0.4 um
+       drawn, 1.3227 um needed for 17.99 mA"
+   * - Y9
+     - env_cs100_a1p0_2p0 (commit d2b8561): under bias_third the settle bench at ss 125 C stops with
+       "timestep too small" at 106 ns on a VSS piece, so the fault's 308 ns is no catch and the faults
+       check fails with every other check passing.
+     - medium
+     - None yet. The chip is listed in signoff/pending and kept out of chips/.
+     - a sign-off of that chip once the settle bench converges under the fault
