@@ -686,3 +686,14 @@ crash, and low where only the notes are wrong.
      - medium
      - None yet. The chip is listed in signoff/pending and kept out of chips/.
      - a sign-off of that chip once the settle bench converges under the fault
+   * - Y10
+     - bias_third, M8 and M9 a third as wide, was not caught on the chip of 150 ns pulses at 150 kHz
+       (commit af21626), whose followers step 6 sizes for its own shorter pulse, so a third of their
+       current still settles within 250 ns.
+     - medium
+     - The fault cuts the followers' current to a third of what step 6 sized for a pulse of 250 ns or
+       longer and less in proportion to a shorter pulse (a fifth at 150 ns). The CI chips' fault is
+       unchanged.
+     - the fault's copy of that chip reads 365 ns at ff 125 C with the passives high on its extracted
+       block; ``make signoff`` of the chips of tests/cases/chips27 (doc/sizing.md)
+
