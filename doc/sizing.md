@@ -132,7 +132,7 @@ The recharge figure is V_IN exp(-t / (R_on C)) after about 13 time constants, so
 
 ## Sign-off figures
 
-From `.ci/run` on a clean clone of commit ef38b4d on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught, and the job took 2888 s of the 60 minute budget. Of that, pytest took 191 s (605 passed, 6 listed misses), `signoff run` of the reference chip 1322 s (spec 906 s, faults 416 s) and the second chip 1351 s (spec 916 s, faults 434 s). Each row runs at the five sign-off corners and the four crossing corners, and the rows at 4.5 V at their own corners. The same job took 4424 s on commit 91a1dd0, with five corners, three rows at 4.5 V and ngspice's default solver (review row X7), and 1049 s on commit fb7dee4, before the short followers. With the benches that step 1 ns only through each pulse (doc/benches.md), `.ci/run` of commit 7c64d2d took 1434 s, held to cores 2 and 3: pytest 160 s (736 passed, 6 listed misses), the model check 45 s, and `signoff run` 618 s for the reference chip and 583 s for the second, both SIGNOFF PASS. With the staircase and the settling steps in one transient each (doc/benches.md), `.ci/run` of commit ee06af8 on 2026-12-25 took 967 s, held to cores 0 and 1 with an empty HOME while other work ran on the other six cores: pytest 133 s (745 passed, 6 listed misses), the model check 41 s for both chips, and `signoff run` 387 s for the reference chip (spec 283 s, faults 102 s, report.json sha256 f0b7656d4694a76da2c7cbde2930a808fb747e1f65dd64ac976beeea9713c613) and 377 s for the second (spec 261 s, faults 115 s, report.json sha256 1df4e2bc16dfd03f9caf2161b57c7d24b8f08bc424b492a41cbab12782f0544e), both SIGNOFF PASS. With the pedestal read at actuator_min, the middle and actuator_max and the bias_third fault, `.ci/run` of commit b80cc00 took 991 s on cores 0 and 1 with an empty HOME: pytest 123 s (891 passed, 6 listed misses), the model check 32 s, and `signoff run` 425 s for the reference chip (spec 315 s, faults 110 s, report.json sha256 264a73533c7a3b124d3b730dbddbabcab2d4d2ce4c7157fe06805a03d0f9302c) and 390 s for the second (spec 270 s, faults 119 s, sha256 60b6372057bc7b86268138873fc9ece72c4ec6f1ff525bec188b7f88fdcbf7e0), both SIGNOFF PASS with the seven faults caught. The table holds that run's figures. The reference chip's pedestal is now read at its worst value, actuator_min (0.530 mV against 0.349 mV at actuator_max), while the second chip's worst stays at actuator_max.
+From `.ci/run` on a clean clone of commit ef38b4d on 2026-12-24, held to two cores with `taskset -c 0,1` and with an empty HOME. Both chips gave SIGNOFF PASS with parasitics = "rc" and the six faults caught, and the job took 2888 s of the 60 minute budget. Of that, pytest took 191 s (605 passed, 6 listed misses), `signoff run` of the reference chip 1322 s (spec 906 s, faults 416 s) and the second chip 1351 s (spec 916 s, faults 434 s). Each row runs at the five sign-off corners and the four crossing corners, and the rows at 4.5 V at their own corners. The same job took 4424 s on commit 91a1dd0, with five corners, three rows at 4.5 V and ngspice's default solver (review row X7), and 1049 s on commit fb7dee4, before the short followers. With the benches that step 1 ns only through each pulse (doc/benches.md), `.ci/run` of commit 7c64d2d took 1434 s, held to cores 2 and 3: pytest 160 s (736 passed, 6 listed misses), the model check 45 s, and `signoff run` 618 s for the reference chip and 583 s for the second, both SIGNOFF PASS. With the staircase and the settling steps in one transient each (doc/benches.md), `.ci/run` of commit ee06af8 on 2026-12-25 took 967 s, held to cores 0 and 1 with an empty HOME while other work ran on the other six cores: pytest 133 s (745 passed, 6 listed misses), the model check 41 s for both chips, and `signoff run` 387 s for the reference chip (spec 283 s, faults 102 s, report.json sha256 f0b7656d4694a76da2c7cbde2930a808fb747e1f65dd64ac976beeea9713c613) and 377 s for the second (spec 261 s, faults 115 s, report.json sha256 1df4e2bc16dfd03f9caf2161b57c7d24b8f08bc424b492a41cbab12782f0544e), both SIGNOFF PASS. With the pedestal read at actuator_min, the middle and actuator_max and the bias_third fault, `.ci/run` of commit b80cc00 took 991 s on cores 0 and 1 with an empty HOME: pytest 123 s (891 passed, 6 listed misses), the model check 32 s, and `signoff run` 425 s for the reference chip (spec 315 s, faults 110 s, report.json sha256 264a73533c7a3b124d3b730dbddbabcab2d4d2ce4c7157fe06805a03d0f9302c) and 390 s for the second (spec 270 s, faults 119 s, sha256 60b6372057bc7b86268138873fc9ece72c4ec6f1ff525bec188b7f88fdcbf7e0), both SIGNOFF PASS with the seven faults caught. The table holds that run's figures. The reference chip's pedestal is now read at its worst value, actuator_min (0.530 mV against 0.349 mV at actuator_max), while the second chip's worst stays at actuator_max. With any chip's views judged by one command, the measurement windows in steps of their own, the trunk test and the C_P check of the unfaulted build, `.ci/run` of commit b6e925b took 1082 s on cores 0 and 1 with an empty HOME: pytest 983 passed with 7 listed misses, and `signoff run` SIGNOFF PASS for the reference chip (spec 344 s, faults 128 s, report.json sha256 667c62563b59f83fb815b20eb6ab649af0f8172cab580f9d60569bb4912ba5e3) and the second (spec 288 s, faults 109 s, sha256 ad9c2e82f424994f3f459ce81fa0c2c431cda54195f8b94254625090acf5c723).
 
 | Row | Reference, worst | Where | Second chip, worst | Where | Limit |
 |---|---|---|---|---|---|
@@ -170,6 +170,20 @@ Two chips of the review of commit 6fc7adb are kept in chips/ with their views, e
 | ref_load2p0 (load = 2 pF) | b80cc00 | SIGNOFF PASS, seven faults caught | followers 365.93 um at 8.21 uA | gain error -2.116% (ff, 125 C, passives high), nonlinearity 0.516% FS (ss, 125 C), reset 0.300 mV, droop 0.546 mV, pedestal 0.438 mV, settling 107.3 ns, pedestal over 40 samples 0.553 mV, quiescent 58.0 uA, recharge at 4.5 V 0.298 mV, offset -5.42 mV; the area stretch row misses at 18221.2 um2 | 295cd9b326f9001efc91edbb9728ef6f5ceeaf65a6b9f50b4317af5fb2522795 |
 
 On the 2 pF chip the bias_tenth fault settles in 2728 ns and bias_third in 371 ns, both at ff, 125 C with the passives high. On the 3.0 V chip bias_third reads 268 ns, the least margin of the four chips over the 250 ns of the row.
+
+## New chips signed off by one command
+
+These chips have no views in views/, so `make signoff CHIP=NAME` judges the LEF of each one's own build (`-D views=built`). Each was run from a clean clone of the commit named, with an empty HOME and the chip file copied into chips/, held to two cores (cs100_p400_r20, cs180_p600_r30, cs68_p150_r150 side by side) or four. The chip files of the first three are in tests/cases/chips27/, each the reference chip with the values named.
+
+| Chip | Commit | Verdict | Worst figures | sha256 of report.json |
+|---|---|---|---|---|
+| env_cs068_a1p0_3p0 (tests/cases/envelope/) | 916083f | SIGNOFF PASS, seven faults caught | gain error -2.382% at 4.5 V, nonlinearity 0.418% FS, reset 0.215 mV, droop 0.402 mV, pedestal 0.324 mV, settling 128.8 ns at 4.5 V, recharge 0.303 mV, offset -8.27 mV, area 11023 um2 | 7b4a7ce787a67dbe066a2c25c9935c73dd8e82af51b8fa445cecdf2456bdf8c9 |
+| cs100_p400_r20 (400 ns pulses at 20 kHz) | b6e925b | SIGNOFF PASS, seven faults caught | gain error -2.276%, nonlinearity 0.509% FS, reset 0.244 mV, droop 0.277 mV, pedestal 0.289 mV, settling 111.0 ns (132.7 ns at 4.5 V), offset over 40 samples -7.55 mV, area 10614 um2 | 744a3da6ae0bdcbca711ae9f86989ebb247d4b1a8fe441278a2b870683667a85 |
+| cs180_p600_r30 (C_S 180 pF, 0.6 to 3.3 pF, 600 ns at 30 kHz) | b6e925b | SIGNOFF PASS, seven faults caught | gain error -2.233%, nonlinearity 0.217% FS, reset 0.159 mV, droop 0.262 mV, pedestal 0.135 mV, settling 100.0 ns (120.1 ns at 4.5 V), offset -8.05 mV, area 10895 um2 | 01e3fb49badd4636e44ace891d6aa270f0fcb1d1a8ac509d705dced28782baa2 |
+| cs68_p150_r150 (C_S 68 pF, 1 to 3 pF, 150 ns at 150 kHz) | b6e925b | SIGNOFF PASS, seven faults caught | gain error -2.095%, nonlinearity 0.429% FS, reset 0.326 mV, droop 0.656 mV, pedestal 0.565 mV, settling 94.1 ns, quiescent 52.6 uA, offset -6.38 mV; the area stretch row misses at 16034 um2 | d2dbd7781709f95d06fb4f0c4b16b61f743a940c453f0f543e20c23acb9b7d1a |
+| env_ref_p0500_r050 (tests/cases/envelope/, the reference chip at a 500 ns pulse) | b6e925b | SIGNOFF PASS, seven faults caught | gain error -2.250%, nonlinearity 0.507% FS, reset 0.273 mV, droop 0.276 mV, pedestal 0.267 mV, settling 111.5 ns (133.4 ns at 4.5 V, where it read 257.3 ns before step 6 sized for 250 ns), offset -6.58 mV, area 10441 um2 | 3a6294aa6118e88dfa1876c7ecf214c03d612ba6736e9d8342d949b4c5e3481d |
+
+On commit af21626 the first three read every row, and the 400 ns chip its offset over all 40 samples, but the faults check failed: a fault that drew M5 thirty times wider was not caught on the 400 ns and 600 ns chips (0.782 mV of droop on the first), and bias_third was not caught on the 150 ns chip. The first is out of the fault list and in signoff/pending, and bias_third now cuts the current in proportion to a pulse under 250 ns (design review rows Y7 and Y10).
 
 ## Envelope chips signed off outside CI
 
