@@ -383,7 +383,7 @@ def read_parasitics(folder, chip):
     try:
         figures = {name: float(value) for name, value in parasitics.FIGURE.findall(text)}
         hold, coupling, spread = parasitics._state(figures, "hold", folder)
-        parasitics.check_flat({"spread_pct": spread})
+        parasitics.check_flat(spread)
         track, _, _ = parasitics._state(figures, "track", folder)
     except (ValueError, parasitics.ParasiticsError) as error:
         raise DatasheetError(f"{chipfile._shown(log)}: {error}") from None

@@ -16,7 +16,7 @@ from islotune import devices, equations, render
 # M7's gate is no longer bootstrapped. Both states are therefore read a decade lower. Only the hold-state
 # reading must be flat there, because C_P and equation (2) come from it. The build prints a reading that
 # moves more as rough and goes on, so that a faulted copy is judged by its own row (0.98% in the track
-# state on the 2 pF chip with its followers at a tenth of their current). `flat` holds the unfaulted
+# state on the 2 pF chip with its followers at a tenth of their current). --flat holds the unfaulted
 # build to the window, and make signoff and make check run it after each build.
 FREQUENCY = 1e5                  # Hz
 FLATNESS = 0.01                  # largest spread over the decade below FREQUENCY
@@ -134,10 +134,10 @@ def _state(figures, state, folder):
     return cp[-1], coupling[-1], 100.0 * spread
 
 
-def check_flat(figures):
+def check_flat(spread_pct):
     """Refuse a hold-state reading that moves over the window, because C_P and equation (2) come from it."""
-    if figures["spread_pct"] > 100.0 * FLATNESS:
-        raise ParasiticsError(f"C_P moves {figures['spread_pct']:.2f}% from {DECADE[0] * FREQUENCY:.3g} to "
+    if spread_pct > 100.0 * FLATNESS:
+        raise ParasiticsError(f"C_P moves {spread_pct:.2f}% from {DECADE[0] * FREQUENCY:.3g} to "
                               f"{FREQUENCY:.3g} Hz in the hold state, more than the {100 * FLATNESS:g}% that a "
                               f"reading allows")
 
@@ -159,7 +159,7 @@ def check_build(chip, root=None):
         raise ParasiticsError(f"{log} cannot be read ({error})") from None
     figures = {name: float(value) for name, value in FIGURE.findall(text)}
     spread = spreads(figures, folder)
-    check_flat({"spread_pct": spread["hold"]})
+    check_flat(spread["hold"])
     return spread
 
 

@@ -337,10 +337,10 @@ def test_a_cp_that_moves_over_the_decade_is_refused(reference, tmp_path, element
     figures = parasitics.measure(reference, path, "tt", tmp_path / "run")
     assert (figures["spread_pct"] < 1.0) == flat
     if flat:
-        parasitics.check_flat(figures)
+        parasitics.check_flat(figures["spread_pct"])
     else:
         with pytest.raises(parasitics.ParasiticsError, match="moves"):
-            parasitics.check_flat(figures)
+            parasitics.check_flat(figures["spread_pct"])
 
 
 # HOLD-STATE READING
@@ -410,11 +410,11 @@ def test_hold_state_spread_past_the_window_is_printed_and_refused_by_the_flat_ch
     assert figures["spread_pct"] == pytest.approx(spread, abs=0.03)
     printed = parasitics.summary(reference, figures)
     if spread < 100.0 * parasitics.FLATNESS:
-        parasitics.check_flat(figures)
+        parasitics.check_flat(figures["spread_pct"])
         assert "C_P, rough" not in printed
     else:
         with pytest.raises(parasitics.ParasiticsError, match=rf"moves {spread:.2f}% .* in the hold state"):
-            parasitics.check_flat(figures)
+            parasitics.check_flat(figures["spread_pct"])
         assert re.search(rf"C_P, rough +the hold-state reading moves {spread:.2f}% from 1e\+04 to 1e\+05 Hz", printed)
 
 
