@@ -697,3 +697,9 @@ crash, and low where only the notes are wrong.
      - the fault's copy of that chip reads 365 ns at ff 125 C with the passives high on its extracted
        block; ``make signoff`` of the chips of tests/cases/chips27 (doc/sizing.md)
 
+   * - Z1
+     - The datasheets printed pedestal figures read at actuator_max alone, and no document gave the
+       first reading after a pause, the supply order or the outputs' load.
+     - medium
+     - Datasheets generated again; README and datasheets state all three.
+     - tests/test_datasheet.py, tests/test_ports.py

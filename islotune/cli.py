@@ -115,9 +115,11 @@ def run(chip_path, with_layout, with_extraction=True):
 
 def _datasheet(args):
     from islotune import datasheet
-    options = [f"--{name} {value}" for name, value in (("run", args.run), ("build", args.build),
-                                                       ("commit", args.commit), ("out", args.out)) if value]
-    invocation = " ".join(["python3 -m islotune datasheet", args.chip] + options)
+    # the command as the datasheet prints it, each path from the checkout or the run's build folder
+    options = [f"--{name} {value if name == 'commit' else datasheet.place(value)}"
+               for name, value in (("run", args.run), ("build", args.build), ("commit", args.commit), ("out", args.out))
+               if value]
+    invocation = " ".join(["python3 -m islotune datasheet", datasheet.place(args.chip)] + options)
     try:
         written = datasheet.write(args.chip, run=args.run, build=args.build, commit=args.commit, out=args.out,
                                   invocation=invocation)

@@ -34,6 +34,10 @@ SWEEP = (3.9, 4.0, 4.1, 4.2, 4.3, 4.4)   # V, below the crossings' own 4.5 V
 SIM_FINDINGS = (0, 1)
 
 FIELDS = ("chip", "row", "corner", "vdd", "value", "unit", "min", "max", "met", "run")
+# commits whose pedestal bench read the hold at actuator_max alone; from commit 7f4d6e8 on it reads actuator_min, the
+# middle and actuator_max and takes the worst
+PEDESTAL_AT_MAX = ("032630d",)
+RUN_COMMIT = re.compile(r" on (?P<commit>[0-9a-f]{7,40})(?: with uncommitted changes)?$")
 
 
 class CrossingsError(Exception):
@@ -353,6 +357,13 @@ def note(records, known=None):
             run = {runs[by_key[(name, corner, vdd)]["run"]] for name in names if (name, corner, vdd) in by_key}
             lines.append(f"| {corner} | {vdd:g} | " + " | ".join(cells) + f" | {', '.join(sorted(run))} |")
         lines.append("")
+        at_max = sorted({match["commit"] for record in mine
+                         if record["row"] in known and known[record["row"]].bench == "pedestal"
+                         and (match := RUN_COMMIT.search(record["run"])) and match["commit"] in PEDESTAL_AT_MAX})
+        if at_max:
+            lines += [f"The pedestal figures of the runs on commit {', '.join(at_max)} were read at actuator_max alone; "
+                      f"the pedestal bench reads the worst over actuator_min, the middle and actuator_max from "
+                      f"commit 7f4d6e8 on.", ""]
         for record in mine:
             if record["run"].startswith("mismatch"):
                 lines.append(f"- {record['row']} over {known[record['row']].samples} samples at {record['corner']}, "

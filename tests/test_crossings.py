@@ -401,6 +401,26 @@ def test_run_fails_where_signoff_failed_or_is_missing(command):
 
 
 # NOTE ONLY
+AT_MAX = "The pedestal figures of the runs on commit 032630d were read at actuator_max alone"
+
+
+def test_note_says_where_the_old_pedestal_was_read(text):
+    reference = text[text.index("## Chip ref"):text.index("## Chip cs47")]
+    assert reference.count(AT_MAX) == 1
+    assert AT_MAX not in text[text.index("## Chip cs47"):]
+
+
+@pytest.mark.parametrize("run", [
+    "mismatch: `signoff sim signoff/dacea.toml pedestal --samples 40` on 7f4d6e8",
+    "mismatch: `signoff sim signoff/dacea.toml pedestal --samples 40` on 032630d5",
+    "mismatch: `signoff sim signoff/dacea.toml pedestal --samples 40`",
+], ids=["later_commit", "longer_hash", "no_commit"])
+def test_note_claims_no_old_pedestal_for_another_run(run):
+    records = [record("ref", "pedestal_mismatch", "tt", 4.5, 0.47, True, run, "mV", None, 5.0),
+               record("ref", "gain_error", "ss_cold", 4.5, -1.25, True, CORNERS_RUN)]
+    assert "actuator_max alone" not in crossings.note(records, KNOWN)
+
+
 def test_note_only_fails_without_data_and_a_bare_command_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "DATA", tmp_path / "crossings.csv")
     monkeypatch.setattr(crossings, "NOTE", tmp_path / "crossings.md")

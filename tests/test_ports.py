@@ -63,6 +63,13 @@ def test_readme_carries_the_table():
     assert ports.markdown() in (ROOT / "README.md").read_text()
 
 
+def test_readme_says_what_the_datasheets_say_of_restart_and_supply_order():
+    from islotune import datasheet
+    section = (ROOT / "README.md").read_text().split("## Ports and views")[1].split("\n## ")[0]
+    assert "The controls swing between VSS and VBUF. " + datasheet.RESTART in section
+    assert ports.markdown() + "\n" + datasheet.SUPPLY_ORDER + "\n" in section
+
+
 def test_every_port_has_a_side_and_a_lef_use():
     sides = {port.name: port.side for port in ports.PORTS}
     assert sides == {"VBUF": "top", "VIN": "top", "VSS": "bottom", "R": "left", "D": "left", "H": "left",

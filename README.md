@@ -69,7 +69,7 @@ A chip file that fails its checks stops the command with one line that names the
 
 ## Ports and views
 
-The block has ten ports. Their names and order are those of the subcircuit, the benches' instance, the layout's labels, the xschem symbol and the LEF abstract, which are all rendered from the table in `islotune/ports.py`. The controls swing between VSS and VBUF.
+The block has ten ports. Their names and order are those of the subcircuit, the benches' instance, the layout's labels, the xschem symbol and the LEF abstract, which are all rendered from the table in `islotune/ports.py`. The controls swing between VSS and VBUF. Readings are valid while the pulses run continuously. The first reading after power-up, after a pause in the pulses or after VBUF returns must be discarded. Leakage has then charged C_S, so the first reset drives VB below VSS until M3's drain junction to the substrate conducts, and takes M3's gate beyond the 5.5 V rating for that transient. The followers are sized for the chip file's load, which the block draws as CLP and CLN, and the settling figures hold with no further load on VOUTP and VOUTN.
 
 | Port | Direction | Domain | Level | Function |
 |---|---|---|---|---|
@@ -84,9 +84,11 @@ The block has ten ports. Their names and order are those of the subcircuit, the 
 | VOUTP | output | VBUF | VA + V_SG of M6 | follower of VA |
 | VOUTN | output | VBUF | VB + V_SG of M7 | follower of VB |
 
+VBUF must be up whenever VIN is, because VIN, VA and VB reach p+ diffusions of M1P, M4 and M5 in VBUF's n-well.
+
 `islotune build` writes the netlist (`dacea_NAME.spice`), the symbol (`dacea_NAME.sym`, with the inputs and the divider pins on the left, the outputs on the right, the supplies at the top and VSS at the bottom) and the LEF abstract (`dacea_NAME.lef`) into `build/NAME/`. Magic writes the LEF from the drawn layout as a CLASS BLOCK macro, with each pin on its own metal and every other metal under OBS, and the build stops where its pins are not those of the table, in order, with their direction and use. The symbol includes the netlist of the same name from its own folder, so that xschem writes no empty subcircuit for it. `make views CHIP=NAME` copies the three views into `views/`, where they are committed for ref, cs47, ref_vin3p0 and ref_load2p0, and sign-off fails where a committed view differs from the one just built. Any other chip's views stay in its build folder, where the LEF is judged by signoff's lef check.
 
-The behavioural view, `models/dacea_divider.va`, has the same ports. OpenVAF compiles it and ngspice loads it as OSDI, with one `.model` card for each sign-off corner in `models/dacea_NAME.model`, fitted to the rows of a sign-off run. `make check` holds it to each chip's extracted block over a staircase of six actuator values at tt and at ff and 125 C, within 1% of full scale at every sampling instant and 20% on every settling time, and doc/model.md records the figures. The datasheet of each chip, `doc/datasheet_NAME.md`, is generated from a whole sign-off run, and names its commit and run.
+The behavioural view, `models/dacea_divider.va`, has the same ports. OpenVAF compiles it and ngspice loads it as OSDI, with one `.model` card for each sign-off corner in `models/dacea_NAME.model`, fitted to the rows of a sign-off run. `make check` holds it to each chip's extracted block over a staircase of six actuator values at tt and at ff and 125 C, within 1% of full scale at every sampling instant and 20% on every settling time, and doc/model.md records the figures. The datasheet of each chip, `doc/datasheet_NAME.md`, is generated from a whole sign-off run, and names its commit, its run and the sha256 of its report.json.
 
 ## Layout of the repository
 

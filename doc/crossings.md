@@ -28,6 +28,8 @@ Every bench of each chip was run through `signoff sim` on the extracted block at
 | tt_plow | 4.5 | -2.077 | 0.5067 | 0.07744 | 0.2 | 0.3465 | 27.17 | 65.02 | 0.02327 | R1 |
 | tt_plow | 5 | -1.972 | 0.5096 | 0.05824 | 0.263 | 0.3448 | 31.51 | 51.81 | 2.22e-05 | R1 |
 
+The pedestal figures of the runs on commit 032630d were read at actuator_max alone; the pedestal bench reads the worst over actuator_min, the middle and actuator_max from commit 7f4d6e8 on.
+
 - pedestal_mismatch over 40 samples at tt, 4.5 V: 0.4479 mV (at most 5), run R2
 - offset over 40 samples at tt, 4.5 V: -8.301 mV (-10 to 10), run R2
 
@@ -74,6 +76,8 @@ Runs:
 | tt_phigh | 5 | -2.143 | 0.2974 | 0.02751 | 0.258 | 0.1986 | 23.77 | 81.59 | 3.727e-05 | R1 |
 | tt_plow | 4.5 | -2.225 | 0.297 | 0.03918 | 0.2 | 0.2501 | 27.18 | 57.87 | 0.02994 | R1 |
 | tt_plow | 5 | -2.124 | 0.2975 | 0.02749 | 0.265 | 0.2651 | 31.52 | 45.77 | 3.732e-05 | R1 |
+
+The pedestal figures of the runs on commit 032630d were read at actuator_max alone; the pedestal bench reads the worst over actuator_min, the middle and actuator_max from commit 7f4d6e8 on.
 
 - pedestal_mismatch over 40 samples at tt, 4.5 V: 0.3692 mV (at most 5), run R2
 - offset over 40 samples at tt, 4.5 V: -7.456 mV (-10 to 10), run R2
