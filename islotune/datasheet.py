@@ -759,6 +759,10 @@ def _supply_section(chip, supply, steps, crossings_path, order):
               f"recorded in {place(crossings_path)}). {result} The sign-off supply is {chip.vbuf:g} V, and the "
               f"g5v0d10v5 devices are rated to {chipfile.DEVICE_RATING_V:g} V. Each row's least VBUF is the least "
               f"supply from which it holds at every higher supply that was run.", ""]
+    old = [commit for commit in commits if commit in crossings.PEDESTAL_AT_MAX]
+    if old:
+        lines[-2] += (f" The sweep on commit {', '.join(old)} read the pedestal at actuator_max alone, while the "
+                      f"pedestal rows above are the worst over actuator_min, the middle and actuator_max.")
     header = ["Row"] + list(crossings.SWEEP_CORNERS)
     measured = {row for _, row in supply["least"]}
     names = [name for name in order if name in measured] + sorted(measured - set(order))
@@ -880,7 +884,7 @@ def render(chip, setup, sources, readings, plotted, plot_name):
              f"{chip.actuator_max:g} pF. Each {chip.pulse:g} ns pulse at {chip.rate:g} kHz resets the divider and "
              f"charges it again from V_IN = {chip.vin:g} V, sequenced by Reset, Disconnect and Hold. Two PMOS source "
              f"followers on VBUF = {chip.vbuf:g} V carry V_A and V_B out as VOUTP and VOUTN. The position is read as "
-             f"VOUTP - VOUTN, which follows equation (1), V_A - V_B = V_A (1 - C_S / (C_S + C + C_P)).", "",
+             f"VOUTP - VOUTN, which follows equation (1), V_A - V_B = V_A (1 - C_S / (C_S + C + C_P)). "
              f"{RESTART} The followers are sized for the chip file's load of {chip.load:g} pF, which the block draws "
              f"as CLP and CLN, and the settling figures hold with no further load on VOUTP and VOUTN.", "",
              "## Ports", "",

@@ -250,11 +250,21 @@ def test_markdown_of_a_fixture_run(case):
     assert "0.601 mV" in text
     assert "The block holds every row from VBUF = 4.4 V, which ss_cold_plow sets." in text
     assert "on commit 032630d" in text
+    assert "The sweep on commit 032630d read the pedestal at actuator_max alone" in text
     assert "| settling | 3.9 V or less | not run |" in text
     assert "| plan:bench:pedestal_range | the pedestal bench reads the hold at actuator_max only |" in text
     assert "| plan:fault:gb_leak | a leak on the follower gate alone |" in text
     assert "plan:view:datasheet" not in text
     assert "matplotlib is not installed" in text
+
+
+def test_sweep_of_a_later_commit_claims_no_old_pedestal(case):
+    folder, out = case
+    path = folder / "crossings.csv"
+    path.write_text(path.read_text().replace(" on 032630d", " on 7f4d6e8"))
+    generate(folder, out)
+    text = out.read_text()
+    assert "on commit 7f4d6e8" in text and "actuator_max alone" not in text
 
 
 def test_plot_is_written_and_linked(case):
