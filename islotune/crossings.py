@@ -40,6 +40,12 @@ PEDESTAL_AT_MAX = ("032630d",)
 RUN_COMMIT = re.compile(r" on (?P<commit>[0-9a-f]{7,40})(?: with uncommitted changes)?$")
 
 
+def pedestal_at_max(runs):
+    """The commits of PEDESTAL_AT_MAX that made any of these runs, in order."""
+    return sorted({match["commit"] for run in runs
+                   if (match := RUN_COMMIT.search(run)) and match["commit"] in PEDESTAL_AT_MAX})
+
+
 class CrossingsError(Exception):
     """A configuration, run or values file that the study cannot read."""
 
@@ -357,9 +363,8 @@ def note(records, known=None):
             run = {runs[by_key[(name, corner, vdd)]["run"]] for name in names if (name, corner, vdd) in by_key}
             lines.append(f"| {corner} | {vdd:g} | " + " | ".join(cells) + f" | {', '.join(sorted(run))} |")
         lines.append("")
-        at_max = sorted({match["commit"] for record in mine
-                         if record["row"] in known and known[record["row"]].bench == "pedestal"
-                         and (match := RUN_COMMIT.search(record["run"])) and match["commit"] in PEDESTAL_AT_MAX})
+        at_max = pedestal_at_max(record["run"] for record in mine
+                                 if record["row"] in known and known[record["row"]].bench == "pedestal")
         if at_max:
             lines += [f"The pedestal figures of the runs on commit {', '.join(at_max)} were read at actuator_max alone; "
                       f"the pedestal bench reads the worst over actuator_min, the middle and actuator_max from "

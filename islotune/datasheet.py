@@ -754,15 +754,14 @@ def _supply_section(chip, supply, steps, crossings_path, order):
         setting = [corner for corner, vbuf in block.items() if vbuf == least]
         result = (f"The block holds every row from VBUF = {least:g} V, which {' and '.join(setting)} "
                   f"{'sets' if len(setting) == 1 else 'set'}.")
+    at_max = crossings.pedestal_at_max(supply["runs"])
+    pedestal = (f" The sweep on commit {', '.join(at_max)} read the pedestal at actuator_max alone, while the "
+                f"pedestal rows above are the worst over actuator_min, the middle and actuator_max." if at_max else "")
     lines += [f"The crossings study swept VBUF from {crossings.SWEEP[0]:g} to {crossings.SWEEP[-1]:g} V at "
               f"{' and '.join(crossings.SWEEP_CORNERS)} on commit {', '.join(commits) or 'unknown'} ({runs}, "
               f"recorded in {place(crossings_path)}). {result} The sign-off supply is {chip.vbuf:g} V, and the "
               f"g5v0d10v5 devices are rated to {chipfile.DEVICE_RATING_V:g} V. Each row's least VBUF is the least "
-              f"supply from which it holds at every higher supply that was run.", ""]
-    old = [commit for commit in commits if commit in crossings.PEDESTAL_AT_MAX]
-    if old:
-        lines[-2] += (f" The sweep on commit {', '.join(old)} read the pedestal at actuator_max alone, while the "
-                      f"pedestal rows above are the worst over actuator_min, the middle and actuator_max.")
+              f"supply from which it holds at every higher supply that was run.{pedestal}", ""]
     header = ["Row"] + list(crossings.SWEEP_CORNERS)
     measured = {row for _, row in supply["least"]}
     names = [name for name in order if name in measured] + sorted(measured - set(order))
